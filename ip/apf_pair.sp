@@ -1,0 +1,30 @@
+* sopra-delay all-pass pair: two halves, two active inductors, Cgd neutralisation
+
+.subckt apf_pair inp inn outp outn d2 d1 d0 en vbp vdd vss
+
+* halves
+* outp and outn here are the drains of M1 on the p and n sides, before the buffers.
+Xhalf_p inp outp port_p vbp vdd vss apf_half
+Xhalf_n inn outn port_n vbp vdd vss apf_half
+Xind_p port_p gate_p d2 d1 d0 en vbp vdd vss active_inductor
+Xind_n port_n gate_n d2 d1 d0 en vbp vdd vss active_inductor
+
+* neutralisation
+* A dummy of half Mind's width with source and drain on one port and its gate on the other
+* half's gate gives Cgd-like overlap that tracks Mind's own Cgd over corners, which a MIM
+* would not. For the differential signal it cancels the port-to-gate coupling.
+Xcn_p port_p gate_n port_p vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=48.64 ps=60.8 $ half of Mind, two overlaps
+Xcn_n port_n gate_p port_n vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=48.64 ps=60.8 $ half of Mind, two overlaps
+
+* wire estimates
+* Plain capacitors stand for the routing until the pair is drawn and extracted.
+Cwire_port_p port_p vss 4f
+Cwire_port_n port_n vss 4f
+Cwire_gate_p gate_p vss 3f
+Cwire_gate_n gate_n vss 3f
+Cwire_out_p outp vss 6f
+Cwire_out_n outn vss 6f
+Cwire_cross_p port_p gate_n 1f
+Cwire_cross_n port_n gate_p 1f
+
+.ends apf_pair

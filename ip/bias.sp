@@ -1,0 +1,77 @@
+* sopra-delay bias: constant-gm core currents, reference-fed vbn, replica vcm
+
+* Replica of one core half at 1/12 of its widths and currents. Keep these in step with the
+* half. The load and feed are pfet_01v8 (L=0.5) on vbp, m1 and ind are nfet_01v8 (L=0.15).
+* rep_w_m1 is 3.5 rather than 3 because its single narrow finger needs about 20 mV more
+* gate voltage than the 6 um fingers of M1.
+.param rep_w_load=12.5 rep_nf_load=2
+.param rep_w_feed=20.8 rep_nf_feed=4
+.param rep_w_m1=3.5 rep_nf_m1=1
+.param rep_w_ind=8 rep_nf_ind=1
+
+* Junction geometry: W/nf fingers with 0.29 um of diffusion on each strip. Even nf puts the
+* drain on the nf/2 inner strips, odd nf (and nf=1) splits the strips evenly.
+
+.subckt bias iref en vbp vbn vcm vdd vss
+
+* enable inverter
+Xen_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic only
+Xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+
+* reference input
+Xref_switch ref_tail en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 3 mV at 40 uA, cuts the pin
+Xref_diode iref iref ref_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA at 10 uA/um
+Xref_copy ref_pgate iref ref_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, 20 uA
+Xref_pdiode ref_pgate ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA at 4 uA/um
+Xref_pgate_off ref_pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only
+
+* vbn line
+Xvbn_feed vbn ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.5 nf=5 ad=4.785 as=4.785 pd=34.74 ps=34.74 $ 1:5.5, 100 uA once its lower drain voltage is counted
+Xvbn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ buffer sink density, 10 uA/um
+Xvbn_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
+
+* constant-gm cell
+Xcell_pdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 220 uA, drives the vbp line
+Xcell_pmirror cell_gate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ half of cell_pdiode
+Xcell_casa cell_gate vcas drain_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same density as cell_casb
+Xcell_ndiode drain_a cell_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ core density, 18 uA/um, gm/ID 12
+Xcell_casb vbp vcas drain_b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice cell_casa for twice the current
+Xcell_nwide drain_b cell_gate cell_source vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ quarter density of cell_ndiode
+Xcell_res cell_source vss vss sky130_fd_pr__res_high_po w=2 l=1.0 $ sets gm*R of cell_ndiode
+Xcell_gate_off cell_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
+Xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the 3.5 pF line in a few ns
+
+* cascode bias
+* The cascodes hold drain_a and drain_b together near the drop on cas_res. Without them
+* cell_nwide sits at the vbp level, and at L=0.15 its drain-induced barrier lowering moved
+* the cell current by 60% over 0.45 V, which swamped the tracking.
+Xcas_feed vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 40 uA
+Xcas_diode vcas vcas cas_source vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ cascode density
+Xcas_res cas_source vss vss sky130_fd_pr__res_high_po w=1 l=18 $ 0.25 V at 40 uA
+
+* start-up
+* start_source lifts start with about 7 uA of the reference until start_sense, a copy of the
+* running cell, sinks several times that. The kick therefore pulls vbp down only while the
+* cell is off, which also covers a supply ramp with en held high.
+Xstart_source start ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 7 uA from the reference
+Xstart_sense start cell_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tens of uA once the cell runs
+Xstart_kick vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down while the cell is off
+Xstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the kick off in power-down
+
+* replica half
+Xrep_load vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_load} l=0.5 nf={rep_nf_load}
++ ad={ceil(rep_nf_load/2)*rep_w_load/rep_nf_load*0.29} as={(floor(rep_nf_load/2)+1)*rep_w_load/rep_nf_load*0.29}
++ pd={ceil(rep_nf_load/2)*(rep_w_load/rep_nf_load+0.58)} ps={(floor(rep_nf_load/2)+1)*(rep_w_load/rep_nf_load+0.58)} $ 50 uA, 1/12 of the 0.6 mA load
+Xrep_m1 vcm vcm rep_port rep_port sky130_fd_pr__nfet_01v8 w={rep_w_m1} l=0.15 nf={rep_nf_m1}
++ ad={ceil(rep_nf_m1/2)*rep_w_m1/rep_nf_m1*0.29} as={(floor(rep_nf_m1/2)+1)*rep_w_m1/rep_nf_m1*0.29}
++ pd={ceil(rep_nf_m1/2)*(rep_w_m1/rep_nf_m1+0.58)} ps={(floor(rep_nf_m1/2)+1)*(rep_w_m1/rep_nf_m1+0.58)} $ 1/12 of M1, body on source
+Xrep_feed rep_tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_feed} l=0.5 nf={rep_nf_feed}
++ ad={ceil(rep_nf_feed/2)*rep_w_feed/rep_nf_feed*0.29} as={(floor(rep_nf_feed/2)+1)*rep_w_feed/rep_nf_feed*0.29}
++ pd={ceil(rep_nf_feed/2)*(rep_w_feed/rep_nf_feed+0.58)} ps={(floor(rep_nf_feed/2)+1)*(rep_w_feed/rep_nf_feed+0.58)} $ 83 uA, 1/12 of the 1.0 mA feed
+Xrep_ind rep_port rep_tap vss vss sky130_fd_pr__nfet_01v8 w={rep_w_ind} l=0.15 nf={rep_nf_ind}
++ ad={ceil(rep_nf_ind/2)*rep_w_ind/rep_nf_ind*0.29} as={(floor(rep_nf_ind/2)+1)*rep_w_ind/rep_nf_ind*0.29}
++ pd={ceil(rep_nf_ind/2)*(rep_w_ind/rep_nf_ind+0.58)} ps={(floor(rep_nf_ind/2)+1)*(rep_w_ind/rep_nf_ind+0.58)} $ 1/12 of Mind
+Xrep_shift rep_port rep_tap vss sky130_fd_pr__res_high_po w=1 l=8.06 $ 3 k, 12 x rshift, same level shift
+Xvcm_off vcm en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
+
+.ends bias
