@@ -17,18 +17,20 @@ Xfeed tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=25 ad=37.7 as=37.7 
 * whole bank. A set code bit opens its branch: R_P(code) = 250 + 1/(G_en + (7 - code) G_0).
 * The switches sit at the tap end, where rshift keeps their channel charge off the gate.
 * Their bodies are in isolated wells on the branch side, which keeps the threshold low
-* enough to switch at about 0.85 V of source at ss_cold.
+* enough to switch at about 0.85 V of source at ss_cold. The wells' junctions are linear
+* estimates at the operating bias, because the kit's pw2dn diode on these four nodes stops
+* every transient at its first step (timestep too small).
 Xsw_en tap en node_en node_en sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 70 ohm on a 1.3 k branch
-Xsw_en_well node_en vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=43 perim=26 $ estimate
+Csw_en_well node_en vdd 19f $ well junction, 43 um2 at 0.45 fF/um2
 Xr_en node_en gate vss sky130_fd_pr__res_high_po w=1 l=2.618 $ 1.23 k, with the switch 1.3 k
 Xsw2 tap drive2 node2 node2 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 110 ohm on 3 k
-Xsw2_well node2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22 $ estimate
+Csw2_well node2 vdd 13f $ well junction, 30 um2 at 0.45 fF/um2
 Xr2 node2 gate vss sky130_fd_pr__res_high_po w=1 l=7.726 $ 2.89 k, with the switch 3 k, 4 G_0
 Xsw1 tap drive1 node1 node1 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 210 ohm on 6 k
-Xsw1_well node1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20 perim=18 $ estimate
+Csw1_well node1 vdd 9f $ well junction, 20 um2 at 0.45 fF/um2
 Xr1 node1 gate vss sky130_fd_pr__res_high_po w=1 l=16.649 $ 5.79 k, with the switch 6 k, 2 G_0
 Xsw0 tap drive0 node0 node0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 430 ohm on 12 k
-Xsw0_well node0 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=14 perim=15 $ estimate
+Csw0_well node0 vdd 6f $ well junction, 14 um2 at 0.45 fF/um2
 Xr0 node0 gate vss sky130_fd_pr__res_high_po w=1 l=34.434 $ 11.57 k, with the switch 12 k, G_0
 
 * power-down pull-down

@@ -16,6 +16,13 @@ Xind_n port_n gate_n d2 d1 d0 en vbp vdd vss active_inductor
 Xcn_p port_p gate_n port_p vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=48.64 ps=60.8 $ half of Mind, two overlaps
 Xcn_n port_n gate_p port_n vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=48.64 ps=60.8 $ half of Mind, two overlaps
 
+* power-down park
+* With Mind off and the feed cut the port has no DC path left, so it drifted to 1.8 V at
+* ff_hot and forward-biased M1's well onto its drain. Tying each port to its own input in
+* power-down holds M1 at zero gate voltage and every core node at a defined level.
+Xpark_p port_p en inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, carries leakage only
+Xpark_n port_n en inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, carries leakage only
+
 * wire estimates
 * Plain capacitors stand for the routing until the pair is drawn and extracted.
 Cwire_port_p port_p vss 4f

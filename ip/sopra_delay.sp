@@ -9,6 +9,14 @@ Xcore inp inn drain_p drain_n d2 d1 d0 en vbp vdd vss apf_pair
 * The section inverts at low frequency, so each half drives the opposite pin.
 Xbuffer_p drain_n outp vbn vdd vss out_buffer
 Xbuffer_n drain_p outn vbn vdd vss out_buffer
+
+* output park
+* In power-down the followers' gates still sit at the driver's common mode through R1,
+* and at ff_hot they leaked 5.6 uA each from vdd. Pulling the outputs to vdd turns the
+* followers fully off.
+Xpark_p outp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to win against leakage
+Xpark_n outn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to win against leakage
+
 Cwire_outp outp vss 8f
 Cwire_outn outn vss 8f
 

@@ -15,4 +15,7 @@ Rsource_n srcn inn 50
 Iref_ideal mirror 0 20u
 Xmirror_in mirror mirror vbench vbench sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xmirror_out iref mirror vbench vbench sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The pin node has nothing but off devices in power-down, and without the route's own
+* capacitance the transient stalled there (timestep too small).
+Croute iref 0 0.5p
 .ends iref_feed
