@@ -4,9 +4,11 @@
 
 * all-pass transistor
 * M1 sits in its own p-well (deep n-well on vdd) with the body on its source, so its
-* threshold carries no body effect from the port. The well junction hangs on the port.
+* threshold carries no body effect from the port. The well junction hangs on the port. It is
+* a linear estimate at the operating bias, because the kit's pw2dn diode near zero bias
+* stops the supply-ramp transient at its first step.
 Xm1 out in port port sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6 ad=4.785 as=6.38 pd=34.74 ps=46.32 $ 0.6 mA at 18 uA/um, gm1 about 7 mS
-Xm1_well port vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=47 perim=28 $ M1 well, device plus 1 um enclosure
+Cm1_well port vdd 20f $ M1 well, 47 um2 with 1 um enclosure, pw2dn at 1.25 V reverse
 
 * balance resistor
 * R1 = 2/gm1 + 50 ohm of source. The optimum was found on the pair, since the load's finite
