@@ -4,12 +4,15 @@
 .include benches/lib/driver.sp
 .include benches/lib/seq.sp
 
-.param code=4
 Vdd vdd 0 {vdd}
 Vbench vbench 0 1.8
-Vd2 d2 0 {vdd*floor(code/4)}
-Vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vd0 d0 0 {vdd*(code-2*floor(code/2))}
+
+* code 4 until 320 ns, code 0 until 420 ns, then code 7
+* One transient carries all three codes, because a reset restarts the co-simulator
+* and Icarus cannot be loaded twice in one ngspice process.
+Vd2 d2 0 pwl(0 {vdd} 320n {vdd} 320.1n 0 420n 0 420.1n {vdd})
+Vd1 d1 0 pwl(0 0 420n 0 420.1n {vdd})
+Vd0 d0 0 pwl(0 0 420n 0 420.1n {vdd})
 
 Vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -19,12 +22,14 @@ Xseq clk rst_n wake en ready vdd 0 seq supply={vdd}
 Xdut inp inn outp outn d2 d1 d0 en iref vcm vdd 0 sopra_delay
 Xref iref vbench iref_feed
 
-* monocycle
-* First derivative of a Gaussian with sigma 200 ps, 50 mV differential peak at 300 ns,
-* well after ready. Its energy sits between 0.1 and 1.5 GHz.
+* monocycles
+* First derivative of a Gaussian with sigma 200 ps and a 50 mV differential peak, at 300,
+* 400 and 500 ns, well after ready. Its energy sits between 0.1 and 1.5 GHz.
+.param sigma=200p
+.func mono(t0) {41.2m*((time-t0)/sigma)*exp(-0.5*((time-t0)/sigma)^2)}
 Ecm cm 0 vcm 0 1
-Bsig_p srcp cm v = 41.2m*((time-300n)/200p)*exp(-0.5*((time-300n)/200p)^2)
-Bsig_n srcn cm v = -41.2m*((time-300n)/200p)*exp(-0.5*((time-300n)/200p)^2)
+Bsig_p srcp cm v = mono(300n) + mono(400n) + mono(500n)
+Bsig_n srcn cm v = -(mono(300n) + mono(400n) + mono(500n))
 Xdrv srcp srcn inp inn driver
 Cload_p outp 0 150f
 Cload_n outn 0 150f
@@ -32,13 +37,30 @@ Cload_n outn 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-foreach k 4 0 7
-  alterparam code=$k
-  reset
-  tran 5p 310n 290n 5p
-  let vin = v(srcp) - v(srcn)
-  let vout = v(outp) - v(outn)
-  wrdata pulse_code{$k}.txt vin vout
-end
+tran 5p 520n 290n 5p
+let vin = v(srcp) - v(srcn)
+let vout = v(outp) - v(outn)
+linearize vin vout
+set record = $curplot
+
+* one 20 ns window round each pulse, on the 5 ps grid from 290 ns
+setplot new
+let time = {$record}.time[0,4000]
+let vin = {$record}.vin[0,4000]
+let vout = {$record}.vout[0,4000]
+setscale time
+wrdata pulse_code4.txt vin vout
+setplot new
+let time = {$record}.time[20000,24000]
+let vin = {$record}.vin[20000,24000]
+let vout = {$record}.vout[20000,24000]
+setscale time
+wrdata pulse_code0.txt vin vout
+setplot new
+let time = {$record}.time[40000,44000]
+let vin = {$record}.vin[40000,44000]
+let vout = {$record}.vout[40000,44000]
+setscale time
+wrdata pulse_code7.txt vin vout
 .endc
 .end
