@@ -108,11 +108,23 @@ def test_settling_from_either_side(tmp_path, start, run):
     delay = settling(start)
     write_record(tmp_path / "wake.txt", 600 * NS, delay, alive(), ready_at=200 * NS)
     result = figures(wakeup(run, tmp_path))
-    assert list(result) == ["t_wake_ns", "t_ready_ns", "delay_final_ps"]
+    assert list(result) == ["t_wake_ns", "t_ready_ns", "ready_margin_ns", "delay_final_ps"]
     assert result["t_wake_ns"] == pytest.approx(expected_wake(delay), abs=0.05)
     assert 60 < result["t_wake_ns"] < 150
     assert result["t_ready_ns"] == pytest.approx(150.5, abs=0.01)
     assert result["delay_final_ps"] == pytest.approx(200, abs=0.5)
+
+
+@pytest.mark.parametrize("ready_at, late", [(300 * NS, False), (100 * NS, True)])
+def test_ready_after_settle(tmp_path, ready_at, late, run):
+    delay = settling()
+    write_record(tmp_path / "wake.txt", 600 * NS, delay, alive(), ready_at=ready_at)
+    result = run("wakeup", "--wake-ns", WAKE / NS, "--freq", FREQ, "--ready-after-settle", folder=tmp_path)
+    if late:
+        assert "before the delay settled" in fails(result)
+    else:
+        margin = figures(result)["ready_margin_ns"]
+        assert margin == pytest.approx(250.5 - expected_wake(delay), abs=0.05)
 
 
 def test_late_wander_is_caught(tmp_path, run):

@@ -1,0 +1,241 @@
+Design notes
+============
+
+These notes keep what the first transistor cut taught us: the device numbers behind the
+sizes, where the plan's budgets were off, and each design failure with its cause and fix.
+Every figure names its run. "devices", "headroom", "ac" and so on are benches of
+``signoff/sopra_delay.toml``, simulated on the schematic (no layout is extracted yet).
+
+The section
+-----------
+
+Each half is the all-pass of the referenced paper (Aghazadeh et al., "Tunable Wide-Band
+Second-Order All-Pass Filter-Based Time Delay Cell Using Active Inductor", eq. 3a, 14 and 16)
+with the 50 ohm source counted: R1 = 2/gm1 + 50 ohm, and the port sees the grounded active
+inductor in parallel with the devices' own capacitance. We use no MIM at the port, since
+Mind and its dummy already bring slightly more than Q = 1/sqrt(3) allows, which is also how the
+paper's tunable version works (its C_P is parasitic only).
+
+.. list-table:: Cut at tt (headroom and ac benches)
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Bias
+     - Why
+   * - M1
+     - nfet_01v8 33/0.15, nf 6, own p-well
+     - 0.53 mA, gm1 6.4 mS
+     - g_e = gm1/(1 + 50 gm1) = 4.8 mS
+   * - R1
+     - res_high_po 2 x 0.93
+     - 340 ohm
+     - balance, trimmed on the pair (hand value 330 ohm)
+   * - load
+     - pfet_01v8 150/0.5
+     - 0.58 mA on vbp
+     - r_out 11.6 kohm, 34 R1
+   * - Mind
+     - nfet_01v8 88/0.15, nf 16
+     - 1.55 mA, gm_i 17.8 mS
+     - k = gm_i/g_e = 3.7
+   * - rshift, feed
+     - 250 ohm, pfet_01v8 250/0.5
+     - 1.0 mA
+     - level shift of 0.24 V, see below
+   * - R_P bank
+     - 1.3, 3, 6 and 12 kohm branches
+     - no DC
+     - R_P from 1.06 to 1.55 kohm over the codes
+
+Device numbers
+--------------
+
+The devices bench measures nfet_01v8 (L = 0.15 um, W = 22 um in four fingers) at the density of
+the cut, 17.6 uA/um, with its drain at 0.8 V.
+
+.. list-table:: nfet_01v8 at 17.6 uA/um (devices bench)
+   :header-rows: 1
+
+   * - Corner
+     - VGS (V)
+     - gm/ID (1/V)
+     - gm per um (uS)
+     - Cgg (fF/mS)
+     - Cgd (fF/mS)
+     - Cdd (fF/mS)
+   * - tt
+     - 0.793
+     - 11.5
+     - 202
+     - 6.06
+     - 2.36
+     - 2.48
+   * - ss_cold
+     - 0.850
+     - 12.2
+     - 215
+     - 5.75
+     - 2.24
+     - 2.46
+   * - ff_hot
+     - 0.727
+     - 10.8
+     - 190
+     - 6.40
+     - 2.49
+     - 2.48
+
+Cdd holds Cgd as well, so the drain junction at this density is almost nothing (about 0.1 to
+0.2 fF/mS). Mind with its neutralising dummy puts Cdd + Cgd = 4.8 fF/mS on the port, where the
+plan assumed 7 fF/mS, so the plan overstated it by about 40%.
+
+Port and gate at tt, built up from the devices bench and the netlist:
+
+.. list-table:: Port and gate capacitance at tt (estimate from the devices bench, per half)
+   :header-rows: 1
+
+   * - Node
+     - Part
+     - fF
+   * - port
+     - Mind, Cdd at 17.8 mS
+     - 44
+   * - port
+     - neutralising dummy (about Mind's Cgd) and its junctions
+     - 46
+   * - port
+     - M1: Cgs to the input node (3.7 fF/mS at 6.4 mS) and its drain-to-well junction
+     - 27
+   * - port
+     - M1 well to deep n-well, 47 um2
+     - 20
+   * - port
+     - rshift end, power-down park switch, wire estimate
+     - 8
+   * - port
+     - total (the plan budgeted 115)
+     - about 145
+   * - gate
+     - Mind, Cgg at 17.8 mS
+     - 108
+   * - gate
+     - the other half's dummy, pull-down, bank ends, wire
+     - about 50
+   * - gate
+     - total (the plan budgeted 125)
+     - about 158
+
+For Q = 1/sqrt(3) the port may hold tau0 g_e / 6, about 130 fF with the 160 ps that the section
+gives at code 4, so the cut sits about 10% high. That shows as a slight rise of group delay
+towards 1.5 GHz at the low codes (doc/figures/response_tt.png), still well inside the rows.
+
+Headroom
+--------
+
+The plan took VT near 0.6 V at ss_cold and budgeted VGS_i + VGS1 at 1.40 V. In this kit
+nfet_01v8 at L = 0.15 um has a threshold of about 0.73 V at tt, and the headroom bench gives:
+
+.. list-table:: Stack of one half at code 4 (headroom bench)
+   :header-rows: 1
+
+   * - Corner
+     - VGS1 (V)
+     - VGS_i (V)
+     - Sum (V)
+     - Port (V)
+     - M1 drain (V)
+     - Load VSD (V)
+   * - tt
+     - 0.785
+     - 0.807
+     - 1.592
+     - 0.544
+     - 1.345
+     - 0.455
+   * - ss_cold
+     - 0.818
+     - 0.834
+     - 1.653
+     - 0.617
+     - 1.449
+     - 0.261
+   * - ff_hot
+     - 0.756
+     - 0.800
+     - 1.556
+     - 0.462
+     - 1.235
+     - 0.655
+
+So the plan's budget was 0.25 V (18%) short at ss_cold. Running both NMOS at lower density
+would have bought some of it back, but Q leaves no room for the extra capacitance. We moved
+the feed instead: the 1 mA feed enters between a fixed 250 ohm part of R_P and the bank, and
+flows back to the port through that part alone. The port then sits 0.24 V under Mind's gate,
+Mind stays saturated (VDS 0.54 V against VGS 0.81 V at tt), and the shift is the same at every
+code because the bank carries no DC. It also took the feed's 77 fF of drain junction off the
+port. The bias's replica half has the same shift (3 kohm at 1/12 of the current), so vcm still
+follows the self-bias point (the input offset is 13 to 16 mV over the corners).
+
+Bias tracking
+-------------
+
+The core currents come from a constant-gm cell on res_high_po in the bias block, so gm R of the
+core holds over corners while the absolute delay follows R C. The bias's own check put gm R
+of an M1-size device within -1.5% and +0.3% of tt. The vbp sources move by -25% at ss_cold and
++43% at ff_hot, which is what that tracking asks for.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first pair with ideal sources delayed 191 ps, then 249 ps with real PMOS, and at
+       ss_cold the loads went into triode (428 ps, 50% variation).
+     - VGS_i + VGS1 = 1.71 V at ss_cold; the plan's threshold was 0.2 V low.
+     - Level shift through a fixed part of R_P (see Headroom).
+   * - vcm was 0.25 V above the halves' self-bias point after the shift went in, and the
+       group delay at code 0 varied 31%.
+     - The bias's replica had no level shift, so R1 carried DC.
+     - The replica got the same shift, a 3 kohm resistor at 1/12 of the feed.
+   * - Every transient stopped at its first step (timestep too small), on nodes that moved
+       from run to run.
+     - The kit's pw2dn diode model (p-well to deep n-well) at the four switch wells, and near
+       zero bias on M1's and the buffers' wells, under the sign-off tool's ngspice settings.
+     - Those junctions are linear capacitors at their operating bias (0.45 fF/um2, measured on
+       the same diode at 1 V reverse). Their leakage, some pA, is left out.
+   * - Power-down current was 11.4 uA at ff_hot.
+     - The buffers' followers keep their gates at the driver's common mode through R1 and
+       leaked 5.6 uA each.
+     - Two small PMOS park the outputs at vdd in power-down: 0.21 uA.
+   * - Power-down transients at ff_hot stopped after en fell, and the port drifted to 1.8 V.
+     - With Mind off, the feed off and the bank open, the port had no DC path, and M1's well
+       (on the port) forward-biased onto its drain.
+     - A small PMOS ties each port to its own input in power-down, so M1 sits at zero gate
+       voltage and every core node is defined.
+   * - The pulse bench lost the sequencer after its second code.
+     - A reset restarts d_cosim, and Icarus cannot be loaded twice in one ngspice process.
+     - One transient carries all three codes, changed 80 ns before each pulse; the deck cuts
+       a 20 ns window round each pulse.
+   * - The power-down transient stalled on the iref pin.
+     - The pin has only off devices in power-down.
+     - The bench's route to the pin has 0.5 pF, as a real route would.
+
+Open
+----
+
+Supply rejection misses at ss_cold: 25.8 dB in sample 9 of the mismatch run, against 30 dB
+(tt and ff_hot hold, with least values 32.1 and 30.4 dB). Filtering the driver's common mode
+changed nothing, so the path is inside the macro: the supply moves the vbp currents of both
+halves, and mismatch turns that common-mode step into a differential one. A cascoded feed made
+it worse (23.5 dB) and loads at L = 1 um helped only to 28.2 dB while moving code 4 to 232 ps.
+The same mismatch gives a sigma of 8% on the code-4 delay (stretch row, 3%), because the
+all-pass balance gm1 R1 is steep: 30 ohm on R1 moves the code-4 delay by 20 ps.
+
+In power-down the held driver still sees the input-to-port park and Mind's leakage; that current
+comes from the driving stage, not vdd, so the power row does not read it.

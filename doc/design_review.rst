@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any transistor work, and the findings below were worked into it.
+Each row gives the failing case, its severity, the fix and the test or run that now covers it.
+"Seen" is the result of the sign-off run named in the README (schematic, no extracted layout
+yet). Two cases came from a second reading of the plan and are listed after the first eleven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and seen
+   * - 1
+     - The half was balanced for the 50 ohm source, but delay was to be measured pin to pin,
+       which gave 201 ps and 16% / 27.5% delay variation at codes 4 / 7.
+     - high
+     - Every delay and gain figure is taken from the source's open-circuit voltage
+       (v(srcp) - v(srcn)) to the output at the 150 fF loads.
+     - ac, delay4 and pulse benches read v(srcp) - v(srcn); tests/test_group_delay.py. The
+       planted fault r1_without_source (R1 = 2/gm1) is caught by gd_variation_code4.
+   * - 2
+     - Neutralisation doubles Cgd on the port and the gate. At k = 6 the port reached about
+       260 fF against 135 fF.
+     - high
+     - k = gm_i/g_e held near 3.7 (gm_i 17.8 mS, g_e 4.8 mS at tt); the port carries no MIM
+       at all, its capacitance is the devices' own.
+     - ac at every corner: gd_variation rows met. Port itemised in the design notes from the
+       devices bench (Mind 4.8 fF/mS with its dummy, against 7 fF/mS in the plan).
+   * - 3
+     - Delay budget did not follow from the table (L was 21.8 nH, the drain node and buffer
+       added 30 to 60 ps).
+     - high
+     - Sized on the whole macro, not the budget: code 4 lands at 207 ps at tt.
+     - ac: delay_code4 207 ps at tt, delay_span 1.57 or more at every corner.
+   * - 4
+     - Headroom: with body effect the stack needed 1.72 V at ss_cold.
+     - high
+     - M1 in an isolated p-well with its body on its source, as planned. That was not enough in
+       this kit (VGS_i + VGS1 = 1.65 V at ss_cold against 1.40 V planned), so a level shift was
+       added: the feed enters R_P's fixed part and holds the port 0.24 V under Mind's gate.
+     - headroom bench: load_vsd_v 0.26 V at ss_cold, 0.46 V at tt. ac met at ss_cold.
+   * - 5
+     - Series switch R_on at code 0 took the span to 1.39 at ss_cold.
+     - high
+     - Parallel bank: every branch has its own series switch, so no switch carries the bank.
+       Switch bodies sit in isolated wells to keep their threshold low.
+     - ac: delay_span 1.60 at ss_cold.
+   * - 6
+     - Switch capacitance by code made the delay non-monotonic.
+     - high
+     - Switches sit at the tap end of each branch, behind the 250 ohm fixed part, and their
+       channel capacitance is in every simulation.
+     - ac: delay_monotonic, smallest step 7.4 ps (ff_hot).
+   * - 7
+     - Power-down path input - R1 - M1 - port - R_P - pull-down drew about 0.33 mA a half.
+     - high
+     - The en branch and every code branch open in power-down. Each port is also tied to its own
+       input in power-down, so M1 sits at zero gate voltage.
+     - power at ff_hot with the driver held at its common mode: 0.21 uA. The planted fault for
+       this path is not made yet, because the held driver supplies that current, not vdd (see
+       the design notes).
+   * - 8
+     - Gate lines slewed from 20 uA alone took 250 ns.
+     - high
+     - The constant-gm cell's PMOS diode (220 uA) drives vbp directly.
+     - wakeup: t_wake_ns 37 to 42 ns over the corners.
+   * - 9
+     - A bench mirror on the macro's vdd counted 20 uA in power-down.
+     - medium
+     - The bench mirror runs on its own supply, vbench; idd_pd is vdd plus the iref pin.
+     - power bench (benches/lib/driver.sp, iref_feed).
+   * - 10
+     - ready rose during a supply ramp before the core had bias.
+     - medium
+     - rst_n comes from the power-on reset, released 50 ns after the ramp; t_ready_ns is printed
+       beside t_wake_ns, and a goal holds t_ready - t_wake at or above 0.
+     - startup (t_ready 225 ns after the ramp) and wakeup (t_ready 175 ns against t_wake
+       about 40 ns), goal ready_margin_ns.
+   * - 11
+     - A MIM Cn does not track Cgd over corners.
+     - medium
+     - Cn is a dummy nfet of half Mind's width, source and drain on one port, gate on the other
+       half's gate.
+     - ac at ss_cold and ff_hot: gain_ripple 1.3 dB and 2.1 dB.
+   * - 12
+     - A series R_P bank cannot have both its switch resistance and its capacitance at ss_cold.
+     - high
+     - Parallel branches of about 1.3, 3, 6 and 12 kohm (with their switches) after a 250 ohm
+       fixed part; switch capacitance is simulated.
+     - ac at ss_cold: span 1.60, smallest step 10.8 ps.
+   * - 13
+     - Mind alone nearly fills the port budget, and M1's isolated well is not in the
+       transistor model.
+     - high
+     - The well junction of M1 (47 um2) is on the port in every simulation. The port carries
+       no MIM, and k stays near 3.7.
+     - ac at every corner; itemised port in the design notes.
