@@ -18,3 +18,16 @@ signoff: cosim
 
 clean: cosim-clean
 	rm -rf build/signoff
+
+# operating-point and device figures for the design notes, at every corner
+.PHONY: characterise
+characterise:
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/sopra_delay.toml headroom --corner $$corner | head -n 1; \
+	  $(SIGNOFF) sim signoff/sopra_delay.toml devices --corner $$corner | head -n 1; \
+	done
+
+# datasheet curves from the last sign-off run
+.PHONY: figures
+figures:
+	$(PYTHON) doc/plots.py --run build/signoff/sopra_delay/spec --out doc/figures
