@@ -60,7 +60,7 @@ Delay against code
      - 198
      - 207
      - 224
-     - 241
+     - 240
      - 264
    * - ss_cold
      - 204
@@ -78,7 +78,7 @@ Delay against code
      - 170
      - 178
      - 192
-     - 207
+     - 206
      - 227
 
 The absolute delay follows R C of the kit, so only the typical corner holds 200 ps at code 4;

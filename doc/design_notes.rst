@@ -4,7 +4,9 @@ Design notes
 These notes keep what the first transistor cut taught us: the device numbers behind the
 sizes, where the plan's budgets were off, and each design failure with its cause and fix.
 Every figure names its run. "devices", "headroom", "ac" and so on are benches of
-``signoff/sopra_delay.toml``, simulated on the schematic (no layout is extracted yet).
+``signoff/sopra_delay.toml``, simulated on the schematic (no layout is extracted yet). No row
+reads devices or headroom, so sign-off does not run them; ``make characterise`` does, at every
+corner.
 
 The section
 -----------
@@ -16,7 +18,7 @@ inductor in parallel with the devices' own capacitance. We use no MIM at the por
 Mind and its dummy already bring slightly more than Q = 1/sqrt(3) allows, which is also how the
 paper's tunable version works (its C_P is parasitic only).
 
-.. list-table:: Cut at tt (headroom and ac benches)
+.. list-table:: Cut at tt (bias points from an operating point of the ac deck at tt)
    :header-rows: 1
 
    * - Device
