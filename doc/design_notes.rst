@@ -18,7 +18,7 @@ inductor in parallel with the devices' own capacitance. We use no MIM at the por
 Mind and its dummy already bring slightly more than Q = 1/sqrt(3) allows, which is also how the
 paper's tunable version works (its C_P is parasitic only).
 
-.. list-table:: Cut at tt (bias points from an operating point of the ac deck at tt)
+.. list-table:: Cut at tt (bias points from an operating point of the ac deck at tt, run by hand and not kept)
    :header-rows: 1
 
    * - Device
