@@ -228,6 +228,58 @@ Design failures
      - The pin has only off devices in power-down.
      - The bench's route to the pin has 0.5 pF, as a real route would.
 
+Crossings
+---------
+
+The ac, step and power benches were run once outside CI at four more corners (a scratch
+configuration, not kept): ff at 1.71 V and 85 C with low res and cap, ss at 1.71 V and -20 C
+with low res and cap, ff at 1.89 V and 85 C with high res and cap, and tt at 1.89 V and -20 C.
+
+.. list-table:: Crossings, schematic (ac, step and power benches)
+   :header-rows: 1
+
+   * - Crossing
+     - Code 4 (ps)
+     - Worst variation (%)
+     - Ripple (dB)
+     - Span
+     - Ringing (%)
+     - Power-down (uA)
+   * - ff, 1.71 V, 85 C, low R C
+     - 197
+     - 21.0
+     - 1.43
+     - 1.59
+     - 0.013
+     - 0.16
+   * - ss, 1.71 V, -20 C, low R C
+     - 214
+     - **25.2**
+     - 1.12
+     - 1.61
+     - 0.098
+     - 0.001
+   * - ff, 1.89 V, 85 C, high R C
+     - 215
+     - **30.4**
+     - **3.28**
+     - 1.57
+     - 0.021
+     - 0.21
+   * - tt, 1.89 V, -20 C
+     - 194
+     - 21.6
+     - 1.44
+     - 1.58
+     - 0.029
+     - 0.002
+
+Fast devices with high resistance is the bad pairing: gm follows 1/R as intended, so Q holds,
+but the section's natural frequency falls with R C and the low codes lose flatness at 1.5 GHz.
+Both misses are listed in the pending file. The next cut should pull code 0 and code 7 further
+inside (a slightly smaller k and a narrower bank), which the locked ss_cold corner, at 22.9%,
+also asks for.
+
 Open
 ----
 
