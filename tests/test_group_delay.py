@@ -1,7 +1,6 @@
 """measure/group_delay.py against the analytic delay of the Pade all-pass section."""
 
 import os
-import runpy
 import shutil
 import subprocess
 import sys
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 import group_delay  # noqa: E402
 import wrdata  # noqa: E402
+from conftest import fails, figures  # noqa: E402
 
 SCRIPT = ROOT / "measure" / "group_delay.py"
 GM = 4.6e-3
@@ -53,36 +53,12 @@ def write_codes(folder, sections, tilt_db=None):
 
 
 @pytest.fixture
-def run(monkeypatch, capsys):
-    """The script run in this process, which saves starting Python for every case."""
+def run(run_script):
     def call(*args, env_dir=None):
-        if env_dir is None:
-            monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-        else:
-            monkeypatch.setenv("SIGNOFF_DIR", str(env_dir))
-        monkeypatch.setattr(sys, "argv", [str(SCRIPT), *map(str, args)])
-        monkeypatch.chdir(ROOT)
-        code = 0
-        try:
-            runpy.run_path(str(SCRIPT), run_name="__main__")
-        except SystemExit as exit:
-            code = 0 if exit.code is None else exit.code
-        out, err = capsys.readouterr()
-        return subprocess.CompletedProcess(sys.argv, code, out, err)
+        return run_script(SCRIPT, *args, folder=env_dir)
     return call
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split(" = ") for line in result.stdout.splitlines()]
-    return {name: float(value) for name, value in pairs}
-
-
-def fails(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.strip()
-    return result.stderr
 
 
 NOMINAL = [dict(inductance=value * 1e-9) for value in (10, 11.4, 12.9, 14.5, 16, 17.8, 19.7, 21.7)]

@@ -1,7 +1,6 @@
 """measure/wake.py on sines with a known delay profile."""
 
 import os
-import runpy
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 import wrdata  # noqa: E402
+from conftest import fails, figures  # noqa: E402
 
 SCRIPT = ROOT / "measure" / "wake.py"
 FREQ = 1e9
@@ -61,36 +61,12 @@ def expected_wake(delay, end=600 * NS):
 
 
 @pytest.fixture
-def run(monkeypatch, capsys):
-    """The script run in this process, which saves starting Python for every case."""
+def run(run_script):
     def call(*args, folder=None):
-        if folder is None:
-            monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-        else:
-            monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        monkeypatch.setattr(sys, "argv", [str(SCRIPT), *map(str, args)])
-        monkeypatch.chdir(ROOT)
-        code = 0
-        try:
-            runpy.run_path(str(SCRIPT), run_name="__main__")
-        except SystemExit as exit:
-            code = 0 if exit.code is None else exit.code
-        out, err = capsys.readouterr()
-        return subprocess.CompletedProcess(sys.argv, code, out, err)
+        return run_script(SCRIPT, *args, folder=folder)
     return call
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split(" = ") for line in result.stdout.splitlines()]
-    return {name: float(value) for name, value in pairs}
-
-
-def fails(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.strip()
-    return result.stderr
 
 
 def wakeup(run, folder, freq=FREQ):
