@@ -108,7 +108,7 @@ Supply and wake-up
      - 0.21 uA
      - power
    * - wake-up to 5% of the final delay
-     - 37 to 42 ns
+     - 37 to 38 ns
      - wakeup
    * - ready after wake (SETTLE_CYCLES = 15 at 100 MHz)
      - 175 ns

@@ -68,7 +68,7 @@ yet). Two cases came from a second reading of the plan and are listed after the 
      - Gate lines slewed from 20 uA alone took 250 ns.
      - high
      - The constant-gm cell's PMOS diode (220 uA) drives vbp directly.
-     - wakeup: t_wake_ns 37 to 42 ns over the corners.
+     - wakeup: t_wake_ns 37 to 38 ns over the corners.
    * - 9
      - A bench mirror on the macro's vdd counted 20 uA in power-down.
      - medium
@@ -78,9 +78,10 @@ yet). Two cases came from a second reading of the plan and are listed after the 
      - ready rose during a supply ramp before the core had bias.
      - medium
      - rst_n comes from the power-on reset, released 50 ns after the ramp; t_ready_ns is printed
-       beside t_wake_ns, and a goal holds t_ready - t_wake at or above 0.
+       beside t_wake_ns with their margin, and the wakeup measurement refuses a ready that
+       rises before the delay has settled (sign-off goals read only row figures).
      - startup (t_ready 225 ns after the ramp) and wakeup (t_ready 175 ns against t_wake
-       about 40 ns), goal ready_margin_ns.
+       37 to 38 ns), at every corner.
    * - 11
      - A MIM Cn does not track Cgd over corners.
      - medium
