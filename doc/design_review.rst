@@ -78,10 +78,10 @@ yet). Two cases came from a second reading of the plan and are listed after the 
      - ready rose during a supply ramp before the core had bias.
      - medium
      - rst_n comes from the power-on reset, released 50 ns after the ramp; t_ready_ns is printed
-       beside t_wake_ns with their margin, and the wakeup measurement refuses a ready that
-       rises before the delay has settled (sign-off goals read only row figures).
+       beside t_wake_ns, and the project's own row ready_after_settle holds their difference
+       at or above 0.
      - startup (t_ready 225 ns after the ramp) and wakeup (t_ready 175 ns against t_wake
-       37 to 38 ns), at every corner.
+       37 to 38 ns), at every corner; row ready_after_settle.
    * - 11
      - A MIM Cn does not track Cgd over corners.
      - medium

@@ -83,7 +83,7 @@ class Record:
         return times[0]
 
 
-def wakeup(run, wake, freq, ready_after_settle=False):
+def wakeup(run, wake, freq):
     record = Record(run / "wake.txt", freq)
     if not record.time[0] <= wake < record.end - TAIL:
         raise InputError(f"wake time {wake / NS:g} ns is not inside the record")
@@ -107,10 +107,6 @@ def wakeup(run, wake, freq, ready_after_settle=False):
 
     settle = (outside.max() - wake) / NS
     ready = (record.ready_time(wake) - wake) / NS
-
-    # ready is only worth having if the delay has settled by then
-    if ready_after_settle and ready < settle:
-        raise InputError(f"ready rose at {ready:.4g} ns, {settle - ready:.4g} ns before the delay settled")
     return [
         ("t_wake_ns", settle),
         ("t_ready_ns", ready),
@@ -134,7 +130,7 @@ def startup(run, ramp_end, freq):
 def measure(args):
     run = wrdata.run_dir(args)
     if args.bench == "wakeup":
-        return wakeup(run, args.wake_ns * NS, args.freq, args.ready_after_settle)
+        return wakeup(run, args.wake_ns * NS, args.freq)
     return startup(run, args.ramp_end_ns * NS, args.freq)
 
 
@@ -145,8 +141,6 @@ if __name__ == "__main__":
     bench = benches.add_parser("wakeup", help="wake.txt")
     bench.add_argument("--wake-ns", type=float, required=True)
     bench.add_argument("--freq", type=float, required=True)
-    bench.add_argument("--ready-after-settle", action="store_true",
-                       help="fail when ready rises before the delay has settled")
     wrdata.add_dir(bench, inner=True)
     bench = benches.add_parser("startup", help="startup.txt")
     bench.add_argument("--ramp-end-ns", type=float, required=True)

@@ -91,16 +91,14 @@ def test_settling_from_either_side(tmp_path, start, run):
     assert result["delay_final_ps"] == pytest.approx(200, abs=0.5)
 
 
-@pytest.mark.parametrize("ready_at, late", [(300 * NS, False), (100 * NS, True)])
-def test_ready_after_settle(tmp_path, ready_at, late, run):
+@pytest.mark.parametrize("ready_at", [300 * NS, 100 * NS])
+def test_ready_margin_either_sign(tmp_path, ready_at, run):
     delay = settling()
     write_record(tmp_path / "wake.txt", 600 * NS, delay, alive(), ready_at=ready_at)
-    result = run("wakeup", "--wake-ns", WAKE / NS, "--freq", FREQ, "--ready-after-settle", folder=tmp_path)
-    if late:
-        assert "before the delay settled" in fails(result)
-    else:
-        margin = figures(result)["ready_margin_ns"]
-        assert margin == pytest.approx(250.5 - expected_wake(delay), abs=0.05)
+    result = figures(wakeup(run, tmp_path))
+    expected = (ready_at - WAKE) / NS + 0.5 - expected_wake(delay)
+    assert result["ready_margin_ns"] == pytest.approx(expected, abs=0.05)
+    assert (result["ready_margin_ns"] > 0) == (ready_at > 200 * NS)
 
 
 def test_late_wander_is_caught(tmp_path, run):

@@ -47,6 +47,7 @@ at 1.89 V and 85 C) unless the row names its corner.
 | pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.997 | ff_hot | schematic, pulse |
 | ringing after steps | at most 1% | 0.10% | ss_cold | schematic, step |
 | delay error after a supply ramp | at most 5% | below 1e-9 % | every corner | schematic, startup |
+| ready after the delay settles (project row) | at least 0 ns | 137 ns | worst corner | schematic, wakeup |
 | model against transistors | at most 5% | not built | | |
 | sequencer bench, reset test, flow slack and routing | | not built | | |
 | stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 8.2%, missed | tt | schematic, delay4 |
