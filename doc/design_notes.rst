@@ -183,8 +183,10 @@ Bias tracking
 -------------
 
 The core currents come from a constant-gm cell on res_high_po in the bias block, so gm R of the
-core holds over corners while the absolute delay follows R C. The bias's own check put gm R
-of an M1-size device within -1.5% and +0.3% of tt. The vbp sources move by -25% at ss_cold and
+core holds over corners while the absolute delay follows R C. A scratch deck of the bias
+block alone (run by hand while it was designed, not kept) put gm R of an M1-size device
+within -1.5% and +0.3% of tt; a single narrow 2.2 um finger drifted +5.5% at ff_hot, so
+devices that must track keep fingers of 5 um or more. The vbp sources move by -25% at ss_cold and
 +43% at ff_hot, which is what that tracking asks for.
 
 Design failures
