@@ -31,8 +31,6 @@ Cload_p outp 0 150f
 Cload_n outn 0 150f
 
 .control
-alterparam code=4
-reset
 tran 100p 300n
 meas tran idd_on avg i(vdd) from=150n to=290n
 let idd_on_ma = -1000 * idd_on

@@ -44,23 +44,20 @@ linearize vin vout
 set record = $curplot
 
 * one 20 ns window round each pulse, on the 5 ps grid from 290 ns
-setplot new
-let time = {$record}.time[0,4000]
-let vin = {$record}.vin[0,4000]
-let vout = {$record}.vout[0,4000]
-setscale time
-wrdata pulse_code4.txt vin vout
-setplot new
-let time = {$record}.time[20000,24000]
-let vin = {$record}.vin[20000,24000]
-let vout = {$record}.vout[20000,24000]
-setscale time
-wrdata pulse_code0.txt vin vout
-setplot new
-let time = {$record}.time[40000,44000]
-let vin = {$record}.vin[40000,44000]
-let vout = {$record}.vout[40000,44000]
-setscale time
-wrdata pulse_code7.txt vin vout
+let window = 0
+foreach code 4 0 7
+  let first = 20000 * window
+  let last = first + 4000
+  let window = window + 1
+  set first = $&first
+  set last = $&last
+  setplot new
+  let time = {$record}.time[$first,$last]
+  let vin = {$record}.vin[$first,$last]
+  let vout = {$record}.vout[$first,$last]
+  setscale time
+  wrdata pulse_code{$code}.txt vin vout
+  setplot $record
+end
 .endc
 .end
