@@ -1,26 +1,17 @@
 * sopra-delay ac: group delay and gain at the eight codes
-.include ip/apf_pair.sp
-.include ip/sopra_delay.sp
-.include benches/lib/driver.sp
+.include benches/lib/fixture.sp
 
 .param code=4
 Vdd vdd 0 {vdd}
-Vbench vbench 0 1.8
 Ven en 0 {vdd}
 Vd2 d2 0 {vdd*floor(code/4)}
 Vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vd0 d0 0 {vdd*(code-2*floor(code/2))}
 
-Xdut inp inn outp outn d2 d1 d0 en iref vcm vdd 0 sopra_delay
-Xref iref vbench iref_feed
-
 * source around the replica common mode
 Ecm cm 0 vcm 0 1
 Vsig_p srcp cm dc 0 ac 0.5
 Vsig_n srcn cm dc 0 ac 0.5 180
-Xdrv srcp srcn inp inn driver
-Cload_p outp 0 150f
-Cload_n outn 0 150f
 
 .control
 set wr_singlescale

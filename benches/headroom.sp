@@ -1,24 +1,15 @@
 * sopra-delay headroom: stack voltages of one half at code 4
-.include ip/apf_pair.sp
-.include ip/sopra_delay.sp
-.include benches/lib/driver.sp
+.include benches/lib/fixture.sp
 
 Vdd vdd 0 {vdd}
-Vbench vbench 0 1.8
 Ven en 0 {vdd}
 Vd2 d2 0 {vdd}
 Vd1 d1 0 0
 Vd0 d0 0 0
 
-Xdut inp inn outp outn d2 d1 d0 en iref vcm vdd 0 sopra_delay
-Xref iref vbench iref_feed
-
 Ecm cm 0 vcm 0 1
 Vsig_p srcp cm 0
 Vsig_n srcn cm 0
-Xdrv srcp srcn inp inn driver
-Cload_p outp 0 150f
-Cload_n outn 0 150f
 
 .control
 op

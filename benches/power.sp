@@ -1,19 +1,12 @@
 * sopra-delay power: supply current enabled at code 4, power-down current at codes 0 and 7
-.include ip/apf_pair.sp
-.include ip/sopra_delay.sp
-.include benches/lib/driver.sp
+.include benches/lib/fixture.sp
 
 .param code=4
 Vdd vdd 0 {vdd}
-Vbench vbench 0 1.8
 Ven en 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 Vd2 d2 0 {vdd*floor(code/4)}
 Vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vd0 d0 0 {vdd*(code-2*floor(code/2))}
-
-Xdut inp inn outp outn d2 d1 d0 en iref_pin vcm vdd 0 sopra_delay
-Viref_meter iref iref_pin 0
-Xref iref vbench iref_feed
 
 * driver common mode
 * The driving stage holds its operating common mode through power-down, so vcm is
@@ -26,9 +19,6 @@ Chold cm_held 0 1n
 Ecm cm 0 cm_held 0 1
 Vsig_p srcp cm 0
 Vsig_n srcn cm 0
-Xdrv srcp srcn inp inn driver
-Cload_p outp 0 150f
-Cload_n outn 0 150f
 
 .control
 tran 100p 300n

@@ -1,11 +1,8 @@
 * sopra-delay pulse: woken by the sequencer, then a Gaussian monocycle at codes 4, 0 and 7
-.include ip/apf_pair.sp
-.include ip/sopra_delay.sp
-.include benches/lib/driver.sp
+.include benches/lib/fixture.sp
 .include benches/lib/seq.sp
 
 Vdd vdd 0 {vdd}
-Vbench vbench 0 1.8
 
 * code 4 until 320 ns, code 0 until 420 ns, then code 7
 * One transient carries all three codes, because a reset restarts the co-simulator
@@ -19,9 +16,6 @@ Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Vwake wake 0 pwl(0 0 50n 0 50.1n {vdd})
 Xseq clk rst_n wake en ready vdd 0 seq supply={vdd}
 
-Xdut inp inn outp outn d2 d1 d0 en iref vcm vdd 0 sopra_delay
-Xref iref vbench iref_feed
-
 * monocycles
 * First derivative of a Gaussian with sigma 200 ps and a 50 mV differential peak, at 300,
 * 400 and 500 ns, well after ready. Its energy sits between 0.1 and 1.5 GHz.
@@ -30,9 +24,6 @@ Xref iref vbench iref_feed
 Ecm cm 0 vcm 0 1
 Bsig_p srcp cm v = mono(300n) + mono(400n) + mono(500n)
 Bsig_n srcn cm v = -(mono(300n) + mono(400n) + mono(500n))
-Xdrv srcp srcn inp inn driver
-Cload_p outp 0 150f
-Cload_n outn 0 150f
 
 .control
 set wr_singlescale

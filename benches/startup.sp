@@ -1,11 +1,8 @@
 * sopra-delay startup: supply ramped in 1 us with the wake request held
-.include ip/apf_pair.sp
-.include ip/sopra_delay.sp
-.include benches/lib/driver.sp
+.include benches/lib/fixture.sp
 .include benches/lib/seq.sp
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
-Vbench vbench 0 1.8
 Vd2 d2 0 pwl(0 0 1u {vdd})
 Vd1 d1 0 0
 Vd0 d0 0 0
@@ -16,15 +13,9 @@ Vrst rst_n 0 pwl(0 0 1.05u 0 1.0501u {vdd})
 Vwake wake 0 pwl(0 0 1u {vdd})
 Xseq clk rst_n wake en ready vdd 0 seq supply={vdd}
 
-Xdut inp inn outp outn d2 d1 d0 en iref vcm vdd 0 sopra_delay
-Xref iref vbench iref_feed
-
 Ecm cm 0 vcm 0 1
 Vsig_p srcp cm sin(0 25m 1g)
 Vsig_n srcn cm sin(0 -25m 1g)
-Xdrv srcp srcn inp inn driver
-Cload_p outp 0 150f
-Cload_n outn 0 150f
 
 .control
 set wr_singlescale

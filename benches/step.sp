@@ -1,26 +1,17 @@
 * sopra-delay step: ringing after differential and common-mode steps, codes 0 and 7
-.include ip/apf_pair.sp
-.include ip/sopra_delay.sp
-.include benches/lib/driver.sp
+.include benches/lib/fixture.sp
 
 .param code=0
 Vdd vdd 0 {vdd}
-Vbench vbench 0 1.8
 Ven en 0 {vdd}
 Vd2 d2 0 {vdd*floor(code/4)}
 Vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vd0 d0 0 {vdd*(code-2*floor(code/2))}
 
-Xdut inp inn outp outn d2 d1 d0 en iref vcm vdd 0 sopra_delay
-Xref iref vbench iref_feed
-
 * 50 mV differential step at 20 ns, 50 mV common-mode step at 40 ns, 30 ps edges
 Ecm cm 0 vcm 0 1
 Vsig_p srcp cm pwl(0 0 20n 0 20.03n 25m 40n 25m 40.03n 75m)
 Vsig_n srcn cm pwl(0 0 20n 0 20.03n -25m 40n -25m 40.03n 25m)
-Xdrv srcp srcn inp inn driver
-Cload_p outp 0 150f
-Cload_n outn 0 150f
 
 .control
 foreach k 0 7

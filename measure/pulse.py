@@ -56,6 +56,7 @@ def measure(args):
         ("fidelity", min(fidelity.values())),
         ("delay_code0_ps", delay[0] * 1e12),
         ("delay_code7_ps", delay[7] * 1e12),
+        ("span", delay[7] / delay[0]),
         ("fidelity_code0", fidelity[0]),
         ("fidelity_code4", fidelity[4]),
         ("fidelity_code7", fidelity[7]),

@@ -65,12 +65,13 @@ def run(run_script):
 def test_delayed_copies(tmp_path, run):
     write_codes(tmp_path, {0: copy(140.125 * PS), 4: copy(200.375 * PS, gain=0.3), 7: copy(271.625 * PS)})
     result = figures(run(tmp_path))
-    assert list(result) == ["delay_ps", "fidelity", "delay_code0_ps", "delay_code7_ps",
+    assert list(result) == ["delay_ps", "fidelity", "delay_code0_ps", "delay_code7_ps", "span",
                             "fidelity_code0", "fidelity_code4", "fidelity_code7"]
     # a quarter of the 0.5 ps grid off, so a peak taken without interpolation misses
     assert result["delay_ps"] == pytest.approx(200.375, abs=0.05)
     assert result["delay_code0_ps"] == pytest.approx(140.125, abs=0.05)
     assert result["delay_code7_ps"] == pytest.approx(271.625, abs=0.05)
+    assert result["span"] == pytest.approx(271.625 / 140.125, abs=1e-3)
     for code in (0, 4, 7):
         assert result[f"fidelity_code{code}"] == pytest.approx(1, abs=1e-3)
     assert result["fidelity"] == min(result[f"fidelity_code{code}"] for code in (0, 4, 7))
