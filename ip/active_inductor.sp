@@ -1,6 +1,6 @@
 * sopra-delay grounded active inductor: Mind, level-shift resistor, feed and switched R_P bank
 
-.subckt active_inductor port gate d2 d1 d0 en vbp vdd vss
+.subckt active_inductor port gate d2 d1 d0 en vbp trim vdd vss
 
 * inductor transistor
 Xind port gate vss vss sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=16 ad=12.76 as=14.35 pd=92.64 ps=104.2 $ 1.6 mA at 18 uA/um, gm_i about 19 mS
@@ -10,7 +10,8 @@ Xind port gate vss vss sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=16 ad=12.76 as=14.
 * the port 0.25 V under the gate. The bank carries no DC, so the shift is the same at every
 * code, and M1's drain gains the headroom that two stacked thresholds otherwise take.
 Xrshift port tap vss sky130_fd_pr__res_high_po w=3 l=1.14 $ 250 ohm, fixed part of R_P
-Xfeed tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5 $ 1.0 mA at 4 uA/um on vbp
+Xfeed tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=209.8 ps=231 $ 0.8 mA at 4 uA/um on vbp
+Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ 0.2 mA with trim at vbp, the servo's share of the feed
 
 * R_P bank
 * Parallel branches from tap to gate, each with a series switch, so no switch carries the

@@ -1,13 +1,13 @@
 * sopra-delay all-pass pair: two halves, two active inductors, Cgd neutralisation
 
-.subckt apf_pair inp inn outp outn d2 d1 d0 en vbp vdd vss
+.subckt apf_pair inp inn outp outn d2 d1 d0 en vbp trim_p trim_n vdd vss
 
 * halves
 * outp and outn here are the drains of M1 on the p and n sides, before the buffers.
 Xhalf_p inp outp port_p vbp vdd vss apf_half
 Xhalf_n inn outn port_n vbp vdd vss apf_half
-Xind_p port_p gate_p d2 d1 d0 en vbp vdd vss active_inductor
-Xind_n port_n gate_n d2 d1 d0 en vbp vdd vss active_inductor
+Xind_p port_p gate_p d2 d1 d0 en vbp trim_p vdd vss active_inductor
+Xind_n port_n gate_n d2 d1 d0 en vbp trim_n vdd vss active_inductor
 
 * neutralisation
 * A dummy of half Mind's width with source and drain on one port and its gate on the other

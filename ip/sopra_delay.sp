@@ -3,7 +3,7 @@
 .subckt sopra_delay inp inn outp outn d2 d1 d0 en iref vcm vdd vss
 
 Xbias iref en vbp vbn vcm vdd vss bias
-Xcore inp inn drain_p drain_n d2 d1 d0 en vbp vdd vss apf_pair
+Xcore inp inn drain_p drain_n d2 d1 d0 en vbp vbp vbp vdd vss apf_pair
 
 * buffers
 * The section inverts at low frequency, so each half drives the opposite pin.
