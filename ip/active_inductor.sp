@@ -18,23 +18,19 @@ Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=
 * switch carries the whole bank. A set code bit opens its branch:
 * R_P(code) = rshift + 1/(G_en + (7 - code) G_0). The nfet halves sit in isolated wells on
 * the branch side, which keeps their threshold low at about 0.85 V of source at ss_cold.
-* The well junctions are linear estimates at the operating bias, because the kit's pw2dn
+* The well junctions come from the extraction (layout/junctions.py), since the kit's pw2dn
 * diode on these nodes stops every transient at its first step (timestep too small).
 Xsw_en tap en node_en node_en sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ isolated well
 Xswp_en tap en_b node_en vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ pfet half of the gate
-Csw_en_well node_en vdd 19.6f $ well junction estimate
 Xr_en node_en gate vss sky130_fd_pr__res_high_po_0p69 l=1.495 $ G_en
 Xsw_2 tap drive2 node_2 node_2 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ isolated well
 Xswp_2 tap drive2_b node_2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pfet half of the gate
-Csw_2_well node_2 vdd 13.1f $ well junction estimate
 Xr_2 node_2 gate vss sky130_fd_pr__res_high_po_0p69 l=5.02 $ 4 G_0
 Xsw_1 tap drive1 node_1 node_1 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ isolated well
 Xswp_1 tap drive1_b node_1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pfet half of the gate
-Csw_1_well node_1 vdd 6.5f $ well junction estimate
 Xr_1 node_1 gate vss sky130_fd_pr__res_high_po_0p69 l=11.177 $ 2 G_0
 Xsw_0 tap drive0 node_0 node_0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ isolated well
 Xswp_0 tap drive0_b node_0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pfet half of the gate
-Csw_0_well node_0 vdd 3.3f $ well junction estimate
 Xr_0 node_0 gate vss sky130_fd_pr__res_high_po_0p69 l=23.45 $ G_0
 
 * power-down pull-down

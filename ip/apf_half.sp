@@ -4,11 +4,10 @@
 
 * all-pass transistor
 * M1 sits in its own p-well (deep n-well on vdd) with the body on its source, so its
-* threshold carries no body effect from the port. The well junction hangs on the port. It is
-* a linear estimate at the operating bias, because the kit's pw2dn diode near zero bias
-* stops the supply-ramp transient at its first step.
+* threshold carries no body effect from the port. The well junction hangs on the port and
+* comes from the extraction (layout/junctions.py), not from this file, because LVS takes kit
+* devices only and the kit's pw2dn diode stops the supply-ramp transient at its first step.
 Xm1 out in port port sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6 ad=4.785 as=6.38 pd=34.74 ps=46.32 $ gm1 about 6.4 mS at tt
-Cm1_well port vdd 32f $ two wells for ABBA, pw2dn at 1.1 V reverse
 
 * balance resistor
 * R1 = 2/gm1 + 50 ohm of source, trimmed on the pair because the load's output

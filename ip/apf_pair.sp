@@ -23,15 +23,4 @@ Xcn_n port_n gate_p port_n vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 
 Xpark_p port_p en inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, carries leakage only
 Xpark_n port_n en inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, carries leakage only
 
-* wire estimates
-* Plain capacitors stand for the routing until the pair is drawn and extracted.
-Cwire_port_p port_p vss 4f
-Cwire_port_n port_n vss 4f
-Cwire_gate_p gate_p vss 3f
-Cwire_gate_n gate_n vss 3f
-Cwire_out_p outp vss 6f
-Cwire_out_n outn vss 6f
-Cwire_cross_p port_p gate_n 1f
-Cwire_cross_n port_n gate_p 1f
-
 .ends apf_pair
