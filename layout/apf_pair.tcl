@@ -1,0 +1,784 @@
+# apf_pair core layout, drawn from the kit's device generators
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out_gds apf_pair.gds
+if {[info exists ::env(APF_PAIR_GDS)]} {set out_gds $::env(APF_PAIR_GDS)}
+
+# grid and clearances (um)
+set col_pitch 0.8
+set track_pitch 0.8
+set pad 0.4
+set slot_gap 1.4
+set well_gap 1.5
+set dnwell_clear 5.2
+set channel_margin 3.0
+
+proc on_grid {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc um {v} {return [format %.3fum [on_grid $v]]}
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# ---------------------------------------------------------------- netlist
+
+proc read_spice {files} {
+    set subckts [dict create]
+    foreach file $files {
+        set handle [open $file]
+        set lines {}
+        foreach line [split [read $handle] \n] {
+            set line [string trim [regsub {\$.*$} $line {}]]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            if {[string index $line 0] eq "+"} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        close $handle
+        set current ""
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            switch -glob -- [lindex $words 0] {
+                .subckt {
+                    set current [lindex $words 1]
+                    dict set subckts $current ports [lrange $words 2 end]
+                    dict set subckts $current elements {}
+                }
+                .ends {set current ""}
+                .* {}
+                x* {
+                    if {$current eq ""} continue
+                    set nodes {}
+                    set params [dict create]
+                    set model ""
+                    foreach word [lrange $words 1 end] {
+                        if {[string first = $word] > 0} {
+                            lassign [split $word =] key value
+                            dict set params $key $value
+                        } elseif {$model eq ""} {
+                            lappend nodes $word
+                        }
+                    }
+                    # the model is the last bare word before the parameters
+                    set model [lindex $nodes end]
+                    set nodes [lrange $nodes 0 end-1]
+                    dict with subckts $current {
+                        lappend elements [list [lindex $words 0] $model $nodes $params]
+                    }
+                }
+                default {
+                    if {$current ne ""} {
+                        error "[lindex $words 0] in $current is not a kit device; LVS takes kit devices only"
+                    }
+                }
+            }
+        }
+    }
+    return $subckts
+}
+
+proc flatten {subckts cell prefix netmap} {
+    set devices {}
+    foreach element [dict get $subckts $cell elements] {
+        lassign $element name model nodes params
+        set mapped {}
+        foreach node $nodes {
+            if {[dict exists $netmap $node]} {
+                lappend mapped [dict get $netmap $node]
+            } else {
+                lappend mapped "$prefix$node"
+            }
+        }
+        if {[dict exists $subckts $model]} {
+            set inner [dict create]
+            foreach port [dict get $subckts $model ports] net $mapped {
+                dict set inner $port $net
+            }
+            lappend devices {*}[flatten $subckts $model "$prefix${name}_" $inner]
+        } elseif {[string match sky130_fd_pr__* $model]} {
+            lappend devices [list "$prefix$name" $model $mapped $params]
+        } else {
+            error "unknown model $model for $prefix$name"
+        }
+    }
+    return $devices
+}
+
+set subckts [read_spice [list $root/ip/apf_half.sp $root/ip/active_inductor.sp $root/ip/apf_pair.sp]]
+set top_ports [dict get $subckts apf_pair ports]
+set netmap [dict create]
+foreach port $top_ports {dict set netmap $port $port}
+foreach element [dict get $subckts apf_pair elements] {
+    foreach node [lindex $element 2] {
+        if {![dict exists $netmap $node]} {dict set netmap $node $node}
+    }
+}
+set flat [flatten $subckts apf_pair "" $netmap]
+
+# ---------------------------------------------------------------- parts
+
+# Matched devices are split into two finger groups for ABBA placement.
+set split_patterns {xhalf_*_xm1 xind_*_xind xcn_*}
+
+set parts [dict create]
+foreach device $flat {
+    lassign $device name model nodes params
+    set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+    set pieces 1
+    foreach pattern $split_patterns {
+        if {[string match $pattern $name] && $nf % 2 == 0} {set pieces 2}
+    }
+    for {set k 0} {$k < $pieces} {incr k} {
+        set part_params $params
+        if {$pieces == 2} {
+            set part_name "${name}_[lindex {a b} $k]"
+            dict set part_params nf [expr {$nf / 2}]
+            dict set part_params w [expr {[dict get $params w] / 2.0}]
+        } else {
+            set part_name $name
+        }
+        dict set parts $part_name [dict create model $model nodes $nodes params $part_params]
+    }
+}
+
+# ---------------------------------------------------------------- generated cells
+
+proc read_mag {file} {
+    set layers [dict create]
+    set handle [open $file]
+    set layer ""
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict set layers fixed_bbox [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $handle
+    return $layers
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc kind_of {model} {
+    switch -glob -- $model {
+        sky130_fd_pr__nfet_* {return nmos}
+        sky130_fd_pr__pfet_* {return pmos}
+        sky130_fd_pr__res_high_po_* {return res}
+        sky130_fd_pr__cap_mim_m3_1 {return mim}
+    }
+    error "no generator for $model"
+}
+
+load probe
+set generated [dict create]
+set cell_of [dict create]
+dict for {name part} $parts {
+    set model [dict get $part model]
+    set params [dict get $part params]
+    set kind [kind_of $model]
+    set gen [sky130::${model}_defaults]
+    switch $kind {
+        nmos - pmos {
+            set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+            dict set gen nf $nf
+            dict set gen w [expr {[dict get $params w] / $nf}]
+            dict set gen l [dict get $params l]
+            dict set gen topc 1
+            dict set gen botc 0
+            dict set gen viagt 100
+        }
+        res {
+            dict set gen l [dict get $params l]
+            dict set gen viagt 100
+        }
+        mim {
+            dict set gen w [dict get $params w]
+            dict set gen l [dict get $params l]
+        }
+    }
+    set key [list $model $gen]
+    if {![dict exists $generated $key]} {
+        box 0 0 0 0
+        magic::gencell sky130::$model probe_inst {*}$gen
+        select cell probe_inst
+        set def [instance list celldef]
+        delete
+        dict set generated $key $def
+    }
+    dict set cell_of $name [dict get $generated $key]
+}
+select clear
+foreach def [lsort -unique [dict values $cell_of]] {
+    writeall force $def
+}
+set geometry [dict create]
+foreach def [lsort -unique [dict values $cell_of]] {
+    dict set geometry $def [read_mag $def.mag]
+}
+
+# ---------------------------------------------------------------- terminals
+
+# Each terminal is a bar (layer, y range) that spans its slot, plus the shapes that tie it
+# to the device; a riser column is later chosen anywhere along the bar.
+proc device_terminals {kind nodes layers} {
+    global pad
+    set terms {}
+    set hookups {}
+    set lo_x {}
+    switch $kind {
+        nmos - pmos {
+            lassign $nodes drain gate source body
+            set diffc [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
+            set stripes [lsort -real -index 0 [lmap r [dict get $layers $diffc] {
+                lassign $r a b c d
+                list [expr {($a + $c) / 2.0}] [expr {$b - 0.03}] [expr {$d + 0.03}]
+            }]]
+            set top [tcl::mathfunc::min {*}[lmap s $stripes {lindex $s 2}]]
+            set y_drain [expr {$top - 0.3}]
+            set y_source [expr {$y_drain - 0.6}]
+            # Short fingers can't hold both bars, so the source stripes run on in metal1
+            # below the diffusion; that needs the gate contacts all on top.
+            set pads [dict get $layers polycont]
+            set low_pads [lmap r $pads {if {[lindex $r 3] > 0} continue; set r}]
+            set k 0
+            foreach stripe $stripes {
+                lassign $stripe x sy1 sy2
+                if {$k % 2 == 0} {
+                    if {$y_source - 0.16 < $sy1} {
+                        if {$low_pads ne {}} {error "fingers too short for two bars with gate contacts below"}
+                        lappend hookups [list metal1 [expr {$x - 0.115}] [expr {$y_source - 0.16}] [expr {$x + 0.115}] $sy2]
+                    }
+                    lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y_source - 0.16}] [expr {$x + 0.13}] [expr {$y_source + 0.16}]]
+                } else {
+                    lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y_drain - 0.16}] [expr {$x + 0.13}] [expr {$y_drain + 0.16}]]
+                }
+                incr k
+            }
+            lappend terms [list $drain metal2 [expr {$y_drain - $pad / 2}] [expr {$y_drain + $pad / 2}]]
+            lappend terms [list $source metal2 [expr {$y_source - $pad / 2}] [expr {$y_source + $pad / 2}]]
+            # At l under 0.26 the generator puts the gate contacts of alternate fingers at
+            # the bottom, so the gate gets a bar on each side and its riser joins them.
+            set high_pads [lmap r $pads {if {[lindex $r 3] <= 0} continue; set r}]
+            foreach group [list $high_pads $low_pads] {
+                if {$group eq {}} continue
+                lassign [bounds $group] - gy1 - gy2
+                lappend terms [list $gate metal1 [expr {$gy1 - 0.03}] [expr {$gy2 + 0.03}]]
+            }
+            set tapc [expr {$kind eq "nmos" ? "psubdiffcont" : "nsubdiffcont"}]
+            set ring_top [lindex [lsort -real -index 3 [dict get $layers $tapc]] end]
+            lappend terms [list $body metal1 [expr {[lindex $ring_top 1] - 0.03}] [expr {[lindex $ring_top 3] + 0.03}]]
+        }
+        res {
+            lassign $nodes first second body
+            set ends [lsort -real -index 1 [dict get $layers viali]]
+            set ends [lmap r $ends {
+                lassign $r a b c d
+                if {$d - $b < 0.3} continue
+                list $a $b $c $d
+            }]
+            foreach end [list [lindex $ends 0] [lindex $ends end]] node [list $first $second] {
+                lassign $end a b c d
+                set x [expr {($a + $c) / 2.0}]
+                set y [expr {($b + $d) / 2.0}]
+                lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]]
+                lappend terms [list $node metal2 [expr {$y - $pad / 2}] [expr {$y + $pad / 2}]]
+            }
+            set ring_top [lindex [lsort -real -index 3 [dict get $layers psubdiffcont]] end]
+            lappend terms [list $body metal1 [expr {[lindex $ring_top 1] - 0.03}] [expr {[lindex $ring_top 3] + 0.03}]]
+        }
+        mim {
+            lassign $nodes plate_top plate_bottom
+            set plate [bounds [dict get $layers metal3]]
+            set contact [bounds [dict get $layers mimcapcontact]]
+            lassign $contact cx1 cy1 cx2 cy2
+            set y [expr {($cy1 + $cy2) / 2.0}]
+            lappend terms [list $plate_top metal4 [expr {$y - $pad / 2}] [expr {$y + $pad / 2}] \
+                -1e9 [expr {[lindex $plate 0] - 1.6}] [expr {$cx1 + 0.2}]]
+            lappend terms [list $plate_bottom metal3 [lindex $plate 1] [expr {[lindex $plate 1] + 0.4}] \
+                [expr {[lindex $plate 0] + 0.3}] [expr {[lindex $plate 2] - 0.3}]]
+        }
+    }
+    return [list $terms $hookups]
+}
+
+# ---------------------------------------------------------------- placement plan
+
+# Row a sits above the routing channel, row b below it. Each entry is a part, or
+# {well NAME part ...} for isolated nfets sharing one deep n-well, each in its own p-well.
+# Every row is centred on its first entry named in axis_of.
+set plan_a {
+    xind_p_xr_en xind_n_xr_en xind_n_xr_2 xind_p_xr_2 xind_p_xr_1 xind_n_xr_1 xind_n_xr_0 xind_p_xr_0
+    xhalf_p_xr1 xind_p_xrshift
+    xhalf_p_xmim_a xhalf_n_xmim_a
+    {well m1 xhalf_p_xm1_a xhalf_n_xm1_a xhalf_n_xm1_b xhalf_p_xm1_b}
+    xhalf_n_xmim_b xhalf_p_xmim_b
+    xind_n_xrshift xhalf_n_xr1
+}
+set plan_b {
+    xind_p_xswp_en xind_n_xswp_en xind_n_xswp_2 xind_p_xswp_2 xind_p_xswp_1 xind_n_xswp_1 xind_n_xswp_0 xind_p_xswp_0
+    xind_p_xtrim xind_p_xfeed xhalf_p_xload
+    xcn_p_a xind_n_xind_a xcn_n_a xind_p_xind_a xind_p_xind_b xcn_n_b xind_n_xind_b xcn_p_b
+    xhalf_n_xload xind_n_xfeed xind_n_xtrim
+    {well switches xind_p_xsw_en xind_n_xsw_en xind_n_xsw_2 xind_p_xsw_2 xind_p_xsw_1 xind_n_xsw_1 xind_n_xsw_0 xind_p_xsw_0}
+}
+set axis_of {a xhalf_p_xm1_a b xcn_p_a}
+
+# parts that no plan names go at the end of row b
+set named {}
+foreach entry [concat $plan_a $plan_b] {
+    if {[lindex $entry 0] eq "well"} {lappend named {*}[lrange $entry 2 end]} else {lappend named $entry}
+}
+foreach name [lsort [dict keys $parts]] {
+    if {$name ni $named} {lappend plan_b $name}
+}
+set plan_a [lmap entry $plan_a {
+    if {[lindex $entry 0] eq "well"} {
+        set kept [lmap p [lrange $entry 2 end] {if {![dict exists $parts $p]} continue; set p}]
+        if {$kept eq {}} continue
+        concat well [lindex $entry 1] $kept
+    } elseif {![dict exists $parts $entry]} {continue} else {set entry}
+}]
+set plan_b [lmap entry $plan_b {
+    if {[lindex $entry 0] eq "well"} {
+        set kept [lmap p [lrange $entry 2 end] {if {![dict exists $parts $p]} continue; set p}]
+        if {$kept eq {}} continue
+        concat well [lindex $entry 1] $kept
+    } elseif {![dict exists $parts $entry]} {continue} else {set entry}
+}]
+
+# per-part geometry in the part's own frame
+set info [dict create]
+dict for {name part} $parts {
+    set def [dict get $cell_of $name]
+    set layers [dict get $geometry $def]
+    set kind [kind_of [dict get $part model]]
+    set all {}
+    dict for {layer rects} $layers {
+        if {$layer in {checkpaint fixed_bbox}} continue
+        lappend all {*}$rects
+    }
+    lassign [device_terminals $kind [dict get $part nodes] $layers] terms hookups
+    set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
+    set extent [bounds $all]
+    set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
+    set need [expr {[llength $nets] * $col_pitch + 0.8}]
+    if {$kind eq "mim"} {set need [expr {$width + 6.4}]}
+    dict set info $name [dict create kind $kind def $def extent $extent terms $terms \
+        hookups $hookups nets $nets fixed [dict get $layers fixed_bbox] \
+        pwell [expr {[dict exists $layers pwell] ? [bounds [dict get $layers pwell]] : {}}] \
+        slot_width [expr {max($width, $need)}]]
+}
+
+# x placement: slots left to right, parts centred in their slots
+proc place_row {plan} {
+    global info slot_gap well_gap dnwell_clear
+    set x 0.0
+    set slots {}
+    set wells {}
+    foreach entry $plan {
+        if {[lindex $entry 0] eq "well"} {
+            set x [expr {$x + $dnwell_clear}]
+            set members {}
+            foreach name [lrange $entry 2 end] {
+                set width [dict get $info $name slot_width]
+                lappend slots [list $name $x [expr {$x + $width}]]
+                lappend members $name
+                set x [expr {$x + $width + $well_gap}]
+            }
+            lappend wells [list [lindex $entry 1] $members]
+            set x [expr {$x - $well_gap + $dnwell_clear}]
+        } else {
+            set width [dict get $info $entry slot_width]
+            lappend slots [list $entry $x [expr {$x + $width}]]
+            set x [expr {$x + $width + $slot_gap}]
+        }
+    }
+    return [list $slots $wells]
+}
+
+lassign [place_row $plan_a] slots_a wells_a
+lassign [place_row $plan_b] slots_b wells_b
+
+proc slot_centre {slots name} {
+    foreach slot $slots {
+        if {[lindex $slot 0] eq $name} {return [expr {([lindex $slot 1] + [lindex $slot 2]) / 2.0}]}
+    }
+    return 0.0
+}
+proc shift_slots {slots dx} {
+    return [lmap s $slots {list [lindex $s 0] [expr {[lindex $s 1] + $dx}] [expr {[lindex $s 2] + $dx}]}]
+}
+# Centre the two matched groups on one axis: the M1 group's middle above Mind's middle.
+set axis_a [expr {([slot_centre $slots_a xhalf_n_xm1_a] + [slot_centre $slots_a xhalf_n_xm1_b]) / 2.0}]
+set axis_b [expr {([slot_centre $slots_b xind_p_xind_a] + [slot_centre $slots_b xind_p_xind_b]) / 2.0}]
+set shift [expr {$axis_a - $axis_b}]
+if {$shift > 0} {
+    set slots_b [shift_slots $slots_b $shift]
+} else {
+    set slots_a [shift_slots $slots_a [expr {-$shift}]]
+}
+set left [expr {min([lindex $slots_a 0 1], [lindex $slots_b 0 1])}]
+set slots_a [shift_slots $slots_a [expr {$col_pitch - $left}]]
+set slots_b [shift_slots $slots_b [expr {$col_pitch - $left}]]
+
+# part x offset: the part's extent centred in its slot
+set x_of [dict create]
+foreach slot [concat $slots_a $slots_b] {
+    lassign $slot name x1 x2
+    lassign [dict get $info $name extent] ex1 - ex2 -
+    dict set x_of $name [expr {[on_grid [expr {($x1 + $x2) / 2.0 - ($ex1 + $ex2) / 2.0}]]}]
+    dict set info $name slot [list $x1 $x2]
+}
+
+# well groups: pwell union in x (frame of the row) and the column range of the ring
+proc well_frames {wells} {
+    global info x_of
+    set frames {}
+    foreach well $wells {
+        lassign $well wname members
+        set xs {}
+        foreach name $members {
+            lassign [dict get $info $name pwell] px1 - px2 -
+            set dx [dict get $x_of $name]
+            lappend xs [expr {$px1 + $dx}] [expr {$px2 + $dx}]
+        }
+        lappend frames [list $wname $members [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    return $frames
+}
+set frames_a [well_frames $wells_a]
+set frames_b [well_frames $wells_b]
+
+# ---------------------------------------------------------------- riser columns
+
+# Supply risers leave each row away from the channel, to rails above row a and below row b,
+# so only signal nets meet in the channel. A signal column may be shared by the two rows
+# when the row a net's track lies above the row b net's; those constraints must stay acyclic.
+set power_nets {vdd vss}
+set used [dict create a {} b {}]
+set owner [dict create]
+set above [dict create]
+
+proc reaches {from to} {
+    global above
+    set seen [dict create]
+    set stack [list $from]
+    while {[llength $stack]} {
+        set net [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        if {$net eq $to} {return 1}
+        if {[dict exists $seen $net]} continue
+        dict set seen $net 1
+        if {[dict exists $above $net]} {lappend stack {*}[dict get $above $net]}
+    }
+    return 0
+}
+
+proc take_column {row net lo hi} {
+    global used owner above col_pitch power_nets
+    set other [expr {$row eq "a" ? "b" : "a"}]
+    set k [expr {int(ceil($lo / $col_pitch))}]
+    while {$k * $col_pitch <= $hi} {
+        if {[dict exists $used $row $k]} {incr k; continue}
+        set ok 1
+        if {$net ni $power_nets && [dict exists $owner $other,$k]} {
+            set them [dict get $owner $other,$k]
+            if {$them eq $net} {
+                set ok 0
+            } elseif {$row eq "a"} {
+                if {[reaches $them $net]} {set ok 0} else {dict lappend above $net $them}
+            } else {
+                if {[reaches $net $them]} {set ok 0} else {dict lappend above $them $net}
+            }
+        }
+        if {$ok} {
+            dict set used $row $k 1
+            if {$net ni $power_nets} {dict set owner $row,$k $net}
+            return [expr {$k * $col_pitch}]
+        }
+        incr k
+    }
+    return ""
+}
+
+# risers: {net column row part bars}
+set risers {}
+foreach row {a b} {
+    foreach slot [set slots_$row] {
+        lassign $slot name sx1 sx2
+        set dx [dict get $x_of $name]
+        foreach net [dict get $info $name nets] {
+            set lo [expr {$sx1 + 0.3}]
+            set hi [expr {$sx2 - 0.3}]
+            set bars {}
+            foreach term [dict get $info $name terms] {
+                lassign $term tnet layer y1 y2 rx1 rx2
+                if {$tnet ne $net} continue
+                if {$rx1 ne ""} {
+                    set lo [expr {max($lo, $rx1 + $dx)}]
+                    set hi [expr {min($hi, $rx2 + $dx)}]
+                }
+                lappend bars $term
+            }
+            set column [take_column $row $net $lo $hi]
+            if {$column eq ""} {error "no free riser column for $net in $name"}
+            lappend risers [list $net $column $row $name $bars]
+        }
+    }
+    foreach frame [set frames_$row] {
+        lassign $frame wname members wx1 wx2
+        set column [take_column $row vdd [expr {$wx1 - 0.5}] [expr {$wx2 + 0.5}]]
+        if {$column eq ""} {error "no free riser column for the $wname well ring"}
+        lappend risers [list vdd $column $row ring:$wname {}]
+    }
+}
+
+# ---------------------------------------------------------------- channel tracks
+
+set spans [dict create]
+foreach riser $risers {
+    lassign $riser net column
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] a b
+        dict set spans $net [list [expr {min($a, $column)}] [expr {max($b, $column)}]]
+    } else {
+        dict set spans $net [list $column $column]
+    }
+}
+
+# constrained left edge, from the track next to row b upwards
+set pending [lsort -real -index 1 [lmap net [dict keys $spans] {
+    if {$net in $power_nets} continue
+    list $net {*}[dict get $spans $net]
+}]]
+set track_of [dict create]
+set tracks 0
+while {[llength $pending]} {
+    set end -1e9
+    set rest {}
+    set placed_here {}
+    foreach item $pending {
+        lassign $item net a b
+        set ready [expr {$a > $end + 1.6}]
+        if {$ready && [dict exists $above $net]} {
+            foreach below [dict get $above $net] {
+                if {![dict exists $track_of $below] || [dict get $track_of $below] >= $tracks} {set ready 0}
+            }
+        }
+        if {$ready} {
+            dict set track_of $net $tracks
+            set end $b
+            lappend placed_here $net
+        } else {
+            lappend rest $item
+        }
+    }
+    if {$placed_here eq {}} {error "channel constraints form a cycle: [lmap i $rest {lindex $i 0}]"}
+    set pending $rest
+    incr tracks
+}
+
+# ---------------------------------------------------------------- vertical placement
+
+proc row_extent {slots} {
+    global info
+    set y1 1e9; set y2 -1e9
+    foreach slot $slots {
+        lassign [dict get $info [lindex $slot 0] extent] - a - b
+        set y1 [expr {min($y1, $a)}]; set y2 [expr {max($y2, $b)}]
+    }
+    return [list $y1 $y2]
+}
+lassign [row_extent $slots_b] b_y1 b_y2
+lassign [row_extent $slots_a] a_y1 a_y2
+
+# Row b hangs down from y = 0. Well rings reach 1.43 um past the p-wells, so each row keeps
+# that much more from the channel and from its rails.
+set ring 1.6
+set y_off_b [expr {-$b_y2}]
+set channel_y1 [expr {$ring + $channel_margin}]
+set channel_y2 [expr {$channel_y1 + $tracks * $track_pitch}]
+set y_off_a [expr {$channel_y2 + $channel_margin + $ring - $a_y1}]
+proc track_y {k} {
+    global channel_y1 track_pitch
+    return [expr {$channel_y1 + ($k + 0.5) * $track_pitch}]
+}
+set rail_width 1.0
+set rail_y [dict create]
+set top [expr {$y_off_a + $a_y2 + $ring + 1.0}]
+set bottom [expr {$y_off_b + $b_y1 - $ring - 1.0}]
+dict set rail_y a,vdd [expr {$top + 0.5}]
+dict set rail_y a,vss [expr {$top + 2.0}]
+dict set rail_y b,vdd [expr {$bottom - 0.5}]
+dict set rail_y b,vss [expr {$bottom - 2.0}]
+
+# ---------------------------------------------------------------- drawing
+
+load apf_pair
+box 0 0 0 0
+select clear
+
+# devices
+foreach row {a b} {
+    foreach slot [set slots_$row] {
+        set name [lindex $slot 0]
+        lassign [dict get $info $name fixed] fx1 fy1
+        set x [expr {[dict get $x_of $name] + $fx1}]
+        set y [expr {[set y_off_$row] + $fy1}]
+        box [um $x] [um $y] [um $x] [um $y]
+        getcell [dict get $info $name def]
+        identify $name
+        select clear
+        set dx [dict get $x_of $name]
+        set dy [set y_off_$row]
+        foreach shape [dict get $info $name hookups] {
+            lassign $shape layer x1 y1 x2 y2
+            rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        }
+        # slot-wide bars, except the MIM's plates
+        lassign [dict get $info $name slot] sx1 sx2
+        foreach term [dict get $info $name terms] {
+            lassign $term net layer y1 y2 rx1
+            if {$rx1 ne ""} continue
+            rect $layer $sx1 [expr {$y1 + $dy}] $sx2 [expr {$y2 + $dy}]
+        }
+    }
+}
+
+# deep n-wells: one per group, an nwell wall between the members so that each has its own p-well
+set ring_bars [dict create]
+foreach row {a b} {
+    set dy [set y_off_$row]
+    foreach frame [set frames_$row] {
+        lassign $frame wname members wx1 wx2
+        set wy1 1e9; set wy2 -1e9
+        foreach name $members {
+            lassign [dict get $info $name pwell] - py1 - py2
+            set wy1 [expr {min($wy1, $py1 + $dy)}]; set wy2 [expr {max($wy2, $py2 + $dy)}]
+        }
+        set dx1 [expr {$wx1 - 1.03}]; set dx2 [expr {$wx2 + 1.03}]
+        set dy1 [expr {$wy1 - 1.03}]; set dy2 [expr {$wy2 + 1.03}]
+        box [um $dx1] [um $dy1] [um $dx2] [um $dy2]
+        sky130::deep_nwell_draw
+        set previous ""
+        foreach name $members {
+            lassign [dict get $info $name pwell] px1 - px2 -
+            set px1 [expr {$px1 + [dict get $x_of $name]}]
+            set px2 [expr {$px2 + [dict get $x_of $name]}]
+            if {$previous ne ""} {rect nwell $previous $dy1 $px1 $dy2}
+            set previous $px2
+        }
+        # the ring's tap on the rail side carries vdd
+        set y_edge [expr {$row eq "a" ? $dy2 : $dy1}]
+        rect viali [expr {$dx1 + 0.4}] [expr {$y_edge - 0.055}] [expr {$dx2 - 0.4}] [expr {$y_edge + 0.115}]
+        rect metal1 [expr {$dx1 + 0.34}] [expr {$y_edge - 0.085}] [expr {$dx2 - 0.34}] [expr {$y_edge + 0.145}]
+        dict set ring_bars $wname [list [expr {$y_edge - 0.085}] [expr {$y_edge + 0.145}]]
+        dict set info ring:$wname well [list $dx1 $dy1 $dx2 $dy2]
+    }
+}
+
+# risers: signal nets to their track in the channel, supplies to their row's rail
+set rail_span [dict create]
+foreach riser $risers {
+    lassign $riser net column row name bars
+    set dy [set y_off_$row]
+    if {$net in $power_nets} {
+        set yt [dict get $rail_y $row,$net]
+        dict lappend rail_span $row,$net $column
+    } else {
+        set yt [track_y [dict get $track_of $net]]
+    }
+    set ys [list $yt]
+    if {[string match ring:* $name]} {
+        lassign [dict get $ring_bars [string range $name 5 end]] y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect via1 [expr {$column - 0.16}] [expr {$y - 0.13}] [expr {$column + 0.16}] [expr {$y + 0.13}]
+        square via2 $column $y $pad
+        lappend ys $y
+    } else {
+        foreach bar $bars {
+            lassign $bar - layer y1 y2 rx1 rx2 plate_x
+            set y [expr {($y1 + $y2) / 2.0 + $dy}]
+            switch $layer {
+                metal1 {
+                    rect via1 [expr {$column - 0.16}] [expr {$y - 0.13}] [expr {$column + 0.16}] [expr {$y + 0.13}]
+                    square via2 $column $y $pad
+                }
+                metal2 {square via2 $column $y $pad}
+                metal3 {set y [expr {$y1 + $dy + 0.3}]}
+                metal4 {
+                    square via3 $column $y $pad
+                    rect metal4 [expr {$column - $pad / 2}] [expr {$y - $pad / 2}] \
+                        [expr {$plate_x + [dict get $x_of $name]}] [expr {$y + $pad / 2}]
+                }
+            }
+            lappend ys $y
+        }
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
+    rect metal3 [expr {$column - $pad / 2}] $y1 [expr {$column + $pad / 2}] $y2
+    square via3 $column $yt $pad
+}
+
+# signal tracks
+dict for {net k} $track_of {
+    lassign [dict get $spans $net] a b
+    set y [track_y $k]
+    rect metal4 [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
+}
+
+# supply rails, joined by a wide metal3 strap at each side (vdd left, vss right)
+set columns [lmap r $risers {lindex $r 1}]
+set x_left [expr {[tcl::mathfunc::min {*}$columns] - 3.0}]
+set x_right [expr {[tcl::mathfunc::max {*}$columns] + 3.0}]
+foreach net $power_nets strap [list $x_left $x_right] {
+    foreach row {a b} {
+        set y [dict get $rail_y $row,$net]
+        rect metal4 [expr {$x_left - 1.0}] [expr {$y - $rail_width / 2}] [expr {$x_right + 1.0}] [expr {$y + $rail_width / 2}]
+        rect via3 [expr {$strap - 0.6}] [expr {$y - 0.3}] [expr {$strap + 0.6}] [expr {$y + 0.3}]
+    }
+    rect metal3 [expr {$strap - 1.0}] [expr {[dict get $rail_y b,$net] - $rail_width / 2}] \
+        [expr {$strap + 1.0}] [expr {[dict get $rail_y a,$net] + $rail_width / 2}]
+}
+
+# port labels on their tracks and rails
+set index 0
+foreach port $top_ports {
+    if {$port in $power_nets} {
+        set y [dict get $rail_y a,$port]
+        box [um [expr {$x_left - 1.0}]] [um [expr {$y - $rail_width / 2}]] [um [expr {$x_right + 1.0}]] [um [expr {$y + $rail_width / 2}]]
+    } else {
+        if {![dict exists $track_of $port]} {error "port $port has no track"}
+        lassign [dict get $spans $port] a b
+        set y [track_y [dict get $track_of $port]]
+        box [um [expr {$a - $pad / 2}]] [um [expr {$y - $pad / 2}]] [um [expr {$b + $pad / 2}]] [um [expr {$y + $pad / 2}]]
+    }
+    label $port c metal4
+    port make [incr index]
+}
+
+select top cell
+puts "apf_pair: [llength [dict keys $parts]] parts, [llength $risers] risers, $tracks tracks"
+puts "apf_pair: bbox [box values]"
+gds write $out_gds
+quit -noprompt
