@@ -2,13 +2,15 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
 SETTLE_CYCLES ?= 15
 
 include mk/cosim.mk
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff clean layout extracted layout-picture
 
-all: cosim
+all: cosim layout extracted
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -17,7 +19,33 @@ signoff: cosim
 	$(SIGNOFF) run signoff/sopra_delay.toml
 
 clean: cosim-clean
-	rm -rf build/signoff
+	rm -rf build/signoff build/layout build/extracted
+
+# drawn core
+# Magic reads a stale .mag of a generated cell before it draws a new one, so the layout is
+# always written from an empty folder.
+CORE_NETLISTS = ip/apf_pair.sp ip/apf_half.sp ip/active_inductor.sp
+
+layout: build/layout/apf_pair.gds
+
+build/layout/apf_pair.gds: layout/apf_pair.tcl $(CORE_NETLISTS)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/apf_pair.tcl > magic.log 2>&1 < /dev/null
+	@grep "^apf_pair:" build/layout/magic.log
+	@test -s build/layout/apf_pair.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# Magic's extraction, then the project's netlist with the isolated wells' junctions
+extracted: build/extracted/apf_pair.spice
+
+build/extracted/apf_pair.spice: build/layout/apf_pair.gds layout/junctions.py signoff/apf_pair.toml
+	rm -rf build/extracted && mkdir -p build/extracted
+	$(SIGNOFF) extract -D extracted= --to build/extracted/magic --out build/extracted/log signoff/apf_pair.toml apf_pair
+	$(PYTHON) layout/junctions.py --extracted build/extracted/magic/apf_pair.spice \
+	  --gds build/layout/apf_pair.gds --wells build/layout/apf_pair.wells --out $@ | tee build/extracted/junctions.txt
+
+layout-picture: build/layout/apf_pair.gds
+	$(PYTHON) layout/picture.py build/layout/apf_pair.gds doc/figures/apf_pair_layout.png
 
 # operating-point and device figures for the design notes, at every corner
 .PHONY: characterise

@@ -8,7 +8,7 @@ if {[info exists ::env(APF_PAIR_GDS)]} {set out_gds $::env(APF_PAIR_GDS)}
 set col_pitch 0.8
 set track_pitch 0.8
 set pad 0.4
-set slot_gap 1.4
+set slot_gap 0.5
 set well_gap 1.5
 set dnwell_clear 5.2
 set channel_margin 3.0
@@ -326,18 +326,27 @@ proc device_terminals {kind nodes layers} {
 # {well NAME part ...} for isolated nfets sharing one deep n-well, each in its own p-well.
 # Every row is centred on its first entry named in axis_of.
 set plan_a {
-    xind_p_xr_en xind_n_xr_en xind_n_xr_2 xind_p_xr_2 xind_p_xr_1 xind_n_xr_1 xind_n_xr_0 xind_p_xr_0
+    xind_p_xinv_en_p xind_p_xinv_en_n xind_p_xnor2_pa xind_p_xnor2_pb xind_p_xnor2_na xind_p_xnor2_nb
+    xind_p_xinv2_p xind_p_xinv2_n xind_p_xnor1_pa xind_p_xnor1_pb xind_p_xnor1_na xind_p_xnor1_nb
+    xind_p_xinv1_p xind_p_xinv1_n xind_p_xnor0_pa xind_p_xnor0_pb xind_p_xnor0_na xind_p_xnor0_nb
+    xind_p_xinv0_p xind_p_xinv0_n xind_p_xgate_off
+    xind_p_xr_en xind_n_xr_en xind_n_xr_2 xind_p_xr_2
     xhalf_p_xr1 xind_p_xrshift
     xhalf_p_xmim_a xhalf_n_xmim_a
     {well m1 xhalf_p_xm1_a xhalf_n_xm1_a xhalf_n_xm1_b xhalf_p_xm1_b}
     xhalf_n_xmim_b xhalf_p_xmim_b
     xind_n_xrshift xhalf_n_xr1
+    xind_p_xr_1 xind_n_xr_1 xind_n_xr_0 xind_p_xr_0
+    xind_n_xgate_off xind_n_xinv_en_p xind_n_xinv_en_n xind_n_xnor2_pa xind_n_xnor2_pb xind_n_xnor2_na xind_n_xnor2_nb
+    xind_n_xinv2_p xind_n_xinv2_n xind_n_xnor1_pa xind_n_xnor1_pb xind_n_xnor1_na xind_n_xnor1_nb
+    xind_n_xinv1_p xind_n_xinv1_n xind_n_xnor0_pa xind_n_xnor0_pb xind_n_xnor0_na xind_n_xnor0_nb
+    xind_n_xinv0_p xind_n_xinv0_n
 }
 set plan_b {
     xind_p_xswp_en xind_n_xswp_en xind_n_xswp_2 xind_p_xswp_2 xind_p_xswp_1 xind_n_xswp_1 xind_n_xswp_0 xind_p_xswp_0
-    xind_p_xtrim xind_p_xfeed xhalf_p_xload
+    xind_p_xtrim xind_p_xfeed xhalf_p_xload xpark_p
     xcn_p_a xind_n_xind_a xcn_n_a xind_p_xind_a xind_p_xind_b xcn_n_b xind_n_xind_b xcn_p_b
-    xhalf_n_xload xind_n_xfeed xind_n_xtrim
+    xpark_n xhalf_n_xload xind_n_xfeed xind_n_xtrim
     {well switches xind_p_xsw_en xind_n_xsw_en xind_n_xsw_2 xind_p_xsw_2 xind_p_xsw_1 xind_n_xsw_1 xind_n_xsw_0 xind_p_xsw_0}
 }
 set axis_of {a xhalf_p_xm1_a b xcn_p_a}
@@ -394,6 +403,7 @@ proc place_row {plan} {
     set x 0.0
     set slots {}
     set wells {}
+    set previous ""
     foreach entry $plan {
         if {[lindex $entry 0] eq "well"} {
             set x [expr {$x + $dnwell_clear}]
@@ -407,10 +417,17 @@ proc place_row {plan} {
             lappend wells [list [lindex $entry 1] $members]
             set x [expr {$x - $well_gap + $dnwell_clear}]
         } else {
+            # separate n-wells keep 1.27 um apart
+            if {$previous eq "pmos" && [dict get $info $entry kind] eq "pmos"} {
+                set x [expr {$x + 1.3 - $slot_gap}]
+            }
             set width [dict get $info $entry slot_width]
             lappend slots [list $entry $x [expr {$x + $width}]]
             set x [expr {$x + $width + $slot_gap}]
+            set previous [dict get $info $entry kind]
+            continue
         }
+        set previous well
     }
     return [list $slots $wells]
 }
@@ -665,6 +682,9 @@ foreach row {a b} {
 }
 
 # deep n-wells: one per group, an nwell wall between the members so that each has its own p-well
+# (listed with their body nets for the junction script)
+set wells_file [open [file rootname $out_gds].wells w]
+puts $wells_file "# group part body_net x_um y_um"
 set ring_bars [dict create]
 foreach row {a b} {
     set dy [set y_off_$row]
@@ -686,6 +706,8 @@ foreach row {a b} {
             set px2 [expr {$px2 + [dict get $x_of $name]}]
             if {$previous ne ""} {rect nwell $previous $dy1 $px1 $dy2}
             set previous $px2
+            puts $wells_file [format "%s %s %s %.3f %.3f" $wname $name \
+                [lindex [dict get $parts $name nodes] 3] [expr {($px1 + $px2) / 2.0}] [expr {($wy1 + $wy2) / 2.0}]]
         }
         # the ring's tap on the rail side carries vdd
         set y_edge [expr {$row eq "a" ? $dy2 : $dy1}]
@@ -695,6 +717,8 @@ foreach row {a b} {
         dict set info ring:$wname well [list $dx1 $dy1 $dx2 $dy2]
     }
 }
+
+close $wells_file
 
 # risers: signal nets to their track in the channel, supplies to their row's rail
 set rail_span [dict create]
