@@ -12,6 +12,9 @@ set slot_gap 0.5
 set well_gap 1.5
 set dnwell_clear 5.2
 set channel_margin 3.0
+# A second run of tracks on metal2 halves the channel, but tracks that overlap couple, and the
+# ports then read about 9 fF more than with metal4 alone.
+set channel_layers {metal4}
 
 proc on_grid {v} {return [expr {round($v * 200.0) / 200.0}]}
 proc um {v} {return [format %.3fum [on_grid $v]]}
@@ -588,29 +591,33 @@ set pending [lsort -real -index 1 [lmap net [dict keys $spans] {
     list $net {*}[dict get $spans $net]
 }]]
 set track_of [dict create]
+set layer_of [dict create]
 set tracks 0
 while {[llength $pending]} {
-    set end -1e9
-    set rest {}
     set placed_here {}
-    foreach item $pending {
-        lassign $item net a b
-        set ready [expr {$a > $end + 1.6}]
-        if {$ready && [dict exists $above $net]} {
-            foreach below [dict get $above $net] {
-                if {![dict exists $track_of $below] || [dict get $track_of $below] >= $tracks} {set ready 0}
+    foreach layer $channel_layers {
+        set end -1e9
+        set rest {}
+        foreach item $pending {
+            lassign $item net a b
+            set ready [expr {$a > $end + 1.6}]
+            if {$ready && [dict exists $above $net]} {
+                foreach below [dict get $above $net] {
+                    if {![dict exists $track_of $below] || [dict get $track_of $below] >= $tracks} {set ready 0}
+                }
+            }
+            if {$ready} {
+                dict set track_of $net $tracks
+                dict set layer_of $net $layer
+                set end $b
+                lappend placed_here $net
+            } else {
+                lappend rest $item
             }
         }
-        if {$ready} {
-            dict set track_of $net $tracks
-            set end $b
-            lappend placed_here $net
-        } else {
-            lappend rest $item
-        }
+        set pending $rest
     }
-    if {$placed_here eq {}} {error "channel constraints form a cycle: [lmap i $rest {lindex $i 0}]"}
-    set pending $rest
+    if {$placed_here eq {}} {error "channel constraints form a cycle: [lmap i $pending {lindex $i 0}]"}
     incr tracks
 }
 
@@ -628,21 +635,30 @@ proc row_extent {slots} {
 lassign [row_extent $slots_b] b_y1 b_y2
 lassign [row_extent $slots_a] a_y1 a_y2
 
-# Row b hangs down from y = 0. Well rings reach 1.43 um past the p-wells, so each row keeps
-# that much more from the channel and from its rails.
+# Row b hangs down from y = 0 and row a stands on the channel, each part against the
+# channel so that its risers stay short. Well rings reach 1.43 um past the p-wells, so each
+# row keeps that much more from the channel and from its rails.
 set ring 1.6
-set y_off_b [expr {-$b_y2}]
 set channel_y1 [expr {$ring + $channel_margin}]
 set channel_y2 [expr {$channel_y1 + $tracks * $track_pitch}]
-set y_off_a [expr {$channel_y2 + $channel_margin + $ring - $a_y1}]
+set base_a [expr {$channel_y2 + $channel_margin + $ring}]
+set y_of [dict create]
+foreach slot $slots_a {
+    set name [lindex $slot 0]
+    dict set y_of $name [expr {[on_grid [expr {$base_a - [lindex [dict get $info $name extent] 1]}]]}]
+}
+foreach slot $slots_b {
+    set name [lindex $slot 0]
+    dict set y_of $name [expr {[on_grid [expr {-[lindex [dict get $info $name extent] 3]}]]}]
+}
 proc track_y {k} {
     global channel_y1 track_pitch
     return [expr {$channel_y1 + ($k + 0.5) * $track_pitch}]
 }
 set rail_width 1.0
 set rail_y [dict create]
-set top [expr {$y_off_a + $a_y2 + $ring + 1.0}]
-set bottom [expr {$y_off_b + $b_y1 - $ring - 1.0}]
+set top [expr {$base_a + $a_y2 - $a_y1 + $ring + 1.0}]
+set bottom [expr {-($b_y2 - $b_y1) - $ring - 1.0}]
 dict set rail_y a,vdd [expr {$top + 0.5}]
 dict set rail_y a,vss [expr {$top + 2.0}]
 dict set rail_y b,vdd [expr {$bottom - 0.5}]
@@ -660,13 +676,13 @@ foreach row {a b} {
         set name [lindex $slot 0]
         lassign [dict get $info $name fixed] fx1 fy1
         set x [expr {[dict get $x_of $name] + $fx1}]
-        set y [expr {[set y_off_$row] + $fy1}]
+        set y [expr {[dict get $y_of $name] + $fy1}]
         box [um $x] [um $y] [um $x] [um $y]
         getcell [dict get $info $name def]
         identify $name
         select clear
         set dx [dict get $x_of $name]
-        set dy [set y_off_$row]
+        set dy [dict get $y_of $name]
         foreach shape [dict get $info $name hookups] {
             lassign $shape layer x1 y1 x2 y2
             rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
@@ -687,12 +703,12 @@ set wells_file [open [file rootname $out_gds].wells w]
 puts $wells_file "# group part body_net x_um y_um"
 set ring_bars [dict create]
 foreach row {a b} {
-    set dy [set y_off_$row]
     foreach frame [set frames_$row] {
         lassign $frame wname members wx1 wx2
         set wy1 1e9; set wy2 -1e9
         foreach name $members {
             lassign [dict get $info $name pwell] - py1 - py2
+            set dy [dict get $y_of $name]
             set wy1 [expr {min($wy1, $py1 + $dy)}]; set wy2 [expr {max($wy2, $py2 + $dy)}]
         }
         set dx1 [expr {$wx1 - 1.03}]; set dx2 [expr {$wx2 + 1.03}]
@@ -722,9 +738,10 @@ close $wells_file
 
 # risers: signal nets to their track in the channel, supplies to their row's rail
 set rail_span [dict create]
+set riser_length [dict create]
 foreach riser $risers {
     lassign $riser net column row name bars
-    set dy [set y_off_$row]
+    if {![string match ring:* $name]} {set dy [dict get $y_of $name]}
     if {$net in $power_nets} {
         set yt [dict get $rail_y $row,$net]
         dict lappend rail_span $row,$net $column
@@ -761,14 +778,20 @@ foreach riser $risers {
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
     rect metal3 [expr {$column - $pad / 2}] $y1 [expr {$column + $pad / 2}] $y2
-    square via3 $column $yt $pad
+    if {![dict exists $riser_length $net]} {dict set riser_length $net 0.0}
+    dict set riser_length $net [expr {[dict get $riser_length $net] + $y2 - $y1}]
+    if {$net ni $power_nets && [dict get $layer_of $net] eq "metal2"} {
+        square via2 $column $yt $pad
+    } else {
+        square via3 $column $yt $pad
+    }
 }
 
 # signal tracks
 dict for {net k} $track_of {
     lassign [dict get $spans $net] a b
     set y [track_y $k]
-    rect metal4 [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
+    rect [dict get $layer_of $net] [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
 }
 
 # supply rails, joined by a wide metal3 strap at each side (vdd left, vss right)
@@ -797,9 +820,23 @@ foreach port $top_ports {
         set y [track_y [dict get $track_of $port]]
         box [um [expr {$a - $pad / 2}]] [um [expr {$y - $pad / 2}]] [um [expr {$b + $pad / 2}]] [um [expr {$y + $pad / 2}]]
     }
-    label $port c metal4
+    label $port c [expr {[dict exists $layer_of $port] ? [dict get $layer_of $port] : "metal4"}]
     port make [incr index]
 }
+
+# route lengths per net, for the notes
+set routes_file [open [file rootname $out_gds].routes w]
+puts $routes_file "# net risers riser_um track_um"
+dict for {net length} $riser_length {
+    set count [llength [lsearch -all -index 0 $risers $net]]
+    set track 0.0
+    if {[dict exists $track_of $net]} {
+        lassign [dict get $spans $net] a b
+        set track [expr {$b - $a + 0.8}]
+    }
+    puts $routes_file [format "%s %d %.1f %.1f" $net $count $length $track]
+}
+close $routes_file
 
 select top cell
 puts "apf_pair: [llength [dict keys $parts]] parts, [llength $risers] risers, $tracks tracks"
