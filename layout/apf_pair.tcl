@@ -11,7 +11,7 @@ set pad 0.4
 set slot_gap 0.5
 set well_gap 1.5
 set dnwell_clear 5.2
-set channel_margin 3.0
+set channel_margin 1.0
 # A second run of tracks on metal2 halves the channel, but tracks that overlap couple, and the
 # ports then read about 9 fF more than with metal4 alone.
 set channel_layers {metal4}
@@ -332,25 +332,27 @@ set plan_a {
     xind_p_xinv_en_p xind_p_xinv_en_n xind_p_xnor2_pa xind_p_xnor2_pb xind_p_xnor2_na xind_p_xnor2_nb
     xind_p_xinv2_p xind_p_xinv2_n xind_p_xnor1_pa xind_p_xnor1_pb xind_p_xnor1_na xind_p_xnor1_nb
     xind_p_xinv1_p xind_p_xinv1_n xind_p_xnor0_pa xind_p_xnor0_pb xind_p_xnor0_na xind_p_xnor0_nb
-    xind_p_xinv0_p xind_p_xinv0_n xind_p_xgate_off
-    xind_p_xr_en xind_n_xr_en xind_n_xr_2 xind_p_xr_2
+    xind_p_xinv0_p xind_p_xinv0_n
     xhalf_p_xr1 xind_p_xrshift
     xhalf_p_xmim_a xhalf_n_xmim_a
+    xind_p_xgate_off xind_p_xr_en xind_n_xr_en xind_n_xr_2 xind_p_xr_2
     {well m1 xhalf_p_xm1_a xhalf_n_xm1_a xhalf_n_xm1_b xhalf_p_xm1_b}
+    xind_p_xr_1 xind_n_xr_1 xind_n_xr_0 xind_p_xr_0 xind_n_xgate_off
     xhalf_n_xmim_b xhalf_p_xmim_b
     xind_n_xrshift xhalf_n_xr1
-    xind_p_xr_1 xind_n_xr_1 xind_n_xr_0 xind_p_xr_0
-    xind_n_xgate_off xind_n_xinv_en_p xind_n_xinv_en_n xind_n_xnor2_pa xind_n_xnor2_pb xind_n_xnor2_na xind_n_xnor2_nb
+    xind_n_xinv_en_p xind_n_xinv_en_n xind_n_xnor2_pa xind_n_xnor2_pb xind_n_xnor2_na xind_n_xnor2_nb
     xind_n_xinv2_p xind_n_xinv2_n xind_n_xnor1_pa xind_n_xnor1_pb xind_n_xnor1_na xind_n_xnor1_nb
     xind_n_xinv1_p xind_n_xinv1_n xind_n_xnor0_pa xind_n_xnor0_pb xind_n_xnor0_na xind_n_xnor0_nb
     xind_n_xinv0_p xind_n_xinv0_n
 }
 set plan_b {
+    xhalf_p_xload xind_p_xfeed xind_p_xtrim
     xind_p_xswp_en xind_n_xswp_en xind_n_xswp_2 xind_p_xswp_2 xind_p_xswp_1 xind_n_xswp_1 xind_n_xswp_0 xind_p_xswp_0
-    xind_p_xtrim xind_p_xfeed xhalf_p_xload xpark_p
+    xpark_p
     xcn_p_a xind_n_xind_a xcn_n_a xind_p_xind_a xind_p_xind_b xcn_n_b xind_n_xind_b xcn_p_b
-    xpark_n xhalf_n_xload xind_n_xfeed xind_n_xtrim
+    xpark_n
     {well switches xind_p_xsw_en xind_n_xsw_en xind_n_xsw_2 xind_p_xsw_2 xind_p_xsw_1 xind_n_xsw_1 xind_n_xsw_0 xind_p_xsw_0}
+    xind_n_xtrim xind_n_xfeed xhalf_n_xload
 }
 set axis_of {a xhalf_p_xm1_a b xcn_p_a}
 
