@@ -282,6 +282,110 @@ Both misses are listed in the pending file. The next cut should pull code 0 and 
 inside (a slightly smaller k and a narrower bank), which the locked ss_cold corner, at 22.9%,
 also asks for.
 
+Drawn core
+----------
+
+The pair is drawn by ``layout/apf_pair.tcl`` in Magic from the kit's device generators, and
+``make layout`` writes ``build/layout/apf_pair.gds`` from an empty folder. The script reads every
+device's w, l and nf (and each resistor's l and each MIM's w and l) from ``ip/apf_half.sp``,
+``ip/active_inductor.sp`` and ``ip/apf_pair.sp`` by instance name, so a re-sized schematic is
+redrawn by running it again. It refuses any element that is not a kit device, because LVS does.
+
+The parts stand in two rows either side of a routing channel. Each part gets a slot; its
+source, drain, gate and tap are brought to metal2 or metal1 bars across the slot, and one metal3
+riser per net runs from the bars to that net's metal4 track in the channel. The supplies leave
+each row away from the channel, to a vdd and a vss rail above the upper row and below the lower
+one, and a wide metal3 strap joins each pair of rails. Each isolated nfet sits in its own p-well
+(the kit's guard ring is its body tap), and the members of a group share one deep n-well with an
+n-well wall between them. The ring's n-tap carries vdd.
+
+.. list-table:: Placement of the first cut
+   :header-rows: 1
+
+   * - Rule
+     - State
+   * - M1 of the two halves in ABBA order, two finger groups each
+     - met (p, n, n, p), four p-wells in one deep n-well
+   * - Mind in ABBA order on the same axis as M1
+     - met (n, p, p, n), the lower row centred under the M1 group
+   * - each Cn dummy beside the Mind whose Cgd it tracks
+     - met, Cn split in two groups like Mind
+   * - port MIMs split and mirrored
+     - met, about the M1 group
+   * - R_P branches interleaved between the halves
+     - met for the resistors, the pfet and the nfet halves of the gates, each set in its own run
+   * - one isolated p-well per body net and group
+     - met, 12 wells
+   * - a guard ring round each half
+     - not met: every device has its own ring from the generator, but the halves are
+       interleaved, so no ring encloses one half alone
+   * - every pin labelled on metal in the top cell
+     - met, on the ports' tracks and on the upper rails
+
+The first cut is 291 by 81 um (23,700 um2 against a budget of 30,000 um2 in
+``signoff/apf_pair.toml``). It is clean in the kit's KLayout deck and in Magic's full rules,
+and LVS matches 88 devices and 13 ports.
+
+Magic extracts a p-well over deep n-well only as an area overlap of 0.12 fF/um2, and on a GDS it
+takes the p-well to be the diffusion and taps grown by 0.13 um rather than the whole pocket
+inside the n-well walls. ``layout/junctions.py`` (run by ``make extracted``) therefore keeps
+every capacitor of Magic's extraction and adds, on each well's net, the difference to the kit's
+pw2dn junction for the drawn pocket: 0.267 fF/um2 and 0.278 fF/um at 1.1 V reverse, which are
+the kit's model with its typical multipliers. The result, ``build/extracted/apf_pair.spice``, is
+the netlist that sign-off simulates, so the extracted core does hold the well junctions at the
+kit's values. The bias is one figure for all wells, and the switch wells sit nearer 0.9 V.
+
+.. list-table:: Isolated p-wells (make extracted, per well)
+   :header-rows: 1
+
+   * - Well
+     - Pocket
+     - Magic
+     - Kit
+     - Added
+   * - M1, each of two per port
+     - 23.6 um2, 21.4 um
+     - 2.7 fF
+     - 12.3 fF
+     - 9.6 fF
+   * - en switch
+     - 32.3 um2, 23.3 um
+     - 3.7 fF
+     - 15.1 fF
+     - 11.4 fF
+   * - switch 2
+     - 25.5 um2, 21.4 um
+     - 2.9 fF
+     - 12.8 fF
+     - 9.8 fF
+   * - switch 1
+     - 18.7 um2, 19.5 um
+     - 2.1 fF
+     - 10.4 fF
+     - 8.3 fF
+   * - switch 0
+     - 15.0 um2, 18.4 um
+     - 1.6 fF
+     - 9.1 fF
+     - 7.5 fF
+
+Each port thus reads 19 fF more than Magic gives it. Magic's netlist holds 8.2 fF from port_p
+to vdd in all, of which 5.4 fF is the two wells' overlap.
+
+The extraction puts about 100 fF of wiring on each port before the junctions, 63 fF on each
+gate and 125 fF on each tap. The generated devices' own source-to-drain stripe coupling,
+0.15 fF per um of finger, gives about 19 fF of the port (Mind and M1) and 38 fF of the tap
+(feed and trim), and the channel's risers and tracks most of the rest. With that, the code-4
+delay at tt is 328.9 ps on the extracted pair against 198.7 ps on its schematic (pair_delay4),
+so the devices and the bank must be re-sized for the drawn capacitance before the MIM can
+re-centre the port. The miss stands in the pending file.
+
+The layout fault ``tests/faults/m1_deep_nwell_margin.patch`` draws the M1 deep n-well with
+3 um of enclosure. DRC and LVS pass, and the extracted ports gain 25 fF (p) and 11 fF (n).
+Added to the schematic, the same capacitance moves the code-4 group-delay variation from 6.2%
+to 10.2% at tt and from 15.3% to 21.5% at ff_hot_rc_high, so gd_variation_code4 will catch it
+once the extracted core meets that row.
+
 Open
 ----
 

@@ -75,6 +75,9 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `bash .ci/run` | what CI runs: build, tests, sign-off on every configuration, then `signoff/pending` |
 | `make characterise` | device and headroom figures at every corner, for the design notes |
 | `make figures` | redraws the datasheet curves from the last sign-off run |
+| `make layout` | draws the core, apf_pair, into `build/layout/apf_pair.gds` (Magic, from the kit's generators) |
+| `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
+| `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
 
 Tools: ngspice 45 with its XSPICE code models and `ivlng` for d_cosim, Icarus Verilog, GNU
 make, Python 3 with numpy and pytest (matplotlib for `make figures` only), and the SKY130 PDK
