@@ -1,14 +1,6 @@
-"""Adds the isolated p-wells' junction capacitance that Magic leaves out of apf_pair's extraction.
-
-Magic extracts a p-well over deep n-well as an area overlap alone, at the figure in its tech
-file, and on a GDS it takes the p-well to be the diffusion and taps grown by 0.13 um, not the
-whole pocket that the n-well walls enclose. We keep every capacitor that Magic gives and add,
-on each well's net, the difference to the kit's pw2dn junction (area and perimeter of the drawn
-pocket at a fixed reverse bias) as a capacitor to vdd, which carries the deep n-well.
-"""
+"""The extracted apf_pair with its isolated p-wells' pw2dn junctions added."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -91,6 +83,8 @@ def measure_wells(gds, wells):
     grow = int(round(0.13 / dbu))
     close = int(round(0.42 / dbu))
     magic_pwell = ((region(TAP) + region(DIFF)) - nwell).sized(grow).sized(close).sized(-close) & dnwell
+    # Magic counts only an area overlap, and only on this p-well; the junction is the whole
+    # pocket that the n-well walls enclose, with its sidewall.
 
     measured = []
     for group, part, net, x, y in wells:
