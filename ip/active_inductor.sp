@@ -9,54 +9,45 @@ Xind port gate vss vss sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=16 ad=12.76 as=14.
 * The feed enters at tap, so its current flows back to the port through rshift alone and
 * holds the port about 0.25 V under the gate. The bank carries no DC, so the shift is the
 * same at every code, and M1's drain gains the headroom that two stacked thresholds take.
-Xrshift port tap vss sky130_fd_pr__res_high_po_2p85 l=0.938 $ fixed part of R_P
+Xrshift port tap vss sky130_fd_pr__res_high_po_2p85 l=1.377 $ fixed part of R_P
 Xfeed tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ main feed on vbp
 Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ the servo's share of the feed
 
 * R_P bank
-* Parallel branches from tap to gate, each with a transmission gate in series, so no
-* switch carries the whole bank. A set code bit opens its branch:
-* R_P(code) = rshift + 1/(G_en + (7 - code) G_0). The nfet halves sit in isolated wells on
-* the branch side, which keeps their threshold low at about 0.85 V of source at ss_cold.
-* The well junctions come from the extraction (layout/junctions.py), since the kit's pw2dn
-* diode on these nodes stops every transient at its first step (timestep too small).
+* Parallel branches from tap to gate, each with a series switch, so no switch carries the
+* whole bank. A set code bit opens its branch: R_P(code) = rshift + 1/(G_en + (7 - code) G_0).
+* The switches are nfets in isolated wells on the branch side, which keeps their threshold
+* low at about 0.85 V of source at ss_cold. A pfet beside each one gave under 2% of the
+* nfet's conductance at ff_hot and 0.1% at ss_cold (body on vdd, source at the tap), and
+* only added capacitance to the tap, so the bank has no pfet halves. The well junctions
+* come from the extraction (layout/junctions.py).
 Xsw_en tap en node_en node_en sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ isolated well
-Xswp_en tap en_b node_en vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ pfet half of the gate
-Xr_en node_en gate vss sky130_fd_pr__res_high_po_0p69 l=1.495 $ G_en
+Xr_en node_en gate vss sky130_fd_pr__res_high_po_0p69 l=0.813 $ G_en
 Xsw_2 tap drive2 node_2 node_2 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ isolated well
-Xswp_2 tap drive2_b node_2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ pfet half of the gate
-Xr_2 node_2 gate vss sky130_fd_pr__res_high_po_0p69 l=5.02 $ 4 G_0
+Xr_2 node_2 gate vss sky130_fd_pr__res_high_po_0p69 l=2.912 $ 4 G_0
 Xsw_1 tap drive1 node_1 node_1 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ isolated well
-Xswp_1 tap drive1_b node_1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pfet half of the gate
-Xr_1 node_1 gate vss sky130_fd_pr__res_high_po_0p69 l=11.177 $ 2 G_0
+Xr_1 node_1 gate vss sky130_fd_pr__res_high_po_0p69 l=6.955 $ 2 G_0
 Xsw_0 tap drive0 node_0 node_0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ isolated well
-Xswp_0 tap drive0_b node_0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pfet half of the gate
-Xr_0 node_0 gate vss sky130_fd_pr__res_high_po_0p69 l=23.45 $ G_0
+Xr_0 node_0 gate vss sky130_fd_pr__res_high_po_0p69 l=15.012 $ G_0
 
 * power-down pull-down
 Xgate_off gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns Mind off, small on the gate
 
 * code decode
-* drive_k = en and not d_k, a NOR of en_b and d_k, and its complement for the pfet.
+* drive_k = en and not d_k, a NOR of en_b and d_k.
 Xinv_en_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
 Xinv_en_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
 Xnor2_pa nor2_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 Xnor2_pb drive2 d2 nor2_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 Xnor2_na drive2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
 Xnor2_nb drive2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
-Xinv2_p drive2_b drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement
-Xinv2_n drive2_b drive2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ complement
 Xnor1_pa nor1_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 Xnor1_pb drive1 d1 nor1_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 Xnor1_na drive1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
 Xnor1_nb drive1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
-Xinv1_p drive1_b drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement
-Xinv1_n drive1_b drive1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ complement
 Xnor0_pa nor0_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 Xnor0_pb drive0 d0 nor0_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 Xnor0_na drive0 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
 Xnor0_nb drive0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
-Xinv0_p drive0_b drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement
-Xinv0_n drive0_b drive0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ complement
 
 .ends active_inductor
