@@ -11,7 +11,8 @@ set pad 0.4
 set slot_gap 0.5
 set well_gap 1.5
 set dnwell_clear 5.2
-set channel_margin 1.0
+set channel_margin 0.4
+set wall_gap 3.6
 # A second run of tracks on metal2 halves the channel, but tracks that overlap couple, and the
 # ports then read about 9 fF more than with metal4 alone.
 set channel_layers {metal4}
@@ -326,40 +327,40 @@ proc device_terminals {kind nodes layers} {
 # ---------------------------------------------------------------- placement plan
 
 # Row a sits above the routing channel, row b below it. Each entry is a part, or
-# {well NAME part ...} for isolated nfets sharing one deep n-well, each in its own p-well.
-# Every row is centred on its first entry named in axis_of.
+# {well NAME part ...} for isolated nfets sharing one deep n-well, each in its own p-well, or |
+# for a wall of the guard rings between the p half, the matched core and the n half.
+# Each side keeps its own devices together, with the matched core in the middle, so the
+# port, gate, tap and drain nets span only their own cluster. The decode and its static nets
+# sit at the ends, where only they run long.
 set plan_a {
-    xind_p_xinv_en_p xind_p_xinv_en_n xind_p_xnor2_pa xind_p_xnor2_pb xind_p_xnor2_na xind_p_xnor2_nb
-    xind_p_xinv2_p xind_p_xinv2_n xind_p_xnor1_pa xind_p_xnor1_pb xind_p_xnor1_na xind_p_xnor1_nb
-    xind_p_xinv1_p xind_p_xinv1_n xind_p_xnor0_pa xind_p_xnor0_pb xind_p_xnor0_na xind_p_xnor0_nb
-    xind_p_xinv0_p xind_p_xinv0_n
-    xhalf_p_xr1 xind_p_xrshift
-    xhalf_p_xmim_a xhalf_n_xmim_a
-    xind_p_xgate_off xind_p_xr_en xind_n_xr_en xind_n_xr_2 xind_p_xr_2
+    xind_p_xnor0_nb xind_p_xnor0_na xind_p_xnor0_pb xind_p_xnor0_pa
+    xind_p_xnor1_nb xind_p_xnor1_na xind_p_xnor1_pb xind_p_xnor1_pa
+    xind_p_xnor2_nb xind_p_xnor2_na xind_p_xnor2_pb xind_p_xnor2_pa
+    xind_p_xinv_en_n xind_p_xinv_en_p
+    xhalf_p_xload xhalf_p_xr1 |
     {well m1 xhalf_p_xm1_a xhalf_n_xm1_a xhalf_n_xm1_b xhalf_p_xm1_b}
-    xind_p_xr_1 xind_n_xr_1 xind_n_xr_0 xind_p_xr_0 xind_n_xgate_off
-    xhalf_n_xmim_b xhalf_p_xmim_b
-    xind_n_xrshift xhalf_n_xr1
-    xind_n_xinv_en_p xind_n_xinv_en_n xind_n_xnor2_pa xind_n_xnor2_pb xind_n_xnor2_na xind_n_xnor2_nb
-    xind_n_xinv2_p xind_n_xinv2_n xind_n_xnor1_pa xind_n_xnor1_pb xind_n_xnor1_na xind_n_xnor1_nb
-    xind_n_xinv1_p xind_n_xinv1_n xind_n_xnor0_pa xind_n_xnor0_pb xind_n_xnor0_na xind_n_xnor0_nb
-    xind_n_xinv0_p xind_n_xinv0_n
+    | xhalf_n_xr1 xhalf_n_xload
+    xind_n_xinv_en_p xind_n_xinv_en_n
+    xind_n_xnor2_pa xind_n_xnor2_pb xind_n_xnor2_na xind_n_xnor2_nb
+    xind_n_xnor1_pa xind_n_xnor1_pb xind_n_xnor1_na xind_n_xnor1_nb
+    xind_n_xnor0_pa xind_n_xnor0_pb xind_n_xnor0_na xind_n_xnor0_nb
 }
 set plan_b {
-    xhalf_p_xload xind_p_xfeed xind_p_xtrim
-    xind_p_xswp_en xind_n_xswp_en xind_n_xswp_2 xind_p_xswp_2 xind_p_xswp_1 xind_n_xswp_1 xind_n_xswp_0 xind_p_xswp_0
-    xpark_p
+    xind_p_xfeed xind_p_xtrim
+    {well switches_p xind_p_xsw_0 xind_p_xsw_1 xind_p_xsw_2 xind_p_xsw_en}
+    xind_p_xrshift xind_p_xr_en xind_p_xr_2 xind_p_xr_1 xind_p_xr_0 xind_p_xgate_off |
+    xhalf_p_xmim_a xhalf_n_xmim_a xpark_p
     xcn_p_a xind_n_xind_a xcn_n_a xind_p_xind_a xind_p_xind_b xcn_n_b xind_n_xind_b xcn_p_b
-    xpark_n
-    {well switches xind_p_xsw_en xind_n_xsw_en xind_n_xsw_2 xind_p_xsw_2 xind_p_xsw_1 xind_n_xsw_1 xind_n_xsw_0 xind_p_xsw_0}
-    xind_n_xtrim xind_n_xfeed xhalf_n_xload
+    xpark_n xhalf_n_xmim_b xhalf_p_xmim_b |
+    xind_n_xgate_off xind_n_xr_0 xind_n_xr_1 xind_n_xr_2 xind_n_xr_en xind_n_xrshift
+    {well switches_n xind_n_xsw_en xind_n_xsw_2 xind_n_xsw_1 xind_n_xsw_0}
+    xind_n_xtrim xind_n_xfeed
 }
-set axis_of {a xhalf_p_xm1_a b xcn_p_a}
 
 # parts that no plan names go at the end of row b
 set named {}
 foreach entry [concat $plan_a $plan_b] {
-    if {[lindex $entry 0] eq "well"} {lappend named {*}[lrange $entry 2 end]} else {lappend named $entry}
+    if {[lindex $entry 0] eq "well"} {lappend named {*}[lrange $entry 2 end]} elseif {$entry ne "|"} {lappend named $entry}
 }
 foreach name [lsort [dict keys $parts]] {
     if {$name ni $named} {lappend plan_b $name}
@@ -369,15 +370,27 @@ set plan_a [lmap entry $plan_a {
         set kept [lmap p [lrange $entry 2 end] {if {![dict exists $parts $p]} continue; set p}]
         if {$kept eq {}} continue
         concat well [lindex $entry 1] $kept
-    } elseif {![dict exists $parts $entry]} {continue} else {set entry}
+    } elseif {$entry ne "|" && ![dict exists $parts $entry]} {continue} else {set entry}
 }]
 set plan_b [lmap entry $plan_b {
     if {[lindex $entry 0] eq "well"} {
         set kept [lmap p [lrange $entry 2 end] {if {![dict exists $parts $p]} continue; set p}]
         if {$kept eq {}} continue
         concat well [lindex $entry 1] $kept
-    } elseif {![dict exists $parts $entry]} {continue} else {set entry}
+    } elseif {$entry ne "|" && ![dict exists $parts $entry]} {continue} else {set entry}
 }]
+
+# Row a is drawn upside down, so that its parts' terminal bars (at the top of the fingers
+# in the generator's frame) face the channel and their risers stay short.
+set flipped {}
+foreach entry $plan_a {
+    if {[lindex $entry 0] eq "well"} {lappend flipped {*}[lrange $entry 2 end]} elseif {$entry ne "|"} {lappend flipped $entry}
+}
+proc mirror_rect {r} {
+    if {$r eq {}} {return {}}
+    lassign $r x1 y1 x2 y2
+    return [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+}
 
 # per-part geometry in the part's own frame
 set info [dict create]
@@ -393,23 +406,41 @@ dict for {name part} $parts {
     lassign [device_terminals $kind [dict get $part nodes] $layers] terms hookups
     set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
     set extent [bounds $all]
+    set fixed [dict get $layers fixed_bbox]
+    set pwell [expr {[dict exists $layers pwell] ? [bounds [dict get $layers pwell]] : {}}]
+    if {$name in $flipped} {
+        set terms [lmap t $terms {
+            lassign $t net layer y1 y2
+            lreplace $t 2 3 [expr {-$y2}] [expr {-$y1}]
+        }]
+        set hookups [lmap h $hookups {list [lindex $h 0] {*}[mirror_rect [lrange $h 1 4]]}]
+        set extent [mirror_rect $extent]
+        set fixed [mirror_rect $fixed]
+        set pwell [mirror_rect $pwell]
+    }
     set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
     set need [expr {[llength $nets] * $col_pitch + 0.8}]
     if {$kind eq "mim"} {set need [expr {$width + 6.4}]}
     dict set info $name [dict create kind $kind def $def extent $extent terms $terms \
-        hookups $hookups nets $nets fixed [dict get $layers fixed_bbox] \
-        pwell [expr {[dict exists $layers pwell] ? [bounds [dict get $layers pwell]] : {}}] \
+        hookups $hookups nets $nets fixed $fixed pwell $pwell \
         slot_width [expr {max($width, $need)}]]
 }
 
 # x placement: slots left to right, parts centred in their slots
 proc place_row {plan} {
-    global info slot_gap well_gap dnwell_clear
+    global info slot_gap well_gap dnwell_clear wall_gap
     set x 0.0
     set slots {}
     set wells {}
+    set walls {}
     set previous ""
     foreach entry $plan {
+        if {$entry eq "|"} {
+            lappend walls [list | [expr {$x + $wall_gap / 2.0}] [expr {$x + $wall_gap / 2.0}]]
+            set x [expr {$x + $wall_gap}]
+            set previous ""
+            continue
+        }
         if {[lindex $entry 0] eq "well"} {
             set x [expr {$x + $dnwell_clear}]
             set members {}
@@ -434,11 +465,11 @@ proc place_row {plan} {
         }
         set previous well
     }
-    return [list $slots $wells]
+    return [list $slots $wells $walls]
 }
 
-lassign [place_row $plan_a] slots_a wells_a
-lassign [place_row $plan_b] slots_b wells_b
+lassign [place_row $plan_a] slots_a wells_a walls_a
+lassign [place_row $plan_b] slots_b wells_b walls_b
 
 proc slot_centre {slots name} {
     foreach slot $slots {
@@ -455,12 +486,16 @@ set axis_b [expr {([slot_centre $slots_b xind_p_xind_a] + [slot_centre $slots_b 
 set shift [expr {$axis_a - $axis_b}]
 if {$shift > 0} {
     set slots_b [shift_slots $slots_b $shift]
+    set walls_b [shift_slots $walls_b $shift]
 } else {
     set slots_a [shift_slots $slots_a [expr {-$shift}]]
+    set walls_a [shift_slots $walls_a [expr {-$shift}]]
 }
 set left [expr {min([lindex $slots_a 0 1], [lindex $slots_b 0 1])}]
 set slots_a [shift_slots $slots_a [expr {$col_pitch - $left}]]
 set slots_b [shift_slots $slots_b [expr {$col_pitch - $left}]]
+set walls_a [shift_slots $walls_a [expr {$col_pitch - $left}]]
+set walls_b [shift_slots $walls_b [expr {$col_pitch - $left}]]
 
 # part x offset: the part's extent centred in its slot
 set x_of [dict create]
@@ -587,22 +622,41 @@ foreach riser $risers {
     }
 }
 
-# constrained left edge, from the track next to row b upwards
+# constrained left edge, from the track next to row b upwards. The sensitive nets are packed
+# first, so that they take the tracks next to row b, where most of their parts are, and the
+# static nets' risers cross as few of them as possible.
+set sensitive_patterns {port_* gate_* *_tap}
+proc is_sensitive {net} {
+    global sensitive_patterns
+    foreach pattern $sensitive_patterns {
+        if {[string match $pattern $net]} {return 1}
+    }
+    return 0
+}
 set pending [lsort -real -index 1 [lmap net [dict keys $spans] {
     if {$net in $power_nets} continue
     list $net {*}[dict get $spans $net]
 }]]
+set ordered {}
+foreach pattern $sensitive_patterns {
+    lappend ordered {*}[lmap i $pending {if {![string match $pattern [lindex $i 0]]} continue; set i}]
+}
+set pending [concat $ordered [lmap i $pending {if {[is_sensitive [lindex $i 0]]} continue; set i}]]
 set track_of [dict create]
 set layer_of [dict create]
 set tracks 0
 while {[llength $pending]} {
     set placed_here {}
     foreach layer $channel_layers {
-        set end -1e9
+        set taken {}
         set rest {}
         foreach item $pending {
             lassign $item net a b
-            set ready [expr {$a > $end + 1.6}]
+            set ready 1
+            foreach span $taken {
+                lassign $span ta tb
+                if {$a <= $tb + 1.6 && $b >= $ta - 1.6} {set ready 0; break}
+            }
             if {$ready && [dict exists $above $net]} {
                 foreach below [dict get $above $net] {
                     if {![dict exists $track_of $below] || [dict get $track_of $below] >= $tracks} {set ready 0}
@@ -611,7 +665,7 @@ while {[llength $pending]} {
             if {$ready} {
                 dict set track_of $net $tracks
                 dict set layer_of $net $layer
-                set end $b
+                lappend taken [list $a $b]
                 lappend placed_here $net
             } else {
                 lappend rest $item
@@ -621,6 +675,9 @@ while {[llength $pending]} {
     }
     if {$placed_here eq {}} {error "channel constraints form a cycle: [lmap i $pending {lindex $i 0}]"}
     incr tracks
+    # an empty track after each one that holds a sensitive net, because neighbouring metal4
+    # tracks couple about 0.09 fF/um
+    if {[llength [lmap n $placed_here {if {![is_sensitive $n]} continue; set n}]]} {incr tracks}
 }
 
 # ---------------------------------------------------------------- vertical placement
@@ -680,7 +737,12 @@ foreach row {a b} {
         set x [expr {[dict get $x_of $name] + $fx1}]
         set y [expr {[dict get $y_of $name] + $fy1}]
         box [um $x] [um $y] [um $x] [um $y]
-        getcell [dict get $info $name def]
+        if {$name in $flipped} {
+            getcell [dict get $info $name def] v child 0 0 parent \
+                [um [dict get $x_of $name]] [um [dict get $y_of $name]]
+        } else {
+            getcell [dict get $info $name def]
+        }
         identify $name
         select clear
         set dx [dict get $x_of $name]
@@ -800,14 +862,56 @@ dict for {net k} $track_of {
 set columns [lmap r $risers {lindex $r 1}]
 set x_left [expr {[tcl::mathfunc::min {*}$columns] - 3.0}]
 set x_right [expr {[tcl::mathfunc::max {*}$columns] + 3.0}]
+set ring_left [expr {min([lindex $slots_a 0 1], [lindex $slots_b 0 1]) - 1.0}]
+set ring_right [expr {max([lindex $slots_a end 2], [lindex $slots_b end 2]) + 1.0}]
+set rail_x1 [expr {min($x_left, $ring_left) - 1.0}]
+set rail_x2 [expr {max($x_right, $ring_right) + 1.0}]
 foreach net $power_nets strap [list $x_left $x_right] {
     foreach row {a b} {
         set y [dict get $rail_y $row,$net]
-        rect metal4 [expr {$x_left - 1.0}] [expr {$y - $rail_width / 2}] [expr {$x_right + 1.0}] [expr {$y + $rail_width / 2}]
+        rect metal4 $rail_x1 [expr {$y - $rail_width / 2}] $rail_x2 [expr {$y + $rail_width / 2}]
         rect via3 [expr {$strap - 0.6}] [expr {$y - 0.3}] [expr {$strap + 0.6}] [expr {$y + 0.3}]
     }
     rect metal3 [expr {$strap - 1.0}] [expr {[dict get $rail_y b,$net] - $rail_width / 2}] \
         [expr {$strap + 1.0}] [expr {[dict get $rail_y a,$net] + $rail_width / 2}]
+}
+
+# guard rings
+# A p-tap ring round the p half's own devices, one round the matched core (M1, Mind, Cn, the
+# MIMs and the parks) and one round the n half's. Neighbouring rings share their wall, which
+# jogs across the channel below every metal the channel uses. The top and bottom runs lie
+# under the vss rails and are tied to them at each wall.
+proc tap_run {x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2) - 0.205}]; set xb [expr {max($x1, $x2) + 0.205}]
+    set ya [expr {min($y1, $y2) - 0.205}]; set yb [expr {max($y1, $y2) + 0.205}]
+    rect psubdiff $xa $ya $xb $yb
+    rect li $xa $ya $xb $yb
+    rect psubdiffcont [expr {$xa + 0.12}] [expr {$ya + 0.12}] [expr {$xb - 0.12}] [expr {$yb - 0.12}]
+}
+proc tap_tie {x y} {
+    square viali $x $y 0.4
+    square via1 $x $y 0.4
+    square via2 $x $y 0.4
+    square via3 $x $y 0.4
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {$y + 0.4}]
+}
+set ring_top [dict get $rail_y a,vss]
+set ring_bottom [dict get $rail_y b,vss]
+set ring_jog [expr {($channel_y1 + $channel_y2) / 2.0}]
+set walls [list [list $ring_left $ring_left]]
+foreach wall_a $walls_a wall_b $walls_b {
+    lappend walls [list [lindex $wall_a 1] [lindex $wall_b 1]]
+}
+lappend walls [list $ring_right $ring_right]
+tap_run $ring_left $ring_top $ring_right $ring_top
+tap_run $ring_left $ring_bottom $ring_right $ring_bottom
+foreach wall $walls {
+    lassign $wall xa xb
+    tap_run $xa $ring_top $xa $ring_jog
+    tap_run $xa $ring_jog $xb $ring_jog
+    tap_run $xb $ring_jog $xb $ring_bottom
+    tap_tie $xa $ring_top
+    tap_tie $xb $ring_bottom
 }
 
 # port labels on their tracks and rails
@@ -815,7 +919,7 @@ set index 0
 foreach port $top_ports {
     if {$port in $power_nets} {
         set y [dict get $rail_y a,$port]
-        box [um [expr {$x_left - 1.0}]] [um [expr {$y - $rail_width / 2}]] [um [expr {$x_right + 1.0}]] [um [expr {$y + $rail_width / 2}]]
+        box [um $rail_x1] [um [expr {$y - $rail_width / 2}]] [um $rail_x2] [um [expr {$y + $rail_width / 2}]]
     } else {
         if {![dict exists $track_of $port]} {error "port $port has no track"}
         lassign [dict get $spans $port] a b
