@@ -10,6 +10,7 @@ LAYERS = [
     ("64/18", "#7f7fff", 0),   # deep n-well
     ("64/20", "#c0c0ff", 0),   # n-well
     ("65/20", "#00c000", 0),   # diffusion
+    ("65/44", "#008000", 0),   # tap, for the guard rings
     ("66/20", "#ff4040", 0),   # poly
     ("67/20", "#a0a040", 0),   # local interconnect
     ("68/20", "#4080ff", 0),   # metal1
