@@ -291,15 +291,26 @@ device's w, l and nf (and each resistor's l and each MIM's w and l) from ``ip/ap
 ``ip/active_inductor.sp`` and ``ip/apf_pair.sp`` by instance name, so a re-sized schematic is
 redrawn by running it again. It refuses any element that is not a kit device, because LVS does.
 
-The parts stand in two rows either side of a routing channel. Each part gets a slot; its
-source, drain, gate and tap are brought to metal2 or metal1 bars across the slot, and one metal3
-riser per net runs from the bars to that net's metal4 track in the channel. The supplies leave
-each row away from the channel, to a vdd and a vss rail above the upper row and below the lower
-one, and a wide metal3 strap joins each pair of rails. Each isolated nfet sits in its own p-well
-(the kit's guard ring is its body tap), and the members of a group share one deep n-well with an
-n-well wall between them. The ring's n-tap carries vdd.
+The parts stand in two rows either side of a routing channel, and each half keeps its own
+devices together: the p half on the left, the n half on the right and the matched core in the
+middle, with the decode at the two ends where only static nets reach it. The upper row holds the
+decode, each half's load and R1, and the M1 group. The lower row holds each half's feed, trim,
+switch well, rshift, bank resistors and gate pull-down, and in the middle the MIM halves, the
+parks and the Mind and Cn group. Each part's source, drain, gate and tap are brought to metal2
+or metal1 bars across its slot, and one metal3 riser per net runs from the bars to that net's
+metal4 track. The upper row is drawn upside down, so that its bars face the channel too. Port,
+gate and tap nets are packed first, into the tracks next to the lower row where most of their
+parts are, and each track that holds one of them has an empty track beside it, because
+neighbouring metal4 tracks couple about 0.09 fF/um. The supplies leave each row away from the
+channel, to a vdd and a vss rail above the upper row and below the lower one, joined by a wide
+metal3 strap at each side. Each isolated nfet sits in its own p-well, and the members of a group
+share one deep n-well with an n-well wall between them. The ring's n-tap carries vdd.
 
-.. list-table:: Placement of the first cut
+A p-tap guard ring surrounds each half's own group and another the core. Neighbouring rings
+share a wall, which jogs across the channel under the metal3 and metal4 that the channel uses,
+and the top and bottom runs lie under the vss rails and are tied to them at every wall.
+
+.. list-table:: Placement of the second cut
    :header-rows: 1
 
    * - Rule
@@ -311,20 +322,20 @@ n-well wall between them. The ring's n-tap carries vdd.
    * - each Cn dummy beside the Mind whose Cgd it tracks
      - met, Cn split in two groups like Mind
    * - port MIMs split and mirrored
-     - met, about the M1 group
+     - met, one of each port's halves either side of the Mind group
    * - R_P branches interleaved between the halves
-     - met for the resistors, the pfet and the nfet halves of the gates, each set in its own run
+     - relaxed: each half's bank sits in its own group, beside its switches, because interleaving
+       ran both gates and both taps across the other half
    * - one isolated p-well per body net and group
      - met, 12 wells
-   * - a guard ring round each half
-     - not met: every device has its own ring from the generator, but the halves are
-       interleaved, so no ring encloses one half alone
+   * - a guard ring round each half's own group and round the core
+     - met, three p-tap rings on vss with shared walls
    * - every pin labelled on metal in the top cell
      - met, on the ports' tracks and on the upper rails
 
-The first cut is 291 by 81 um (23,700 um2 against a budget of 30,000 um2 in
+The second cut is 260 by 65 um (16,946 um2 against a budget of 30,000 um2 in
 ``signoff/apf_pair.toml``). It is clean in the kit's KLayout deck and in Magic's full rules,
-and LVS matches 88 devices and 13 ports.
+and LVS matches 79 devices and 41 nets.
 
 Magic extracts a p-well over deep n-well only as an area overlap of 0.12 fF/um2, and on a GDS it
 takes the p-well to be the diffusion and taps grown by 0.13 um rather than the whole pocket
@@ -344,10 +355,10 @@ kit's values. The bias is one figure for all wells, and the switch wells sit nea
      - Kit
      - Added
    * - M1, each of two per port
-     - 23.6 um2, 21.4 um
-     - 2.7 fF
-     - 12.3 fF
-     - 9.6 fF
+     - 30.3 um2, 25.7 um
+     - 3.5 fF
+     - 15.2 fF
+     - 11.8 fF
    * - en switch
      - 32.3 um2, 23.3 um
      - 3.7 fF
@@ -369,22 +380,60 @@ kit's values. The bias is one figure for all wells, and the switch wells sit nea
      - 9.1 fF
      - 7.5 fF
 
-Each port thus reads 19 fF more than Magic gives it. Magic's netlist holds 8.2 fF from port_p
-to vdd in all, of which 5.4 fF is the two wells' overlap.
+Each port thus reads 23.5 fF more than Magic gives it. Magic's netlist holds 9.8 fF from port_p
+to vdd in all, of which 7.0 fF is the two wells' overlap.
 
-The extraction puts about 100 fF of wiring on each port before the junctions, 63 fF on each
-gate and 125 fF on each tap. The generated devices' own source-to-drain stripe coupling,
-0.15 fF per um of finger, gives about 19 fF of the port (Mind and M1) and 38 fF of the tap
-(feed and trim), and the channel's risers and tracks most of the rest. With that, the code-4
-delay at tt is 328.9 ps on the extracted pair against 198.7 ps on its schematic (pair_delay4),
-so the devices and the bank must be re-sized for the drawn capacitance before the MIM can
-re-centre the port. The miss stands in the pending file.
+The table below sums every capacitor that Magic's extraction of this layout puts on each net,
+before the junctions are added. The first cut's figures are from the same extraction of its
+own layout at the present sizes.
+
+.. list-table:: Wiring per net, Magic's extraction (fF, p side / n side)
+   :header-rows: 1
+
+   * - Net
+     - First cut
+     - Second cut
+   * - port
+     - 99.0 / 99.3
+     - 79.9 / 75.0
+   * - gate
+     - 57.5 / 56.1
+     - 41.6 / 43.8
+   * - tap
+     - 98.3 / 74.8
+     - 68.4 / 69.9
+   * - out (M1's drain)
+     - 72.3 / 77.6
+     - 63.1 / 56.1
+   * - in
+     - 36.3 / 31.5
+     - 21.6 / 20.6
+
+A good part of this is the devices' own. The generated fingers couple source to drain by about
+0.15 fF per um of finger at L = 0.15 um, which gives the port 13.5 fF from Mind and 7 fF from M1,
+and the two M1 wells add 7 fF of overlap. On the tap, the feed and trim stripes give about 35 fF
+(to vdd and vbp) and the switches about 10 fF. The rest is the risers and tracks: port_p still
+has 86 um of riser and 110 um of track.
+
+The first cut failed here because every net, the port, gate and tap included, was routed in one
+channel that ran the full 290 um of the block, with the decode of each half spread along the
+upper row and the loads at the far ends of the lower one. Each sensitive track crossed most of
+the block's risers. The second cut keeps those nets to their own half and core, so their tracks
+are 26 to 110 um long and next to the row that holds most of their parts. That is not yet local
+routing: the next cut should strap port, gate and tap on metal1 and metal2 directly over the
+devices that share them and take them out of the channel.
+
+On the extracted core at tt (the ac bench, from a scratch configuration that is not kept), the
+code-4 delay is 256.0 ps with a code-4 group-delay variation of 17.8% and a worst variation of
+35.5% (code 0). The first cut's extraction gave 272 ps and 48%, and the schematic alone gives
+181 ps and 11.7%. The other corners were not run on this layout.
 
 The layout fault ``tests/faults/m1_deep_nwell_margin.patch`` draws the M1 deep n-well with
-3 um of enclosure. DRC and LVS pass, and the extracted ports gain 25 fF (p) and 11 fF (n).
-Added to the schematic, the same capacitance moves the code-4 group-delay variation from 6.2%
-to 10.2% at tt and from 15.3% to 21.5% at ff_hot_rc_high, so gd_variation_code4 will catch it
-once the extracted core meets that row.
+3 um of enclosure. DRC and LVS pass, and the junctions that the extraction adds grow by 27.5 fF
+on port_p and 10.9 fF on port_n, with 10.0 and 3.0 fF more of Magic's own wiring. On the first
+cut, adding a similar amount (25 and 11 fF) to the schematic moved the code-4 group-delay
+variation from 6.2% to 10.2% at tt and from 15.3% to 21.5% at ff_hot_rc_high, so
+gd_variation_code4 will catch it once the extracted core meets that row.
 
 Open
 ----
