@@ -13,9 +13,9 @@ set well_gap 1.5
 set dnwell_clear 5.2
 set channel_margin 0.4
 set wall_gap 3.6
-# A second run of tracks on metal2 halves the channel, but tracks that overlap couple, and the
-# ports then read about 9 fF more than with metal4 alone.
-set channel_layers {metal4}
+set band_layer metal2
+set band_spacing 1
+set static_layer metal4
 
 proc on_grid {v} {return [expr {round($v * 200.0) / 200.0}]}
 proc um {v} {return [format %.3fum [on_grid $v]]}
@@ -326,35 +326,38 @@ proc device_terminals {kind nodes layers} {
 
 # ---------------------------------------------------------------- placement plan
 
-# Row a sits above the routing channel, row b below it. Each entry is a part, or
-# {well NAME part ...} for isolated nfets sharing one deep n-well, each in its own p-well, or |
-# for a wall of the guard rings between the p half, the matched core and the n half.
-# Each side keeps its own devices together, with the matched core in the middle, so the
-# port, gate, tap and drain nets span only their own cluster. The decode and its static nets
-# sit at the ends, where only they run long.
+# Row a sits above the strap band, row b below it, and the static channel below row b.
+# Each entry is a part, or {well NAME part ...} for isolated nfets sharing one deep n-well,
+# each in its own p-well, or | for a wall of the guard rings between the p half, the matched
+# core and the n half. Row a holds only parts whose nets are sensitive or supplies (M1, R1,
+# the loads), so it never reaches the static channel. Row b reads outwards from the core: MIM
+# halves and parks against the port, rshift between port and tap, then the tap's switches,
+# feed and trim, the bank resistors on their way back to the gate, and the decode last.
 set plan_a {
+    xind_p_xr_0 xind_p_xr_1 xind_p_xr_2 xind_p_xr_en
+    xhalf_p_xload xhalf_p_xr1 |
+    {well m1 xhalf_p_xm1_a xhalf_n_xm1_a xhalf_n_xm1_b xhalf_p_xm1_b}
+    | xhalf_n_xr1 xhalf_n_xload
+    xind_n_xr_en xind_n_xr_2 xind_n_xr_1 xind_n_xr_0
+}
+set plan_b {
     xind_p_xnor0_nb xind_p_xnor0_na xind_p_xnor0_pb xind_p_xnor0_pa
     xind_p_xnor1_nb xind_p_xnor1_na xind_p_xnor1_pb xind_p_xnor1_pa
     xind_p_xnor2_nb xind_p_xnor2_na xind_p_xnor2_pb xind_p_xnor2_pa
     xind_p_xinv_en_n xind_p_xinv_en_p
-    xhalf_p_xload xhalf_p_xr1 |
-    {well m1 xhalf_p_xm1_a xhalf_n_xm1_a xhalf_n_xm1_b xhalf_p_xm1_b}
-    | xhalf_n_xr1 xhalf_n_xload
+    xind_p_xtrim xind_p_xfeed
+    {well switches_p xind_p_xsw_0 xind_p_xsw_1 xind_p_xsw_2 xind_p_xsw_en}
+    xind_p_xrshift xind_p_xgate_off |
+    xpark_p xhalf_n_xmim_a xhalf_p_xmim_a
+    xcn_p_a xind_n_xind_a xcn_n_a xind_p_xind_a xind_p_xind_b xcn_n_b xind_n_xind_b xcn_p_b
+    xhalf_p_xmim_b xhalf_n_xmim_b xpark_n
+    | xind_n_xgate_off xind_n_xrshift
+    {well switches_n xind_n_xsw_en xind_n_xsw_2 xind_n_xsw_1 xind_n_xsw_0}
+    xind_n_xfeed xind_n_xtrim
     xind_n_xinv_en_p xind_n_xinv_en_n
     xind_n_xnor2_pa xind_n_xnor2_pb xind_n_xnor2_na xind_n_xnor2_nb
     xind_n_xnor1_pa xind_n_xnor1_pb xind_n_xnor1_na xind_n_xnor1_nb
     xind_n_xnor0_pa xind_n_xnor0_pb xind_n_xnor0_na xind_n_xnor0_nb
-}
-set plan_b {
-    xind_p_xfeed xind_p_xtrim
-    {well switches_p xind_p_xsw_0 xind_p_xsw_1 xind_p_xsw_2 xind_p_xsw_en}
-    xind_p_xrshift xind_p_xr_en xind_p_xr_2 xind_p_xr_1 xind_p_xr_0 xind_p_xgate_off |
-    xhalf_p_xmim_a xhalf_n_xmim_a xpark_p
-    xcn_p_a xind_n_xind_a xcn_n_a xind_p_xind_a xind_p_xind_b xcn_n_b xind_n_xind_b xcn_p_b
-    xpark_n xhalf_n_xmim_b xhalf_p_xmim_b |
-    xind_n_xgate_off xind_n_xr_0 xind_n_xr_1 xind_n_xr_2 xind_n_xr_en xind_n_xrshift
-    {well switches_n xind_n_xsw_en xind_n_xsw_2 xind_n_xsw_1 xind_n_xsw_0}
-    xind_n_xtrim xind_n_xfeed
 }
 
 # parts that no plan names go at the end of row b
@@ -527,10 +530,23 @@ set frames_b [well_frames $wells_b]
 
 # ---------------------------------------------------------------- riser columns
 
-# Supply risers leave each row away from the channel, to rails above row a and below row b,
-# so only signal nets meet in the channel. A signal column may be shared by the two rows
-# when the row a net's track lies above the row b net's; those constraints must stay acyclic.
-set power_nets {vdd vss}
+# Supply risers leave each row away from the band, to rails above row a and below row b, and
+# the static nets' risers leave row b downwards to the static channel, so only the sensitive
+# nets meet in the band. A band column may be shared by the two rows when the row a net's
+# track lies above the row b net's; those constraints must stay acyclic.
+set power_nets {vdd vss vbp}
+set static_patterns {en d0 d1 d2 trim_p trim_n *_drive* *_en_b *_nor*_mid}
+proc is_static {net} {
+    global static_patterns
+    foreach pattern $static_patterns {
+        if {[string match $pattern $net]} {return 1}
+    }
+    return 0
+}
+proc is_outward {net} {
+    global power_nets
+    return [expr {$net in $power_nets || [is_static $net]}]
+}
 set used [dict create a {} b {}]
 set owner [dict create]
 set above [dict create]
@@ -557,7 +573,7 @@ proc take_column {row net lo hi} {
     while {$k * $col_pitch <= $hi} {
         if {[dict exists $used $row $k]} {incr k; continue}
         set ok 1
-        if {$net ni $power_nets && [dict exists $owner $other,$k]} {
+        if {![is_outward $net] && [dict exists $owner $other,$k]} {
             set them [dict get $owner $other,$k]
             if {$them eq $net} {
                 set ok 0
@@ -569,7 +585,7 @@ proc take_column {row net lo hi} {
         }
         if {$ok} {
             dict set used $row $k 1
-            if {$net ni $power_nets} {dict set owner $row,$k $net}
+            if {![is_outward $net]} {dict set owner $row,$k $net}
             return [expr {$k * $col_pitch}]
         }
         incr k
@@ -609,11 +625,12 @@ foreach row {a b} {
     }
 }
 
-# ---------------------------------------------------------------- channel tracks
+# ---------------------------------------------------------------- band and channel tracks
 
 set spans [dict create]
 foreach riser $risers {
-    lassign $riser net column
+    lassign $riser net column row
+    if {$row eq "a" && [is_static $net]} {error "static net $net in row a, which has no static channel"}
     if {[dict exists $spans $net]} {
         lassign [dict get $spans $net] a b
         dict set spans $net [list [expr {min($a, $column)}] [expr {max($b, $column)}]]
@@ -622,32 +639,13 @@ foreach riser $risers {
     }
 }
 
-# constrained left edge, from the track next to row b upwards. The sensitive nets are packed
-# first, so that they take the tracks next to row b, where most of their parts are, and the
-# static nets' risers cross as few of them as possible.
-set sensitive_patterns {port_* gate_* *_tap}
-proc is_sensitive {net} {
-    global sensitive_patterns
-    foreach pattern $sensitive_patterns {
-        if {[string match $pattern $net]} {return 1}
-    }
-    return 0
-}
-set pending [lsort -real -index 1 [lmap net [dict keys $spans] {
-    if {$net in $power_nets} continue
-    list $net {*}[dict get $spans $net]
-}]]
-set ordered {}
-foreach pattern $sensitive_patterns {
-    lappend ordered {*}[lmap i $pending {if {![string match $pattern [lindex $i 0]]} continue; set i}]
-}
-set pending [concat $ordered [lmap i $pending {if {[is_sensitive [lindex $i 0]]} continue; set i}]]
-set track_of [dict create]
-set layer_of [dict create]
-set tracks 0
-while {[llength $pending]} {
-    set placed_here {}
-    foreach layer $channel_layers {
+# constrained left edge, track 0 next to row b. In the band every track that holds a net
+# has an empty one beside it, because neighbouring tracks couple about 0.09 fF/um.
+proc pack {nets layer spacing {tracks 0}} {
+    global spans above track_of layer_of
+    if {$nets eq {}} {return $tracks}
+    set pending [lsort -real -index 1 [lmap net $nets {list $net {*}[dict get $spans $net]}]]
+    while {[llength $pending]} {
         set taken {}
         set rest {}
         foreach item $pending {
@@ -666,19 +664,22 @@ while {[llength $pending]} {
                 dict set track_of $net $tracks
                 dict set layer_of $net $layer
                 lappend taken [list $a $b]
-                lappend placed_here $net
             } else {
                 lappend rest $item
             }
         }
+        if {$taken eq {}} {error "track constraints form a cycle: [lmap i $pending {lindex $i 0}]"}
         set pending $rest
+        incr tracks [expr {1 + $spacing}]
     }
-    if {$placed_here eq {}} {error "channel constraints form a cycle: [lmap i $pending {lindex $i 0}]"}
-    incr tracks
-    # an empty track after each one that holds a sensitive net, because neighbouring metal4
-    # tracks couple about 0.09 fF/um
-    if {[llength [lmap n $placed_here {if {![is_sensitive $n]} continue; set n}]]} {incr tracks}
+    return [expr {$tracks - $spacing}]
 }
+set track_of [dict create]
+set layer_of [dict create]
+set band_nets [lmap net [dict keys $spans] {if {[is_outward $net]} continue; set net}]
+set static_nets [lmap net [dict keys $spans] {if {![is_static $net]} continue; set net}]
+set band_tracks [pack $band_nets $band_layer $band_spacing]
+set static_tracks [pack $static_nets $static_layer 0]
 
 # ---------------------------------------------------------------- vertical placement
 
@@ -694,12 +695,12 @@ proc row_extent {slots} {
 lassign [row_extent $slots_b] b_y1 b_y2
 lassign [row_extent $slots_a] a_y1 a_y2
 
-# Row b hangs down from y = 0 and row a stands on the channel, each part against the
-# channel so that its risers stay short. Well rings reach 1.43 um past the p-wells, so each
-# row keeps that much more from the channel and from its rails.
+# Row b hangs down from y = 0 and row a stands on the band, each part against the band so
+# that its sensitive risers stay short. Well rings reach 1.43 um past the p-wells, so each
+# row keeps that much more from the band, the static channel and the rails.
 set ring 1.6
 set channel_y1 [expr {$ring + $channel_margin}]
-set channel_y2 [expr {$channel_y1 + $tracks * $track_pitch}]
+set channel_y2 [expr {$channel_y1 + $band_tracks * $track_pitch}]
 set base_a [expr {$channel_y2 + $channel_margin + $ring}]
 set y_of [dict create]
 foreach slot $slots_a {
@@ -710,18 +711,24 @@ foreach slot $slots_b {
     set name [lindex $slot 0]
     dict set y_of $name [expr {[on_grid [expr {-[lindex [dict get $info $name extent] 3]}]]}]
 }
-proc track_y {k} {
-    global channel_y1 track_pitch
+set static_y2 [expr {-($b_y2 - $b_y1) - $ring - $channel_margin}]
+set static_y1 [expr {$static_y2 - $static_tracks * $track_pitch}]
+proc track_y {net} {
+    global channel_y1 static_y2 track_pitch track_of
+    set k [dict get $track_of $net]
+    if {[is_static $net]} {return [expr {$static_y2 - ($k + 0.5) * $track_pitch}]}
     return [expr {$channel_y1 + ($k + 0.5) * $track_pitch}]
 }
 set rail_width 1.0
 set rail_y [dict create]
 set top [expr {$base_a + $a_y2 - $a_y1 + $ring + 1.0}]
-set bottom [expr {-($b_y2 - $b_y1) - $ring - 1.0}]
+set bottom [expr {$static_y1 - $channel_margin - 1.0}]
 dict set rail_y a,vdd [expr {$top + 0.5}]
 dict set rail_y a,vss [expr {$top + 2.0}]
+dict set rail_y a,vbp [expr {$top + 3.5}]
 dict set rail_y b,vdd [expr {$bottom - 0.5}]
 dict set rail_y b,vss [expr {$bottom - 2.0}]
+dict set rail_y b,vbp [expr {$bottom - 3.5}]
 
 # ---------------------------------------------------------------- drawing
 
@@ -810,7 +817,7 @@ foreach riser $risers {
         set yt [dict get $rail_y $row,$net]
         dict lappend rail_span $row,$net $column
     } else {
-        set yt [track_y [dict get $track_of $net]]
+        set yt [track_y $net]
     }
     set ys [list $yt]
     if {[string match ring:* $name]} {
@@ -854,19 +861,20 @@ foreach riser $risers {
 # signal tracks
 dict for {net k} $track_of {
     lassign [dict get $spans $net] a b
-    set y [track_y $k]
+    set y [track_y $net]
     rect [dict get $layer_of $net] [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
 }
 
-# supply rails, joined by a wide metal3 strap at each side (vdd left, vss right)
+# supply rails, joined by a wide metal3 strap at each side (vbp and vdd left, vss right)
 set columns [lmap r $risers {lindex $r 1}]
 set x_left [expr {[tcl::mathfunc::min {*}$columns] - 3.0}]
 set x_right [expr {[tcl::mathfunc::max {*}$columns] + 3.0}]
 set ring_left [expr {min([lindex $slots_a 0 1], [lindex $slots_b 0 1]) - 1.0}]
 set ring_right [expr {max([lindex $slots_a end 2], [lindex $slots_b end 2]) + 1.0}]
-set rail_x1 [expr {min($x_left, $ring_left) - 1.0}]
+set x_outer [expr {$x_left - 3.0}]
+set rail_x1 [expr {min($x_outer, $ring_left) - 1.0}]
 set rail_x2 [expr {max($x_right, $ring_right) + 1.0}]
-foreach net $power_nets strap [list $x_left $x_right] {
+foreach net $power_nets strap [list $x_left $x_right $x_outer] {
     foreach row {a b} {
         set y [dict get $rail_y $row,$net]
         rect metal4 $rail_x1 [expr {$y - $rail_width / 2}] $rail_x2 [expr {$y + $rail_width / 2}]
@@ -923,7 +931,7 @@ foreach port $top_ports {
     } else {
         if {![dict exists $track_of $port]} {error "port $port has no track"}
         lassign [dict get $spans $port] a b
-        set y [track_y [dict get $track_of $port]]
+        set y [track_y $port]
         box [um [expr {$a - $pad / 2}]] [um [expr {$y - $pad / 2}]] [um [expr {$b + $pad / 2}]] [um [expr {$y + $pad / 2}]]
     }
     label $port c [expr {[dict exists $layer_of $port] ? [dict get $layer_of $port] : "metal4"}]
@@ -945,7 +953,7 @@ dict for {net length} $riser_length {
 close $routes_file
 
 select top cell
-puts "apf_pair: [llength [dict keys $parts]] parts, [llength $risers] risers, $tracks tracks"
+puts "apf_pair: [llength [dict keys $parts]] parts, [llength $risers] risers, $band_tracks band tracks, $static_tracks static tracks"
 puts "apf_pair: bbox [box values]"
 gds write $out_gds
 quit -noprompt
