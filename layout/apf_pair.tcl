@@ -6,7 +6,7 @@ if {[info exists ::env(APF_PAIR_GDS)]} {set out_gds $::env(APF_PAIR_GDS)}
 
 # grid and clearances (um)
 set col_pitch 0.8
-set track_pitch 0.8
+set track_pitch 1.1
 set pad 0.4
 set slot_gap 0.5
 set well_gap 1.5
@@ -14,7 +14,7 @@ set dnwell_clear 5.2
 set channel_margin 0.4
 set wall_gap 3.6
 set band_layer metal2
-set band_spacing 1
+set band_spacing 0
 set static_layer metal4
 
 proc on_grid {v} {return [expr {round($v * 200.0) / 200.0}]}
