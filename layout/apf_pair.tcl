@@ -6,6 +6,8 @@ if {[info exists ::env(APF_PAIR_GDS)]} {set out_gds $::env(APF_PAIR_GDS)}
 
 # grid and clearances (um)
 set col_pitch 0.8
+# Band tracks one wide pitch apart couple less than tracks with an empty one between them,
+# and the shorter band shortens every riser into it.
 set track_pitch 1.1
 set pad 0.4
 set slot_gap 0.5
@@ -384,7 +386,7 @@ set plan_b [lmap entry $plan_b {
 }]
 
 # Row a is drawn upside down, so that its parts' terminal bars (at the top of the fingers
-# in the generator's frame) face the channel and their risers stay short.
+# in the generator's frame) face the band and their risers stay short.
 set flipped {}
 foreach entry $plan_a {
     if {[lindex $entry 0] eq "well"} {lappend flipped {*}[lrange $entry 2 end]} elseif {$entry ne "|"} {lappend flipped $entry}
@@ -639,8 +641,7 @@ foreach riser $risers {
     }
 }
 
-# constrained left edge, track 0 next to row b. In the band every track that holds a net
-# has an empty one beside it, because neighbouring tracks couple about 0.09 fF/um.
+# constrained left edge, track 0 next to row b, with spacing empty tracks after each one
 proc pack {nets layer spacing {tracks 0}} {
     global spans above track_of layer_of
     if {$nets eq {}} {return $tracks}
@@ -807,7 +808,8 @@ foreach row {a b} {
 
 close $wells_file
 
-# risers: signal nets to their track in the channel, supplies to their row's rail
+# risers: sensitive nets to their band track, static nets to the static channel, supplies to
+# their row's rail
 set rail_span [dict create]
 set riser_length [dict create]
 foreach riser $risers {
@@ -887,7 +889,7 @@ foreach net $power_nets strap [list $x_left $x_right $x_outer] {
 # guard rings
 # A p-tap ring round the p half's own devices, one round the matched core (M1, Mind, Cn, the
 # MIMs and the parks) and one round the n half's. Neighbouring rings share their wall, which
-# jogs across the channel below every metal the channel uses. The top and bottom runs lie
+# jogs across the band below every metal the band uses. The top and bottom runs lie
 # under the vss rails and are tied to them at each wall.
 proc tap_run {x1 y1 x2 y2} {
     set xa [expr {min($x1, $x2) - 0.205}]; set xb [expr {max($x1, $x2) + 0.205}]
