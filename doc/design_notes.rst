@@ -291,26 +291,26 @@ device's w, l and nf (and each resistor's l and each MIM's w and l) from ``ip/ap
 ``ip/active_inductor.sp`` and ``ip/apf_pair.sp`` by instance name, so a re-sized schematic is
 redrawn by running it again. It refuses any element that is not a kit device, because LVS does.
 
-The parts stand in two rows either side of a routing channel, and each half keeps its own
-devices together: the p half on the left, the n half on the right and the matched core in the
-middle, with the decode at the two ends where only static nets reach it. The upper row holds the
-decode, each half's load and R1, and the M1 group. The lower row holds each half's feed, trim,
-switch well, rshift, bank resistors and gate pull-down, and in the middle the MIM halves, the
-parks and the Mind and Cn group. Each part's source, drain, gate and tap are brought to metal2
-or metal1 bars across its slot, and one metal3 riser per net runs from the bars to that net's
-metal4 track. The upper row is drawn upside down, so that its bars face the channel too. Port,
-gate and tap nets are packed first, into the tracks next to the lower row where most of their
-parts are, and each track that holds one of them has an empty track beside it, because
-neighbouring metal4 tracks couple about 0.09 fF/um. The supplies leave each row away from the
-channel, to a vdd and a vss rail above the upper row and below the lower one, joined by a wide
-metal3 strap at each side. Each isolated nfet sits in its own p-well, and the members of a group
-share one deep n-well with an n-well wall between them. The ring's n-tap carries vdd.
+The parts stand in two rows that face each other across a short band of metal2 tracks, and
+only the sensitive nets (port, gate, tap, the bank's branch nodes, M1's drain and input) run in
+that band. The upper row holds each half's bank resistors, load and R1, and the M1 group in the
+middle. It is drawn upside down, so that its terminal bars face the band. The lower row holds,
+from the middle outwards, the Mind and Cn group, the MIM halves and the parks, then each half's
+rshift and gate pull-down, its switch well, feed and trim, and the decode at the two ends. Each
+part's terminals are brought to metal2 or metal1 bars across its slot, and one metal3 riser per
+net joins the bars to a band track (sensitive nets), to a metal4 track of the static channel
+below the lower row (en, d2 d1 d0, the decode's nets, trim_p and trim_n), or to a rail (vdd,
+vss and vbp, which has rails of its own at both sides). No static net enters the band, so none
+crosses a sensitive track. Band tracks are 1.1 um apart with no empty track between them,
+which coupled less than tracks with an empty one between them at 0.8 um and gave a band half
+as tall. Each isolated nfet sits in its own p-well, and the members of a group share one deep
+n-well with an n-well wall between them. The ring's n-tap carries vdd.
 
 A p-tap guard ring surrounds each half's own group and another the core. Neighbouring rings
-share a wall, which jogs across the channel under the metal3 and metal4 that the channel uses,
-and the top and bottom runs lie under the vss rails and are tied to them at every wall.
+share a wall, which jogs across the band under the metal2 and metal3 that the band uses, and
+the top and bottom runs lie under the vss rails and are tied to them at every wall.
 
-.. list-table:: Placement of the second cut
+.. list-table:: Placement of the third cut
    :header-rows: 1
 
    * - Rule
@@ -324,18 +324,18 @@ and the top and bottom runs lie under the vss rails and are tied to them at ever
    * - port MIMs split and mirrored
      - met, one of each port's halves either side of the Mind group
    * - R_P branches interleaved between the halves
-     - relaxed: each half's bank sits in its own group, beside its switches, because interleaving
-       ran both gates and both taps across the other half
+     - relaxed as in the second cut: each half's bank sits above its own switches
    * - one isolated p-well per body net and group
      - met, 12 wells
    * - a guard ring round each half's own group and round the core
      - met, three p-tap rings on vss with shared walls
    * - every pin labelled on metal in the top cell
-     - met, on the ports' tracks and on the upper rails
+     - met, on the band and static tracks and on the upper rails
 
-The second cut is 260 by 65 um (16,946 um2 against a budget of 30,000 um2 in
-``signoff/apf_pair.toml``). It is clean in the kit's KLayout deck and in Magic's full rules,
-and LVS matches 79 devices and 41 nets.
+The third cut is 349 by 69 um (24,238 um2 against a budget of 30,000 um2 in
+``signoff/apf_pair.toml``), wider than the second cut because the decode moved to the lower row.
+It is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 68 devices and
+13 ports.
 
 Magic extracts a p-well over deep n-well only as an area overlap of 0.12 fF/um2, and on a GDS it
 takes the p-well to be the diffusion and taps grown by 0.13 um rather than the whole pocket
@@ -383,9 +383,8 @@ kit's values. The bias is one figure for all wells, and the switch wells sit nea
 Each port thus reads 23.5 fF more than Magic gives it. Magic's netlist holds 9.8 fF from port_p
 to vdd in all, of which 7.0 fF is the two wells' overlap.
 
-The table below sums every capacitor that Magic's extraction of this layout puts on each net,
-before the junctions are added. The first cut's figures are from the same extraction of its
-own layout at the present sizes.
+The table below sums every capacitor that Magic's extraction of each layout puts on each net,
+before the junctions are added, at the present sizes.
 
 .. list-table:: Wiring per net, Magic's extraction (fF, p side / n side)
    :header-rows: 1
@@ -393,44 +392,59 @@ own layout at the present sizes.
    * - Net
      - First cut
      - Second cut
+     - Third cut
+     - Target
    * - port
      - 99.0 / 99.3
      - 79.9 / 75.0
+     - 77.1 / 75.9
+     - 40
    * - gate
      - 57.5 / 56.1
      - 41.6 / 43.8
+     - 38.9 / 41.6
+     - 25
    * - tap
      - 98.3 / 74.8
      - 68.4 / 69.9
+     - 68.0 / 72.2
+     - 55
    * - out (M1's drain)
      - 72.3 / 77.6
      - 63.1 / 56.1
+     - 59.0 / 52.9
+     - 30
    * - in
      - 36.3 / 31.5
      - 21.6 / 20.6
+     - 23.2 / 19.8
+     -
 
 A good part of this is the devices' own. The generated fingers couple source to drain by about
 0.15 fF per um of finger at L = 0.15 um, which gives the port 13.5 fF from Mind and 7 fF from M1,
 and the two M1 wells add 7 fF of overlap. On the tap, the feed and trim stripes give about 35 fF
-(to vdd and vbp) and the switches about 10 fF. The rest is the risers and tracks: port_p still
-has 86 um of riser and 110 um of track.
+(to vdd and vbp) and the switches about 10 fF.
 
-The first cut failed here because every net, the port, gate and tap included, was routed in one
-channel that ran the full 290 um of the block, with the decode of each half spread along the
-upper row and the loads at the far ends of the lower one. Each sensitive track crossed most of
-the block's risers. The second cut keeps those nets to their own half and core, so their tracks
-are 26 to 110 um long and next to the row that holds most of their parts. That is not yet local
-routing: the next cut should strap port, gate and tap on metal1 and metal2 directly over the
-devices that share them and take them out of the channel.
+The second cut failed its wiring targets because the port, gate and tap still ran in the long
+channel among the static nets. The third cut takes them out of it, but it misses the targets
+too, and by almost as much. Shortening the band's risers by a fifth (port_p now has 99 um of
+riser and 79 um of track) moved port_p by about 1 fF, so the wires themselves hold only about
+0.05 fF/um and little of the remaining excess. Most of it sits at the devices: port_p couples
+7.6 fF to gate_n, 4.6 fF to gate_p and 5.4 fF to inp, and 30 fF to vss, of which Mind gives
+13.5 fF. Those figures point at the slot-wide terminal bars and at the gate risers, which
+cross each transistor's fingers from the far gate bar (the generator puts alternate gate
+contacts at the bottom at L = 0.15 um). The next cut should tie each gate on poly or li1 at
+both ends and keep the bars to the fingers of their own net.
 
 On the extracted core at tt (the ac bench, from a scratch configuration that is not kept), the
-code-4 delay is 256.0 ps with a code-4 group-delay variation of 17.8% and a worst variation of
-35.5% (code 0). The first cut's extraction gave 272 ps and 48%, and the schematic alone gives
-181 ps and 11.7%. The other corners were not run on this layout.
+code-4 delay is 241.0 ps with a code-4 group-delay variation of 24.3% and a worst variation of
+40.0% (code 0). The second cut gave 256.0 ps, 17.8% and 35.5%, the first cut's extraction 272 ps
+and 48%, and the schematic alone gives 181 ps and 11.7%. The other corners were not run on this
+layout.
 
 The layout fault ``tests/faults/m1_deep_nwell_margin.patch`` draws the M1 deep n-well with
 3 um of enclosure. DRC and LVS pass, and the junctions that the extraction adds grow by 27.5 fF
-on port_p and 10.9 fF on port_n, with 10.0 and 3.0 fF more of Magic's own wiring. On the first
+on port_p and 10.9 fF on port_n, with 9.9 and 3.1 fF more of Magic's own wiring. On the first
 cut, adding a similar amount (25 and 11 fF) to the schematic moved the code-4 group-delay
 variation from 6.2% to 10.2% at tt and from 15.3% to 21.5% at ff_hot_rc_high, so
 gd_variation_code4 will catch it once the extracted core meets that row.
