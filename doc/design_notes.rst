@@ -380,7 +380,7 @@ kit's values. The bias is one figure for all wells, and the switch wells sit nea
      - 9.1 fF
      - 7.5 fF
 
-Each port thus reads 23.5 fF more than Magic gives it. Magic's netlist holds 9.8 fF from port_p
+Each port thus reads 23.5 fF more than Magic gives it. Magic's netlist holds 9.9 fF from port_p
 to vdd in all, of which 7.0 fF is the two wells' overlap.
 
 The table below sums every capacitor that Magic's extraction of each layout puts on each net,
