@@ -206,7 +206,7 @@ dict for {name part} $parts {
         nmos - pmos {
             set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
             dict set gen nf $nf
-            dict set gen w [expr {[dict get $params w] / $nf}]
+            dict set gen w [expr {double([dict get $params w]) / $nf}]
             dict set gen l [dict get $params l]
             dict set gen topc 1
             dict set gen botc 0
