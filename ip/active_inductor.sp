@@ -3,15 +3,15 @@
 .subckt active_inductor port gate d2 d1 d0 en vbp trim vdd vss
 
 * inductor transistor
-Xind port gate vss vss sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=16 ad=12.76 as=14.35 pd=92.64 ps=104.2 $ gm_i about 3.7 g_e
+Xind port gate vss vss sky130_fd_pr__nfet_01v8 w=93.3 l=0.15 nf=16 ad=13.53 as=15.22 pd=97.94 ps=110.2 $ gm_i about 3.7 g_e
 
 * level shift and feed
 * The feed enters at tap, so its current flows back to the port through rshift alone and
 * holds the port about 0.25 V under the gate. The bank carries no DC, so the shift is the
 * same at every code, and M1's drain gains the headroom that two stacked thresholds take.
-Xrshift port tap vss sky130_fd_pr__res_high_po_2p85 l=1.377 $ fixed part of R_P
-Xfeed tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ main feed on vbp
-Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ the servo's share of the feed
+Xrshift port tap vss sky130_fd_pr__res_high_po_2p85 l=0.85 $ fixed part of R_P
+Xfeed tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w=148.4 l=0.35 nf=20 ad=21.52 as=23.67 pd=154.2 ps=169.6 $ main feed on vbp
+Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=37.1 l=0.35 nf=5 ad=6.455 as=6.455 pd=46.26 ps=46.26 $ the servo's share of the feed
 
 * R_P bank
 * Parallel branches from tap to gate, each with a series switch, so no switch carries the
@@ -22,13 +22,13 @@ Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=
 * only added capacitance to the tap, so the bank has no pfet halves. The well junctions
 * come from the extraction (layout/junctions.py).
 Xsw_en tap en node_en node_en sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ isolated well
-Xr_en node_en gate vss sky130_fd_pr__res_high_po_0p69 l=0.813 $ G_en
+Xr_en node_en gate vss sky130_fd_pr__res_high_po_2p85 l=2.759 $ G_en
 Xsw_2 tap drive2 node_2 node_2 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ isolated well
-Xr_2 node_2 gate vss sky130_fd_pr__res_high_po_0p69 l=2.912 $ 4 G_0
+Xr_2 node_2 gate vss sky130_fd_pr__res_high_po_5p73 l=3.708 $ 4 G_0
 Xsw_1 tap drive1 node_1 node_1 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ isolated well
-Xr_1 node_1 gate vss sky130_fd_pr__res_high_po_0p69 l=6.955 $ 2 G_0
+Xr_1 node_1 gate vss sky130_fd_pr__res_high_po_2p85 l=3.718 $ 2 G_0
 Xsw_0 tap drive0 node_0 node_0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ isolated well
-Xr_0 node_0 gate vss sky130_fd_pr__res_high_po_0p69 l=15.012 $ G_0
+Xr_0 node_0 gate vss sky130_fd_pr__res_high_po_1p41 l=3.71 $ G_0
 
 * power-down pull-down
 Xgate_off gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns Mind off, small on the gate

@@ -7,21 +7,21 @@
 * threshold carries no body effect from the port. The well junction hangs on the port and
 * comes from the extraction (layout/junctions.py), not from this file, because LVS takes kit
 * devices only and the kit's pw2dn diode stops the supply-ramp transient at its first step.
-Xm1 out in port port sky130_fd_pr__nfet_01v8 w=45.9 l=0.15 nf=6 ad=6.655 as=8.874 pd=47.64 ps=63.52 $ gm1 about 9 mS at tt
+Xm1 out in port port sky130_fd_pr__nfet_01v8 w=52.8 l=0.15 nf=6 ad=7.656 as=10.21 pd=54.54 ps=72.72 $ gm1 about 9 mS at tt
 
 * balance resistor
 * R1 = 2/gm1 + 50 ohm of source, trimmed on the pair because the load's output
 * resistance and the buffer move the optimum.
-Xr1 in out vss sky130_fd_pr__res_high_po_2p85 l=1.083 $ 266.5 ohm
+Xr1 in out vss sky130_fd_pr__res_high_po_2p85 l=1.032 $ 260.7 ohm
 
 
 * current-source load
-Xload out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=208.5 l=0.5 nf=15 ad=32.25 as=32.25 pd=227 ps=227 $ 4 uA/um on vbp
+Xload out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=0.8 nf=24 ad=55.68 as=60.32 pd=391 ps=423.5 $ 4 uA/um on vbp
 
 * port capacitor
 * Two halves, so the layout can mirror them about the pair's axis. The MIM is the one
 * part of the port that the drawn core is re-centred with.
-Xmim_a port vss sky130_fd_pr__cap_mim_m3_1 w=2 l=3
-Xmim_b port vss sky130_fd_pr__cap_mim_m3_1 w=2 l=3
+Xmim_a port vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xmim_b port vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ends apf_half

@@ -13,8 +13,8 @@ Xind_n port_n gate_n d2 d1 d0 en vbp trim_n vdd vss active_inductor
 * A dummy of half Mind's width with source and drain on one port and its gate on the other
 * half's gate gives Cgd-like overlap that tracks Mind's own Cgd over corners, which a MIM
 * would not. For the differential signal it cancels the port-to-gate coupling.
-Xcn_p port_p gate_n port_p vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ half of Mind, two overlaps
-Xcn_n port_n gate_p port_n vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ half of Mind, two overlaps
+Xcn_p port_p gate_n port_p vss sky130_fd_pr__nfet_01v8 w=51.3 l=0.15 nf=8 ad=7.438 as=9.298 pd=53.62 ps=67.02 $ half of Mind, two overlaps
+Xcn_n port_n gate_p port_n vss sky130_fd_pr__nfet_01v8 w=51.3 l=0.15 nf=8 ad=7.438 as=9.298 pd=53.62 ps=67.02 $ half of Mind, two overlaps
 
 * power-down park
 * With Mind off and the feed cut the port has no DC path left, so it drifted to 1.8 V at

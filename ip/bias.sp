@@ -5,10 +5,10 @@
 * The load and feed are pfet_01v8 (L=0.5) on vbp, m1 and ind are nfet_01v8 (L=0.15).
 * rep_w_m1 is 3.5 rather than 2.75 because its single narrow finger needs about 20 mV more
 * gate voltage than the 5.5 um fingers of M1.
-.param rep_w_load=12.5 rep_nf_load=2
-.param rep_w_feed=20.8 rep_nf_feed=4
-.param rep_w_m1=3.5 rep_nf_m1=1
-.param rep_w_ind=8 rep_nf_ind=1
+.param rep_w_load=32 rep_nf_load=4
+.param rep_w_feed=15.5 rep_nf_feed=3
+.param rep_w_m1=5.59 rep_nf_m1=1
+.param rep_w_ind=7.77 rep_nf_ind=1
 
 * Junction geometry: W/nf fingers with 0.29 um of diffusion on each strip, perimeter
 * 2 (W/nf + 0.29) a strip. Even nf puts the drain on the nf/2 inner strips, odd nf (and
@@ -61,19 +61,19 @@ Xstart_kick vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 Xstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the kick off in power-down
 
 * replica half
-Xrep_load vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_load} l=0.5 nf={rep_nf_load}
+Xrep_load vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_load} l=0.8 nf={rep_nf_load}
 + ad={ceil(rep_nf_load/2)*rep_w_load/rep_nf_load*0.29} as={(floor(rep_nf_load/2)+1)*rep_w_load/rep_nf_load*0.29}
 + pd={ceil(rep_nf_load/2)*2*(rep_w_load/rep_nf_load+0.29)} ps={(floor(rep_nf_load/2)+1)*2*(rep_w_load/rep_nf_load+0.29)} $ 50 uA, 1/12 of the 0.6 mA load
 Xrep_m1 vcm vcm rep_port rep_port sky130_fd_pr__nfet_01v8 w={rep_w_m1} l=0.15 nf={rep_nf_m1}
 + ad={ceil(rep_nf_m1/2)*rep_w_m1/rep_nf_m1*0.29} as={(floor(rep_nf_m1/2)+1)*rep_w_m1/rep_nf_m1*0.29}
 + pd={ceil(rep_nf_m1/2)*2*(rep_w_m1/rep_nf_m1+0.29)} ps={(floor(rep_nf_m1/2)+1)*2*(rep_w_m1/rep_nf_m1+0.29)} $ 1/12 of M1, body on source
-Xrep_feed rep_tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_feed} l=0.5 nf={rep_nf_feed}
+Xrep_feed rep_tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_feed} l=0.35 nf={rep_nf_feed}
 + ad={ceil(rep_nf_feed/2)*rep_w_feed/rep_nf_feed*0.29} as={(floor(rep_nf_feed/2)+1)*rep_w_feed/rep_nf_feed*0.29}
 + pd={ceil(rep_nf_feed/2)*2*(rep_w_feed/rep_nf_feed+0.29)} ps={(floor(rep_nf_feed/2)+1)*2*(rep_w_feed/rep_nf_feed+0.29)} $ 83 uA, 1/12 of the 1.0 mA feed
 Xrep_ind rep_port rep_tap vss vss sky130_fd_pr__nfet_01v8 w={rep_w_ind} l=0.15 nf={rep_nf_ind}
 + ad={ceil(rep_nf_ind/2)*rep_w_ind/rep_nf_ind*0.29} as={(floor(rep_nf_ind/2)+1)*rep_w_ind/rep_nf_ind*0.29}
 + pd={ceil(rep_nf_ind/2)*2*(rep_w_ind/rep_nf_ind+0.29)} ps={(floor(rep_nf_ind/2)+1)*2*(rep_w_ind/rep_nf_ind+0.29)} $ 1/12 of Mind
-Xrep_shift rep_port rep_tap vss sky130_fd_pr__res_high_po w=1 l=8.06 $ 3 k, 12 x rshift, same level shift
+Xrep_shift rep_port rep_tap vss sky130_fd_pr__res_high_po_0p69 l=4.999 $ 12 x rshift, same level shift
 Xvcm_off vcm en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 
 .ends bias

@@ -874,6 +874,13 @@ set x_right [expr {[tcl::mathfunc::max {*}$columns] + 3.0}]
 set ring_left [expr {min([lindex $slots_a 0 1], [lindex $slots_b 0 1]) - 1.0}]
 set ring_right [expr {max([lindex $slots_a end 2], [lindex $slots_b end 2]) + 1.0}]
 set x_outer [expr {$x_left - 3.0}]
+# A strap that lands just beside a ring's tie breaks metal3 spacing, so it is moved onto the tie.
+foreach side {x_left x_right x_outer} {
+    foreach wall [list $ring_left $ring_right] {
+        set gap [expr {abs([set $side] - $wall)}]
+        if {$gap > 0.0 && $gap < 1.6} {set $side $wall}
+    }
+}
 set rail_x1 [expr {min($x_outer, $ring_left) - 1.0}]
 set rail_x2 [expr {max($x_right, $ring_right) + 1.0}]
 foreach net $power_nets strap [list $x_left $x_right $x_outer] {
