@@ -7,7 +7,7 @@
 * gate voltage than the 5.5 um fingers of M1.
 .param rep_w_load=32 rep_nf_load=4
 .param rep_w_feed=15.5 rep_nf_feed=3
-.param rep_w_m1=5.59 rep_nf_m1=1
+.param rep_w_m1=5.0 rep_nf_m1=1
 .param rep_w_ind=7.77 rep_nf_ind=1
 
 * Junction geometry: W/nf fingers with 0.29 um of diffusion on each strip, perimeter
