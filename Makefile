@@ -15,7 +15,7 @@ all: cosim layout extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout extracted
 	$(SIGNOFF) run signoff/sopra_delay.toml
 
 clean: cosim-clean
@@ -50,8 +50,8 @@ layout-picture: build/layout/apf_pair.gds
 # operating-point and device figures for the design notes, at every corner
 .PHONY: characterise
 characterise:
-	for corner in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim signoff/sopra_delay.toml headroom --corner $$corner | head -n 1; \
+	for corner in tt ss_cold ff_hot ss_cold_rc_low ff_hot_rc_high; do \
+	  $(SIGNOFF) sim signoff/sopra_delay.toml headroom --corner $$corner --schematic | head -n 1; \
 	  $(SIGNOFF) sim signoff/sopra_delay.toml devices --corner $$corner | head -n 1; \
 	done
 
