@@ -33,30 +33,49 @@ Xvbn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 Xvbn_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 
 * constant-gm cell
-Xcell_pdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 220 uA, drives the vbp line
-Xcell_pmirror cell_gate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ half of cell_pdiode
-Xcell_casa cell_gate vcas drain_a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same density as cell_casb
-Xcell_ndiode drain_a cell_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ core density, 18 uA/um, gm/ID 12
-Xcell_casb vbp vcas drain_b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice cell_casa for twice the current
-Xcell_nwide drain_b cell_gate cell_source vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ quarter density of cell_ndiode
-Xcell_res cell_source vss vss sky130_fd_pr__res_high_po w=2 l=1.0 $ sets gm*R of cell_ndiode
+Xcell_pdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=20 ad=15.66 as=17.23 pd=113.8 ps=125.2 $ drives the vbp line
+Xcell_pmirror cell_mirror vbp vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=20 ad=15.66 as=17.23 pd=113.8 ps=125.2 $ 1:1 with cell_pdiode
+Xcell_pcascode cell_gate pcascode_gate cell_mirror vdd sky130_fd_pr__pfet_01v8 w=432 l=0.5 nf=48 ad=62.64 as=65.25 pd=445.9 ps=464.5 $ wide for a low VSG, holds cell_pmirror under vdd
+Xcell_casa cell_gate vcas drain_a vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ same as cell_casb
+Xcell_ndiode drain_a cell_gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+Xcell_casb vbp vcas drain_b vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ long and wide, saturated with vbp at 0.43 V
+Xcell_nwide drain_b cell_gate cell_source vss sky130_fd_pr__nfet_01v8 w=768 l=0.15 nf=128 ad=111.4 as=113.1 pd=805.1 ps=817.7
+Xcell_res_0_0 cell_source cell_res_0_1 vss sky130_fd_pr__res_high_po_2p85 l=0.94
+Xcell_res_0_1 cell_res_0_1 cell_res_0_2 vss sky130_fd_pr__res_high_po_2p85 l=0.94
+Xcell_res_0_2 cell_res_0_2 vss vss sky130_fd_pr__res_high_po_2p85 l=0.94
+Xcell_res_1_0 cell_source cell_res_1_1 vss sky130_fd_pr__res_high_po_2p85 l=0.94
+Xcell_res_1_1 cell_res_1_1 cell_res_1_2 vss sky130_fd_pr__res_high_po_2p85 l=0.94
+Xcell_res_1_2 cell_res_1_2 vss vss sky130_fd_pr__res_high_po_2p85 l=0.94
 Xcell_gate_off cell_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 Xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the 3.5 pF line in a few ns
 
+* vbp decoupling
+* A MOS capacitor from vbp to vdd holds the load and feed VSG above the cell's own bandwidth.
+Xvbp_decap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ about 10 pF, inverted at the vbp level
+
 * cascode bias
+* cell_pmirror alone moved the cell current by its drain voltage, which follows vdd. Its
+* cascode gate sits one VSG under a 0.5 V drop from vdd, so cell_mirror keeps its distance
+* to vdd whatever the supply does.
+Xpcascode_drop vdd pcascode_top vss sky130_fd_pr__res_high_po_0p69 l=105.0 $ 50 k, 0.5 V at 10 uA
+Xpcascode_diode pcascode_gate pcascode_gate pcascode_top vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.5 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ density of cell_pcascode
+Xpcascode_sink pcascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA from the reference
+
 * The cascodes hold drain_a and drain_b together near the drop on cas_res. Without them
 * cell_nwide sits at the vbp level, and at L=0.15 its drain-induced barrier lowering moved
 * the cell current by 60% over 0.45 V, which swamped the tracking.
 Xcas_feed vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 40 uA
 Xcas_diode vcas vcas cas_source vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ cascode density
-Xcas_res cas_source vss vss sky130_fd_pr__res_high_po w=1 l=18 $ 0.25 V at 40 uA
+Xcas_res cas_source vss vss sky130_fd_pr__res_high_po_0p69 l=10.0 $ 5.2 k, 0.21 V at 40 uA
 
 * start-up
 * start_source lifts start with about 7 uA of the reference until start_sense, a copy of the
 * running cell, sinks several times that. The kick therefore pulls vbp down only while the
 * cell is off, which also covers a supply ramp with en held high.
 Xstart_source start ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 7 uA from the reference
-Xstart_sense start cell_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tens of uA once the cell runs
+Xstart_copy running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 8 uA while the cell runs
+Xstart_load running running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstart_sense start running vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tens of uA once vbp carries current
 Xstart_kick vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down while the cell is off
 Xstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the kick off in power-down
 

@@ -31,7 +31,7 @@ Xcascode_sink cascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0
 
 * integrator
 * The capacitor returns to vdd, so the trim gate follows vdd above the loop's crossover.
-Xintegrator vdd trim vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=18 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ about 3 pF, inverted at the trim level
+Xintegrator vdd trim vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ about 5 pF, inverted at the trim level
 
 * preset
 * The trim gate is held on vbp in power-down and for about 80 ns after en rises, which
