@@ -11,7 +11,7 @@ Xind port gate vss vss sky130_fd_pr__nfet_01v8 w=88 l=0.15 nf=16 ad=12.76 as=14.
 * code, and M1's drain gains the headroom that two stacked thresholds otherwise take.
 Xrshift port tap vss sky130_fd_pr__res_high_po w=3 l=1.14 $ 250 ohm, fixed part of R_P
 Xfeed tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=209.8 ps=231 $ 0.8 mA at 4 uA/um on vbp
-Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ 0.2 mA with trim at vbp, the servo's share of the feed
+Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=0.5 nf=5 ad=11.66 as=11.66 pd=82.14 ps=82.14 $ 0.25 mA with trim at vbp, the servo's share of the feed
 
 * R_P bank
 * Parallel branches from tap to gate, each with a series switch, so no switch carries the

@@ -51,20 +51,20 @@ Xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 
 
 * vbp decoupling
 * A MOS capacitor from vbp to vdd holds the load and feed VSG above the cell's own bandwidth.
-Xvbp_decap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ about 10 pF, inverted at the vbp level
+Xvbp_decap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=20 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 4 pF, inverted at the vbp level
 
 * cascode bias
 * cell_pmirror alone moved the cell current by its drain voltage, which follows vdd. Its
-* cascode gate sits one VSG under a 0.5 V drop from vdd, so cell_mirror keeps its distance
+* cascode gate sits one VSG under a 0.5 V drop from vdd (40 uA on vbn), so cell_mirror keeps its distance
 * to vdd whatever the supply does.
-Xpcascode_drop vdd pcascode_top vss sky130_fd_pr__res_high_po_0p69 l=105.0 $ 50 k, 0.5 V at 10 uA
-Xpcascode_diode pcascode_gate pcascode_gate pcascode_top vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.5 nf=2 ad=1.276 as=2.552 pd=9.38 ps=18.76 $ density of cell_pcascode
-Xpcascode_sink pcascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA from the reference
+Xpcascode_drop vdd pcascode_top vss sky130_fd_pr__res_high_po_0p69 l=25.4 $ 12.5 k, 0.5 V at 40 uA
+Xpcascode_diode pcascode_gate pcascode_gate pcascode_top vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24 $ density of cell_pcascode
+Xpcascode_sink pcascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA from the reference, which settles the line in a few ns
 
 * The cascodes hold drain_a and drain_b together near the drop on cas_res. Without them
 * cell_nwide sits at the vbp level, and at L=0.15 its drain-induced barrier lowering moved
 * the cell current by 60% over 0.45 V, which swamped the tracking.
-Xcas_feed vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 40 uA
+Xcas_feed vcas ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 40 uA
 Xcas_diode vcas vcas cas_source vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ cascode density
 Xcas_res cas_source vss vss sky130_fd_pr__res_high_po_0p69 l=10.0 $ 5.2 k, 0.21 V at 40 uA
 
@@ -73,9 +73,9 @@ Xcas_res cas_source vss vss sky130_fd_pr__res_high_po_0p69 l=10.0 $ 5.2 k, 0.21 
 * running cell, sinks several times that. The kick therefore pulls vbp down only while the
 * cell is off, which also covers a supply ramp with en held high.
 Xstart_source start ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 7 uA from the reference
-Xstart_copy running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 8 uA while the cell runs
-Xstart_load running running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xstart_sense start running vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tens of uA once vbp carries current
+Xstart_copy running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 8 uA with the cell running
+Xstart_load running running vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xstart_sense start running vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wins over start_source once the copy carries a quarter of its final current
 Xstart_kick vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down while the cell is off
 Xstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the kick off in power-down
 

@@ -38,13 +38,13 @@ Xintegrator vdd trim vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 nf=6 ad=4.35 as=5
 * covers vbp settling, so the loop starts from its nominal point and not from a rail.
 Xhold_up hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhold_down hold_tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_res hold hold_tail vss sky130_fd_pr__res_high_po_0p35 l=122.9 $ 115 k
+Xhold_res hold hold_tail vss sky130_fd_pr__res_high_po_0p35 l=182.0 $ 170 k
 Xhold_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 pF
 Xrelease_p release hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrelease_n release hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xpreset_p preset release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpreset_n preset release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xswitch_n trim preset vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswitch_p trim release vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswitch_n trim preset vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswitch_p trim release vbp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ keeps the 5 pF trim gate within a few mV of vbp while it settles
 
 .ends servo
