@@ -64,7 +64,8 @@ Xpcascode_sink pcascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 
 * The cascodes hold drain_a and drain_b together near the drop on cas_res. Without them
 * cell_nwide sits at the vbp level, and at L=0.15 its drain-induced barrier lowering moved
 * the cell current by 60% over 0.45 V, which swamped the tracking.
-Xcas_feed vcas ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 40 uA
+Xcas_feed vcas ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA from the reference, so vcas is up before the cell runs
+Xcas_track vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA that follow the cell
 Xcas_diode vcas vcas cas_source vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ cascode density
 Xcas_res cas_source vss vss sky130_fd_pr__res_high_po_0p69 l=10.0 $ 5.2 k, 0.21 V at 40 uA
 
@@ -92,7 +93,9 @@ Xrep_feed rep_tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_feed} l=0.5 nf={r
 Xrep_ind rep_port rep_tap vss vss sky130_fd_pr__nfet_01v8 w={rep_w_ind} l=0.15 nf={rep_nf_ind}
 + ad={ceil(rep_nf_ind/2)*rep_w_ind/rep_nf_ind*0.29} as={(floor(rep_nf_ind/2)+1)*rep_w_ind/rep_nf_ind*0.29}
 + pd={ceil(rep_nf_ind/2)*2*(rep_w_ind/rep_nf_ind+0.29)} ps={(floor(rep_nf_ind/2)+1)*2*(rep_w_ind/rep_nf_ind+0.29)} $ 1/12 of Mind
-Xrep_shift rep_port rep_tap vss sky130_fd_pr__res_high_po w=1 l=8.06 $ 3 k, 12 x rshift, same level shift
+Xrep_shift_a rep_port rep_shift_1 vss sky130_fd_pr__res_high_po_0p69 l=1.0 $ three in series, 3 k, 12 x rshift with its share of head resistance
+Xrep_shift_b rep_shift_1 rep_shift_2 vss sky130_fd_pr__res_high_po_0p69 l=1.0
+Xrep_shift_c rep_shift_2 rep_tap vss sky130_fd_pr__res_high_po_0p69 l=1.0
 Xvcm_off vcm en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 
 .ends bias
