@@ -12,6 +12,10 @@ Vsig_p srcp cm dc 0 ac 0.5
 Vsig_n srcn cm dc 0 ac 0.5 180
 
 .control
+op
+let cell_drop_mv = 1000 * v(xdut.xbias.cell_source)
+echo "cell_drop_mv = $&cell_drop_mv"
+
 set wr_singlescale
 set wr_vecnames
 ac dec 100 10meg 3g
