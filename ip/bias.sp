@@ -1,4 +1,4 @@
-* sopra-delay bias: constant-gm core currents, reference-fed vbn, replica vcm
+* sopra-delay bias: constant-gm core currents on a cascoded mirror, reference-fed vbn, replica vcm
 
 * Replica of one core half at 1/12 of its widths and currents, with the same 0.24 V level
 * shift between port and gate (rep_shift, 12 x rshift). Keep these in step with the half.
@@ -33,6 +33,11 @@ Xvbn_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.
 Xvbn_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 
 * constant-gm cell
+* cell_nwide runs at 1/32 of the density of cell_ndiode, so the resistor drops about 160 mV
+* and the pair's offset moves the cell current by under 2% (1 sigma). The pair stays at L=0.15
+* and the core's 18 uA/um so that gm R tracks M1. The resistor is six 2.85 um units of the
+* same length-to-width as R1, which keeps its head share, and so its temperature drift, the
+* same as R1's.
 Xcell_pdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=20 ad=15.66 as=17.23 pd=113.8 ps=125.2 $ drives the vbp line
 Xcell_pmirror cell_mirror vbp vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=20 ad=15.66 as=17.23 pd=113.8 ps=125.2 $ 1:1 with cell_pdiode
 Xcell_pcascode cell_gate pcascode_gate cell_mirror vdd sky130_fd_pr__pfet_01v8 w=432 l=0.5 nf=48 ad=62.64 as=65.25 pd=445.9 ps=464.5 $ wide for a low VSG, holds cell_pmirror under vdd
@@ -47,32 +52,33 @@ Xcell_res_1_0 cell_source cell_res_1_1 vss sky130_fd_pr__res_high_po_2p85 l=0.94
 Xcell_res_1_1 cell_res_1_1 cell_res_1_2 vss sky130_fd_pr__res_high_po_2p85 l=0.94
 Xcell_res_1_2 cell_res_1_2 vss vss sky130_fd_pr__res_high_po_2p85 l=0.94
 Xcell_gate_off cell_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
-Xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the 3.5 pF line in a few ns
+Xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the 8 pF line in a few ns
 
 * vbp decoupling
 * A MOS capacitor from vbp to vdd holds the load and feed VSG above the cell's own bandwidth.
 Xvbp_decap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=20 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 4 pF, inverted at the vbp level
 
 * cascode bias
-* cell_pmirror alone moved the cell current by its drain voltage, which follows vdd. Its
-* cascode gate sits one VSG under a 0.5 V drop from vdd (40 uA on vbn), so cell_mirror keeps its distance
-* to vdd whatever the supply does.
+* cell_pmirror alone moved the cell current with its drain voltage, which follows vdd. Its
+* cascode gate sits one VSG under a 0.5 V drop from vdd, so cell_mirror stays a fixed
+* distance under vdd.
 Xpcascode_drop vdd pcascode_top vss sky130_fd_pr__res_high_po_0p69 l=25.4 $ 12.5 k, 0.5 V at 40 uA
 Xpcascode_diode pcascode_gate pcascode_gate pcascode_top vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=4 ad=5.075 as=7.612 pd=36.16 ps=54.24 $ density of cell_pcascode
 Xpcascode_sink pcascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA from the reference, which settles the line in a few ns
 
-* The cascodes hold drain_a and drain_b together near the drop on cas_res. Without them
+* The NMOS cascodes hold drain_a and drain_b together near the drop on cas_res. Without them
 * cell_nwide sits at the vbp level, and at L=0.15 its drain-induced barrier lowering moved
-* the cell current by 60% over 0.45 V, which swamped the tracking.
+* the cell current by 60% over 0.45 V, which swamped the tracking. Half of the vcas current
+* comes from the reference, because a vcas fed from vbp alone held the cell off at start.
 Xcas_feed vcas ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA from the reference, so vcas is up before the cell runs
 Xcas_track vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA that follow the cell
 Xcas_diode vcas vcas cas_source vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ cascode density
 Xcas_res cas_source vss vss sky130_fd_pr__res_high_po_0p69 l=10.0 $ 5.2 k, 0.21 V at 40 uA
 
 * start-up
-* start_source lifts start with about 7 uA of the reference until start_sense, a copy of the
-* running cell, sinks several times that. The kick therefore pulls vbp down only while the
-* cell is off, which also covers a supply ramp with en held high.
+* start_source lifts start with about 7 uA of the reference until start_sense, driven by a
+* small copy of the vbp current, sinks several times that. The kick therefore pulls vbp down
+* only while vbp carries little current, which also covers a supply ramp with en held high.
 Xstart_source start ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 7 uA from the reference
 Xstart_copy running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 8 uA with the cell running
 Xstart_load running running vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,11 +4,17 @@
 
 * sense low-pass
 * The sense carries more than the source signal, so both sides are filtered before the
-* integrator. This pole is the loop's second, near three times its crossover.
-Xfilter_in in in_f vss sky130_fd_pr__res_high_po_0p35 l=106.7 $ 100 k
-Xfilter_drain drain drain_f vss sky130_fd_pr__res_high_po_0p35 l=106.7 $ 100 k
-Xcap_in vss in_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF, inverted at the input level
-Xcap_drain vss drain_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF
+* integrator. Two RC sections put the loop's second and third poles near 1 and 7 MHz, so
+* the drift that a differential step starts grows as t^3 and stays under 0.3% in the step
+* row's window.
+Xfilter_in in in_m vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
+Xfilter_drain drain drain_m vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
+Xcap_in_m vss in_m vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF, inverted at the input level
+Xcap_drain_m vss drain_m vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xfilter_in_f in_m in_f vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
+Xfilter_drain_f drain_m drain_f vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
+Xcap_in vss in_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF
+Xcap_drain vss drain_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair
 Xpair_in fold_a in_f tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ weak inversion, large for offset
@@ -31,10 +37,10 @@ Xcascode_sink cascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0
 
 * integrator
 * The capacitor returns to vdd, so the trim gate follows vdd above the loop's crossover.
-Xintegrator vdd trim vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ about 5 pF, inverted at the trim level
+Xintegrator vdd trim vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=20 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ about 7 pF, inverted at the trim level
 
 * preset
-* The trim gate is held on vbp in power-down and for about 80 ns after en rises, which
+* The trim gate is held on vbp in power-down and for about 110 ns after en rises, which
 * covers vbp settling, so the loop starts from its nominal point and not from a rail.
 Xhold_up hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhold_down hold_tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
