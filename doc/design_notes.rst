@@ -295,3 +295,296 @@ all-pass balance gm1 R1 is steep: 30 ohm on R1 moves the code-4 delay by 20 ps.
 
 In power-down the held driver still sees the input-to-port park and Mind's leakage; that current
 comes from the driving stage, not vdd, so the power row does not read it.
+
+Bias and matching
+-----------------
+
+The bias and the two servos close the supply-rejection row. The halves share vbp and the
+input common mode, so a supply ripple leaves the core as common mode and mismatch turns part
+of it into a differential output. Three things keep that part small: each half's DC point is
+set by its own servo rather than by the shared vcm, the PMOS currents on vbp follow vdd from
+DC up, and the constant-gm cell matches well enough that the core currents of one die stay
+where the balance was set.
+
+Bias block
+~~~~~~~~~~
+
+The constant-gm cell keeps its topology, but cell_nwide is now 32 times the width of
+cell_ndiode at the same current (it was 4 times at twice the current). The resistor drops
+about 160 mV instead of 78 mV, and the pair's offset moves the cell current by 1.7% (1 sigma)
+instead of 7.5%. The pair stays at L = 0.15 um and the core's 18 uA/um, so gm R still tracks
+M1. The resistor is six 2.85 um units (three in series, two in parallel) of about the same
+length-to-width as R1. The head resistance of res_high_po carries no temperature coefficient,
+so a resistor with a different head share than R1 drifts against it with temperature.
+
+The cell mirror cell_pmirror is cascoded (cell_pcascode), with its gate one VSG under a 0.5 V
+drop from vdd. The NMOS cascodes are now L = 0.5 um and wide enough to stay saturated with vbp
+at 0.42 V (ss_cold_rc_low), and half of vcas comes from the reference. A MOS capacitor (about
+4 pF, pfet_01v8 with its gate on vbp) decouples vbp to vdd. Together these bring the error of
+the load VSG against vdd from 3.2% (tt) and 5.4% (ss_cold_rc_low) to 0.5% and 1.2% at 1 MHz.
+
+The start-up kick now watches a small copy of the vbp current instead of cell_gate. With a
+vcas fed from vbp alone, the operating point of one mismatch sample at ff_hot_rc_high had
+vcas at 0.13 V, both cascodes off and vbp at 1.52 V, while cell_gate sat high enough to hold
+the kick off. The servos then drove both trim sources fully on (1 mA each).
+
+.. list-table:: Bias block, what changed
+   :header-rows: 1
+
+   * - Device
+     - Was
+     - Now
+     - Why
+   * - cell_ndiode
+     - nfet 6/0.15
+     - nfet 24/0.15, nf 4
+     - area for matching at the core's density
+   * - cell_nwide
+     - nfet 48/0.15
+     - nfet 768/0.15, nf 128
+     - 32:1 density, larger drop
+   * - cell resistor
+     - res_high_po w 2, l 1
+     - 6 x res_high_po_2p85, l 0.94
+     - kit width, R1's head share, 0.65% sigma
+   * - cell_pdiode, cell_pmirror
+     - pfet 50/0.5 and 25/0.5
+     - pfet 108/0.5 each, 1:1
+     - load current back to the first cut's M1 current
+   * - cell_pcascode and its bias
+     - none
+     - pfet 432/0.5; 12.5 k, pfet 35/0.5, nfet 4/0.5 on vbn
+     - cell current independent of vdd
+   * - cell_casa, cell_casb
+     - nfet 6/0.15, 12/0.15
+     - nfet 240/0.5 each
+     - saturated at ss_cold_rc_low, no DIBL from vbp
+   * - vcas feed
+     - pfet 10/0.5 on vbp
+     - pfet 5/0.5 on the reference plus 5/0.5 on vbp
+     - no zero-current state
+   * - cas_res, rep_shift
+     - generic res_high_po
+     - res_high_po_0p69
+     - kit widths only
+   * - vbp_decap
+     - none
+     - pfet 24/20, about 4 pF to vdd
+     - vbp follows vdd above the cell's bandwidth
+   * - start-up sense
+     - cell_gate
+     - copy of the vbp current (pfet 2/0.5, nfet 2/0.5), start_sense 12/0.15
+     - see above
+
+The bias block draws 1.13 mA at tt and 1.44 mA at ff_hot, against a budget of 2 mA.
+
+Servo
+~~~~~
+
+Each half has a servo (ip/servo.sp) that senses the DC across R1 (the half's input against
+M1's drain) and drives the gate of that half's trim source. The main feed stays on vbp. The
+trim source was widened to 67/0.5, so that it carries 0.25 mA with its gate on vbp, which is
+what the half needs at its self-bias point with the input at vcm. That makes the preset equal
+to the nominal trim within a few mV at every corner.
+
+The sense goes through two RC sections (70 k, 0.85 pF) on each side, then into an NMOS pair
+(32/2) that folds into PMOS cascodes. The input sits within 0.27 V of vdd at ss_cold and a
+PMOS mirror under the pair had no room, and at ss_cold_rc_low the first cut of the servo left
+its sources in triode and nulled nothing (24 mV left across R1). The cascode gate sits one VSG
+under a 0.4 V drop from vdd. The folded sources carry about 5 uA each against a 3 uA tail.
+With sources smaller than the tail, one mismatch sample at ff_hot emptied a fold node and the
+servo settled with the trim source at 1 mA and 161 mV across R1. The offset of the servo,
+input-referred, is 1.4 mV (1 sigma), set by the pair, the sources (20/4.7) and the NMOS
+mirror (4/8).
+
+The integrating capacitor (pfet 42/20, about 7 pF) returns to vdd, so the trim gate follows
+vdd above the crossover. In power-down and for about 110 ns after en rises, a transmission
+gate holds the trim gate on vbp, so the loop starts from the nominal point and not from a
+rail. The hold is a 170 k, 1 pF delay on en.
+
+Loop and start-up
+~~~~~~~~~~~~~~~~~
+
+The servo_loop bench opens the p-side loop at the trim gate and measures the loop gain by
+Middlebrook's double injection (a series voltage source and a shunt current source, two AC
+runs). The series source carries no DC, so the loop keeps its own operating point. The deck
+has its own copy of the macro's top-level wiring, because the break needs a node at that
+level.
+
+.. list-table:: Servo loop at code 4 (servo_loop bench, schematic, nominal)
+   :header-rows: 1
+
+   * - Corner
+     - Crossover (MHz)
+     - Phase margin (deg)
+     - Slope from 3 to 30 times crossover (dB/decade)
+   * - tt
+     - 0.49
+     - 53
+     - -49
+   * - ss_cold
+     - 0.51
+     - 49
+     - -50
+   * - ff_hot
+     - 0.41
+     - 61
+     - -46
+   * - ss_cold_rc_low
+     - 0.42
+     - 64
+     - -44
+   * - ff_hot_rc_high
+     - 0.47
+     - 48
+     - -51
+
+The operating point was read node by node (a scratch deck printing every servo and bias node,
+run hand by hand and not kept) at the five corners with the psrr row's ten seeds. In every
+case vbp, vcas and cell_gate sat at their running values, both fold nodes sat between 1.2 and
+1.6 V, the DC left across R1 was within 4 mV, and the trim gate within 0.16 V of vbp. The
+wakeup bench shows start-up from power-down and the startup bench from a 1 us supply ramp.
+
+Figures
+~~~~~~~
+
+All figures are from the schematic, ``signoff sim`` on the benches named.
+
+.. list-table:: Supply rejection, worst over ten mismatch samples (psrr bench)
+   :header-rows: 1
+
+   * - Corner
+     - Worst (dB)
+     - Sample
+   * - tt
+     - 40.0
+     - 6
+   * - ss_cold
+     - 36.0
+     - 6
+   * - ff_hot
+     - 40.0
+     - 6
+   * - ss_cold_rc_low
+     - **28.7, missed**
+     - 6
+   * - ff_hot_rc_high
+     - 41.5
+     - 6
+
+.. list-table:: ac bench at code 4 and over the codes, before and after (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt now
+     - ss_cold before
+     - ss_cold now
+   * - delay at code 4 (ps)
+     - 206.8
+     - 208.6
+     - 253.3
+     - 251.3
+   * - variation at code 4 (%)
+     - 7.32
+     - 7.48
+     - 5.19
+     - 6.43
+   * - worst variation (%)
+     - 20.20
+     - 20.66
+     - 22.86
+     - 21.68
+   * - ripple (dB)
+     - 1.02
+     - 0.99
+     - 1.33
+     - 1.25
+   * - smallest step (ps)
+     - 8.45
+     - 8.51
+     - 10.77
+     - 10.66
+   * - span
+     - 1.578
+     - 1.577
+     - 1.599
+     - 1.597
+
+The variation at code 4 and over the codes moves by a few tenths of a point, and at
+ss_cold the code-4 variation by 1.2 points. The servo holds M1's current equal to the load's,
+where the first cut had 40 to 50 uA of the load current flowing back through R1, so the
+balance now sits at a slightly different point. A higher vcm (12 mV) restores every tt figure
+but lowers the load's headroom, and cost 4 dB of supply rejection at ss_cold_rc_low.
+
+Other figures: the code-4 delay's sigma/mean is 2.6% over 30 samples at tt (delay4, was
+8.2%), and the cell drop's is 1.5%. Ringing after the steps is at most 0.30% over ten samples
+at every corner (step). The supply current is 7.23 mA at tt, the power-down current 0.36 uA
+at ff_hot (power). The startup bench's delay error is at most 1.3% (ff_hot_rc_high).
+
+Design failures
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First servo nulled nothing at ss_cold_rc_low (25 mV left across R1).
+     - The folded sources sat 0.14 V under vdd, in triode, because the cascodes' gates were
+       on vss and their VSG reached 1.45 V when cold.
+     - Cascode gate one VSG under a resistor drop from vdd.
+   * - Servo offset of 13 mV (1 sigma).
+     - The 1 um sources and mirror carried more gm than the pair.
+     - Large sources (20/4.7) and mirror (4/8), pair 32/2: 1.4 mV.
+   * - One ff_hot sample settled with 161 mV across R1 and 1 mA in the trim source.
+     - The tail took more than both sources, the fold emptied and the amplifier died.
+     - Sources about twice the tail.
+   * - One ff_hot_rc_high sample had the whole bias off at its operating point.
+     - vcas came from vbp only, so with vbp at vdd the cascodes were off, while the kick
+       watched cell_gate, which floated high.
+     - Half of vcas from the reference; the kick watches the vbp current.
+   * - vbp took 170 ns to settle at wake.
+     - The new cascode gates loaded vcas, and the PMOS cascode bias ran on 10 uA.
+     - Wider bias current (40 uA), 4 pF decoupling instead of 10 pF.
+   * - Wake-up of 424 ns at tt.
+     - The preset was released before vbp settled, and the trim source was 30 mV off its
+       final point.
+     - Hold of 110 ns and a 67 um trim source.
+   * - Step row at 1.3 to 1.6%.
+     - A differential step moves the DC across R1; the one-pole-filtered loop drifted 0.27 mV
+       in the 5 ns window.
+     - Two RC sections and a 7 pF integrator: the drift grows as t^3, 0.30% at worst.
+   * - The 32:1 cell first moved the core currents by +8% at ss_cold and -17% at ff_hot.
+     - vcas came from the reference only, which changed the drains of the cell pair.
+     - Half of vcas follows the cell again: M1 is within 2.4% of the first cut at tt and
+       ss_cold (ff_hot 10% low).
+
+Open
+~~~~
+
+Supply rejection misses at ss_cold_rc_low: 28.7 dB in sample 6, against 30 dB, and the
+36 dB aim is missed there too. The other corners hold 36 dB or more. At ss_cold_rc_low the
+loads sit at 0.22 to 0.24 V of VSD against a VDSsat of 0.205 V, so their output conductance is
+large and differs by about 11% between the halves of one sample. A scratch diagnostic with
+ideal holds on vbp, both trim gates and vbn still gave 28.0 dB in the worst sample there, so
+the limit is in the core's headroom (the load's VSD budget of VDSsat + 50 mV), not in the
+bias. Lowering vcm by 30 mV raised that worst sample to 32.3 dB in the same diagnostic.
+
+Recorded attempts at the rejection aim:
+
+1. Servo alone, first-cut cell: 34.6 dB worst, ss_cold_rc_low (every other corner 36.1 dB
+   or more).
+2. Cell at 32:1 with the cascoded mirror and 10 pF on vbp: 32.1 to 33.5 dB, ss_cold_rc_low,
+   depending on the sizes around it; vcm raised 12 mV gave 24.5 dB, lowered 12 mV 27.2 dB.
+3. Final, with the two-section servo filter: 28.7 dB, ss_cold_rc_low sample 6.
+
+Wake-up on the mismatch seeds misses. From the preset, the servo has to move the trim gate by
+up to 80 mV in a bad sample, and at a crossover of 0.5 MHz that takes several hundred ns. With
+the final servo the ten samples settled between 306 and 548 ns at tt and between 348 and
+548 ns at ff_hot (wakeup bench, so ready_after_settle misses on those seeds too). The five
+nominal corners settle in 94 to 127 ns, with ready 48 to 81 ns later. A fast acquisition mode
+for the first 150 ns after the hold (higher gain, filter bypassed) is the next step, and the
+sequencer's settle count must then rise so that ready follows settling.
