@@ -22,13 +22,13 @@ Xtrim tap trim vdd vdd sky130_fd_pr__pfet_01v8 w=37.1 l=0.35 nf=5 ad=6.455 as=6.
 * only added capacitance to the tap, so the bank has no pfet halves. The well junctions
 * come from the extraction (layout/junctions.py).
 Xsw_en tap en node_en node_en sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ isolated well
-Xr_en node_en gate vss sky130_fd_pr__res_high_po_2p85 l=2.759 $ G_en
+Xr_en node_en gate vss sky130_fd_pr__res_high_po_5p73 l=5.23 $ G_en
 Xsw_2 tap drive2 node_2 node_2 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ isolated well
-Xr_2 node_2 gate vss sky130_fd_pr__res_high_po_5p73 l=3.708 $ 4 G_0
+Xr_2 node_2 gate vss sky130_fd_pr__res_high_po_5p73 l=2.743 $ 4 G_0
 Xsw_1 tap drive1 node_1 node_1 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ isolated well
-Xr_1 node_1 gate vss sky130_fd_pr__res_high_po_2p85 l=3.718 $ 2 G_0
+Xr_1 node_1 gate vss sky130_fd_pr__res_high_po_2p85 l=2.756 $ 2 G_0
 Xsw_0 tap drive0 node_0 node_0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ isolated well
-Xr_0 node_0 gate vss sky130_fd_pr__res_high_po_1p41 l=3.71 $ G_0
+Xr_0 node_0 gate vss sky130_fd_pr__res_high_po_1p41 l=2.759 $ G_0
 
 * power-down pull-down
 Xgate_off gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns Mind off, small on the gate

@@ -5,9 +5,9 @@
 * (L=0.8) and feed with trim (L=0.35) are pfet_01v8 on vbp, m1 and ind nfet_01v8 (L=0.15).
 * rep_w_m1 is 5.0 rather than 4.4 because its single finger needs more gate voltage than the
 * 8.8 um fingers of M1; it was set for no input offset at tt, and the servos take the rest.
-.param rep_w_load=32 rep_nf_load=4
+.param rep_w_load=28 rep_nf_load=4
 .param rep_w_feed=15.5 rep_nf_feed=3
-.param rep_w_m1=5.0 rep_nf_m1=1
+.param rep_w_m1=5 rep_nf_m1=1
 .param rep_w_ind=7.77 rep_nf_ind=1
 
 * Junction geometry: W/nf fingers with 0.29 um of diffusion on each strip, perimeter
@@ -87,7 +87,7 @@ Xstart_kick vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 Xstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the kick off in power-down
 
 * replica half
-Xrep_load vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_load} l=0.8 nf={rep_nf_load}
+Xrep_load vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_load} l=0.7 nf={rep_nf_load}
 + ad={ceil(rep_nf_load/2)*rep_w_load/rep_nf_load*0.29} as={(floor(rep_nf_load/2)+1)*rep_w_load/rep_nf_load*0.29}
 + pd={ceil(rep_nf_load/2)*2*(rep_w_load/rep_nf_load+0.29)} ps={(floor(rep_nf_load/2)+1)*2*(rep_w_load/rep_nf_load+0.29)} $ 50 uA, 1/12 of the 0.6 mA load
 Xrep_m1 vcm vcm rep_port rep_port sky130_fd_pr__nfet_01v8 w={rep_w_m1} l=0.15 nf={rep_nf_m1}
