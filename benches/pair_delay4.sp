@@ -2,6 +2,7 @@
 * The pair's own configuration lists apf_pair alone, so the rest of the macro comes in here.
 .include ip/bias.sp
 .include ip/out_buffer.sp
+.include ip/servo.sp
 .include benches/lib/fixture.sp
 
 Vdd vdd 0 {vdd}

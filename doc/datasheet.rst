@@ -110,6 +110,6 @@ Supply and wake-up
    * - wake-up to 5% of the final delay
      - 37 to 38 ns
      - wakeup
-   * - ready after wake (SETTLE_CYCLES = 45 at 100 MHz)
+   * - ready after wake (SETTLE_CYCLES = 15 at 100 MHz)
      - 175 ns
      - wakeup

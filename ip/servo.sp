@@ -4,14 +4,15 @@
 
 * sense low-pass
 * The sense carries more than the source signal, so both sides are filtered before the
-* integrator. Two RC sections put the loop's second and third poles several times above
-* its crossover, so the loop gain falls as 1/f^2 or faster beyond three times the crossover.
-Xfilter_in in in_m vss sky130_fd_pr__res_high_po_0p35 l=34.4 $ 33 k
-Xfilter_drain drain drain_m vss sky130_fd_pr__res_high_po_0p35 l=34.4 $ 33 k
+* integrator. Two RC sections put the loop's second and third poles near 1 and 7 MHz, so
+* the drift that a differential step starts grows as t^3 and stays under 0.3% in the step
+* row's window.
+Xfilter_in in in_m vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
+Xfilter_drain drain drain_m vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
 Xcap_in_m vss in_m vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF, inverted at the input level
 Xcap_drain_m vss drain_m vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xfilter_in_f in_m in_f vss sky130_fd_pr__res_high_po_0p35 l=34.4 $ 33 k
-Xfilter_drain_f drain_m drain_f vss sky130_fd_pr__res_high_po_0p35 l=34.4 $ 33 k
+Xfilter_in_f in_m in_f vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
+Xfilter_drain_f drain_m drain_f vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
 Xcap_in vss in_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF
 Xcap_drain vss drain_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -36,7 +37,7 @@ Xcascode_sink cascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0
 
 * integrator
 * The capacitor returns to vdd, so the trim gate follows vdd above the loop's crossover.
-Xintegrator vdd trim vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=20 nf=6 ad=3.045 as=4.06 pd=23.32 ps=31.1 $ about 3.5 pF, inverted at the trim level
+Xintegrator vdd trim vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=20 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ about 7 pF, inverted at the trim level
 
 * preset
 * The trim gate is held on vbp in power-down and for about 110 ns after en rises, which
