@@ -3,11 +3,11 @@
 .subckt active_inductor port gate d2 d1 d0 en vbp trim vdd vss
 
 * inductor transistor
-Xind port gate vss vss sky130_fd_pr__nfet_01v8 w=93.3 l=0.15 nf=16 ad=13.53 as=15.22 pd=97.94 ps=110.2 $ gm_i about 3.7 g_e
+Xind port gate vss vss sky130_fd_pr__nfet_01v8 w=93.3 l=0.15 nf=16 ad=13.53 as=15.22 pd=97.94 ps=110.2 $ gm_i about 3.4 g_e at tt
 
 * level shift and feed
 * The feed enters at tap, so its current flows back to the port through rshift alone and
-* holds the port about 0.25 V under the gate. The bank carries no DC, so the shift is the
+* holds the port about 0.29 V under the gate. The bank carries no DC, so the shift is the
 * same at every code, and M1's drain gains the headroom that two stacked thresholds take.
 Xrshift port tap vss sky130_fd_pr__res_high_po_2p85 l=0.85 $ fixed part of R_P
 Xfeed tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w=148.4 l=0.35 nf=20 ad=21.52 as=23.67 pd=154.2 ps=169.6 $ main feed on vbp
