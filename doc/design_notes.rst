@@ -1,24 +1,32 @@
 Design notes
 ============
 
-These notes keep what the first transistor cut taught us: the device numbers behind the
-sizes, where the plan's budgets were off, and each design failure with its cause and fix.
-Every figure names its run. "devices", "headroom", "ac" and so on are benches of
-``signoff/sopra_delay.toml``, simulated on the schematic (no layout is extracted yet). No row
-reads devices or headroom, so sign-off does not run them; ``make characterise`` does, at every
-corner.
+These notes keep what the transistor cuts taught us: the device numbers behind the sizes,
+where the plan's budgets were off, and each design failure with its cause and fix. Every
+figure names its run. "devices", "headroom", "ac" and so on are benches of
+``signoff/sopra_delay.toml``. Since the core is drawn, sign-off simulates apf_pair from its
+extraction (``make extracted``) and the bias, servos and buffers from their schematics. The
+headroom and devices benches read operating points, which no layout changes, so
+``make characterise`` runs them on the schematic (``--schematic``) at every corner, and no
+row reads them.
 
 The section
 -----------
 
 Each half is the all-pass of the referenced paper (Aghazadeh et al., "Tunable Wide-Band
 Second-Order All-Pass Filter-Based Time Delay Cell Using Active Inductor", eq. 3a, 14 and 16)
-with the 50 ohm source counted: R1 = 2/gm1 + 50 ohm, and the port sees the grounded active
-inductor in parallel with the devices' own capacitance. We use no MIM at the port, since
-Mind and its dummy already bring slightly more than Q = 1/sqrt(3) allows, which is also how the
-paper's tunable version works (its C_P is parasitic only).
+with the 50 ohm source counted, so the hand balance is R1 = 2/gm1 + 50 ohm, and the port sees
+the grounded active inductor in parallel with its capacitance. The port holds a grounded MIM
+(two cap_mim_m3_1 halves of 2 x 2 um) beside the devices and the drawn wiring.
 
-.. list-table:: Cut at tt (bias points from an operating point of the ac deck at tt, run by hand and not kept)
+The core was sized twice. The first cut was sized on the schematic with linear estimates for
+the wells and wires. Drawn, its extraction put about 100 fF of wiring and wells on each port
+and 60 to 70 fF on each gate and tap, and moved the code-4 delay from 181 to 272 ps with 48%
+of worst variation at tt. The present sizes were then found on the extracted core itself, with
+the layout redrawn from the netlist for every candidate and all five corners simulated, so the
+figures below already carry the layout.
+
+.. list-table:: Core at tt (operating point of the schematic with the servos, a scratch deck)
    :header-rows: 1
 
    * - Device
@@ -26,35 +34,40 @@ paper's tunable version works (its C_P is parasitic only).
      - Bias
      - Why
    * - M1
-     - nfet_01v8 33/0.15, nf 6, own p-well
-     - 0.53 mA, gm1 6.4 mS
-     - g_e = gm1/(1 + 50 gm1) = 4.8 mS
+     - nfet_01v8 52.8/0.15, nf 6, own p-wells
+     - 0.70 mA, gm1 8.7 mS
+     - g_e = gm1/(1 + 50 gm1) = 6.0 mS, so the drawn port's capacitance gives Q near 1/sqrt(3)
    * - R1
-     - res_high_po 2 x 0.93
-     - 340 ohm
-     - balance, trimmed on the pair (hand value 330 ohm)
+     - res_high_po_2p85, l 0.9
+     - 246 ohm, no DC (servo)
+     - 1.04 times the hand value's 2/gm1 part, set on the extracted core
    * - load
-     - pfet_01v8 150/0.5
-     - 0.58 mA on vbp
-     - r_out 11.6 kohm, 34 R1
+     - pfet_01v8 336/0.7, nf 21
+     - 0.70 mA on vbp
+     - L = 0.7 for its output resistance where the headroom is least
    * - Mind
-     - nfet_01v8 88/0.15, nf 16
-     - 1.55 mA, gm_i 17.8 mS
-     - k = gm_i/g_e = 3.7
-   * - rshift, feed
-     - 250 ohm, pfet_01v8 250/0.5
-     - 1.0 mA
-     - level shift of 0.24 V, see below
+     - nfet_01v8 93.3/0.15, nf 16
+     - 1.92 mA, gm_i 20.3 mS
+     - k = gm_i/g_e = 3.4
+   * - Cn dummies
+     - nfet_01v8 51.3/0.15, nf 8
+     - source and drain on the port
+     - 0.55 of Mind's width
+   * - rshift, feed, trim
+     - 240 ohm (res_high_po_2p85), pfet_01v8 148.4/0.35 and 37.1/0.35
+     - 1.2 mA into the tap
+     - level shift of 0.29 V; L = 0.35 halves the feed's width and so the tap's capacitance
    * - R_P bank
-     - 1.3, 3, 6 and 12 kohm branches
+     - 369, 228, 457 and 913 ohm in series with nfet switches of 30, 20, 10 and 5 um
      - no DC
-     - R_P from 1.06 to 1.55 kohm over the codes
+     - against the en branch the code branches are 3.8 times stronger than in the first cut,
+       which keeps the span at 1.45 or more with the drawn fixed delay
 
 Device numbers
 --------------
 
 The devices bench measures nfet_01v8 (L = 0.15 um, W = 22 um in four fingers) at the density of
-the cut, 17.6 uA/um, with its drain at 0.8 V.
+the first cut, 17.6 uA/um, with its drain at 0.8 V. These figures are from the first cut's run.
 
 .. list-table:: nfet_01v8 at 17.6 uA/um (devices bench)
    :header-rows: 1
@@ -136,9 +149,13 @@ Headroom
 --------
 
 The plan took VT near 0.6 V at ss_cold and budgeted VGS_i + VGS1 at 1.40 V. In this kit
-nfet_01v8 at L = 0.15 um has a threshold of about 0.73 V at tt, and the headroom bench gives:
+nfet_01v8 at L = 0.15 um has a threshold of about 0.73 V at tt, so the stack needs about
+1.6 V at tt and 1.7 V at ss_cold_rc_low. The feed therefore enters between a fixed part of R_P
+(rshift) and the bank and flows back to the port through that part alone. The port then sits
+under Mind's gate by the shift, Mind stays saturated, and the shift is the same at every code
+because the bank carries no DC. It also keeps the feed's drain junction off the port.
 
-.. list-table:: Stack of one half at code 4 (headroom bench)
+.. list-table:: Stack of one half at code 4 (headroom bench, make characterise)
    :header-rows: 1
 
    * - Corner
@@ -148,43 +165,67 @@ nfet_01v8 at L = 0.15 um has a threshold of about 0.73 V at tt, and the headroom
      - Port (V)
      - M1 drain (V)
      - Load VSD (V)
+     - VSD - VDSsat (V)
+     - Load r_out (kohm)
    * - tt
-     - 0.785
-     - 0.807
-     - 1.592
-     - 0.544
-     - 1.345
-     - 0.455
+     - 0.768
+     - 0.820
+     - 1.588
+     - 0.528
+     - 1.296
+     - 0.504
+     - 0.309
+     - 17.0
    * - ss_cold
-     - 0.818
-     - 0.834
-     - 1.653
-     - 0.617
-     - 1.449
-     - 0.261
+     - 0.806
+     - 0.844
+     - 1.650
+     - 0.612
+     - 1.418
+     - 0.292
+     - 0.132
+     - 11.2
    * - ff_hot
-     - 0.756
-     - 0.800
-     - 1.556
-     - 0.462
-     - 1.235
-     - 0.655
+     - 0.732
+     - 0.811
+     - 1.544
+     - 0.443
+     - 1.175
+     - 0.715
+     - 0.475
+     - 17.1
+   * - ss_cold_rc_low
+     - 0.831
+     - 0.871
+     - 1.702
+     - 0.630
+     - 1.462
+     - 0.248
+     - 0.059
+     - 3.6
+   * - ff_hot_rc_high
+     - 0.701
+     - 0.777
+     - 1.477
+     - 0.415
+     - 1.116
+     - 0.774
+     - 0.570
+     - 27.0
 
-So the plan's budget was 0.25 V (18%) short at ss_cold. Running both NMOS at lower density
-would have bought some of it back, but Q leaves no room for the extra capacitance. We moved
-the feed instead: the 1 mA feed enters between a fixed 250 ohm part of R_P and the bank, and
-flows back to the port through that part alone. The port then sits 0.24 V under Mind's gate,
-Mind stays saturated (VDS 0.54 V against VGS 0.81 V at tt), and the shift is the same at every
-code because the bank carries no DC. It also took the feed's 77 fF of drain junction off the
-port. The bias's replica half has the same shift (3 kohm at 1/12 of the current), so vcm still
-follows the self-bias point (the input offset is 13 to 16 mV over the corners).
+Both 1.71 V, -20 C corners hold the load's VSD budget of VDSsat + 50 mV, ss_cold_rc_low with
+9 mV to spare. There the load's r_out is 3.6 kohm, about 17 times R1 at that corner's low
+resistance, against the plan's 20 times. The longer load (L = 0.7, first 0.5) bought that from
+1.8 kohm, and a longer one costs the drain node's bandwidth (gain ripple at ff_hot_rc_high).
+The input offset is under 1 mV at every corner, because each half's servo holds the DC across
+R1 at zero.
 
 Bias tracking
 -------------
 
 The core currents come from a constant-gm cell on res_high_po in the bias block, so gm R of the
 core holds over corners while the absolute delay follows R C. A scratch deck of the bias
-block alone (run by hand while it was designed, not kept) put gm R of an M1-size device
+block alone (not kept) put gm R of an M1-size device
 within -1.5% and +0.3% of tt; a single narrow 2.2 um finger drifted +5.5% at ff_hot, so
 devices that must track keep fingers of 5 um or more. The vbp sources move by -25% at ss_cold and
 +43% at ff_hot, which is what that tracking asks for.
@@ -229,15 +270,74 @@ Design failures
    * - The power-down transient stalled on the iref pin.
      - The pin has only off devices in power-down.
      - The bench's route to the pin has 0.5 pF, as a real route would.
+   * - The bank's transmission gates gave nothing but capacitance (table below).
+     - The pfet halves sit with their source at the tap (0.8 V) and body on vdd, so their
+       VSG barely reaches the body-raised threshold.
+     - nfet-only switches in isolated wells, as before.
+   * - The first re-sizing for the five corners (on the schematic) came apart once vcm was
+       right: gain fell to -12.6 dB and the bank hit its lower end.
+     - The bias's replica still had the old half's widths and put 21 mV between vcm and the
+       halves' self-bias point, so R1 carried 65 uA, and the sizes had been found around that.
+     - The replica follows the half (1/12 of its sizes, its rep_w_m1 set for no offset at tt),
+       the servos null the rest, and R1 became its own variable (1.04 times 2/gm1 in the end).
+   * - At ss_cold_rc_low the load had 5 mV over VDSsat and 1.8 kohm of r_out.
+     - Currents rise about 1.45 times there and the stack needed 1.75 V.
+     - A larger shift (240 to 300 ohm tried, 240 ohm with a 1.2 mA tap current kept) and the
+       load at L = 0.7.
+   * - The drawn layout's script put a finger of a 212 um feed at 10 um, so LVS failed on it.
+     - Tcl divided two integers (w / nf) and dropped the fraction.
+     - The finger width is divided in floating point.
+   * - At the present sizes the layout broke metal3 spacing at the right-hand rail strap.
+     - The vss strap landed 1.4 um from a ring's tie.
+     - A strap that lands within 1.6 um of a ring wall is moved onto the tie.
+   * - A faster servo (3.5 pF, 33 k sense sections, crossover 0.64 to 0.79 MHz) broke the
+       stability row: 1.43% at ss_cold_rc_low.
+     - A differential step moves the DC across R1, and the faster loop drifts inside the
+       5 to 10 ns window that the row reads.
+     - Back to 7 pF and 70 k (crossover 0.4 to 0.5 MHz, 0.28% at ss_cold_rc_low).
+   * - A settle count of 40 to 47 stopped every wakeup transient (timestep too small).
+     - The failure sits exactly at ready's rising edge, 515 to 545 ns after start, on nodes
+       that change from run to run. It was not found further.
+     - The count stays at 15, see Open.
+
+.. list-table:: en branch switch at code 4, the pfet half beside its nfet (headroom bench, first transmission-gate sizes: nfet 30 um, pfet 15 um)
+   :header-rows: 1
+
+   * - Corner
+     - Port (V)
+     - nfet (mS)
+     - pfet (mS)
+   * - tt
+     - 0.55
+     - 14.7
+     - 0.037
+   * - ss_cold
+     - 0.62
+     - 6.46
+     - 0.004
+   * - ff_hot
+     - 0.47
+     - 16.7
+     - 0.340
+   * - ss_cold_rc_low
+     - 0.63
+     - 4.78
+     - 0.007
+   * - ff_hot_rc_high
+     - 0.46
+     - 18.3
+     - 0.220
 
 Crossings
 ---------
 
-The ac, step and power benches were run once outside CI at four more corners (a scratch
-configuration, not kept): ff at 1.71 V and 85 C with low res and cap, ss at 1.71 V and -20 C
-with low res and cap, ff at 1.89 V and 85 C with high res and cap, and tt at 1.89 V and -20 C.
+The first cut's crossings (run outside CI) found two bad pairings, slow devices with low R and C
+and fast devices with high R and C, and both are now locked corners (ss_cold_rc_low,
+ff_hot_rc_high). The remaining two crossings of the supply and temperature ranges were run once
+more on the drawn core (ac, step and power benches, ``signoff sim --samples 0`` with a scratch
+configuration of two extra corners, not kept), and meet every row:
 
-.. list-table:: Crossings, schematic (ac, step and power benches)
+.. list-table:: Crossings outside the lock, extracted core
    :header-rows: 1
 
    * - Crossing
@@ -248,39 +348,24 @@ with low res and cap, ff at 1.89 V and 85 C with high res and cap, and tt at 1.8
      - Ringing (%)
      - Power-down (uA)
    * - ff, 1.71 V, 85 C, low R C
-     - 197
-     - 21.0
-     - 1.43
-     - 1.59
-     - 0.013
-     - 0.16
-   * - ss, 1.71 V, -20 C, low R C
-     - 214
-     - **25.2**
-     - 1.12
-     - 1.61
-     - 0.098
-     - 0.001
-   * - ff, 1.89 V, 85 C, high R C
-     - 215
-     - **30.4**
-     - **3.28**
-     - 1.57
-     - 0.021
-     - 0.21
+     - 195
+     - 6.8
+     - 0.79
+     - 1.50
+     - 0.18
+     - 0.28
    * - tt, 1.89 V, -20 C
-     - 194
-     - 21.6
-     - 1.44
-     - 1.58
-     - 0.029
-     - 0.002
+     - 179
+     - 11.1
+     - 1.33
+     - 1.43
+     - 0.22
+     - 0.06
 
-Fast devices with high resistance is the bad pairing: gm follows 1/R as intended, so Q holds,
-but the section's natural frequency falls with R C and the low codes lose flatness at 1.5 GHz.
-Both misses are listed in the pending file. The next cut should pull code 0 and code 7 further
-inside (a slightly smaller k and a narrower bank), which the locked ss_cold corner, at 22.9%,
-also asks for.
+Fast devices with high resistance was the hard pairing of the first cut because gm follows 1/R
+while the 50 ohm source does not, so the balance R1 = 2/gm1 + 50 ohm drifts with R, and because
+the MIM follows the cap corner. The sizes found on the extracted core carry more gm1 (a larger
+g_e makes the 50 ohm share smaller) and keep the MIM at its least size.
 
 Drawn core
 ----------
@@ -332,10 +417,9 @@ the top and bottom runs lie under the vss rails and are tied to them at every wa
    * - every pin labelled on metal in the top cell
      - met, on the band and static tracks and on the upper rails
 
-The third cut is 349 by 69 um (24,238 um2 against a budget of 30,000 um2 in
-``signoff/apf_pair.toml``), wider than the second cut because the decode moved to the lower row.
-It is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 68 devices and
-13 ports.
+At the present sizes the core is 21,738 um2 (the apf_pair run's area figure, against a budget
+of 30,000 um2 in ``signoff/apf_pair.toml``). It is clean in the kit's KLayout deck and in
+Magic's full rules, and LVS matches (the apf_pair sign-off run, SIGNOFF PASS).
 
 Magic extracts a p-well over deep n-well only as an area overlap of 0.12 fF/um2, and on a GDS it
 takes the p-well to be the diffusion and taps grown by 0.13 um rather than the whole pocket
@@ -355,10 +439,10 @@ kit's values. The bias is one figure for all wells, and the switch wells sit nea
      - Kit
      - Added
    * - M1, each of two per port
-     - 30.3 um2, 25.7 um
-     - 3.5 fF
-     - 15.2 fF
-     - 11.8 fF
+     - 33.9 um2, 28.0 um
+     - 3.9 fF
+     - 16.8 fF
+     - 12.9 fF
    * - en switch
      - 32.3 um2, 23.3 um
      - 3.7 fF
@@ -380,11 +464,13 @@ kit's values. The bias is one figure for all wells, and the switch wells sit nea
      - 9.1 fF
      - 7.5 fF
 
-Each port thus reads 23.5 fF more than Magic gives it. Magic's netlist holds 9.9 fF from port_p
-to vdd in all, of which 7.0 fF is the two wells' overlap.
+Each port thus reads 25.9 fF more than Magic gives it. Magic's netlist holds 10.8 fF from
+port_p to vdd in all, most of it the two wells' overlap.
 
 The table below sums every capacitor that Magic's extraction of each layout puts on each net,
-before the junctions are added, at the present sizes.
+before the junctions are added. The three cuts were compared at the sizes of the schematic
+before the core was re-sized on the extraction; the last column is the third cut's layout
+drawn at the present sizes.
 
 .. list-table:: Wiring per net, Magic's extraction (fF, p side / n side)
    :header-rows: 1
@@ -393,31 +479,37 @@ before the junctions are added, at the present sizes.
      - First cut
      - Second cut
      - Third cut
+     - Present
      - Target
    * - port
      - 99.0 / 99.3
      - 79.9 / 75.0
      - 77.1 / 75.9
+     - 77.8 / 78.2
      - 40
    * - gate
      - 57.5 / 56.1
      - 41.6 / 43.8
      - 38.9 / 41.6
+     - 46.1 / 45.1
      - 25
    * - tap
      - 98.3 / 74.8
      - 68.4 / 69.9
      - 68.0 / 72.2
+     - 60.2 / 63.0
      - 55
    * - out (M1's drain)
      - 72.3 / 77.6
      - 63.1 / 56.1
      - 59.0 / 52.9
+     - 76.1 / 71.3
      - 30
    * - in
      - 36.3 / 31.5
      - 21.6 / 20.6
      - 23.2 / 19.8
+     - 23.1 / 20.4
      -
 
 A good part of this is the devices' own. The generated fingers couple source to drain by about
@@ -436,18 +528,19 @@ cross each transistor's fingers from the far gate bar (the generator puts altern
 contacts at the bottom at L = 0.15 um). The next cut should tie each gate on poly or li1 at
 both ends and keep the bars to the fingers of their own net.
 
-On the extracted core at tt (the ac bench, from a scratch configuration that is not kept), the
-code-4 delay is 241.0 ps with a code-4 group-delay variation of 24.3% and a worst variation of
-40.0% (code 0). The second cut gave 256.0 ps, 17.8% and 35.5%, the first cut's extraction 272 ps
-and 48%, and the schematic alone gives 181 ps and 11.7%. The other corners were not run on this
-layout.
+None of the three cuts met the wiring targets, so the core was re-sized on the extraction
+instead (see The section). The MIM is left at its least size and so holds far less than the
+port's wiring, which is listed as open. The figures of every row on the extracted core are in
+the README's results table.
 
 The layout fault ``tests/faults/m1_deep_nwell_margin.patch`` draws the M1 deep n-well with
-3 um of enclosure. DRC and LVS pass, and the junctions that the extraction adds grow by 27.5 fF
-on port_p and 10.9 fF on port_n, with 9.9 and 3.1 fF more of Magic's own wiring. On the first
-cut, adding a similar amount (25 and 11 fF) to the schematic moved the code-4 group-delay
-variation from 6.2% to 10.2% at tt and from 15.3% to 21.5% at ff_hot_rc_high, so
-gd_variation_code4 will catch it once the extracted core meets that row.
+4.5 um of enclosure instead of 1.03 um, as a designer leaving room for a ring might. DRC and
+LVS pass, and the larger pockets load the ports (the p port more, since its outer wells grow
+more). On the extracted core (ac bench, a scratch copy with the patch) the code-4 group-delay
+variation rose from 7.2% to 17.8% at ss_cold and from 8.6% to 17.0% at ff_hot_rc_high, and the
+ripple at ff_hot_rc_high from 2.42 to 3.26 dB, so gd_variation_code4 catches it. At 3 um the
+fault stayed inside every row (12.5% at ss_cold), so the patch was made larger rather than the
+design weaker.
 
 Open
 ----
@@ -607,7 +700,7 @@ level.
      - -51
 
 The operating point was read node by node (a scratch deck printing every servo and bias node,
-run hand by hand and not kept) at the five corners with the psrr row's ten seeds. In every
+not kept) at the five corners with the psrr row's ten seeds. In every
 case vbp, vcas and cell_gate sat at their running values, both fold nodes sat between 1.2 and
 1.6 V, the DC left across R1 was within 4 mV, and the trim gate within 0.16 V of vbp. The
 wakeup bench shows start-up from power-down and the startup bench from a 1 us supply ramp.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any transistor work, and the findings below were worked into it.
 Each row gives the failing case, its severity, the fix and the test or run that now covers it.
-"Seen" is the result of the sign-off run named in the README (schematic, no extracted layout
-yet). Two cases came from a second reading of the plan and are listed after the first eleven.
+In the first table "seen" is the result of the first cut's sign-off run on the schematic; two
+of its cases came from a second reading of the plan and follow the first eleven. The second
+table holds the findings on that first cut, read before the corner, matching and layout work,
+and its "seen" column is the sign-off run that the README names, on the extracted core.
 
 .. list-table::
    :header-rows: 1
