@@ -545,13 +545,10 @@ design weaker.
 Open
 ----
 
-Supply rejection misses at ss_cold: 25.8 dB in sample 9 of the mismatch run, against 30 dB
-(tt and ff_hot hold, with least values 32.1 and 30.4 dB). Filtering the driver's common mode
-changed nothing, so the path is inside the macro: the supply moves the vbp currents of both
-halves, and mismatch turns that common-mode step into a differential one. A cascoded feed made
-it worse (23.5 dB) and loads at L = 1 um helped only to 28.2 dB while moving code 4 to 232 ps.
-The same mismatch gives a sigma of 8% on the code-4 delay (stretch row, 3%), because the
-all-pass balance gm1 R1 is steep: 30 ohm on R1 moves the code-4 delay by 20 ps.
+Every open item is in ``signoff/pending`` with its reason. On the core these are the port
+MIM's share (the MIM at its least size holds far less than the drawn port's wiring) and the
+guard rings (no ring can enclose one whole half while the ABBA groups interleave them). The
+servo's items are at the end of the next section.
 
 In power-down the held driver still sees the input-to-port park and Mind's leakage; that current
 comes from the driving stage, not vdd, so the power row does not read it.
@@ -642,10 +639,11 @@ Servo
 ~~~~~
 
 Each half has a servo (ip/servo.sp) that senses the DC across R1 (the half's input against
-M1's drain) and drives the gate of that half's trim source. The main feed stays on vbp. The
-trim source was widened to 67/0.5, so that it carries 0.25 mA with its gate on vbp, which is
-what the half needs at its self-bias point with the input at vcm. That makes the preset equal
-to the nominal trim within a few mV at every corner.
+M1's drain) and drives the gate of that half's trim source. The main feed stays on vbp. With
+the first cut's core the trim source was widened to 67/0.5, so that it carried 0.25 mA with
+its gate on vbp and the preset sat within a few mV of the nominal trim. The re-sized core has
+its own trim source (37.1/0.35, a fifth of the tap current), and the replica sets vcm for no
+offset at tt, so the preset is again near the nominal trim there.
 
 The sense goes through two RC sections (70 k, 0.85 pF) on each side, then into an NMOS pair
 (32/2) that folds into PMOS cascodes. The input sits within 0.27 V of vdd at ss_cold and a
@@ -708,7 +706,8 @@ wakeup bench shows start-up from power-down and the startup bench from a 1 us su
 Figures
 ~~~~~~~
 
-All figures are from the schematic, ``signoff sim`` on the benches named.
+These figures are from the schematic with the first cut's core, ``signoff sim`` on the benches
+named, before the core was re-sized on its extraction. The README's table has the present ones.
 
 .. list-table:: Supply rejection, worst over ten mismatch samples (psrr bench)
    :header-rows: 1
@@ -825,26 +824,27 @@ Design failures
 Open
 ~~~~
 
-Supply rejection misses at ss_cold_rc_low: 28.7 dB in sample 6, against 30 dB, and the
-36 dB aim is missed there too. The other corners hold 36 dB or more. At ss_cold_rc_low the
-loads sit at 0.22 to 0.24 V of VSD against a VDSsat of 0.205 V, so their output conductance is
-large and differs by about 11% between the halves of one sample. A scratch diagnostic with
-ideal holds on vbp, both trim gates and vbn still gave 28.0 dB in the worst sample there, so
-the limit is in the core's headroom (the load's VSD budget of VDSsat + 50 mV), not in the
-bias. Lowering vcm by 30 mV raised that worst sample to 32.3 dB in the same diagnostic.
+On the re-sized, extracted core (the sign-off run in the README) the supply-rejection row holds
+at every corner, with 30.9 dB worst at ss_cold_rc_low sample 3, but the 36 dB aim is missed
+there, at ss_cold (34.2 dB) and at tt (35.6 dB). At ss_cold_rc_low the loads keep 59 mV over
+VDSsat, and their output conductance differs between the halves of a sample. A scratch
+diagnostic with ideal holds on vbp, both trim gates and vbn still gave 28.0 dB in the worst
+sample of the first cut's core, so the limit is in the core's headroom, not in the bias.
 
-Recorded attempts at the rejection aim:
+Recorded attempts at the rejection aim (schematic, first cut's core):
 
 1. Servo alone, first-cut cell: 34.6 dB worst, ss_cold_rc_low (every other corner 36.1 dB
    or more).
 2. Cell at 32:1 with the cascoded mirror and 10 pF on vbp: 32.1 to 33.5 dB, ss_cold_rc_low,
    depending on the sizes around it; vcm raised 12 mV gave 24.5 dB, lowered 12 mV 27.2 dB.
-3. Final, with the two-section servo filter: 28.7 dB, ss_cold_rc_low sample 6.
+3. The two-section servo filter: 28.7 dB, ss_cold_rc_low sample 6.
 
 Wake-up on the mismatch seeds misses. From the preset, the servo has to move the trim gate by
-up to 80 mV in a bad sample, and at a crossover of 0.5 MHz that takes several hundred ns. With
-the final servo the ten samples settled between 306 and 548 ns at tt and between 348 and
-548 ns at ff_hot (wakeup bench, so ready_after_settle misses on those seeds too). The five
-nominal corners settle in 94 to 127 ns, with ready 48 to 81 ns later. A fast acquisition mode
-for the first 150 ns after the hold (higher gain, filter bypassed) is the next step, and the
-sequencer's settle count must then rise so that ready follows settling.
+up to 80 mV in a bad sample, and at a crossover near 0.35 MHz that takes several hundred ns.
+On the extracted core the ten samples at tt settle between 127 and 497 ns (6 over 300 ns),
+and ready, 175 ns after wake, comes before settling in 9 of them. The five nominal corners
+settle in 110 to 127 ns, with ready 48 to 65 ns later. A faster loop (3.5 pF, 33 k sections,
+crossover 0.64 to 0.79 MHz) gave 207 to 467 ns, no better in the slowest samples, and broke
+the stability row, so it was not kept. A fast acquisition mode for the first 150 ns after the
+hold (higher gain, filter bypassed) is the next step, and the sequencer's settle count must
+then rise so that ready follows settling.

@@ -101,5 +101,94 @@ and its "seen" column is the sign-off run that the README names, on the extracte
        transistor model.
      - high
      - The well junction of M1 (47 um2) is on the port in every simulation. The port carries
-       no MIM, and k stays near 3.7.
+       no MIM, and k stays near 3.7 (superseded by R2-4 and R2-8).
      - ac at every corner; itemised port in the design notes.
+
+Second round: corners, matching, the port and the drawn core
+------------------------------------------------------------
+
+These findings come from the first cut's run, from the same benches at the two crossing corners,
+and from bench diagnostics that used ideal elements only to size a cause. "Seen" is the sign-off
+run of ``signoff/sopra_delay.toml`` that the README names, with apf_pair simulated from its
+extraction, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and seen
+   * - R2-1
+     - Crossed passives: fast devices with high R and C varied 30.4% with 3.28 dB of ripple,
+       slow devices with low R and C 25.2%, with the load 0.234 V from vdd.
+     - high
+     - Both crossings are locked corners, and the core was re-sized on the extracted
+       netlist at all five: more gm1, R1 set on the extraction, load at L = 0.7, feed at
+       L = 0.35, the MIM at its least size.
+     - ac at five corners: worst variation 16.98% (ss_cold_rc_low), ripple 2.43 dB
+       (ff_hot_rc_high), span 1.448 or more.
+   * - R2-2
+     - Supply rejection under mismatch: 25.8 dB at ss_cold, 18.3 dB at ss_cold_rc_low.
+     - high
+     - A servo on each half nulls the DC across R1; the constant-gm cell's mirror is
+       cascoded and vbp is decoupled to vdd by a 4 pF MOS capacitor.
+     - psrr at five corners, ten samples: 30.9 dB worst (ss_cold_rc_low sample 3), met. The
+       36 dB aim is missed at three corners, listed in signoff/pending with three attempts.
+   * - R2-3
+     - The constant-gm cell's drop (78 mV, sigma 5.9 mV) moved every core current 7.5%.
+     - medium
+     - Cell at 32:1 density, resistor of six 2.85 um units, drop about 160 mV.
+     - delay4, 30 samples at tt: cell drop sigma/mean 1.32% (project stretch row, met);
+       code-4 delay sigma/mean 3.2% (stretch row, 3%, missed).
+   * - R2-4
+     - No MIM, port already over its budget, layout to come.
+     - high
+     - Two cap_mim_m3_1 halves of 2 x 2 um on each port; the core re-centred on the
+       extraction by its devices, because the drawn port holds about 78 fF of wiring.
+     - ac on the extracted core, all rows met. The MIM holds less than the port's wiring,
+       listed as open (port_mim_share).
+   * - R2-5
+     - An ideal high-gain servo found a second operating point (feed cancelled, Mind off).
+     - medium
+     - The real servo trims a separate source and is preset on vbp at wake; its operating
+       point was read node by node at five corners on ten seeds (design notes).
+     - wakeup and startup at five corners: 127 ns worst wake-up, 1.01% worst delay error
+       after the supply ramp.
+   * - R2-6
+     - A one-pole servo cannot meet wake-up, the 0.1 GHz delay and the step row together.
+     - high
+     - Integrator with a two-section RC sense filter, loop gain falling faster than 1/f^2
+       above three times crossover, preset at wake.
+     - servo_loop: crossover 0.31 to 0.39 MHz, phase margin 54 deg or more; step 0.28% worst,
+       0.22% over ten samples. wakeup on ten seeds misses (497 ns, tt sample 2), and so does
+       ready_after_settle on those seeds; both listed with their attempts.
+   * - R2-7
+     - A servo that owns the feed gate tracks vdd only 42%.
+     - high
+     - The main feed stays on vbp; the servo trims its own source (20% of the feed) and its
+       7 pF capacitor returns to vdd.
+     - psrr at five corners, ten samples (as R2-2). The trim gate's tracking of vdd was
+       measured on the schematic in a diagnostic (0.4 to 3.5%); the half-to-half difference
+       was not measured.
+   * - R2-8
+     - M1's wells: two per port in ABBA, Magic extracts p-well to deep n-well at area only,
+       LVS refuses linear junction capacitors.
+     - high
+     - The schematics hold kit devices only; layout/junctions.py adds each pocket's pw2dn
+       junction at the kit's values to Magic's extraction, which sign-off simulates.
+     - apf_pair sign-off: DRC clean, LVS match (SIGNOFF PASS); make extracted adds 12.9 fF per
+       M1 well (25.9 fF a port).
+   * - R2-9
+     - The cell's sigma budget against the bias budget.
+     - medium
+     - Density ratio and a wider resistor first, no extra area on the pair.
+     - delay4 (as R2-3); power at tt: 8.03 mA for the whole macro.
+   * - R2-10
+     - Headroom budgeted at the wrong cold corner: the load near VDSsat at ss_cold_rc_low.
+     - medium
+     - The load at L = 0.7 and the shift with 1.2 mA through 240 ohm.
+     - headroom bench (make characterise): VSD - VDSsat 59 mV at ss_cold_rc_low, 132 mV at
+       ss_cold; r_out 3.6 kohm there, about 17 times R1 against the 20 times budgeted.

@@ -1,7 +1,7 @@
 # sopra-delay
 
 sopra-delay is a tunable true-time delay macro for the receive path of a UWB impulse-radar
-chip on SKY130. A 3-bit code sets the delay of a 0.1 to 1.5 GHz differential pulse, 207 ps at
+chip on SKY130. A 3-bit code sets the delay of a 0.1 to 1.5 GHz differential pulse, 199 ps at
 code 4 on the typical corner. The delay is one pseudo-differential second-order Padé all-pass
 section whose inductors are grounded one-transistor active inductors, tuned by a switched R_P
 bank. A bias block with a constant-gm cell keeps gm R of the core steady over corners, source
@@ -21,42 +21,61 @@ followers drive 150 fF a side, and a SystemVerilog sequencer wakes the macro fro
    inn ◄─50 Ω─ source ─► apf_half n ─ drain_n ──┴──► out_buffer ─► outp ── 150 fF
 ```
 
-The section inverts, so each half drives the opposite pin and the macro is non-inverting.
+The section inverts, so each half drives the opposite pin and the macro is non-inverting. A
+servo on each half senses the DC across R1 (input against drain) and trims a fifth of that
+half's feed, so each half's operating point does not depend on the shared vcm. Each port holds
+a grounded MIM, and the pair of halves with their inductors (apf_pair) is drawn in Magic.
 
 ## Results
 
 All figures come from the sign-off run that `.ci/run` makes (`signoff run
-signoff/sopra_delay.toml`, benches in `benches/`) and are simulated on the **schematic**: the
-core is not drawn yet, so nothing here is extracted, and the real-number model does not exist
-yet. Each figure is the worst over the three corners (tt, ss_cold at 1.71 V and -20 C, ff_hot
-at 1.89 V and 85 C) unless the row names its corner.
+signoff/sopra_delay.toml`, benches in `benches/`). The all-pass pair is simulated from its
+**extracted** layout (`make layout extracted`: Magic's extraction with the isolated wells'
+junctions added at the kit's values), while the bias, the servos and the buffers are their
+schematics; the "Source" column says so for each figure. The real-number model does not exist
+yet. Each figure is the worst over the five corners (tt; ss_cold at 1.71 V and -20 C; ff_hot
+at 1.89 V and 85 C; ss_cold_rc_low and ff_hot_rc_high, the same with the passives crossed)
+unless the row names its corner.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| delay at code 4 (0.1 GHz) | 170 to 230 ps | 206.8 ps | tt | schematic, ac |
-| group-delay variation, code 4 | at most 15% | 7.3% | tt | schematic, ac |
-| group-delay variation, every code | at most 25% | 22.9% | ss_cold, code 0 | schematic, ac |
-| gain ripple, 0.1 to 1.5 GHz | at most 3 dB | 2.05 dB | ff_hot | schematic, ac |
-| smallest delay step | at least 0.1 ps | 7.4 ps | ff_hot | schematic, ac |
-| span, code 7 over code 0 | at least 1.4 | 1.57 | ff_hot | schematic, ac |
-| supply rejection, 1 to 100 MHz, 10 mismatch samples | at least 30 dB | **25.8 dB, missed** | ss_cold, sample 9 | schematic, psrr |
-| wake-up to 5% of final delay | at most 300 ns | 38.2 ns | ff_hot | schematic, wakeup |
-| power-down current | at most 5 uA | 0.21 uA | ff_hot | schematic, power |
-| supply current | at most 18 mA | 6.80 mA | tt | schematic, power |
-| pulse delay at code 4 | 170 to 230 ps | 205.4 ps | tt | schematic, pulse |
-| pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.997 | ff_hot | schematic, pulse |
-| ringing after steps | at most 1% | 0.10% | ss_cold | schematic, step |
-| delay error after a supply ramp | at most 5% | below 1e-9 % | every corner | schematic, startup |
-| ready after the delay settles (project row) | at least 0 ns | 137 ns | worst corner | schematic, wakeup |
+| delay at code 4 (0.1 GHz) | 170 to 230 ps | 199.4 ps | tt | extracted core, ac |
+| group-delay variation, code 4 | at most 15% | 8.3% | ff_hot_rc_high | extracted core, ac |
+| group-delay variation, every code | at most 25% | 17.0% | ss_cold_rc_low, code 7 | extracted core, ac |
+| gain ripple, 0.1 to 1.5 GHz | at most 3 dB | 2.43 dB | ff_hot_rc_high | extracted core, ac |
+| smallest delay step | at least 0.1 ps | 3.9 ps | ff_hot | extracted core, ac |
+| span, code 7 over code 0 | at least 1.4 | 1.448 | ff_hot_rc_high | extracted core, ac |
+| supply rejection, 1 to 100 MHz, 10 mismatch samples | at least 30 dB | 30.9 dB | ss_cold_rc_low, sample 3 | extracted core, psrr |
+| wake-up to 5% of final delay | at most 300 ns | 127 ns | ss_cold | extracted core, wakeup |
+| power-down current | at most 5 uA | 0.36 uA | ff_hot | extracted core, power |
+| supply current | at most 18 mA | 8.03 mA | tt | extracted core, power |
+| pulse delay at code 4 | 170 to 230 ps | 200.1 ps | tt | extracted core, pulse |
+| pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.996 | ff_hot_rc_high | extracted core, pulse |
+| ringing after steps | at most 1% | 0.28% | ss_cold_rc_low | extracted core, step |
+| delay error after a supply ramp | at most 5% | 1.01% | ss_cold | extracted core, startup |
 | model against transistors | at most 5% | not built | | |
 | sequencer bench, reset test, flow slack and routing | | not built | | |
-| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 8.2%, missed | tt | schematic, delay4 |
-| stretch: supply rejection | at least 40 dB | 25.8 dB, missed | ss_cold | schematic, psrr |
+| project: ready after the delay settles | at least 0 ns | 48 ns | ss_cold | extracted core, wakeup |
+| project: servo phase margin | at least 45 deg | 54 deg | ff_hot_rc_high | schematic servo, servo_loop |
+| project: servo crossover | at most 0.9 MHz | 0.39 MHz | ff_hot_rc_high | schematic servo, servo_loop |
+| project: wake-up, 10 mismatch samples | at most 300 ns | **497 ns, missed** | tt, sample 2 | extracted core, wakeup |
+| project: ringing, 10 mismatch samples | at most 1% | 0.22% | tt, sample 2 | extracted core, step |
+| project: ready after settling, 10 mismatch samples | at least 0 ns | **-322 ns, missed** | tt, sample 2 | extracted core, wakeup |
+| project: pair's own delay at code 4 | 170 to 230 ps | 199.4 ps | tt | extracted core, pair_delay4 (`signoff/apf_pair.toml`) |
+| project: pair's area | at most 30,000 um2 | 21,738 um2 | | layout |
+| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 3.2%, missed | tt | extracted core, delay4 |
+| stretch: supply rejection | at least 40 dB | 30.9 dB, missed | ss_cold_rc_low | extracted core, psrr |
+| stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.32% | tt | schematic bias, delay4 |
+
+The pulse bench also prints its span (pulse delay at code 7 over code 0): 1.470 to 1.480 over
+the corners, against 1.448 to 1.536 at low frequency. `signoff/apf_pair.toml` signs off the drawn
+pair alone (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction, its own rows):
+SIGNOFF PASS. The main configuration's verdict is SIGNOFF OPEN.
 
 Everything that is missed or not built is listed, with its reason and what was tried, in
-`signoff/pending`, which CI prints at the end. The delay against code and the response at
-tt are in `doc/figures/` (drawn by `doc/plots.py` from the same run); the design is explained
-in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+`signoff/pending`, which CI prints at the end. The design is explained in
+`doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`. The layout
+picture is `doc/figures/apf_pair_layout.png` (made by `make layout-picture`).
 
 ## Sign-off
 
@@ -70,7 +89,7 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the sequencer's co-simulation image and runs `signoff run signoff/sopra_delay.toml`, the main job |
+| `make signoff` | builds the co-simulation image, the layout and its extraction, and runs `signoff run signoff/sopra_delay.toml`, the main job |
 | `make test` | runs the tests of the measurement scripts (`python3 -m pytest -q tests`) |
 | `bash .ci/run` | what CI runs: build, tests, sign-off on every configuration, then `signoff/pending` |
 | `make characterise` | device and headroom figures at every corner, for the design notes |
@@ -79,18 +98,20 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
 | `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
 
-Tools: ngspice 45 with its XSPICE code models and `ivlng` for d_cosim, Icarus Verilog, GNU
-make, Python 3 with numpy and pytest (matplotlib for `make figures` only), and the SKY130 PDK
-under `$PDK_ROOT`.
+Tools: ngspice 45 with its XSPICE code models and `ivlng` for d_cosim, Icarus Verilog, Magic
+(the layout and its extraction), Python 3 with numpy, pytest and the klayout module (the wells'
+junctions), GNU make (matplotlib for `make figures` only), and the SKY130 PDK under
+`$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `ip/` | the blocks as hand-written SPICE: bias, apf_half, active_inductor, out_buffer, and the levels apf_pair and sopra_delay |
+| `ip/` | the blocks as hand-written SPICE: bias, servo, apf_half, active_inductor, out_buffer, and the levels apf_pair and sopra_delay |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
-| `benches/` | ngspice decks, with the driver and the sequencer's co-simulation in `benches/lib/` |
+| `benches/` | ngspice decks, with the shared fixture (macro, driver, reference feed, loads) and the sequencer's co-simulation in `benches/lib/` |
+| `layout/` | the core's drawing script, the wells' junction script and the layout picture script |
 | `measure/` | group delay, wake-up and pulse measurements, run after the decks |
 | `tests/` | tests of `measure/`, and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations (the macro, and the drawn pair alone), locked limits and the pending list |
 | `doc/` | design notes, review table, datasheet figures |
