@@ -370,20 +370,18 @@ foreach entry [concat $plan_a $plan_b] {
 foreach name [lsort [dict keys $parts]] {
     if {$name ni $named} {lappend plan_b $name}
 }
-set plan_a [lmap entry $plan_a {
-    if {[lindex $entry 0] eq "well"} {
-        set kept [lmap p [lrange $entry 2 end] {if {![dict exists $parts $p]} continue; set p}]
-        if {$kept eq {}} continue
-        concat well [lindex $entry 1] $kept
-    } elseif {$entry ne "|" && ![dict exists $parts $entry]} {continue} else {set entry}
-}]
-set plan_b [lmap entry $plan_b {
-    if {[lindex $entry 0] eq "well"} {
-        set kept [lmap p [lrange $entry 2 end] {if {![dict exists $parts $p]} continue; set p}]
-        if {$kept eq {}} continue
-        concat well [lindex $entry 1] $kept
-    } elseif {$entry ne "|" && ![dict exists $parts $entry]} {continue} else {set entry}
-}]
+# drop the plan's entries that name no part of this netlist
+proc kept_plan {plan parts} {
+    lmap entry $plan {
+        if {[lindex $entry 0] eq "well"} {
+            set kept [lmap p [lrange $entry 2 end] {if {![dict exists $parts $p]} continue; set p}]
+            if {$kept eq {}} continue
+            concat well [lindex $entry 1] $kept
+        } elseif {$entry ne "|" && ![dict exists $parts $entry]} {continue} else {set entry}
+    }
+}
+set plan_a [kept_plan $plan_a $parts]
+set plan_b [kept_plan $plan_b $parts]
 
 # Row a is drawn upside down, so that its parts' terminal bars (at the top of the fingers
 # in the generator's frame) face the band and their risers stay short.
