@@ -89,13 +89,13 @@ Xstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * replica half
 Xrep_load vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_load} l=0.7 nf={rep_nf_load}
 + ad={ceil(rep_nf_load/2)*rep_w_load/rep_nf_load*0.29} as={(floor(rep_nf_load/2)+1)*rep_w_load/rep_nf_load*0.29}
-+ pd={ceil(rep_nf_load/2)*2*(rep_w_load/rep_nf_load+0.29)} ps={(floor(rep_nf_load/2)+1)*2*(rep_w_load/rep_nf_load+0.29)} $ 50 uA, 1/12 of the 0.6 mA load
++ pd={ceil(rep_nf_load/2)*2*(rep_w_load/rep_nf_load+0.29)} ps={(floor(rep_nf_load/2)+1)*2*(rep_w_load/rep_nf_load+0.29)} $ 1/12 of the 0.70 mA load
 Xrep_m1 vcm vcm rep_port rep_port sky130_fd_pr__nfet_01v8 w={rep_w_m1} l=0.15 nf={rep_nf_m1}
 + ad={ceil(rep_nf_m1/2)*rep_w_m1/rep_nf_m1*0.29} as={(floor(rep_nf_m1/2)+1)*rep_w_m1/rep_nf_m1*0.29}
 + pd={ceil(rep_nf_m1/2)*2*(rep_w_m1/rep_nf_m1+0.29)} ps={(floor(rep_nf_m1/2)+1)*2*(rep_w_m1/rep_nf_m1+0.29)} $ 1/12 of M1, body on source
 Xrep_feed rep_tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_feed} l=0.35 nf={rep_nf_feed}
 + ad={ceil(rep_nf_feed/2)*rep_w_feed/rep_nf_feed*0.29} as={(floor(rep_nf_feed/2)+1)*rep_w_feed/rep_nf_feed*0.29}
-+ pd={ceil(rep_nf_feed/2)*2*(rep_w_feed/rep_nf_feed+0.29)} ps={(floor(rep_nf_feed/2)+1)*2*(rep_w_feed/rep_nf_feed+0.29)} $ 83 uA, 1/12 of the 1.0 mA feed
++ pd={ceil(rep_nf_feed/2)*2*(rep_w_feed/rep_nf_feed+0.29)} ps={(floor(rep_nf_feed/2)+1)*2*(rep_w_feed/rep_nf_feed+0.29)} $ 1/12 of the 1.2 mA feed and trim
 Xrep_ind rep_port rep_tap vss vss sky130_fd_pr__nfet_01v8 w={rep_w_ind} l=0.15 nf={rep_nf_ind}
 + ad={ceil(rep_nf_ind/2)*rep_w_ind/rep_nf_ind*0.29} as={(floor(rep_nf_ind/2)+1)*rep_w_ind/rep_nf_ind*0.29}
 + pd={ceil(rep_nf_ind/2)*2*(rep_w_ind/rep_nf_ind+0.29)} ps={(floor(rep_nf_ind/2)+1)*2*(rep_w_ind/rep_nf_ind+0.29)} $ 1/12 of Mind
