@@ -18,6 +18,12 @@ def load(path):
     data = wrdata.read(path, "frequency", 3)
     freq = data[:, 0]
     h = data[:, 1] + 1j * data[:, 2]
+    check(path, freq, h)
+    return freq, h
+
+
+def check(path, freq, h):
+    """Refuse a sweep that is too short or too coarse to give a group delay."""
     if np.any(np.diff(freq) <= 0):
         raise InputError(f"{path}: frequency does not rise at every point")
 
@@ -36,7 +42,6 @@ def load(path):
     # unwrap can only be trusted while the phase moves well under pi between points
     if np.abs(np.diff(np.unwrap(np.angle(h[low:high + 1])))).max() > np.pi / 2:
         raise InputError(f"{path}: phase moves more than 90 degrees between points")
-    return freq, h
 
 
 def group_delay(freq, h):

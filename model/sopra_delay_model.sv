@@ -2,39 +2,40 @@
 // The section is the second-order Pade all-pass (1 - s a1 + s^2 a2)/(1 + s a1 + s^2 a2) with
 // a1 = L(code) g_e and a2 = L(code) C_port, so its low-frequency delay is 2 L g_e, and L follows
 // R_P(code) through the bank's formula. A transport delay stands for the fixed part (input
-// network, M1's drain node and the buffer). The defaults are the typical corner's fitted values,
-// which the model bench replaces with those of each corner.
+// network, M1's drain node and the buffer). The defaults are the typical corner's values from the
+// model bench on the extracted core (signoff sim signoff/sopra_delay.toml model --corner tt),
+// which the bench replaces with those of each corner.
 
 `timescale 1ns / 1fs
 
 module sopra_delay_model #(
   // R_P bank: R_P(code) = R_SHIFT + 1 / (G_ENABLE + (7 - code) G_BRANCH)
-  parameter real R_SHIFT = 240.0,
-  parameter real G_ENABLE = 1.0e-3,
-  parameter real G_BRANCH = 0.5e-3,
+  parameter real R_SHIFT = 231.1,
+  parameter real G_ENABLE = 2.240e-3,
+  parameter real G_BRANCH = 0.7258e-3,
 
   // inductor and section: L = L_PER_OHM R_P + L_FIXED
-  parameter real G_E = 5.0e-3,
-  parameter real L_PER_OHM = 1.0e-11,
-  parameter real L_FIXED = 1.0e-9,
-  parameter real C_PORT = 130.0e-15,
+  parameter real G_E = 8.454e-3,
+  parameter real L_PER_OHM = 15.42e-12,
+  parameter real L_FIXED = 4.364e-9,
+  parameter real C_PORT = 268.7e-15,
 
   // fixed part and gain at 0.1 GHz
-  parameter real TAU_FIXED = 45.0e-12,
-  parameter real GAIN_CODE0 = 0.3,
-  parameter real GAIN_PER_CODE = 0.0,
+  parameter real TAU_FIXED = 7.75e-12,
+  parameter real GAIN_CODE0 = 0.3089,
+  parameter real GAIN_PER_CODE = 0.00004,
 
   // supply, relative change per volt about VDD_FIT
   parameter real VDD_FIT = 1.8,
-  parameter real DELAY_PER_VOLT = 0.0,
-  parameter real GAIN_PER_VOLT = 0.0,
+  parameter real DELAY_PER_VOLT = -0.548,
+  parameter real GAIN_PER_VOLT = 0.362,
 
   // power-down and wake-up
-  parameter real ISOLATION = 1.0e-3,
-  parameter real WAKE_DEAD = 20.0e-9,
-  parameter real WAKE_DELAY_START = 0.2,
-  parameter real WAKE_GAIN_START = 0.5,
-  parameter real WAKE_TAU = 25.0e-9,
+  parameter real ISOLATION = 0.130,
+  parameter real WAKE_DEAD = 70.2e-9,
+  parameter real WAKE_DELAY_START = 0.385,
+  parameter real WAKE_GAIN_START = 0.330,
+  parameter real WAKE_TAU = 11.4e-9,
 
   parameter real STEP = 1.0e-12
 ) (
@@ -122,8 +123,11 @@ module sopra_delay_model #(
     y2 = y1; y1 = y;
 
     // fixed part as a line of past section outputs, read between taps
+    // The input is sampled once a step, which lags it by half a step on average, so the line
+    // is read half a step short.
     fixed_line[head] = y;
-    position = tau / STEP;
+    position = tau / STEP - 0.5;
+    if (position < 0.0) position = 0.0;
     if (position > HISTORY - 2) position = HISTORY - 2;
     index = $rtoi(position);
     fraction = position - index;
