@@ -47,6 +47,12 @@ build/extracted/apf_pair.spice: build/layout/apf_pair.gds layout/junctions.py si
 layout-picture: build/layout/apf_pair.gds
 	$(PYTHON) layout/picture.py build/layout/apf_pair.gds doc/figures/apf_pair_layout.png
 
+# model bench at one corner, outside the sign-off run (make model CORNER=ss_cold)
+.PHONY: model
+CORNER ?= tt
+model: layout extracted
+	$(SIGNOFF) sim signoff/sopra_delay.toml model --corner $(CORNER)
+
 # operating-point and device figures for the design notes, at every corner
 .PHONY: characterise
 characterise:
