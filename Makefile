@@ -15,6 +15,18 @@ all: cosim layout extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
+# sequencer's bench and flow, outside sign-off; both scripts read SETTLE_CYCLES from here
+.PHONY: settle-cycles seq-bench seq-flow
+
+settle-cycles:
+	@echo '$(SETTLE_CYCLES)'
+
+seq-bench:
+	benches/seq/run.sh
+
+seq-flow:
+	flow/sopra_seq/run.sh
+
 signoff: cosim layout extracted
 	$(SIGNOFF) run signoff/sopra_delay.toml
 
