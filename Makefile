@@ -31,7 +31,7 @@ signoff: cosim layout extracted
 	$(SIGNOFF) run signoff/sopra_delay.toml
 
 clean: cosim-clean
-	rm -rf build/signoff build/layout build/extracted
+	rm -rf build/signoff build/layout build/extracted build/seq_bench build/seq_flow
 
 # drawn core
 # Magic reads a stale .mag of a generated cell before it draws a new one, so the layout is

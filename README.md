@@ -54,7 +54,11 @@ unless the row names its corner.
 | ringing after steps | at most 1% | 0.28% | ss_cold_rc_low | extracted core, step |
 | delay error after a supply ramp | at most 5% | 1.01% | ss_cold | extracted core, startup |
 | model against transistors | at most 5% | not built | | |
-| sequencer bench, reset test, flow slack and routing | | not built | | |
+| sequencer bench, failed checks | none | 0 | | RTL and model, seq_bench |
+| sequencer reset test, unknown outputs | none | 0 | | RTL, seq_bench |
+| sequencer setup slack, 10 ns clock, 5% derate | at least 0 ns | 6.30 ns | slow cells | routed sequencer, seq_flow |
+| sequencer hold slack, 5% derate | at least 0 ns | 0.20 ns | fast cells | routed sequencer, seq_flow |
+| sequencer routing violations | none | 0 | | routed sequencer, seq_flow |
 | project: ready after the delay settles | at least 0 ns | 48 ns | ss_cold | extracted core, wakeup |
 | project: servo phase margin | at least 45 deg | 54 deg | ff_hot_rc_high | schematic servo, servo_loop |
 | project: servo crossover | at most 0.9 MHz | 0.39 MHz | ff_hot_rc_high | schematic servo, servo_loop |
@@ -97,11 +101,14 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make layout` | draws the core, apf_pair, into `build/layout/apf_pair.gds` (Magic, from the kit's generators) |
 | `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
 | `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
+| `make seq-bench` | runs the sequencer's self-checking bench around the model in Icarus (`benches/seq/run.sh`) |
+| `make seq-flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd in `build/seq_flow` (`flow/sopra_seq/run.sh`, about a minute) |
 
 Tools: ngspice 45 with its XSPICE code models and `ivlng` for d_cosim, Icarus Verilog, Magic
 (the layout and its extraction), Python 3 with numpy, pytest and the klayout module (the wells'
-junctions), GNU make (matplotlib for `make figures` only), and the SKY130 PDK under
-`$PDK_ROOT`.
+junctions), GNU make (matplotlib for `make figures` only), the SKY130 PDK under
+`$PDK_ROOT`, and OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the
+sequencer's flow.
 
 ## Layout of the repository
 
@@ -109,9 +116,10 @@ junctions), GNU make (matplotlib for `make figures` only), and the SKY130 PDK un
 |---|---|
 | `ip/` | the blocks as hand-written SPICE: bias, servo, apf_half, active_inductor, out_buffer, and the levels apf_pair and sopra_delay |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
-| `benches/` | ngspice decks, with the shared fixture (macro, driver, reference feed, loads) and the sequencer's co-simulation in `benches/lib/` |
+| `benches/` | ngspice decks, with the shared fixture (macro, driver, reference feed, loads) and the sequencer's co-simulation in `benches/lib/`, and the sequencer's Icarus bench in `benches/seq/` |
+| `flow/` | the sequencer's OpenROAD-flow-scripts configuration, constraints and run script |
 | `layout/` | the core's drawing script, the wells' junction script and the layout picture script |
-| `measure/` | group delay, wake-up and pulse measurements, run after the decks |
+| `measure/` | group delay, wake-up and pulse measurements, run after the decks, and the reader of the sequencer's flow reports |
 | `tests/` | tests of `measure/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (the macro, and the drawn pair alone), locked limits and the pending list |
 | `doc/` | design notes, review table, datasheet figures |
