@@ -5,6 +5,8 @@ set io_delay [expr {0.2 * $clock_period}]
 
 create_clock -name clk -period $clock_period [get_ports clk]
 
+# The flops' recovery and removal checks assume that the power-on reset is released in step
+# with clk. It is asserted asynchronously.
 set_input_delay $io_delay -clock clk [get_ports rst_n]
 set_output_delay $io_delay -clock clk [get_ports {en ready}]
 
