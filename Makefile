@@ -15,11 +15,23 @@ all: cosim layout extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
+# sequencer's bench and flow, outside sign-off; both scripts read SETTLE_CYCLES from here
+.PHONY: settle-cycles seq-bench seq-flow
+
+settle-cycles:
+	@echo '$(SETTLE_CYCLES)'
+
+seq-bench:
+	benches/seq/run.sh
+
+seq-flow:
+	flow/sopra_seq/run.sh
+
 signoff: cosim layout extracted
 	$(SIGNOFF) run signoff/sopra_delay.toml
 
 clean: cosim-clean
-	rm -rf build/signoff build/layout build/extracted
+	rm -rf build/signoff build/layout build/extracted build/seq_bench build/seq_flow
 
 # drawn core
 # Magic reads a stale .mag of a generated cell before it draws a new one, so the layout is
