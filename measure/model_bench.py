@@ -30,15 +30,20 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
-def deck(name, run, header, netlist, params=()):
+def deck(name, run, header, netlist, params=(), variables=()):
     """Write the bench's deck behind the sign-off header and netlist, and return its path."""
-    body = (BENCH / f"{name}.sp").read_text().split("\n", 1)
-    lines = [body[0], f".include {header}"]
+    title, body = (BENCH / f"{name}.sp").read_text().split("\n", 1)
+    lines = [title, f".include {header}"]
     if netlist:
         lines.append(f".include {netlist}")
     lines += [f".param {key}={value:.10g}" for key, value in params]
+    if variables:
+        if body.count(".control\n") != 1:
+            raise InputError(f"{name}.sp: expected one .control block")
+        settings = "".join(f"set {key} = {value:.10g}\n" for key, value in variables)
+        body = body.replace(".control\n", ".control\n" + settings)
     path = run / f"{name}_run.sp"
-    path.write_text("\n".join(lines) + "\n" + body[1] + ".end\n")
+    path.write_text("\n".join(lines) + "\n" + body + ".end\n")
     return path
 
 
@@ -63,8 +68,10 @@ def operating_point(text):
     return [float(value) for value in found[0]]
 
 
-def simulate(run, header, netlist):
-    section_log = spice(deck("section", run, header, netlist), run)
+def simulate(run, header, netlist, vdd):
+    low, high = model_fit.supply_steps(vdd)
+    section_log = spice(deck("section", run, header, netlist,
+                             variables=[("supply_low", low), ("supply_high", high)]), run)
     port_v, vbp_v, trim_v = operating_point(section_log)
     bank_log = spice(deck("bank", run, header, None,
                           [("port_v", port_v), ("vbp_v", vbp_v), ("trim_v", trim_v)]), run)
@@ -85,7 +92,8 @@ def fit(run, vdd, bank_log):
     freq, h_out, _ = sections[4]
     nominal = (transistor[4], model_fit.at(freq, np.abs(h_out), model_fit.LOW))
     supply = model_fit.fit_supply(group_delay.load(run / "supply_low.txt"),
-                                  group_delay.load(run / "supply_high.txt"), nominal)
+                                  group_delay.load(run / "supply_high.txt"), nominal,
+                                  model_fit.supply_steps(vdd))
     powerdown = model_fit.fit_powerdown(*group_delay.load(run / "powerdown.txt"))
     wakeup = model_fit.fit_wake(run / "wake.txt", WAKE_FREQ)
 
@@ -125,7 +133,7 @@ def measure(run):
         raise InputError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
     (run / ".spiceinit").write_text(SPICE_INIT.format(root=ROOT))
 
-    bank_log = simulate(run, header, netlist)
+    bank_log = simulate(run, header, netlist, float(vdd))
     params, transistor = fit(run, float(vdd), bank_log)
     model, gains = run_model(run, params)
     error, code = model_fit.worst_error(transistor, model)

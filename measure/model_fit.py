@@ -15,6 +15,7 @@ CODES = range(8)
 LOW = 0.1e9
 HIGH = 1.0e9
 SUPPLY_STEP = 0.03
+SUPPLY_RANGE = (1.71, 1.89)
 NS = 1e-9
 
 
@@ -179,16 +180,29 @@ def fit_section(sections, bank, g_port):
     }, {code: measured[code]["out"] for code in CODES}
 
 
-def fit_supply(low, high, nominal):
-    """Relative change of delay and gain per volt from transfers at vdd -/+ SUPPLY_STEP."""
+def supply_steps(vdd):
+    """Supply steps about vdd, SUPPLY_STEP each way but never outside SUPPLY_RANGE.
+
+    The loads sit close to VDSsat at the low-supply corners, so a step under the range would
+    put a knee into a slope that the range never sees."""
+    low = max(vdd - SUPPLY_STEP, SUPPLY_RANGE[0]) - vdd
+    high = min(vdd + SUPPLY_STEP, SUPPLY_RANGE[1]) - vdd
+    if high - low < SUPPLY_STEP:
+        raise InputError(f"supply {vdd:.4g} V leaves no room for steps inside {SUPPLY_RANGE}")
+    return low, high
+
+
+def fit_supply(low, high, nominal, steps):
+    """Relative change of delay and gain per volt from transfers at the two supply steps."""
     figures = []
     for freq, h in (low, high):
         figures.append((at(freq, group_delay.group_delay(freq, h), LOW), at(freq, np.abs(h), LOW)))
     (delay_low, gain_low), (delay_high, gain_high) = figures
     delay, gain = nominal
+    span = steps[1] - steps[0]
     return {
-        "delay_per_volt": (delay_high - delay_low) / (2 * SUPPLY_STEP * delay),
-        "gain_per_volt": (gain_high - gain_low) / (2 * SUPPLY_STEP * gain),
+        "delay_per_volt": (delay_high - delay_low) / (span * delay),
+        "gain_per_volt": (gain_high - gain_low) / (span * gain),
     }
 
 

@@ -183,9 +183,17 @@ def test_supply_slope():
     s = 2j * np.pi * freq
     low = (freq, 0.30 * np.exp(-s * 202e-12))
     high = (freq, 0.31 * np.exp(-s * 198e-12))
-    supply = model_fit.fit_supply(low, high, (200e-12, 0.305))
+    supply = model_fit.fit_supply(low, high, (200e-12, 0.305), (-0.03, 0.03))
     assert supply["delay_per_volt"] == pytest.approx(-4e-12 / 0.06 / 200e-12, rel=1e-3)
     assert supply["gain_per_volt"] == pytest.approx(0.01 / 0.06 / 0.305, rel=1e-3)
+
+
+def test_supply_steps_stay_in_range():
+    assert model_fit.supply_steps(1.8) == pytest.approx((-0.03, 0.03))
+    assert model_fit.supply_steps(1.71) == pytest.approx((0.0, 0.03))
+    assert model_fit.supply_steps(1.89) == pytest.approx((-0.03, 0.0))
+    with pytest.raises(InputError):
+        model_fit.supply_steps(2.5)
 
 
 def test_powerdown_refused_when_it_passes_gain():

@@ -35,13 +35,15 @@ foreach k 0 1 2 3 4 5 6 7
 end
 
 * supply steps at code 4
+* measure/model_bench.py sets supply_low and supply_high, 30 mV each way and inside the
+* specified supply range.
 alterparam code=4
-alterparam supply_step=-0.03
+alterparam supply_step=$supply_low
 reset
 ac dec 50 10meg 3g
 let h_out = (v(outp) - v(outn)) / (v(srcp) - v(srcn))
 wrdata supply_low.txt real(h_out) imag(h_out)
-alterparam supply_step=0.03
+alterparam supply_step=$supply_high
 reset
 ac dec 50 10meg 3g
 let h_out = (v(outp) - v(outn)) / (v(srcp) - v(srcn))
