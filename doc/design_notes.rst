@@ -848,3 +848,71 @@ crossover 0.64 to 0.79 MHz) gave 207 to 467 ns, no better in the slowest samples
 the stability row, so it was not kept. A fast acquisition mode for the first 150 ns after the
 hold (higher gain, filter bypassed) is the next step, and the sequencer's settle count must
 then rise so that ready follows settling.
+
+Real-number model
+-----------------
+
+``model/sopra_delay_model.sv`` is what the chip's simulations use in place of the macro. It
+runs one second-order Padé section in discrete time (bilinear, 1 ps steps) with
+
+.. math::
+
+   H(s) = \frac{1 - s a_1 + s^2 a_2}{1 + s a_1 + s^2 a_2}, \qquad
+   a_1 = L\,g_e, \qquad a_2 = L\,C_{port},
+
+so its low-frequency delay is 2 L g_e, followed by a transport delay for the fixed part (the
+input network, M1's drain node and the buffer) and a gain. L follows the code through the
+bank's own formula,
+
+.. math::
+
+   R_P(code) = r_{shift} + \frac{1}{G_{en} + (7 - code)\,G_0}, \qquad
+   L = l_{per\,ohm}\,R_P + l_{fixed},
+
+which is the Elmore form of a gate fed through the bank with the tap's capacitance behind the
+level shift. Delay and gain scale linearly with the supply about the corner's own vdd. In
+power-down the output is the input times the isolation that the transistors give, and after en
+rises the output stays at that level for a dead time, then appears with a delay error that
+decays as e0 exp(-t/tau). The model also drives ``delay_s`` and ``gain``, the present
+low-frequency values, which the sequencer's testbench reads.
+
+The model bench (``measure/model_bench.py``, decks in ``benches/model/``) runs at each corner
+on the sign-off netlist, so the pair is its extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block simulation
+     - Parameters
+   * - active_inductor alone at the macro's operating point: a 10 uA step into the gate at
+       each code, and 5 mV steps on the port
+     - r_shift, G_en, G_0 (least squares over the eight codes); the port's DC conductance
+   * - whole macro, AC at the eight codes, section alone (pins to M1's drains) and pins to
+       outputs
+     - g_e from the section's gain (at low frequency the inductor is 1/g_port, so
+       g_e/g_port = (1 - |H|)/(1 + |H|)); the fixed part at code 4; l_per_ohm and l_fixed
+       through codes 0 and 7; C_port from the section's group delay at 1 GHz; gain against code
+   * - whole macro, AC at code 4 with the supply 30 mV each way (kept inside 1.71 to 1.89 V)
+     - delay and gain per volt
+   * - whole macro, AC at code 4 with en low
+     - isolation
+   * - whole macro, en raised at 20 ns with a 0.1 GHz sine
+     - dead time, first errors, time constant
+
+The bank and the port conductance are resistive, and the extraction adds capacitance only, so
+the active inductor's schematic gives the drawn core's values there. The delay parameters come
+from codes 0, 4 and 7 alone, so codes 1, 2, 3, 5 and 6 test the bank's formula and the linear
+L(R_P). The bench then runs the model in Icarus at every code (``benches/model/model_tb.sv``,
+zero crossings of a 0.1 GHz sine) and compares its delay with the transistors' group delay at
+0.1 GHz, the ac bench's figure.
+
+Three things in the first cut of the bench gave wrong answers. The testbench and the model
+stepped their real variables at the same instants, so the order in which Icarus ran them moved
+the measured delay by up to one step (1 ps); the source now steps half a step off the model,
+crossings are timed at the instants the output changes, and the model's transport delay is
+half a step short for the hold of its sampled input. The supply slope at the low-supply
+corners first took a step under 1.71 V, where the loads reach their knee, and read -372%/V at
+ss_cold_rc_low; the steps now stay inside the supply range (-281%/V there, the loads' headroom
+being what it is). And the first live cycles after en are the start-up step of the outputs,
+not the signal (delays of 2.6 to 8.8 ns), so the settling fit starts at the first crossing
+from which every delay stays within 100% of final.
