@@ -14,6 +14,8 @@ Vsig_p srcp cm dc 0 ac 0.5
 Vsig_n srcn cm dc 0 ac 0.5 180
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 20 1meg 100meg
 let signal_gain = mag((v(outp) - v(outn)) / (v(srcp) - v(srcn)))
 alter vsig_p acmag=0
@@ -23,6 +25,7 @@ ac dec 20 1meg 100meg
 let supply_gain = mag(v(outp) - v(outn))
 let rejection = db(ac1.signal_gain / supply_gain)
 let psrr_min_db = vecmin(rejection)
+wrdata psrr.txt rejection
 echo "psrr_min_db = $&psrr_min_db"
 .endc
 .end
