@@ -48,6 +48,8 @@ def correlate(path):
 
 def measure(args):
     run = wrdata.run_dir(args)
+    if args.codes is not None:
+        return sweep(run, args.codes)
     delay, fidelity = {}, {}
     for code in CODES:
         delay[code], fidelity[code] = correlate(run / f"pulse_code{code}.txt")
@@ -63,8 +65,25 @@ def measure(args):
     ]
 
 
+def sweep(run, codes):
+    figures = []
+    for code in codes:
+        delay, fidelity = correlate(run / f"pulse_code{code}.txt")
+        figures += [(f"delay_code{code}_ps", delay * 1e12), (f"fidelity_code{code}", fidelity)]
+    return figures
+
+
+def code_list(text):
+    codes = [int(code) for code in text.split(",")]
+    if any(code not in range(8) for code in codes) or len(set(codes)) != len(codes):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of distinct codes 0 to 7")
+    return codes
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     wrdata.add_dir(parser)
+    parser.add_argument("--codes", type=code_list,
+                        help="codes of a sweep, such as 0,1,2 (default: the pulse bench's 4, 0 and 7)")
     args = parser.parse_args()
     wrdata.main(lambda: measure(args))

@@ -103,6 +103,32 @@ def test_least_fidelity_picked(tmp_path, run, worst):
     assert result["fidelity"] < min(others) - 0.02
 
 
+# sweep of the eight codes (pulse_sweep bench)
+
+def test_sweep_of_eight_codes(tmp_path, run_script):
+    delays = {code: (140 + 17.25 * code) * PS for code in range(8)}
+    write_codes(tmp_path, {code: copy(delay) for code, delay in delays.items()})
+    result = figures(run_script(SCRIPT, "--codes", "0,1,2,3,4,5,6,7", folder=tmp_path))
+    assert list(result) == [name for code in range(8)
+                            for name in (f"delay_code{code}_ps", f"fidelity_code{code}")]
+    for code, delay in delays.items():
+        assert result[f"delay_code{code}_ps"] == pytest.approx(delay / PS, abs=0.05)
+        assert result[f"fidelity_code{code}"] == pytest.approx(1, abs=1e-3)
+
+
+def test_sweep_missing_code_fails(tmp_path, run_script):
+    write_codes(tmp_path, {code: copy(200 * PS) for code in range(7)})
+    assert "pulse_code7.txt" in fails(run_script(SCRIPT, "--codes", "0,1,2,3,4,5,6,7", folder=tmp_path))
+
+
+@pytest.mark.parametrize("codes", ["0,8", "1,1", "a"])
+def test_sweep_bad_code_list_fails(tmp_path, run_script, codes):
+    write_codes(tmp_path, {code: copy(200 * PS) for code in range(8)})
+    result = run_script(SCRIPT, "--codes", codes, folder=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 # bad input
 
 @pytest.mark.parametrize("output", [copy(1300 * PS), copy(-100 * PS)], ids=["late", "early"])
