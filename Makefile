@@ -55,7 +55,63 @@ characterise:
 	  $(SIGNOFF) sim signoff/sopra_delay.toml devices --corner $$corner | head -n 1; \
 	done
 
-# datasheet curves from the last sign-off run
+# datasheet inputs that the sign-off run does not leave
+# signoff sim exits non-zero when a row is missed, which the schematic does by design, so each
+# target checks that every corner printed its figures instead.
+CORNERS = tt ss_cold ff_hot ss_cold_rc_low ff_hot_rc_high
+PULSE_CORNERS ?= tt ss_cold ff_hot
+SIM_JOBS ?= 2
+DATASHEET = build/datasheet
+comma = ,
+empty =
+space = $(empty) $(empty)
+corner_list = $(subst $(space),$(comma),$(strip $(1)))
+
+.PHONY: datasheet-schematic datasheet-pulse datasheet-extracted
+
+datasheet-schematic:
+	rm -rf $(DATASHEET)/schematic $(DATASHEET)/sim/schematic
+	mkdir -p $(DATASHEET)/sim
+	-$(SIGNOFF) sim signoff/sopra_delay.toml ac --schematic --corner $(call corner_list,$(CORNERS)) \
+	  -j $(SIM_JOBS) --out $(DATASHEET)/sim/schematic > $(DATASHEET)/sim/schematic.log
+	for corner in $(CORNERS); do \
+	  grep "^ac $$corner: gd_lf_code4_ps=" $(DATASHEET)/sim/schematic.log > /dev/null \
+	    || { cat $(DATASHEET)/sim/schematic.log; echo "ac --schematic failed at $$corner" >&2; exit 1; }; \
+	  mkdir -p $(DATASHEET)/schematic/$$corner; \
+	  cp $(DATASHEET)/sim/schematic/spec/ac/$$corner/ac_code*.txt $(DATASHEET)/schematic/$$corner/; \
+	  grep "^ac $$corner:" $(DATASHEET)/sim/schematic.log > $(DATASHEET)/schematic/$$corner/figures.txt; \
+	done
+
+datasheet-pulse: cosim layout extracted
+	rm -rf $(DATASHEET)/pulse $(DATASHEET)/sim/pulse
+	mkdir -p $(DATASHEET)/sim
+	-$(SIGNOFF) sim signoff/sopra_delay.toml pulse_sweep --corner $(call corner_list,$(PULSE_CORNERS)) \
+	  -j $(SIM_JOBS) --out $(DATASHEET)/sim/pulse > $(DATASHEET)/sim/pulse.log
+	for corner in $(PULSE_CORNERS); do \
+	  grep "^pulse_sweep $$corner: delay_code0_ps=" $(DATASHEET)/sim/pulse.log > /dev/null \
+	    || { cat $(DATASHEET)/sim/pulse.log; echo "pulse_sweep failed at $$corner" >&2; exit 1; }; \
+	  mkdir -p $(DATASHEET)/pulse/$$corner; \
+	  cp $(DATASHEET)/sim/pulse/spec/pulse_sweep/$$corner/pulse_code*.txt $(DATASHEET)/pulse/$$corner/; \
+	  grep "^pulse_sweep $$corner:" $(DATASHEET)/sim/pulse.log > $(DATASHEET)/pulse/$$corner/figures.txt; \
+	done
+
+# The benches behind the curves, run by signoff sim into a folder laid out as the sign-off
+# run's, for redrawing while designing: make datasheet-extracted figures RUN=$(DATASHEET)/run/spec
+datasheet-extracted: cosim layout extracted
+	rm -rf $(DATASHEET)/run
+	mkdir -p $(DATASHEET)
+	-$(SIGNOFF) sim signoff/sopra_delay.toml ac psrr pulse model --corner $(call corner_list,$(CORNERS)) \
+	  -j $(SIM_JOBS) --out $(DATASHEET)/run > $(DATASHEET)/run.log
+	for corner in $(CORNERS); do \
+	  for first in "ac $$corner: gd_lf_code4_ps=" "psrr $$corner mismatch: psrr_min_db=" \
+	      "pulse $$corner: delay_ps=" "model $$corner: delay_err_pct="; do \
+	    grep "^$$first" $(DATASHEET)/run.log > /dev/null \
+	      || { cat $(DATASHEET)/run.log; echo "no figures: $$first" >&2; exit 1; }; \
+	  done; \
+	done
+
+# datasheet curves from a sign-off run and the folders above
+RUN ?= build/signoff/sopra_delay/spec
 .PHONY: figures
 figures:
-	$(PYTHON) doc/plots.py --run build/signoff/sopra_delay/spec --out doc/figures
+	$(PYTHON) doc/plots.py --run $(RUN) --datasheet $(DATASHEET) --out doc/figures
