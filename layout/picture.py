@@ -4,6 +4,7 @@ import argparse
 import sys
 
 import klayout.lay as lay
+from PIL import Image, ImageDraw, ImageFont
 
 # layer, colour and pattern in drawing order, bottom to top
 LAYERS = [
@@ -49,6 +50,17 @@ def main():
     box = view.active_cellview().cell.dbbox()
     height = max(200, int(args.width * box.height() / box.width()))
     view.save_image(args.png, args.width, height)
+    stamp(args.png, f"layout/picture.py: {args.gds}, drawn layout")
+
+
+def stamp(png, text):
+    picture = Image.open(png).convert("RGB")
+    band = 18
+    stamped = Image.new("RGB", (picture.width, picture.height + band), "white")
+    stamped.paste(picture, (0, 0))
+    ImageDraw.Draw(stamped).text((4, picture.height + 3), text, fill="grey",
+                                 font=ImageFont.load_default(size=11))
+    stamped.save(png)
 
 
 if __name__ == "__main__":
