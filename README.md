@@ -93,7 +93,9 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make test` | runs the tests of the measurement scripts (`python3 -m pytest -q tests`) |
 | `bash .ci/run` | what CI runs: build, tests, sign-off on every configuration, then `signoff/pending` |
 | `make characterise` | device and headroom figures at every corner, for the design notes |
-| `make figures` | redraws the datasheet curves from the last sign-off run |
+| `make figures` | redraws the datasheet curves (`doc/plots.py`) from the last sign-off run and `build/datasheet` |
+| `make datasheet-schematic` | the ac bench on the schematic at the five corners, for the datasheet |
+| `make datasheet-pulse` | the pulse_sweep bench (pulse delay at all eight codes) at tt, ss_cold and ff_hot, outside CI |
 | `make layout` | draws the core, apf_pair, into `build/layout/apf_pair.gds` (Magic, from the kit's generators) |
 | `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
 | `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
