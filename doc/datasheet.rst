@@ -1,10 +1,50 @@
 sopra-delay datasheet
 =====================
 
-Tunable true-time delay for a 0.1 to 1.5 GHz differential pulse, SKY130, 1.71 to 1.89 V,
--20 to 85 C. Every figure below comes from the sign-off run of ``signoff/sopra_delay.toml``
-that the README names, with the all-pass pair simulated from its extracted layout and the bias,
-servos and buffers from their schematics. There is no real-number model yet.
+sopra-delay is a tunable true-time delay for a 0.1 to 1.5 GHz differential pulse, made for the
+receive path of a UWB impulse radar on SKY130. A 3-bit code sets the delay, 199 ps at code 4 on
+the typical corner, in steps of 4 to 30 ps. The macro runs from one 1.71 to 1.89 V supply at
+-20 to 85 C and draws 8.0 mA at tt (10.0 mA at ff_hot). A sequencer wakes it from power-down
+and flags when the delay can be used.
+
+Design
+------
+
+The delay is one pseudo-differential second-order Padé all-pass section, after the all-pass
+paper (Aghazadeh et al., "Tunable Wide-Band Second-Order All-Pass Filter-Based Time Delay Cell
+Using Active Inductor", eq. 3a, 14 and 16). Each half is a single NMOS (M1) with its input on
+the gate, a resistor R1 from gate to drain and a PMOS current-source load. M1's source is the
+port. It holds a grounded MIM and a grounded one-transistor active inductor, and with
+R1 = 2/gm1 plus the 50 ohm source the half passes every frequency at one gain while its phase
+turns through 360 degrees. The section is tuned for Q = 1/sqrt(3), the maximally flat delay, at
+code 4.
+
+The active inductor is an NMOS (Mind) whose gate is fed from the port through a gate resistor
+R_P. Its inductance grows with R_P, and so does the delay. R_P is a fixed 240 ohm level shift in
+series with a bank of parallel branches, each with its own switch, so the code changes L alone
+and the steps grow towards code 7 (R_P = R_shift + 1/(G_en + (7 - code) G_0)). A dummy NMOS from
+each port to the other half's gate cancels Mind's Cgd for the differential signal.
+
+A constant-gm bias keeps gm R steady over process and temperature, so the flatness and the
+span hold at every corner while the absolute delay follows R C of the kit. A slow servo on each
+half trims a fifth of that half's inductor feed until no DC flows through R1, which keeps each
+half's operating point independent of the shared input common mode (vcm). NMOS source followers
+drive 150 fF a side. The section inverts, so each half drives the opposite output pin and the
+macro as a whole does not invert.
+
+The pair of halves with their inductors (apf_pair) is drawn in Magic from the kit's device
+generators, with M1 and Mind of both halves in common-centroid groups. The bias, the servos and
+the buffers are schematics.
+
+Wake-up
+~~~~~~~
+
+The sequencer (sopra_seq) synchronises ``wake`` to ``clk``, raises ``en``, counts
+SETTLE_CYCLES clock periods (15 at 100 MHz) and then raises ``ready``. On the wakeup bench
+(1 GHz sine, wake request at 50 ns) ready rises 175 ns after the request, and the delay has
+come within 5% of its final value 110 to 127 ns after it at the five corners. With ``en`` low
+the bank's switches open, Mind's gate is pulled down, the reference is cut, each port is tied
+to its own input and each output is pulled to vdd.
 
 Pins
 ----
@@ -17,19 +57,19 @@ Pins
      - Function
    * - inp, inn
      - in
-     - signal from a 100 ohm differential source, common mode from vcm
+     - signal from a 100 ohm differential source (50 ohm a side), common mode from vcm
    * - outp, outn
      - out
-     - delayed signal, about 0.54 V common mode, 150 fF a side; parked at vdd in power-down
+     - delayed signal into 150 fF a side, pulled to vdd in power-down
    * - d2, d1, d0
      - in
-     - delay code, d2 the MSB
+     - delay code, static CMOS, d2 the MSB
    * - en
      - in
-     - bias enable from the sequencer, low is power-down
+     - bias enable from the sequencer, low for power-down
    * - iref
      - in
-     - 20 uA reference, sunk by the macro, about 0.83 V at tt; cut in power-down
+     - 20 uA reference, sunk by the macro, cut in power-down
    * - vcm
      - out
      - common-mode reference for the driving stage, low in power-down
@@ -37,10 +77,188 @@ Pins
      - supply
      - 1.71 to 1.89 V
 
+Results
+-------
+
+Every delay and gain figure runs from the open-circuit voltage of the 100 ohm differential
+source to the differential output at the 150 fF loads. Each comes from one of the benches of
+``signoff/sopra_delay.toml``, run by ``signoff sim`` on the same decks and netlists that
+``signoff run signoff/sopra_delay.toml`` uses. "Extracted core" means apf_pair from its extracted
+layout (Magic's extraction with the isolated wells' junctions added at the kit's values) with
+the bias, servos and buffers as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
+-20 C), ff_hot (1.89 V, 85 C), and ss_cold_rc_low and ff_hot_rc_high, the same with the
+resistors and capacitors crossed. Each figure is the worst over the five unless a corner is
+named. Mismatch rows use fixed seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 18 10 12
+
+   * - Figure
+     - Limit
+     - Value
+     - Where
+     - Bench
+     - Source
+   * - delay at code 4, 0.1 GHz
+     - 170 to 230 ps
+     - 199.4 ps
+     - tt
+     - ac
+     - extracted core
+   * - delay at code 4 over the corners
+     -
+     - 176.6 to 251.5 ps
+     - ff_hot, ss_cold
+     - ac
+     - extracted core
+   * - group-delay variation, 0.1 to 1.5 GHz, code 4
+     - at most 15%
+     - 8.3%
+     - ff_hot_rc_high
+     - ac
+     - extracted core
+   * - group-delay variation, every code
+     - at most 25%
+     - 17.0%
+     - ss_cold_rc_low, code 7
+     - ac
+     - extracted core
+   * - gain ripple, 0.1 to 1.5 GHz
+     - at most 3 dB
+     - 2.43 dB
+     - ff_hot_rc_high
+     - ac
+     - extracted core
+   * - smallest delay step
+     - at least 0.1 ps
+     - 3.9 ps
+     - ff_hot, code 0 to 1
+     - ac
+     - extracted core
+   * - span, code 7 over code 0
+     - at least 1.4
+     - 1.448
+     - ff_hot_rc_high
+     - ac
+     - extracted core
+   * - insertion loss, 0.1 GHz, code 4
+     -
+     - 10.2 dB (9.7 to 11.7 dB)
+     - tt (ss_cold to ff_hot)
+     - ac
+     - extracted core
+   * - model against transistors, every code
+     - at most 5%
+     - 0.80%
+     - ff_hot_rc_high, code 4
+     - model
+     - model and extracted core
+   * - pulse delay at code 4
+     - 170 to 230 ps
+     - 200.1 ps
+     - tt
+     - pulse
+     - extracted core
+   * - pulse fidelity, codes 0, 4 and 7
+     - at least 0.9
+     - 0.996
+     - ff_hot_rc_high
+     - pulse
+     - extracted core
+   * - supply rejection, 1 to 100 MHz, ten mismatch samples
+     - at least 30 dB
+     - 30.9 dB
+     - ss_cold_rc_low, sample 3
+     - psrr
+     - extracted core
+   * - isolation in power-down, 0.1 GHz, code 4
+     -
+     - 17.0 dB
+     - ss_cold, ss_cold_rc_low
+     - model
+     - extracted core
+   * - supply current, code 4
+     - at most 18 mA
+     - 8.03 mA
+     - tt
+     - power
+     - extracted core
+   * - power-down current
+     - at most 5 uA
+     - 0.36 uA
+     - ff_hot
+     - power
+     - extracted core
+   * - wake-up to 5% of the final 1 GHz delay
+     - at most 300 ns
+     - 127 ns
+     - ss_cold
+     - wakeup
+     - extracted core
+   * - ready after the delay has settled
+     - at least 0 ns
+     - 48 ns
+     - ss_cold
+     - wakeup
+     - extracted core
+   * - wake-up, ten mismatch samples
+     - at most 300 ns
+     - **497 ns, missed**
+     - tt, sample 2
+     - wakeup
+     - extracted core
+   * - ready after the delay has settled, ten mismatch samples
+     - at least 0 ns
+     - **-322 ns, missed**
+     - tt, sample 2
+     - wakeup
+     - extracted core
+   * - ringing after steps
+     - at most 1%
+     - 0.28%
+     - ss_cold_rc_low
+     - step
+     - extracted core
+   * - ringing after steps, ten mismatch samples
+     - at most 1%
+     - 0.22%
+     - tt, sample 2
+     - step
+     - extracted core
+   * - delay error after a 1 us supply ramp
+     - at most 5%
+     - 1.01%
+     - ss_cold
+     - startup
+     - extracted core
+   * - sigma/mean of the code-4 delay, 30 samples (stretch)
+     - at most 3%
+     - **3.2%, missed**
+     - tt
+     - delay4
+     - extracted core
+
+The servos settle slowly in the worst mismatch samples. On the ten seeds that the supply
+rejection row uses, six samples take longer than 300 ns to wake, and in nine of them ready
+rises (175 ns after the request) before the delay has settled. Sample 2 still moves at the end
+of the wakeup bench's 600 ns record. Its delay there is 138 ps, against 196 ps at the operating
+point of the same seed (delay4 bench at 0.1 GHz), so the wake-up times of the slowest samples
+are not final. On the nominal corners ready comes 48 ns or more after the delay has settled.
+
 Delay against code
 ------------------
 
 .. image:: figures/delay_vs_code.png
+
+The figure shows the low-frequency group delay (at 0.1 GHz) at every code and corner from the
+ac bench on the extracted core, from the same bench on the schematic (``signoff sim ... ac
+--schematic``, ``make datasheet-schematic``), and from the real-number model as the model bench
+runs it in Icarus with the parameters fitted at that corner. The model stays within 0.8% of the
+extracted core at every code and corner. The schematic reads about 25% short because the
+drawn core's wiring and M1's well junctions are in the extracted netlist only, and the devices
+were sized on the extracted core. It misses the delay row at tt (148.5 ps) and the span row
+(1.396 at tt), and is shown only to give the size of the layout's share.
 
 .. list-table:: Group delay at 0.1 GHz (ps), ac bench, extracted core
    :header-rows: 1
@@ -55,98 +273,265 @@ Delay against code
      - 6
      - 7
    * - tt
-     - 177
-     - 182
-     - 186
-     - 193
-     - 199
-     - 212
-     - 228
-     - 258
+     - 177.4
+     - 181.8
+     - 186.1
+     - 193.1
+     - 199.4
+     - 211.9
+     - 228.2
+     - 258.2
    * - ss_cold
-     - 219
-     - 226
-     - 232
-     - 242
-     - 252
-     - 268
-     - 290
-     - 327
+     - 219.3
+     - 225.6
+     - 232.2
+     - 241.9
+     - 251.5
+     - 268.3
+     - 290.0
+     - 327.0
    * - ff_hot
-     - 157
-     - 160
-     - 164
-     - 171
-     - 177
-     - 188
-     - 203
-     - 230
+     - 156.6
+     - 160.5
+     - 164.5
+     - 170.8
+     - 176.6
+     - 187.9
+     - 202.8
+     - 230.3
    * - ss_cold_rc_low
-     - 205
-     - 212
-     - 219
-     - 229
-     - 240
-     - 257
-     - 279
-     - 314
+     - 204.7
+     - 211.5
+     - 218.7
+     - 229.0
+     - 239.7
+     - 256.9
+     - 279.0
+     - 314.4
    * - ff_hot_rc_high
-     - 184
-     - 188
-     - 192
-     - 199
-     - 205
-     - 218
-     - 234
-     - 266
+     - 183.5
+     - 187.8
+     - 192.0
+     - 198.9
+     - 205.0
+     - 217.6
+     - 234.3
+     - 265.8
 
-The absolute delay follows R C of the kit, so only the typical corner holds 200 ps at code 4;
-the span (1.45 to 1.54) and the order hold at every corner, with steps of 3.9 ps or more.
+Each step of the code takes the same conductance G_0 out of the bank, so R_P, and with it
+the delay, rises faster towards code 7. At tt the step between adjacent codes grows from 4 ps
+at the low codes to 30 ps from code 6 to 7.
+
+.. list-table:: Delay step from each code to the next (ps), ac bench, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - 0 to 1
+     - 1 to 2
+     - 2 to 3
+     - 3 to 4
+     - 4 to 5
+     - 5 to 6
+     - 6 to 7
+   * - tt
+     - 4.4
+     - 4.3
+     - 6.9
+     - 6.3
+     - 12.5
+     - 16.3
+     - 30.1
+   * - ss_cold
+     - 6.3
+     - 6.5
+     - 9.7
+     - 9.6
+     - 16.8
+     - 21.7
+     - 37.0
+   * - ff_hot
+     - 3.9
+     - 3.9
+     - 6.3
+     - 5.8
+     - 11.3
+     - 14.9
+     - 27.5
+   * - ss_cold_rc_low
+     - 6.8
+     - 7.3
+     - 10.3
+     - 10.7
+     - 17.2
+     - 22.1
+     - 35.4
+   * - ff_hot_rc_high
+     - 4.3
+     - 4.2
+     - 6.9
+     - 6.2
+     - 12.6
+     - 16.7
+     - 31.6
+
+Only the typical corner holds 200 ps at code 4. The delay at a given code moves with R C of
+the kit (from 177 ps at ff_hot to 251 ps at ss_cold at code 4), while the span (1.45 to 1.54)
+and the order of the codes hold at every corner.
 
 Response at tt
 --------------
 
 .. image:: figures/response_tt.png
 
-The group delay of every code stays within 17% of its 0.1 GHz value up to 1.5 GHz at every
-corner (7% at tt), and the gain falls by at most 2.4 dB over the band (ff_hot_rc_high). The
-insertion loss at 0.1 GHz and code 4 is 10.2 dB at tt (9.7 to 11.7 dB over the corners), from
-the open-circuit source voltage to the differential output at the loads.
+Group delay and gain at every code on the typical corner, ac bench, extracted core. The grey
+band is 0.1 to 1.5 GHz. The delay rises towards the top of the band at the low codes, where
+Q is highest, and is flattest at code 7. The gain at 0.1 GHz is -10.2 dB, the same within
+0.02 dB at every code, and varies by at most 1.13 dB over the band at tt.
 
-Supply and wake-up
-------------------
+Pulse delay against code
+------------------------
 
-.. list-table::
+.. image:: figures/pulse_vs_code.png
+
+The pulse delay is the lag of the peak of the cross-correlation between the source and the
+output for a Gaussian monocycle (first derivative, sigma 200 ps, 50 mV peak), whose energy lies
+between 0.1 and 1.5 GHz. The pulse bench, which holds the sign-off rows on the pulse, wakes the
+macro through the co-simulated sequencer and sends one monocycle at each of codes 4, 0 and 7
+(squares). The pulse_sweep bench (``make datasheet-pulse``, outside the sign-off rows) sends the
+same monocycle at all eight codes from the operating point with en held high (dots). Both use
+the extracted core.
+
+.. list-table:: Pulse delay (ps), pulse_sweep bench, extracted core
    :header-rows: 1
 
-   * - Figure
-     - Value
-     - Bench
-   * - supply current, code 4, tt
-     - 8.03 mA
-     - power
-   * - power-down current, ff_hot
-     - 0.36 uA
-     - power
-   * - wake-up to 5% of the final delay, nominal
-     - 110 to 127 ns
-     - wakeup
-   * - wake-up on ten mismatch samples, tt
-     - 127 to 497 ns (open)
-     - wakeup
-   * - ready after wake (SETTLE_CYCLES = 15 at 100 MHz)
-     - 175 ns
-     - wakeup
-   * - supply rejection, 1 to 100 MHz, ten samples
-     - 30.9 dB worst (ss_cold_rc_low)
-     - psrr
-   * - pulse span, code 7 over code 0
-     - 1.47 to 1.48
-     - pulse
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 178.1
+     - 182.8
+     - 187.8
+     - 195.1
+     - 202.5
+     - 215.4
+     - 232.3
+     - 260.8
+   * - ss_cold
+     - 221.2
+     - 227.9
+     - 235.3
+     - 245.4
+     - 256.0
+     - 272.6
+     - 293.6
+     - 325.4
+   * - ff_hot
+     - 156.5
+     - 160.6
+     - 165.0
+     - 171.5
+     - 178.1
+     - 189.6
+     - 204.9
+     - 231.0
+
+The fidelity (peak of the normalised correlation) is at least 0.998 at every code. The pulse
+bench reads 1.3 to 2.5 ps less than the sweep at tt, 1.9 to 3.8 ps less at ss_cold and 1.7 to
+2.2 ps more at ff_hot. Its pulses come 250 to 450 ns after the wake request, while the servos
+are still settling. A scratch copy of the pulse bench with every pulse 1 us later gave 178.4,
+202.8 and 261.0 ps at tt, within 0.3 ps of the sweep, so the sweep gives the settled delay.
+The span of the pulse delay (code 7 over code 0) is 1.464 at tt, against 1.455 at 0.1 GHz.
+
+Supply rejection
+----------------
+
+.. image:: figures/psrr.png
+
+Supply rejection is the differential gain from the source over the gain from vdd to the
+differential output, at code 4, with the driver's common mode following vcm as the driving
+stage would pass on supply ripple. The psrr bench runs it on ten fixed-seed mismatch samples at
+every corner, since a matched pair turns supply ripple into common mode only. The figure shows
+every sample at tt and at the worst corner (thin) with the worst sample of each (thick).
+
+.. list-table:: Worst supply rejection from 1 to 100 MHz over ten samples, psrr bench, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Worst (dB)
+     - Sample
+   * - tt
+     - 35.6
+     - 2
+   * - ss_cold
+     - 34.2
+     - 2
+   * - ff_hot
+     - 35.7
+     - 2
+   * - ss_cold_rc_low
+     - 30.9
+     - 3
+   * - ff_hot_rc_high
+     - 36.0
+     - 2
+
+The rejection is lowest at the top of the range and at ss_cold_rc_low, where the loads keep
+the least headroom over their saturation voltage and their output conductance differs most
+between the halves.
+
+Power-down
+----------
+
+In power-down the macro draws 0.36 uA at ff_hot (power bench, supply and reference pin,
+codes 0 and 7). The model bench measures the gain from the source to the output with en low at
+code 4, with the driver's common mode following vcm down. The isolation at 0.1 GHz is 17.0 to
+18.5 dB over the corners (17.7 dB at tt), only 5.4 to 8.4 dB below the gain with en high.
+Where the receive path needs more isolation, the stage ahead of the macro has to give it.
 
 Layout
 ------
 
 .. image:: figures/apf_pair_layout.png
 
-The drawn pair is 21,738 um2, clean in the kit's DRC decks and matched by LVS.
+The drawn pair is 21,738 um2. It passes the kit's DRC deck and LVS against its schematic
+(``signoff run signoff/apf_pair.toml --only drc,lvs``). The picture comes from ``make
+layout-picture``.
+
+Figures
+-------
+
+``make figures`` redraws every curve above with ``doc/plots.py`` from the spec folder of a
+sign-off run (``RUN``, by default ``build/signoff/sopra_delay/spec``: the ac, psrr, pulse and
+model benches) and from ``build/datasheet`` (``make datasheet-schematic`` and ``make
+datasheet-pulse``). It stops with the list of missing inputs if any is absent, and prints the
+tables of this page. Each picture carries the name of its generator and the folders it was
+drawn from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it runs
+     - CPU time
+   * - ``make datasheet-schematic``
+     - ``signoff sim signoff/sopra_delay.toml ac --schematic`` at the five corners, copied to
+       ``build/datasheet/schematic/CORNER``
+     - 20 s
+   * - ``make datasheet-pulse``
+     - the pulse_sweep bench at tt, ss_cold and ff_hot (``PULSE_CORNERS``), copied to
+       ``build/datasheet/pulse/CORNER``
+     - 1 min a corner
+   * - ``make datasheet-extracted``
+     - the ac, psrr, pulse and model benches at the five corners by ``signoff sim``, into
+       ``build/datasheet/run`` laid out as a sign-off run, for ``make figures
+       RUN=build/datasheet/run/spec`` while designing
+     - 20 min
+   * - ``make figures``
+     - ``doc/plots.py`` on those folders
+     - 10 s

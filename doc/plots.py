@@ -154,7 +154,7 @@ def delay_against_code(inputs, out):
     axes[0].set_ylabel("group delay at 0.1 GHz (ps)", fontsize=8)
     axes[0].legend(fontsize=5.5, loc="upper left")
     source = f"ac bench, extracted core ({inputs.run}); ac --schematic ({inputs.datasheet / 'schematic'}); "
-    source += "model bench" if inputs.model else "model left out (--without-model)"
+    source += f"model bench ({inputs.run})" if inputs.model else "model left out (--without-model)"
     stamp(fig, source)
     fig.savefig(out / "delay_vs_code.png")
     plt.close(fig)
