@@ -15,11 +15,23 @@ all: cosim layout extracted
 test:
 	$(PYTHON) -m pytest -q tests
 
+# sequencer's bench and flow, outside sign-off; both scripts read SETTLE_CYCLES from here
+.PHONY: settle-cycles seq-bench seq-flow
+
+settle-cycles:
+	@echo '$(SETTLE_CYCLES)'
+
+seq-bench:
+	benches/seq/run.sh
+
+seq-flow:
+	flow/sopra_seq/run.sh
+
 signoff: cosim layout extracted
 	$(SIGNOFF) run signoff/sopra_delay.toml
 
 clean: cosim-clean
-	rm -rf build/signoff build/layout build/extracted
+	rm -rf build/signoff build/layout build/extracted build/seq_bench build/seq_flow
 
 # drawn core
 # Magic reads a stale .mag of a generated cell before it draws a new one, so the layout is
@@ -46,6 +58,12 @@ build/extracted/apf_pair.spice: build/layout/apf_pair.gds layout/junctions.py si
 
 layout-picture: build/layout/apf_pair.gds
 	$(PYTHON) layout/picture.py build/layout/apf_pair.gds doc/figures/apf_pair_layout.png
+
+# model bench at one corner, outside the sign-off run (make model CORNER=ss_cold)
+.PHONY: model
+CORNER ?= tt
+model: layout extracted
+	$(SIGNOFF) sim signoff/sopra_delay.toml model --corner $(CORNER)
 
 # operating-point and device figures for the design notes, at every corner
 .PHONY: characterise
