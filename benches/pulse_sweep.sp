@@ -2,8 +2,8 @@
 .include benches/lib/fixture.sp
 
 * Each code gets its own short transient from the operating point, with en held high as
-* in the ac bench. The pulse bench wakes the macro through the sequencer instead, and
-* its codes 4, 0 and 7 are the check on this one.
+* in the ac bench, so the delays are the settled ones. The pulse bench pulses while the
+* servos are still settling after wake, and reads 1 to 4 ps off these at codes 4, 0 and 7.
 .param code=4
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pulse delay and fidelity by cross-correlating output with source (pulse bench)."""
+"""Pulse delay and fidelity by cross-correlating output with source (pulse and pulse_sweep benches)."""
 
 import argparse
 
