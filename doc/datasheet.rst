@@ -511,7 +511,8 @@ sign-off run (``RUN``, by default ``build/signoff/sopra_delay/spec``: the ac, ps
 model benches) and from ``build/datasheet`` (``make datasheet-schematic`` and ``make
 datasheet-pulse``). It stops with the list of missing inputs if any is absent, and prints the
 tables of this page. Each picture carries the name of its generator and the folders it was
-drawn from.
+drawn from. The pictures on this page were drawn with ``RUN=build/datasheet/run/spec``, the
+``signoff sim`` runs that the tables name.
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +527,7 @@ drawn from.
    * - ``make datasheet-pulse``
      - the pulse_sweep bench at tt, ss_cold and ff_hot (``PULSE_CORNERS``), copied to
        ``build/datasheet/pulse/CORNER``
-     - 1 min a corner
+     - 50 s a corner
    * - ``make datasheet-extracted``
      - the ac, psrr, pulse and model benches at the five corners by ``signoff sim``, into
        ``build/datasheet/run`` laid out as a sign-off run, for ``make figures
@@ -534,4 +535,4 @@ drawn from.
      - 20 min
    * - ``make figures``
      - ``doc/plots.py`` on those folders
-     - 10 s
+     - 2 s
