@@ -19,8 +19,8 @@ R1 = 2/gm1 plus the 50 ohm source the half passes every frequency at one gain wh
 turns through 360 degrees. The section is tuned for Q = 1/sqrt(3), the maximally flat delay, at
 code 4.
 
-The active inductor is an NMOS (Mind) whose gate is fed from the port through a gate resistor
-R_P. Its inductance grows with R_P, and so does the delay. R_P is a fixed 240 ohm level shift in
+The active inductor is an NMOS (Mind) with its drain on the port and a gate resistor R_P from
+the port to its gate. Its inductance grows with R_P, and so does the delay. R_P is a fixed 240 ohm level shift in
 series with a bank of parallel branches, each with its own switch, so the code changes L alone
 and the steps grow towards code 7 (R_P = R_shift + 1/(G_en + (7 - code) G_0)). A dummy NMOS from
 each port to the other half's gate cancels Mind's Cgd for the differential signal.
