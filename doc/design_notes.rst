@@ -916,3 +916,73 @@ ss_cold_rc_low; the steps now stay inside the supply range (-281%/V there, the l
 being what it is). And the first live cycles after en are the start-up step of the outputs,
 not the signal (delays of 2.6 to 8.8 ns), so the settling fit starts at the first crossing
 from which every delay stays within 100% of final.
+
+Sequencer
+---------
+
+``rtl/sopra_seq.sv`` synchronises wake with two flip-flops, raises en on the next rising
+edge (the third after wake rises), counts SETTLE_CYCLES rising edges (15 from the Makefile, so
+ready comes 150 ns after en at the bench's 100 MHz) and raises ready. When the synchronised
+wake falls, en and ready fall together on the third rising edge after it; rst_n clears every
+flip-flop at once.
+
+Its testbench (``benches/seq/seq_tb.sv``, run by ``benches/seq/run.sh``) drives the
+real-number model with en and compares every clock cycle with a reference sequence. It checks
+the latency of en, that ready rises exactly SETTLE_CYCLES edges after en and only once the
+model's delay is within 5% of its final value, that wake falling and rst_n drop both outputs,
+wake pulses shorter than one clock and of about two clocks at several phases, wake dropped
+during the count and at its end, and reset during the count and with ready high. Any X or Z
+on en or ready after reset counts as an unknown output. rst_n is driven from X to low at time
+zero, because an asynchronous reset that is already low at time zero gives the flip-flops no
+edge, and they stay X until the first clock. In the ngspice co-simulation (``benches/lib/seq.sp``)
+this shows as en at the bridge's undefined level for the first 5 ns of each run, while the macro
+is still held in power-down by the bench's reset.
+
+``flow/sopra_seq/run.sh`` takes the RTL through the stock OpenROAD-flow-scripts on sky130hd
+with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), a 5% derate in the constraints and
+the 10 ns clock. wake is a false path into the synchroniser. The block comes to 24 cells on a
+60 x 60 um die. ``measure/seq_flow.py`` reads each corner's slack from a report that the flow's
+last step writes through the project's hook, checks it against the flow's own metrics, and
+reads the router's final violation count.
+
+The planted sequencer fault (``tests/faults/seq_count_from_wake.patch``) lets the count run on
+the edge that raises en, so ready comes one clock early; the bench reports 28 failures. The
+second circuit fault (``tests/faults/enable_branch_half_length.patch``) draws the bank's enable
+branch at half its length. The model bench follows it, which shows that its parameters come
+from the circuit: at tt g_enable_ms moves from 2.24 to 3.35 and the model still agrees within
+0.6% (a run with the patch applied, ``signoff sim ... model --corner tt``, outside CI), while
+the span falls to 1.28 and the span row fails.
+
+Wake-up on the mismatch seeds
+-----------------------------
+
+The two mismatch rows of the wake-up stay open after two more attempts, both on the extracted
+core at tt with the supply-rejection row's ten seeds (scratch copies of the servo, not kept),
+timed before the record check described below.
+
+4. A fast acquisition mode: for about 130 ns after the preset let go, the tail carried 11
+   times its current and each fold source 15 uA more (from a diode of its own on vbn, since
+   gates on vbp slowed vbp's settling by tens of ns), and the sense filters were bypassed. In
+   a scratch loop-gain run with the mode forced on, the crossover was 3.0 to 3.3 MHz with 54
+   to 58 deg of margin at tt, ss_cold and ff_hot_rc_high, and the nominal tt wake-up with the
+   sine at 0.1 mV was 111 ns. The ten samples gave 162 to 453 ns (four over 300 ns).
+5. The sense filters bypassed during the preset alone, because in power-down the sense nodes
+   sit at the input's power-down level and took about 500 ns to reach the input common mode
+   through the two 70 k sections, which starved the pair and its tail long after the preset
+   let go: 156 to 451 ns (eight over 300 ns).
+
+The fast mode nulls the DC across R1 at its own offset, which differs from the slow mode's by
+about the mismatch of the fold sources and the mirror referred to the pair (of the order of
+1 mV, since the pair runs at 1.5 uA a side in the slow mode), and a millivolt there moves the
+delay by several percent. So the slow loop still has to carry the last 10 to 20% of the delay
+error at its own 0.35 MHz crossover, which the stability row keeps. Closing the row needs a
+servo whose two speeds share one offset (an auto-zeroed or chopped sense, or a switched
+integrator capacitor that tracks the trim gate), which is a redesign of the servo.
+
+These runs also showed that the wakeup bench's 600 ns record was too short for the slowest
+samples: at its end their delay still moved by more than 1% in 25 ns, so their t_wake_ns was
+timed against a delay that was not final. ``measure/wake.py`` now refuses such a record, so
+those samples print no figure instead of a short one. A settle count of 25 and 32 runs to the
+end at tt (ready 275 and 345 ns after wake), but 40 to 47, and 45 again with the input bridges'
+delays moved off the clock's corners, stopped with 'timestep too small' just after ready rose,
+so the count cannot yet follow the slowest samples either.

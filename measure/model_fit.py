@@ -227,8 +227,7 @@ def fit_wake(path, freq):
         raise InputError(f"{path}: en rises {len(en_times)} times, expected once")
     en_time = en_times[0]
 
-    tail = record.crossings >= record.end - wake.TAIL
-    final_delay = np.median(record.delay[tail])
+    final_delay = record.final_delay()
     final_amplitude = np.median(record.amplitude[record.starts[:-1] >= record.end - wake.TAIL])
     error = record.delay / final_delay - 1
 

@@ -13,6 +13,7 @@ TAIL = 50 * NS
 DEAD = 0.1
 SETTLED = 0.05
 READY_FLOOR = 0.1
+DRIFT = 0.01
 
 
 def rising(time, signal):
@@ -64,6 +65,27 @@ class Record:
         self.cycle = cycle[valid]
         self.delay = self.crossings - self.starts[self.cycle]
 
+    def final_delay(self):
+        """Median delay of the last 50 ns, refused while the delay still moves there.
+
+        A sample whose servos have not settled when the record ends would otherwise be timed
+        against a delay that is not its final one."""
+        tail = self.crossings >= self.end - TAIL
+        if not tail.any():
+            raise InputError(f"{self.path}: no valid output crossing in the last 50 ns")
+        final = np.median(self.delay[tail])
+        if final <= 0:
+            raise InputError(f"{self.path}: final delay is not positive")
+        early = self.delay[tail & (self.crossings < self.end - TAIL / 2)]
+        late = self.delay[self.crossings >= self.end - TAIL / 2]
+        if not len(early) or not len(late):
+            raise InputError(f"{self.path}: too few crossings in the last 50 ns")
+        drift = abs(late.mean() - early.mean()) / final
+        if drift > DRIFT:
+            raise InputError(f"{self.path}: the delay still moves {100 * drift:.2g}% in the last 50 ns, "
+                             "so the record ends before it settles")
+        return final
+
     def mean_delay(self, start, stop):
         if stop > self.end:
             raise InputError(f"{self.path}: record ends before {stop / NS:g} ns")
@@ -88,12 +110,7 @@ def wakeup(run, wake, freq):
     if not record.time[0] <= wake < record.end - TAIL:
         raise InputError(f"wake time {wake / NS:g} ns is not inside the record")
 
-    tail = record.crossings >= record.end - TAIL
-    if not tail.any():
-        raise InputError("no valid output crossing in the last 50 ns")
-    final = np.median(record.delay[tail])
-    if final <= 0:
-        raise InputError("final delay is not positive")
+    final = record.final_delay()
 
     # excursions: a crossing out of the band, or a cycle with no valid crossing, timed at its end
     after = record.starts[record.cycle] >= wake

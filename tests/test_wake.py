@@ -122,6 +122,20 @@ def test_last_of_two_excursions(tmp_path, heights, run):
     assert result["t_wake_ns"] > 350
 
 
+@pytest.mark.parametrize("tau", [300 * NS, 250 * NS])
+def test_record_too_short_is_refused(tmp_path, tau, run):
+    # slow samples whose delay still moves by 1.4% and 1.2% across the last 50 ns
+    write_record(tmp_path / "wake.txt", 600 * NS, settling(start=400 * PS, tau=tau), alive(),
+                 ready_at=200 * NS)
+    assert "record ends before it settles" in fails(wakeup(run, tmp_path))
+
+
+def test_settled_tail_is_accepted(tmp_path, run):
+    write_record(tmp_path / "wake.txt", 600 * NS, settling(start=400 * PS, tau=60 * NS), alive(),
+                 ready_at=200 * NS)
+    assert figures(wakeup(run, tmp_path))["t_wake_ns"] > 0
+
+
 def test_dead_output_counts_as_outside(tmp_path, run):
     # the output drops out for three cycles at 350 ns with the delay long settled
     def amplitude(t):

@@ -8,7 +8,10 @@ Vd2 d2 0 {vdd*floor(code/4)}
 Vd1 d1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vd0 d0 0 {vdd*(code-2*floor(code/2))}
 
-Ecm cm 0 vcm 0 1
+* The driving stage holds its operating common mode through power-down, as in the power
+* bench, so cm is vcm while enabled and the enabled vcm, held, in power-down.
+Ecm cm held_cm vcm 0 {enable}
+Vheld held_cm 0 dc 0
 Vsig_p srcp cm dc 0 ac 0.5
 Vsig_n srcn cm dc 0 ac 0.5 180
 
@@ -22,6 +25,7 @@ let port_v = v(xdut.xcore.port_p)
 let vbp_v = v(xdut.vbp)
 let trim_v = v(xdut.trim_p)
 echo "operating_point port_v $&port_v vbp_v $&vbp_v trim_v $&trim_v"
+let vcm_enabled = v(vcm)
 
 * codes
 foreach k 0 1 2 3 4 5 6 7
@@ -53,6 +57,7 @@ wrdata supply_high.txt real(h_out) imag(h_out)
 alterparam supply_step=0
 alterparam enable=0
 reset
+alter @vheld[dc] = op1.vcm_enabled
 ac dec 50 10meg 3g
 let h_out = (v(outp) - v(outn)) / (v(srcp) - v(srcn))
 wrdata powerdown.txt real(h_out) imag(h_out)
