@@ -192,3 +192,99 @@ extraction, unless the row says otherwise.
      - The load at L = 0.7 and the shift with 1.2 mA through 240 ohm.
      - headroom bench (make characterise): VSD - VDSsat 59 mV at ss_cold_rc_low, 132 mV at
        ss_cold; r_out 3.6 kohm there, about 17 times R1 against the 20 times budgeted.
+
+Third round: model, sequencer and wake-up
+-----------------------------------------
+
+The plan for the real-number model, its bench, the sequencer's bench and flow, and the servo's
+acquisition was read against the drawn core. Each row gives a case worked through on the
+extracted netlist or the RTL. "Seen" is again the sign-off run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and seen
+   * - R3-1
+     - A model fitted to the eight codes of the same ac run it is compared with only shows its
+       fit residual, and would pass any circuit.
+     - high
+     - The bank's R_P comes from its own block run, the delay parameters from codes 0, 4 and 7
+       alone; codes 1, 2, 3, 5 and 6 are predictions of the bank's formula and of L linear in
+       R_P.
+     - model bench, model_agreement at five corners. The bank's formula holds within 0.1% at
+       every corner (bank_fit_err_pct).
+   * - R3-2
+     - The bank cannot be reached in the extracted pair, since the inductor's gate is no pin of
+       apf_pair.
+     - medium
+     - The bank and the port's DC conductance are resistive and the extraction adds
+       capacitance only, so the active inductor's schematic is run alone at the macro's
+       operating point.
+     - model bench, bank deck (benches/model/bank.sp).
+   * - R3-3
+     - Source and model stepped at the same instants in Icarus, and the order of evaluation
+       moved the measured delay by up to 1 ps (0.5%).
+     - medium
+     - Source half a step off, crossings timed at the output's own events, transport delay half
+       a step short for the sampled input.
+     - model bench: codes 0 and 7, where the fit is exact, agree within 0.2 ps at tt.
+   * - R3-4
+     - After en rises the outputs step from their park at vdd, and those crossings read as
+       delays of 2.6 to 8.8 ns; a settling fit through them gave a start error of 1200%.
+     - medium
+     - The fit starts at the first crossing from which every delay stays within 100% of final.
+     - tests/test_model_fit.py (a known wake-up recovered, a doubled time constant seen).
+   * - R3-5
+     - The model's supply slope took a step under 1.71 V at the low-supply corners, where the
+       loads reach their knee (-372%/V at ss_cold_rc_low).
+     - medium
+     - Steps of 30 mV kept inside 1.71 to 1.89 V.
+     - tests/test_model_fit.py; model bench at ss_cold_rc_low: -281%/V, the loads' headroom.
+   * - R3-6
+     - The power-down test let the driver's common mode fall with vcm, unlike the power bench,
+       and gave 17.7 dB of isolation at tt instead of 21.9 dB.
+     - low
+     - The driver's common mode is held at its enabled value in power-down, as in the power
+       bench.
+     - model bench, isolation_db at five corners.
+   * - R3-7
+     - An asynchronous reset already low at time zero gives the flip-flops no edge, so en and
+       ready stay X until the first clock.
+     - low
+     - The testbench drives rst_n from X to low at time zero; in the co-simulation en sits at
+       the bridge's undefined level for the first 5 ns, while the bench holds the macro in
+       reset.
+     - seq_bench: logic_reset, unknown_outputs 0.
+   * - R3-8
+     - The wakeup bench's 600 ns record ends before the slowest mismatch seeds settle, so their
+       wake-up was timed against a delay that was not final.
+     - high
+     - measure/wake.py refuses a record whose delay still moves by more than 1% in its last
+       50 ns.
+     - tests/test_wake.py; wakeup_time_mismatch stays open with its attempts (signoff/pending).
+   * - R3-9
+     - A fast acquisition mode nulls the DC across R1 at its own offset, about 1 mV from the
+       slow mode's, and a millivolt there moves the delay by several percent.
+     - high
+     - None kept: the fast mode (attempt 4) and a filter bypass during the preset (attempt 5)
+       were run on ten seeds and left four and eight of them over 300 ns. The servo needs one
+       offset for both speeds.
+     - design notes (Wake-up on the mismatch seeds); signoff/pending.
+   * - R3-10
+     - A settle count past about 40 clocks stopped every co-simulated wake-up with 'timestep
+       too small' just after ready rose.
+     - medium
+     - The count stays at 15, which the nominal corners need; 25 and 32 were run and pass.
+     - wakeup at five corners: ready 48 ns or more after settling.
+   * - R3-11
+     - The pulse bench applies its pulses 250 to 450 ns after wake, while the servos still
+       settle, and reads 1.3 to 3.8 ps away from the settled delay.
+     - low
+     - Not changed, since the row holds either way; the datasheet's pulse sweep runs each code
+       from the operating point with en held, which gives the settled figure.
+     - pulse (200.1 ps at code 4, tt) against pulse_sweep (202.5 ps), datasheet.
