@@ -81,9 +81,9 @@ Results
 -------
 
 Every delay and gain figure runs from the open-circuit voltage of the 100 ohm differential
-source to the differential output at the 150 fF loads. Each comes from one of the benches of
-``signoff/sopra_delay.toml``, run by ``signoff sim`` on the same decks and netlists that
-``signoff run signoff/sopra_delay.toml`` uses. "Extracted core" means apf_pair from its extracted
+source to the differential output at the 150 fF loads. Each comes from the sign-off run of
+``signoff/sopra_delay.toml`` that ``.ci/run`` makes (the bench is named in the table), except
+the schematic curves and the pulse sweep, which come from the make targets under Figures. "Extracted core" means apf_pair from its extracted
 layout (Magic's extraction with the isolated wells' junctions added at the kit's values) with
 the bias, servos and buffers as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 -20 C), ff_hot (1.89 V, 85 C), and ss_cold_rc_low and ff_hot_rc_high, the same with the
@@ -174,8 +174,8 @@ named. Mismatch rows use fixed seeds at tt.
      - extracted core
    * - isolation in power-down, 0.1 GHz, code 4
      -
-     - 17.0 dB
-     - ss_cold, ss_cold_rc_low
+     - 21.6 dB (21.9 dB at tt)
+     - ff_hot_rc_high
      - model
      - extracted core
    * - supply current, code 4
@@ -204,14 +204,14 @@ named. Mismatch rows use fixed seeds at tt.
      - extracted core
    * - wake-up, ten mismatch samples
      - at most 300 ns
-     - **497 ns, missed**
-     - tt, sample 2
+     - **409 ns, missed; three samples unsettled at 600 ns**
+     - tt, sample 5
      - wakeup
      - extracted core
    * - ready after the delay has settled, ten mismatch samples
      - at least 0 ns
-     - **-322 ns, missed**
-     - tt, sample 2
+     - **-234 ns, missed; three samples give no figure**
+     - tt, sample 5
      - wakeup
      - extracted core
    * - ringing after steps
@@ -232,6 +232,30 @@ named. Mismatch rows use fixed seeds at tt.
      - ss_cold
      - startup
      - extracted core
+   * - sequencer testbench around the model, failed checks
+     - none
+     - 0
+     -
+     - seq_bench
+     - RTL and model
+   * - sequencer outputs X or Z after reset
+     - none
+     - 0
+     -
+     - seq_bench
+     - RTL
+   * - sequencer setup and hold slack, 10 ns clock, 5% derate
+     - at least 0 ns
+     - 6.30 ns and 0.20 ns
+     - slow and fast cells
+     - seq_flow
+     - routed sequencer
+   * - sequencer routing violations
+     - none
+     - 0
+     -
+     - seq_flow
+     - routed sequencer
    * - sigma/mean of the code-4 delay, 30 samples (stretch)
      - at most 3%
      - **3.2%, missed**
@@ -240,11 +264,12 @@ named. Mismatch rows use fixed seeds at tt.
      - extracted core
 
 The servos settle slowly in the worst mismatch samples. On the ten seeds that the supply
-rejection row uses, six samples take longer than 300 ns to wake, and in nine of them ready
-rises (175 ns after the request) before the delay has settled. Sample 2 still moves at the end
-of the wakeup bench's 600 ns record. Its delay there is 138 ps, against 196 ps at the operating
-point of the same seed (delay4 bench at 0.1 GHz), so the wake-up times of the slowest samples
-are not final. On the nominal corners ready comes 48 ns or more after the delay has settled.
+rejection row uses, seven samples settle within the wakeup bench's 600 ns record, in 127 to
+409 ns, and three of them take longer than 300 ns. In samples 1, 2 and 8 the delay still moves
+by more than 1% in the last 50 ns of the record, so the measurement gives them no figure
+rather than one timed against a delay that is not final. Ready rises 175 ns after the request,
+before the delay has settled in six of the seven. On the nominal corners ready comes 48 ns or
+more after the delay has settled.
 
 Delay against code
 ------------------
@@ -490,9 +515,54 @@ Power-down
 
 In power-down the macro draws 0.36 uA at ff_hot (power bench, supply and reference pin,
 codes 0 and 7). The model bench measures the gain from the source to the output with en low at
-code 4, with the driver's common mode following vcm down. The isolation at 0.1 GHz is 17.0 to
-18.5 dB over the corners (17.7 dB at tt), only 5.4 to 8.4 dB below the gain with en high.
-Where the receive path needs more isolation, the stage ahead of the macro has to give it.
+code 4, with the driver holding its enabled common mode as in the power bench. The isolation at
+0.1 GHz is 21.6 to 21.9 dB over the corners, 10 to 12 dB below the gain with en high, and the
+real-number model passes that gain in power-down. Where the receive path needs more isolation,
+the stage ahead of the macro has to give it.
+
+Real-number model
+-----------------
+
+``model/sopra_delay_model.sv`` stands for the macro in the chip's simulations. It steps the
+section's Padé all-pass every 1 ps (the STEP parameter), and its defaults are the typical
+corner's parameters. The model bench fits them again at each corner and leaves them, ready to
+paste into an instance's parameter list, in ``model_parameters.svh`` of its run folder
+(``build/signoff/sopra_delay/spec/model/CORNER`` after a sign-off run, or ``make model
+CORNER=...``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - in_v
+     - real in
+     - differential input, the source's open-circuit voltage (V)
+   * - code
+     - 3-bit in
+     - delay code
+   * - vdd
+     - real in
+     - supply (V); delay and gain follow it linearly about VDD_FIT
+   * - en
+     - in
+     - enable; low is power-down, where the output is ISOLATION times the input
+   * - out_v
+     - real out
+     - differential output at the 150 fF loads (V)
+   * - delay_s
+     - real out
+     - present low-frequency delay (s), 0 while the output is not live
+   * - gain
+     - real out
+     - present low-frequency gain
+
+After en rises the output stays at the power-down level for WAKE_DEAD (60 to 80 ns over the
+corners), then appears with a delay error that decays with WAKE_TAU (8 to 29 ns). At tt the
+model's delay is within 5% of final 93 ns after en. The model follows the transistors' delay
+at 0.1 GHz within 0.8% at every code and corner. It does not model the gain's ripple over the
+band, the servos' slow tail after wake-up, mismatch, or noise.
 
 Layout
 ------
@@ -511,8 +581,9 @@ sign-off run (``RUN``, by default ``build/signoff/sopra_delay/spec``: the ac, ps
 model benches) and from ``build/datasheet`` (``make datasheet-schematic`` and ``make
 datasheet-pulse``). It stops with the list of missing inputs if any is absent, and prints the
 tables of this page. Each picture carries the name of its generator and the folders it was
-drawn from. The pictures on this page were drawn with ``RUN=build/datasheet/run/spec``, the
-``signoff sim`` runs that the tables name.
+drawn from. The pictures on this page were drawn from the spec folder of the sign-off run that
+the README names (``.ci/run`` on a fresh clone) and from ``make datasheet-schematic`` and
+``make datasheet-pulse``.
 
 .. list-table::
    :header-rows: 1

@@ -845,9 +845,9 @@ On the extracted core the ten samples at tt settle between 127 and 497 ns (6 ove
 and ready, 175 ns after wake, comes before settling in 9 of them. The five nominal corners
 settle in 110 to 127 ns, with ready 48 to 65 ns later. A faster loop (3.5 pF, 33 k sections,
 crossover 0.64 to 0.79 MHz) gave 207 to 467 ns, no better in the slowest samples, and broke
-the stability row, so it was not kept. A fast acquisition mode for the first 150 ns after the
-hold (higher gain, filter bypassed) is the next step, and the sequencer's settle count must
-then rise so that ready follows settling.
+the stability row, so it was not kept. A fast acquisition mode and a filter bypass were tried
+next (Wake-up on the mismatch seeds, below), and these figures were taken before the wake-up
+measurement began to refuse records that end before the delay settles.
 
 Real-number model
 -----------------

@@ -32,10 +32,11 @@ All figures come from the sign-off run that `.ci/run` makes (`signoff run
 signoff/sopra_delay.toml`, benches in `benches/`). The all-pass pair is simulated from its
 **extracted** layout (`make layout extracted`: Magic's extraction with the isolated wells'
 junctions added at the kit's values), while the bias, the servos and the buffers are their
-schematics; the "Source" column says so for each figure. The real-number model does not exist
-yet. Each figure is the worst over the five corners (tt; ss_cold at 1.71 V and -20 C; ff_hot
-at 1.89 V and 85 C; ss_cold_rc_low and ff_hot_rc_high, the same with the passives crossed)
-unless the row names its corner.
+schematics; the "Source" column says so for each figure. The real-number model
+(`model/sopra_delay_model.sv`) takes its parameters from block simulations at each corner and
+is compared with the transistors there by the model bench. Each figure is the worst over the
+five corners (tt; ss_cold at 1.71 V and -20 C; ff_hot at 1.89 V and 85 C; ss_cold_rc_low
+and ff_hot_rc_high, the same with the passives crossed) unless the row names its corner.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -53,7 +54,7 @@ unless the row names its corner.
 | pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.996 | ff_hot_rc_high | extracted core, pulse |
 | ringing after steps | at most 1% | 0.28% | ss_cold_rc_low | extracted core, step |
 | delay error after a supply ramp | at most 5% | 1.01% | ss_cold | extracted core, startup |
-| model against transistors | at most 5% | not built | | |
+| model against transistors, every code | at most 5% | 0.80% | ff_hot_rc_high, code 4 | model against extracted core, model |
 | sequencer bench, failed checks | none | 0 | | RTL and model, seq_bench |
 | sequencer reset test, unknown outputs | none | 0 | | RTL, seq_bench |
 | sequencer setup slack, 10 ns clock, 5% derate | at least 0 ns | 6.30 ns | slow cells | routed sequencer, seq_flow |
@@ -62,9 +63,9 @@ unless the row names its corner.
 | project: ready after the delay settles | at least 0 ns | 48 ns | ss_cold | extracted core, wakeup |
 | project: servo phase margin | at least 45 deg | 54 deg | ff_hot_rc_high | schematic servo, servo_loop |
 | project: servo crossover | at most 0.9 MHz | 0.39 MHz | ff_hot_rc_high | schematic servo, servo_loop |
-| project: wake-up, 10 mismatch samples | at most 300 ns | **497 ns, missed** | tt, sample 2 | extracted core, wakeup |
+| project: wake-up, 10 mismatch samples | at most 300 ns | **409 ns, missed; samples 1, 2 and 8 unsettled at the end of the record** | tt, sample 5 | extracted core, wakeup |
 | project: ringing, 10 mismatch samples | at most 1% | 0.22% | tt, sample 2 | extracted core, step |
-| project: ready after settling, 10 mismatch samples | at least 0 ns | **-322 ns, missed** | tt, sample 2 | extracted core, wakeup |
+| project: ready after settling, 10 mismatch samples | at least 0 ns | **-234 ns, missed; no figure in samples 1, 2 and 8** | tt, sample 5 | extracted core, wakeup |
 | project: pair's own delay at code 4 | 170 to 230 ps | 199.4 ps | tt | extracted core, pair_delay4 (`signoff/apf_pair.toml`) |
 | project: pair's area | at most 30,000 um2 | 21,738 um2 | | layout |
 | stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 3.2%, missed | tt | extracted core, delay4 |
@@ -72,7 +73,10 @@ unless the row names its corner.
 | stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.32% | tt | schematic bias, delay4 |
 
 The pulse bench also prints its span (pulse delay at code 7 over code 0): 1.470 to 1.480 over
-the corners, against 1.448 to 1.536 at low frequency. `signoff/apf_pair.toml` signs off the drawn
+the corners, against 1.448 to 1.536 at low frequency. The model bench also prints the fitted parameters
+at each corner and the isolation in power-down, 21.6 to 21.9 dB at 0.1 GHz. Four planted faults
+(`tests/faults/`: two in circuits, one in the layout, one in the sequencer) are each caught by a
+row. `signoff/apf_pair.toml` signs off the drawn
 pair alone (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction, its own rows):
 SIGNOFF PASS. The main configuration's verdict is SIGNOFF OPEN.
 
@@ -103,6 +107,7 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make layout` | draws the core, apf_pair, into `build/layout/apf_pair.gds` (Magic, from the kit's generators) |
 | `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
 | `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
+| `make model` | the model bench at one corner (`CORNER=tt` by default): block simulations, fitted parameters, the model in Icarus against the transistors |
 | `make seq-bench` | runs the sequencer's self-checking bench around the model in Icarus (`benches/seq/run.sh`) |
 | `make seq-flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd in `build/seq_flow` (`flow/sopra_seq/run.sh`, about a minute) |
 
@@ -118,10 +123,11 @@ sequencer's flow.
 |---|---|
 | `ip/` | the blocks as hand-written SPICE: bias, servo, apf_half, active_inductor, out_buffer, and the levels apf_pair and sopra_delay |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
-| `benches/` | ngspice decks, with the shared fixture (macro, driver, reference feed, loads) and the sequencer's co-simulation in `benches/lib/`, and the sequencer's Icarus bench in `benches/seq/` |
+| `model/` | the timed real-number model of the macro |
+| `benches/` | ngspice decks, with the shared fixture (macro, driver, reference feed, loads) and the sequencer's co-simulation in `benches/lib/`, the model bench's decks and Icarus testbench in `benches/model/`, and the sequencer's Icarus bench in `benches/seq/` |
 | `flow/` | the sequencer's OpenROAD-flow-scripts configuration, constraints and run script |
 | `layout/` | the core's drawing script, the wells' junction script and the layout picture script |
-| `measure/` | group delay, wake-up and pulse measurements, run after the decks, and the reader of the sequencer's flow reports |
-| `tests/` | tests of `measure/`, and the planted faults in `tests/faults/` |
+| `measure/` | group delay, wake-up and pulse measurements, run after the decks, the model bench and its fitting, and the reader of the sequencer's flow reports |
+| `tests/` | tests of `measure/`, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (the macro, and the drawn pair alone), locked limits and the pending list |
 | `doc/` | design notes, review table, datasheet figures |
