@@ -1,6 +1,6 @@
-# Icarus image of the wake-up sequencer for ngspice d_cosim (run from the project root)
+# Icarus image of the wake-up sequencer for ngspice d_cosim (run from the project root; the
+# top Makefile sets SETTLE_CYCLES)
 
-SETTLE_CYCLES ?= 20
 IVERILOG ?= iverilog
 
 COSIM_DIR := build/cosim
