@@ -956,9 +956,9 @@ the span falls to 1.28 and the span row fails.
 Wake-up on the mismatch seeds
 -----------------------------
 
-The two mismatch rows of the wake-up stay open after two more attempts, both on the extracted
+The two mismatch rows of the wake-up stay open after three more attempts, all on the extracted
 core at tt with the supply-rejection row's ten seeds (scratch copies of the servo, not kept),
-timed before the record check described below.
+attempts 4 and 5 timed before the record check described below and attempt 6 after it.
 
 4. A fast acquisition mode: for about 130 ns after the preset let go, the tail carried 11
    times its current and each fold source 15 uA more (from a diode of its own on vbn, since
@@ -970,14 +970,28 @@ timed before the record check described below.
    sit at the input's power-down level and took about 500 ns to reach the input common mode
    through the two 70 k sections, which starved the pair and its tail long after the preset
    let go: 156 to 451 ns (eight over 300 ns).
+6. A tenth of the integrator alone on the trim gate for the same window, so that the loop is ten
+   times faster with the same amplifier and so the same offset, while a unity-gain buffer holds
+   the other nine tenths at the trim gate's voltage, with the filters bypassed as in attempt 4.
+   With the mode forced on, the crossover was 2.3 to 3.3 MHz with 53 to 69 deg at the five
+   corners. The amplifier's mirror diode starts from zero once vbp settles and took about 60 ns
+   after the release to come up, which drove the small capacitor 80 to 170 mV off, so three
+   more variants held that diode near its running level during the preset (at vbp, then on a
+   replica diode) and switched the buffer's mirror off with its tail. The best variant gave 265
+   to 394 ns (two samples over 300 ns, one unsettled at the end of the record), the last 269 to
+   314 ns on the seven samples it finished. Most samples end their last excursion at the
+   window's end, about 270 ns after wake, where reconnecting the stored charge (the buffer's
+   offset and lag, tens of mV in the worst samples) and the filters' return kick the trim gate.
 
-The fast mode nulls the DC across R1 at its own offset, which differs from the slow mode's by
-about the mismatch of the fold sources and the mirror referred to the pair (of the order of
-1 mV, since the pair runs at 1.5 uA a side in the slow mode), and a millivolt there moves the
+The fast mode of attempt 4 nulls the DC across R1 at its own offset, which differs from the
+slow mode's by about the mismatch of the fold sources and the mirror referred to the pair (of
+the order of 1 mV, since the pair runs at 1.5 uA a side in the slow mode), and a millivolt there moves the
 delay by several percent. So the slow loop still has to carry the last 10 to 20% of the delay
 error at its own 0.35 MHz crossover, which the stability row keeps. Closing the row needs a
 servo whose two speeds share one offset (an auto-zeroed or chopped sense, or a switched
-integrator capacitor that tracks the trim gate), which is a redesign of the servo.
+integrator capacitor that tracks the trim gate). Attempt 6 tried the switched integrator. Its
+switch back to the slow loop kicks the trim gate by the buffer's offset and lag, so the servo
+needs a loop that leaves its fast mode without a step, or one that is fast and filtered at once.
 
 These runs also showed that the wakeup bench's 600 ns record was too short for the slowest
 samples: at its end their delay still moved by more than 1% in 25 ns, so their t_wake_ns was

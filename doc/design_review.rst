@@ -271,9 +271,10 @@ extracted netlist or the RTL. "Seen" is again the sign-off run that the README n
      - A fast acquisition mode nulls the DC across R1 at its own offset, about 1 mV from the
        slow mode's, and a millivolt there moves the delay by several percent.
      - high
-     - None kept: the fast mode (attempt 4) and a filter bypass during the preset (attempt 5)
-       were run on ten seeds and left four and eight of them over 300 ns. The servo needs one
-       offset for both speeds.
+     - None kept: the fast mode (attempt 4), a filter bypass during the preset (attempt 5) and
+       a switched integrator with a tracking buffer (attempt 6, one offset for both speeds) were
+       run on ten seeds and left four, eight and at best two of them over 300 ns. Attempt 6's
+       switch back to the slow loop kicks the trim gate by the buffer's offset and lag.
      - design notes (Wake-up on the mismatch seeds); signoff/pending.
    * - R3-10
      - A settle count past about 40 clocks stopped every co-simulated wake-up with 'timestep
