@@ -228,7 +228,6 @@ def fit_wake(path, freq):
     en_time = en_times[0]
 
     final_delay = record.final_delay()
-    final_amplitude = np.median(record.amplitude[record.starts[:-1] >= record.end - wake.TAIL])
     error = record.delay / final_delay - 1
 
     wild = np.nonzero((record.crossings <= en_time) | (np.abs(error) >= 1))[0]
@@ -248,7 +247,7 @@ def fit_wake(path, freq):
     return {
         "wake_dead": times[0],
         "wake_delay_start": sign * math.exp(intercept),
-        "wake_gain_start": 1 - record.amplitude[record.cycle[first]] / final_amplitude,
+        "wake_gain_start": 1 - record.amplitude[record.cycle[first]] / record.final_amplitude,
         "wake_tau": -1 / slope,
     }
 

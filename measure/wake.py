@@ -51,7 +51,7 @@ class Record:
         if not tail.any():
             raise InputError(f"{path}: no whole input cycle in the last 50 ns")
         # noise alone would pass for a live output, so a tail far under the source fails
-        final_amplitude = np.median(self.amplitude[tail])
+        self.final_amplitude = final_amplitude = np.median(self.amplitude[tail])
         if final_amplitude < 0.01 * np.ptp(self.vin[self.time >= self.end - TAIL]) / 2:
             raise InputError(f"{path}: vout is dead at the end of the record")
 
