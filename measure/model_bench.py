@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -68,8 +67,8 @@ def operating_point(text):
     return [float(value) for value in found[0]]
 
 
-def simulate(run, header, netlist, vdd):
-    low, high = model_fit.supply_steps(vdd)
+def simulate(run, header, netlist, steps):
+    low, high = steps
     section_log = spice(deck("section", run, header, netlist,
                              variables=[("supply_low", low), ("supply_high", high)]), run)
     port_v, vbp_v, trim_v = operating_point(section_log)
@@ -79,7 +78,7 @@ def simulate(run, header, netlist, vdd):
     return bank_log
 
 
-def fit(run, vdd, bank_log):
+def fit(run, vdd, steps, bank_log):
     bank = model_fit.fit_bank(*model_fit.parse_bank(bank_log))
     g_port = model_fit.parse_port(bank_log)
 
@@ -92,8 +91,7 @@ def fit(run, vdd, bank_log):
     freq, h_out, _ = sections[4]
     nominal = (transistor[4], model_fit.at(freq, np.abs(h_out), model_fit.LOW))
     supply = model_fit.fit_supply(group_delay.load(run / "supply_low.txt"),
-                                  group_delay.load(run / "supply_high.txt"), nominal,
-                                  model_fit.supply_steps(vdd))
+                                  group_delay.load(run / "supply_high.txt"), nominal, steps)
     powerdown = model_fit.fit_powerdown(*group_delay.load(run / "powerdown.txt"))
     wakeup = model_fit.fit_wake(run / "wake.txt", WAKE_FREQ)
 
@@ -133,8 +131,10 @@ def measure(run):
         raise InputError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
     (run / ".spiceinit").write_text(SPICE_INIT.format(root=ROOT))
 
-    bank_log = simulate(run, header, netlist, float(vdd))
-    params, transistor = fit(run, float(vdd), bank_log)
+    vdd = float(vdd)
+    steps = model_fit.supply_steps(vdd)
+    bank_log = simulate(run, header, netlist, steps)
+    params, transistor = fit(run, vdd, steps, bank_log)
     model, gains = run_model(run, params)
     error, code = model_fit.worst_error(transistor, model)
 
