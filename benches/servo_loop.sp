@@ -1,15 +1,15 @@
-* sopra-delay servo_loop: loop gain of the p-side servo by Middlebrook's double injection, code 4
+* sopra-delay servo_loop: the servo's common and difference loops by Middlebrook's double injection, code 4
 .include ip/apf_pair.sp
 .include benches/lib/driver.sp
 
-* macro with the p-side loop opened
-* The break needs a node at this level, so the deck carries its own copy of the top-level
-* wiring of sopra_delay, with trim_p split into the servo's side and the core's side.
-.subckt sopra_delay_open inp inn outp outn d2 d1 d0 en iref vcm vdd vss trim_servo trim_core
+* macro with both trim gates opened
+* The break needs nodes at this level, so the deck carries its own copy of the top-level
+* wiring of sopra_delay, with each trim gate split into the servo's side and the core's side.
+.subckt sopra_delay_open inp inn outp outn d2 d1 d0 en iref vcm vdd vss
++ servo_p core_p servo_n core_n
 Xbias iref en vbp vbn vcm vdd vss bias
-Xcore inp inn drain_p drain_n d2 d1 d0 en vbp trim_core trim_n vdd vss apf_pair
-Xservo_p inp drain_p trim_servo en vbp vbn vdd vss servo
-Xservo_n inn drain_n trim_n en vbp vbn vdd vss servo
+Xcore inp inn drain_p drain_n d2 d1 d0 en vbp core_p core_n vdd vss apf_pair
+Xservo inp inn drain_p drain_n servo_p servo_n en vbp vbn vdd vss servo
 Xbuffer_p drain_n outp vbn vdd vss out_buffer
 Xbuffer_n drain_p outn vbn vdd vss out_buffer
 Xpark_p outp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,7 +19,7 @@ Cwire_outn outn vss 8f
 .ends sopra_delay_open
 
 Vbench vbench 0 1.8
-Xdut inp inn outp outn d2 d1 d0 en iref_pin vcm vdd 0 trim_servo trim_core sopra_delay_open
+Xdut inp inn outp outn d2 d1 d0 en iref_pin vcm vdd 0 servo_p core_p servo_n core_n sopra_delay_open
 Xref iref vbench iref_feed
 Viref_meter iref iref_pin 0
 Xdrv srcp srcn inp inn driver
@@ -31,43 +31,79 @@ Ven en 0 {vdd}
 Vd2 d2 0 {vdd}
 Vd1 d1 0 0
 Vd0 d0 0 0
-Ecm cm 0 vcm 0 1
+Ecm cm_driver 0 vcm 0 1
+Vshift cm cm_driver dc 0
 Vsig_p srcp cm 0
 Vsig_n srcn cm 0
 
 * injection
-* The series source carries no DC, so the loop keeps its own operating point.
-Vinject trim_core trim_servo dc 0 ac 1
-Iinject 0 trim_servo dc 0 ac 0
+* The series sources carry no DC, so the loops keep their own operating point. Both gates
+* are driven alike for the common loop and in opposition for the difference loop, and the
+* ratios are read on the p side.
+Vinject_p core_p servo_p dc 0 ac 1
+Vinject_n core_n servo_n dc 0 ac 1
+Iinject_p 0 servo_p dc 0 ac 0
+Iinject_n 0 servo_n dc 0 ac 0
 
 .control
-ac dec 40 1k 100meg
-let voltage_ratio = -v(trim_servo) / v(trim_core)
+foreach k 0 1
+  set mode = cm
+  if $k = 1
+    set mode = dm
+    alter vinject_n acphase=180
+    alter iinject_n acphase=180
+  end
 
-alter vinject acmag=0
-alter iinject acmag=1
-ac dec 40 1k 100meg
-let current_ratio = -(1 + i(vinject)) / i(vinject)
-let tv = ac1.voltage_ratio
-let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
+  * voltage injection
+  alter vinject_p acmag=1
+  alter vinject_n acmag=1
+  alter iinject_p acmag=0
+  alter iinject_n acmag=0
+  ac dec 40 1k 300meg
+  let voltage_ratio = -v(servo_p) / v(core_p)
+  set voltage_plot = $curplot
 
-meas ac crossover when loop_db=0 fall=1
-meas ac phase_at_crossover find loop_phase at=$&crossover
-let crossover_mhz = crossover / 1e6
-let phase_margin_deg = 180 + phase_at_crossover
-echo "crossover_mhz = $&crossover_mhz"
-echo "phase_margin_deg = $&phase_margin_deg"
+  * current injection
+  alter vinject_p acmag=0
+  alter vinject_n acmag=0
+  alter iinject_p acmag=1
+  alter iinject_n acmag=1
+  ac dec 40 1k 300meg
+  let current_ratio = -(1 + i(vinject_p)) / i(vinject_p)
+  let tv = {$voltage_plot}.voltage_ratio
+  let loop = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
 
-* slope a decade above three times the crossover
-let upper = 3 * crossover
-let top = 30 * crossover
-meas ac gain_upper find loop_db at=$&upper
-meas ac gain_top find loop_db at=$&top
-let slope_db_per_decade = gain_top - gain_upper
-echo "slope_db_per_decade = $&slope_db_per_decade"
-meas ac gain_dc find loop_db at=1e3
-echo "dc_gain_db = $&gain_dc"
+  meas ac crossover when loop_db=0 fall=1
+  meas ac phase_at_crossover find loop_phase at=$&crossover
+  let crossover_mhz = crossover / 1e6
+  let phase_margin_deg = 180 + phase_at_crossover
+  echo "{$mode}_crossover_mhz = $&crossover_mhz"
+  echo "{$mode}_phase_margin_deg = $&phase_margin_deg"
+
+  * slope a decade above three times the crossover
+  let upper = 3 * crossover
+  let top = 30 * crossover
+  meas ac gain_upper find loop_db at=$&upper
+  meas ac gain_top find loop_db at=$&top
+  let slope_db_per_decade = gain_top - gain_upper
+  echo "{$mode}_slope_db_per_decade = $&slope_db_per_decade"
+  meas ac gain_dc find loop_db at=1e3
+  echo "{$mode}_dc_gain_db = $&gain_dc"
+end
+
+* range in input common mode
+* The driver's common mode is moved off vcm, and the range ends where the servo no longer
+* takes out nine tenths of a further shift from the DC across R1.
+dc vshift -0.4 0.2 0.002
+let across_r1 = v(inp) - v(xdut.drain_p)
+let kept = deriv(across_r1)
+meas dc cm_low when kept=0.1 fall=1
+meas dc cm_high when kept=0.1 rise=last
+let cm_range_low_mv = 1000 * cm_low
+let cm_range_high_mv = 1000 * cm_high
+echo "cm_range_low_mv = $&cm_range_low_mv"
+echo "cm_range_high_mv = $&cm_range_high_mv"
 .endc
 .end

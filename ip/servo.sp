@@ -1,20 +1,79 @@
-* sopra-delay servo: holds the DC across R1 at zero through the half's trim source
+* sopra-delay servo: holds each half's DC across R1 at zero, common mode fast and difference slow
 
-.subckt servo in drain trim en vbp vbn vdd vss
+* One amplifier a half senses that half's DC across R1 and integrates onto its own trim gate,
+* so at DC each half nulls at its own amplifier's offset and nothing can integrate against
+* anything else. The speed of each mode is set by the capacitors alone. Every capacitor that
+* only the difference sees is floating between the halves, so the common mode (the replica's
+* error in vcm) gets a fast loop and the difference (the halves' mismatch) a slow one.
 
-* sense low-pass
-* The sense carries more than the source signal, so both sides are filtered before the
-* integrator. Two RC sections put the loop's second and third poles near 1 and 7 MHz, so
-* the drift that a differential step starts grows as t^3 and stays under 0.3% in the step
-* row's window.
-Xfilter_in in in_m vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
-Xfilter_drain drain drain_m vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
-Xcap_in_m vss in_m vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF, inverted at the input level
-Xcap_drain_m vss drain_m vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xfilter_in_f in_m in_f vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
-Xfilter_drain_f drain_m drain_f vss sky130_fd_pr__res_high_po_0p35 l=74.4 $ 70 k
-Xcap_in vss in_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF
-Xcap_drain vss drain_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.subckt servo inp inn drain_p drain_n trim_p trim_n en vbp vbn vdd vss
+
+* sense low-pass, p half
+Xfilter_in_p inp in_m_p vss sky130_fd_pr__res_high_po_0p35 l=37.2 $ 35 k, light on the drain and the input
+Xfilter_drain_p drain_p drain_m_p vss sky130_fd_pr__res_high_po_0p35 l=37.2 $ 35 k
+Xfilter_in_f_p in_m_p in_f_p vss sky130_fd_pr__res_high_po_0p35 l=37.2 $ 35 k
+Xfilter_drain_f_p drain_m_p drain_f_p vss sky130_fd_pr__res_high_po_0p35 l=37.2 $ 35 k
+
+* sense low-pass, n half
+Xfilter_in_n inn in_m_n vss sky130_fd_pr__res_high_po_0p35 l=37.2 $ 35 k
+Xfilter_drain_n drain_n drain_m_n vss sky130_fd_pr__res_high_po_0p35 l=37.2 $ 35 k
+Xfilter_in_f_n in_m_n in_f_n vss sky130_fd_pr__res_high_po_0p35 l=37.2 $ 35 k
+Xfilter_drain_f_n drain_m_n drain_f_n vss sky130_fd_pr__res_high_po_0p35 l=37.2 $ 35 k
+
+* difference filter capacitors
+* Floating between the halves, so only the difference sees them. They hold its poles near 1
+* and 7 MHz, as the grounded 0.85 pF of one servo a half did, while the common mode sees
+* little more than the pair's gates (a pole near 5 MHz). Each pair is mirrored, so both
+* halves see the same bottom plate.
+Xdiff_in_m_a in_m_p in_m_n sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 $ 0.43 pF
+Xdiff_in_m_b in_m_n in_m_p sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+Xdiff_drain_m_a drain_m_p drain_m_n sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+Xdiff_drain_m_b drain_m_n drain_m_p sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+Xdiff_in_f_a in_f_p in_f_n sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+Xdiff_in_f_b in_f_n in_f_p sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+Xdiff_drain_f_a drain_f_p drain_f_n sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+Xdiff_drain_f_b drain_f_n drain_f_p sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+
+* amplifiers
+Xamp_p in_f_p drain_f_p int_p vbp vbn vdd vss servo_amp
+Xamp_n in_f_n drain_f_n int_n vbp vbn vdd vss servo_amp
+
+* integrator
+* The grounded part returns to vdd, so the trim gates follow vdd above the crossover. The
+* floating part is what the difference alone sees.
+Xint_p vdd int_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1.0 pF, inverted at the trim level
+Xint_n vdd int_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xint_diff_a int_p int_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF
+Xint_diff_b int_n int_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* trim gate pole
+* A sense filter light enough for the drains keeps only one common-mode pole, so the second
+* one sits here, near 10 MHz, and a common-mode input step moves the trims as t^3 at first.
+Xgate_p int_p trim_p vss sky130_fd_pr__res_high_po_0p35 l=42.5 $ 40 k
+Xgate_n int_n trim_n vss sky130_fd_pr__res_high_po_0p35 l=42.5 $ 40 k
+Xgate_cap_p vdd trim_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.13 pF beside the trim source's gate
+Xgate_cap_n vdd trim_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* preset
+* Both integrators are held on vbp in power-down and for about 110 ns after en rises, which
+* covers vbp settling, so the loops start from the nominal trim and not from a rail.
+Xhold_up hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_down hold_tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_res hold hold_tail vss sky130_fd_pr__res_high_po_0p35 l=182.0 $ 170 k
+Xhold_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 pF
+Xrelease_p release hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrelease_n release hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpreset_p preset release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpreset_n preset release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xswitch_n_p int_p preset vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswitch_p_p int_p release vbp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ keeps the integrator within a few mV of vbp while it settles
+Xswitch_n_n int_n preset vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswitch_p_n int_n release vbp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+.ends servo
+
+* folded-cascode transconductor, one a half
+.subckt servo_amp in_f drain_f trim vbp vbn vdd vss
 
 * input pair
 Xpair_in fold_a in_f tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ weak inversion, large for offset
@@ -35,22 +94,4 @@ Xcascode_drop vdd cascode_top vss sky130_fd_pr__res_high_po_0p35 l=139.2 $ 130 k
 Xcascode_diode cascode_gate cascode_gate cascode_top vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcascode_sink cascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the tail
 
-* integrator
-* The capacitor returns to vdd, so the trim gate follows vdd above the loop's crossover.
-Xintegrator vdd trim vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=20 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ about 7 pF, inverted at the trim level
-
-* preset
-* The trim gate is held on vbp in power-down and for about 110 ns after en rises, which
-* covers vbp settling, so the loop starts from its nominal point and not from a rail.
-Xhold_up hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_down hold_tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_res hold hold_tail vss sky130_fd_pr__res_high_po_0p35 l=182.0 $ 170 k
-Xhold_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 pF
-Xrelease_p release hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrelease_n release hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpreset_p preset release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpreset_n preset release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xswitch_n trim preset vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xswitch_p trim release vbp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ keeps the 7 pF trim gate within a few mV of vbp while it settles
-
-.ends servo
+.ends servo_amp

@@ -1,13 +1,11 @@
-* sopra-delay macro: bias, all-pass pair, servos and output buffers
+* sopra-delay macro: bias, all-pass pair, servo and output buffers
 
 .subckt sopra_delay inp inn outp outn d2 d1 d0 en iref vcm vdd vss
 
 Xbias iref en vbp vbn vcm vdd vss bias
 Xcore inp inn drain_p drain_n d2 d1 d0 en vbp trim_p trim_n vdd vss apf_pair
 
-* servos
-Xservo_p inp drain_p trim_p en vbp vbn vdd vss servo
-Xservo_n inn drain_n trim_n en vbp vbn vdd vss servo
+Xservo inp inn drain_p drain_n trim_p trim_n en vbp vbn vdd vss servo
 
 * buffers
 * The section inverts at low frequency, so each half drives the opposite pin.
