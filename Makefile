@@ -128,6 +128,20 @@ datasheet-extracted: cosim layout extracted
 	  done; \
 	done
 
+# wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (about 7 minutes of
+# one core a seed); every seed gets a row of build/wakeup_long/table.md, failed ones too
+WAKE_LONG = build/wakeup_long
+WAKE_LONG_NS ?= 2000
+WAKE_LONG_SAMPLES ?= 10
+.PHONY: wakeup-long
+wakeup-long: cosim layout extracted
+	rm -rf $(WAKE_LONG)
+	mkdir -p $(WAKE_LONG)
+	-$(SIGNOFF) sim signoff/sopra_delay.toml wakeup --corner tt --samples $(WAKE_LONG_SAMPLES) \
+	  -D wake_record_ns=$(WAKE_LONG_NS) -j $(SIM_JOBS) --out $(WAKE_LONG)/run > $(WAKE_LONG)/run.log
+	$(PYTHON) measure/wake_table.py $(WAKE_LONG)/run/spec/wakeup --samples $(WAKE_LONG_SAMPLES) \
+	  --out $(WAKE_LONG)/table.md
+
 # datasheet curves from a sign-off run and the folders above
 RUN ?= build/signoff/sopra_delay/spec
 .PHONY: figures

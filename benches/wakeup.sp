@@ -1,5 +1,7 @@
 * sopra-delay wakeup: whole macro woken by the co-simulated sequencer, 1 GHz sine
-.include benches/lib/fixture.sp
+* Run by measure/wakeup_bench.py behind the sign-off header and netlist, which also sets
+* record_ns and points the sequencer's include at a copy with $ROOT filled in.
+.include benches/lib/surroundings.sp
 .include benches/lib/seq.sp
 
 Vdd vdd 0 {vdd}
@@ -20,10 +22,16 @@ Vsig_n srcn cm sin(0 -25m 1g)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 600n 0 10p
+save srcp srcn outp outn ready xdut.trim_p xdut.trim_n
+tran 10p {$record_ns}n 0 10p
 let vin = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
 let flag = v(ready)
 wrdata wake.txt vin vout flag
+
+* trim gates at the end, for the AC run's operating point
+let last = length(time) - 1
+let trim_p = v(xdut.trim_p)[last]
+let trim_n = v(xdut.trim_n)[last]
+echo "wake_end trim_p $&trim_p trim_n $&trim_n"
 .endc
-.end

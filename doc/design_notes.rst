@@ -1000,3 +1000,93 @@ those samples print no figure instead of a short one. A settle count of 25 and 3
 end at tt (ready 275 and 345 ns after wake), but 40 to 47, and 45 again with the input bridges'
 delays moved off the clock's corners, stopped with 'timestep too small' just after ready rose,
 so the count cannot yet follow the slowest samples either.
+
+Measuring the wake-up
+---------------------
+
+The differential output at 1 GHz is only about 15 mV, and the mismatch seeds leave -2.3 to
++1.0 mV of DC offset on it, which settles slowly. A millivolt of offset moves a zero crossing by
+about 10 ps, so raw crossings read the offset's settling as delay settling. On the ten seeds at
+tt, run to 2 us, crossings gave wake-up times of 385 to 1113 ns where the phase of the 1 GHz
+fundamental gave 121 to 620 ns. ``measure/wake.py`` therefore reads the record one source
+period at a time. Over each period it takes the 1 GHz component of vout and of vin, integrated
+on the record's own time points with the signal linear between them (so a constant adds exactly
+nothing), and the phase difference over omega is that cycle's delay. The delay is placed within
+half a period of the AC delay (of 200 ps in the startup bench). A cycle whose output is under a
+tenth of its final amplitude counts as an excursion. The offset is a figure of its own
+(offset_mv, vout's mean over the last 50 ns).
+
+A record is final only once the slowest state in the circuit has stopped. The servo's 7 pF
+integrator moves for microseconds, and a short tail test cannot see a drift of a few per cent
+per microsecond. So the wakeup bench (``measure/wakeup_bench.py``) runs two decks at the same
+corner and mismatch sample. ``benches/wakeup.sp`` is the transient with the co-simulated
+sequencer, and ``benches/wakeup_ac.sp`` holds en high from a source through the same fixture at
+code 4 and gives the phase delay at 1 GHz (delay_ac_ps). The last 50 ns of the record
+(delay_final_ps) must agree with the AC value within 0.7%, or the bench fails because the
+record is not final, and settling is then timed against the AC value with the 5% band. Because
+a high-gain DC loop can converge to a second operating point in ``.op``, the bench also prints
+both trim gates at the AC run's operating point and at the end of the transient, and fails if
+they differ by more than 10 mV.
+
+The transient runs a 50 mV differential sine, so even a settled record reads a little longer
+than the AC run. We measured that difference on 2 us records, which take about 7 minutes of one
+core against about 2 minutes for 600 ns:
+
+.. list-table:: Final delay against the AC run (wakeup bench, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - AC (ps)
+     - 600 ns record
+     - 1000 ns
+     - 2000 ns
+     - Trim gates at 2000 ns (mV)
+   * - tt
+     - 201.27
+     - -0.15%
+     - +0.50%
+     - +0.30%
+     - 1.2
+   * - ss_cold
+     - 254.56
+     - -0.25%
+     - +0.67%
+     - +0.33%
+     - 1.3
+   * - ff_hot
+     - 177.40
+     - +1.12%
+     - +0.55%
+     - +0.21%
+     - 0.7
+   * - ss_cold_rc_low
+     - 238.06
+     - +0.84%
+     - +0.51%
+     - +0.24%
+     - 1.2
+   * - ff_hot_rc_high
+     - 207.92
+     - +0.78%
+     - +0.63%
+     - +0.23%
+     - 0.7
+   * - tt sample 1
+     - 198.88
+     - +1.43%
+     - +0.31%
+     - +0.26%
+     - 1.0
+   * - tt sample 3
+     - 206.96
+     - -6.03%
+     - -1.16%
+     - +0.51%
+     - 4.3
+
+The 1000 ns column is the last 50 ns before 1000 ns of the same 2 us records. The tolerance of
+0.7% sits above the largest difference at 2 us (0.51%), with some room for the motion left
+at 2 us (tt and ss_cold fell by 0.20 and 0.34% over their last microsecond). At 600 ns three nominal corners and nine of the
+ten seeds are not final by this test, so the 600 ns record cannot give their wake-up figures.
+``make wakeup-long`` runs the same bench with a 2 us record (``-D wake_record_ns=2000``) on the
+ten seeds and writes a table of every seed, failed ones included.

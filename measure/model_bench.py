@@ -12,21 +12,13 @@ import numpy as np
 import group_delay
 import model_fit
 import wrdata
+from spice_run import SPICE_INIT, spice
 from wrdata import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "sopra_delay_model.sv"
 WAKE_FREQ = 1e8
-
-# the same settings as the sign-off tool's own ngspice runs
-SPICE_INIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 
 def deck(name, run, header, netlist, params=(), variables=()):
@@ -44,20 +36,6 @@ def deck(name, run, header, netlist, params=(), variables=()):
     path = run / f"{name}_run.sp"
     path.write_text("\n".join(lines) + "\n" + body + ".end\n")
     return path
-
-
-def spice(path, run):
-    log = run / f"{path.stem}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(path)], cwd=run, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
-              or "simulation(s) aborted" in line or "timestep too small" in line]
-    if status or failed:
-        raise InputError(f"{log}: ngspice failed ({status}): {failed[:3]}")
-    return text
 
 
 def operating_point(text):

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Wakeup bench: the wake-up transient, its final delay proven against an AC run at the enabled operating point."""
+
+import argparse
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+import wake
+import wrdata
+from spice_run import SPICE_INIT, spice
+from wrdata import NUMBER, InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+SEQUENCER = BENCHES / "lib" / "seq.sp"
+FREQ = 1e9
+WAKE = 50 * wake.NS
+SUMMARY = "wakeup_summary.txt"
+
+# A second operating point of the servos would sit far from the transient's end. The 2 us
+# records ended within 0.7 to 4.3 mV of the AC run's trim gates.
+TRIM_AGREE = 10e-3
+
+
+def deck(name, run, header, netlist, variables=()):
+    """Write a bench deck behind the sign-off header and netlist, and return its path."""
+    title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
+
+    # The sign-off tool fills in $ROOT only in decks that it runs itself, so the sequencer's
+    # image path is filled in here, in a copy of its include.
+    include = f".include {SEQUENCER.relative_to(ROOT)}\n"
+    if include in body:
+        copy = run / "seq_run.sp"
+        copy.write_text(SEQUENCER.read_text().replace("$ROOT", str(ROOT)))
+        body = body.replace(include, f".include {copy}\n")
+
+    if variables:
+        if body.count(".control\n") != 1:
+            raise InputError(f"{name}.sp: expected one .control block")
+        settings = "".join(f"set {key} = {value:.10g}\n" for key, value in variables)
+        body = body.replace(".control\n", ".control\n" + settings)
+    path = run / f"{name}_run.sp"
+    path.write_text("\n".join([title, f".include {header}", f".include {netlist}"]) + "\n" + body + ".end\n")
+    return path
+
+
+def numbers(text, tag, names):
+    """The values on the one log line 'tag name1 value1 name2 value2 ...'."""
+    pattern = rf"^{tag}" + "".join(rf" {name} (\S+)" for name in names) + r"\s*$"
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise InputError(f"'{tag}' line found {len(found)} times in the log, expected once")
+    values = found[0] if isinstance(found[0], tuple) else (found[0],)
+    for name, value in zip(names, values):
+        if not NUMBER.fullmatch(value):
+            raise InputError(f"'{tag}': {name} is '{value}', not a number")
+    return dict(zip(names, map(float, values)))
+
+
+def ac_delay(text):
+    """Phase delay at the source frequency from the AC run's log, placed as the record's cycles are."""
+    line = numbers(text, "wake_ac", ["freq", "h_re", "h_im"])
+    if abs(line["freq"] / FREQ - 1) > 1e-6:
+        raise InputError(f"AC run is at {line['freq']:.6g} Hz, not {FREQ:.6g} Hz")
+    response = complex(line["h_re"], line["h_im"])
+    if response == 0:
+        raise InputError("AC run gives no output at the source frequency")
+    period = 1 / FREQ
+    delay = -np.angle(response) / (2 * np.pi * FREQ)
+    return wake.CENTRE + (delay - wake.CENTRE + period / 2) % period - period / 2
+
+
+def trim_gates(text, tag):
+    line = numbers(text, tag, ["trim_p", "trim_n"])
+    return {"p": line["trim_p"], "n": line["trim_n"]}
+
+
+def trim_difference(transient, ac):
+    """The larger of the two halves' trim-gate differences, and its side."""
+    side = max("pn", key=lambda half: abs(transient[half] - ac[half]))
+    return abs(transient[side] - ac[side]), side
+
+
+def simulate(run, header, netlist, record_ns, summary):
+    ac_log = spice(deck("wakeup_ac", run, header, netlist), run)
+    ac = ac_delay(ac_log)
+    trim_ac = trim_gates(ac_log, "wake_ac_op")
+    summary["delay_ac_ps"] = ac / wake.PS
+
+    transient_log = spice(deck("wakeup", run, header, netlist, [("record_ns", record_ns)]), run)
+    trim_end = trim_gates(transient_log, "wake_end")
+    for half in "pn":
+        summary[f"trim_{half}_end_v"] = trim_end[half]
+        summary[f"trim_{half}_ac_v"] = trim_ac[half]
+    difference, side = trim_difference(trim_end, trim_ac)
+    summary["trim_diff_mv"] = difference * 1e3
+
+    record = wake.Record(run / "wake.txt", FREQ, centre=ac)
+    if record.end < record_ns * wake.NS * (1 - 1e-9):
+        raise InputError(f"wake.txt ends at {record.end / wake.NS:g} ns, not {record_ns:g} ns")
+    summary["delay_final_ps"] = record.final_delay() / wake.PS
+    summary["offset_mv"] = record.final_offset() * 1e3
+
+    gates = (f"trim gates {trim_end['p']:.4f} and {trim_end['n']:.4f} V at the end, "
+             f"{trim_ac['p']:.4f} and {trim_ac['n']:.4f} V in the AC run")
+    try:
+        figures = wake.wakeup(record, WAKE, ac)
+    except InputError as error:
+        raise InputError(f"{error}; {gates}") from None
+    summary.update(figures)
+    if difference > TRIM_AGREE:
+        raise InputError(f"the AC run's operating point is not the transient's end: trim_{side} differs by "
+                         f"{difference * 1e3:.1f} mV, more than {TRIM_AGREE * 1e3:g} mV ({gates})")
+
+    figures += [(name, summary[name]) for name in
+                ("trim_p_end_v", "trim_n_end_v", "trim_p_ac_v", "trim_n_ac_v", "trim_diff_mv")]
+    return figures
+
+
+def measure(run, record_ns):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        raise InputError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    (run / ".spiceinit").write_text(SPICE_INIT.format(root=ROOT))
+
+    # what was measured goes to the summary even when the bench fails, for make wakeup-long
+    summary = {}
+    result = "fail: interrupted"
+    try:
+        figures = simulate(run, header, netlist, record_ns, summary)
+        result = "pass"
+        return figures
+    except Exception as error:
+        result = f"fail: {error}"
+        raise
+    finally:
+        lines = [f"{name} = {value:.6g}" for name, value in summary.items()]
+        (run / SUMMARY).write_text("\n".join(lines + [f"result = {result}"]) + "\n")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    wrdata.add_dir(parser)
+    parser.add_argument("--record-ns", type=float, required=True)
+    args = parser.parse_args()
+    wrdata.main(lambda: measure(wrdata.run_dir(args), args.record_ns))

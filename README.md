@@ -108,6 +108,7 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
 | `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
 | `make model` | the model bench at one corner (`CORNER=tt` by default): block simulations, fitted parameters, the model in Icarus against the transistors |
+| `make wakeup-long` | the wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (about 7 minutes of one core a seed), and a table of each seed's wake-up, final and AC delays and offset in `build/wakeup_long/table.md` |
 | `make seq-bench` | runs the sequencer's self-checking bench around the model in Icarus (`benches/seq/run.sh`) |
 | `make seq-flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd in `build/seq_flow` (`flow/sopra_seq/run.sh`, about a minute) |
 
