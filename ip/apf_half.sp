@@ -12,8 +12,8 @@ Xm1 out in port port sky130_fd_pr__nfet_01v8 w=52.8 l=0.15 nf=6 ad=7.656 as=10.2
 * balance resistor
 * The hand value is 2/gm1 + 50 ohm of source, about 240 ohm. The extracted port, the load's
 * output resistance and the buffer move the balance, so R1 was set on the extracted pair at
-* the five corners.
-Xr1 in out vss sky130_fd_pr__res_high_po_2p85 l=0.9 $ 245.7 ohm
+* the five corners, and again once the larger feed had raised gm_i.
+Xr1 in out vss sky130_fd_pr__res_high_po_2p85 l=0.85 $ 240 ohm
 
 * current-source load
 Xload out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=0.7 nf=21 ad=51.04 as=51.04 pd=358.4 ps=358.4 $ L = 0.7 for its output resistance at ss_cold_rc_low

@@ -2,11 +2,13 @@
 
 * Replica of one core half at 1/12 of its widths and currents, with the same level shift
 * between port and gate (rep_shift, 12 x rshift). Keep these in step with the half: the load
-* (L=0.8) and feed with trim (L=0.35) are pfet_01v8 on vbp, m1 and ind nfet_01v8 (L=0.15).
+* (L=0.7) and feed with trim (L=0.35) are pfet_01v8 on vbp, m1 and ind nfet_01v8 (L=0.15).
 * rep_w_m1 is 5.0 rather than 4.4 because its single finger needs more gate voltage than the
 * 8.8 um fingers of M1; it was set for no input offset at tt, and the servos take the rest.
+* rep_w_feed is 21.7 rather than the 21.0 of 1/12, set in the same way, so that the trim
+* gates sit on vbp at tt.
 .param rep_w_load=28 rep_nf_load=4
-.param rep_w_feed=15.5 rep_nf_feed=3
+.param rep_w_feed=21.7 rep_nf_feed=3
 .param rep_w_m1=5 rep_nf_m1=1
 .param rep_w_ind=7.77 rep_nf_ind=1
 
@@ -52,11 +54,15 @@ Xcell_res_1_0 cell_source cell_res_1_1 vss sky130_fd_pr__res_high_po_2p85 l=0.94
 Xcell_res_1_1 cell_res_1_1 cell_res_1_2 vss sky130_fd_pr__res_high_po_2p85 l=0.94
 Xcell_res_1_2 cell_res_1_2 vss vss sky130_fd_pr__res_high_po_2p85 l=0.94
 Xcell_gate_off cell_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
-Xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the 8 pF line in a few ns
+Xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the 15 pF line
 
 * vbp decoupling
 * A MOS capacitor from vbp to vdd holds the load and feed VSG above the cell's own bandwidth.
-Xvbp_decap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=20 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 4 pF, inverted at the vbp level
+* The gates' coupling to ground-side nodes left vbp 5% behind vdd at 100 MHz with 3 pF, so
+* every load and feed current moved with the supply there, and the mismatch of a sample turned
+* that into a differential output. 9 pF lifts the worst sample by about 3.7 dB and costs about 15 ns
+* of wake-up, because the line starts from vdd.
+Xvbp_decap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=20 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ about 9 pF, inverted at the vbp level
 
 * cascode bias
 * cell_pmirror alone moved the cell current with its drain voltage, which follows vdd. Its
@@ -95,7 +101,7 @@ Xrep_m1 vcm vcm rep_port rep_port sky130_fd_pr__nfet_01v8 w={rep_w_m1} l=0.15 nf
 + pd={ceil(rep_nf_m1/2)*2*(rep_w_m1/rep_nf_m1+0.29)} ps={(floor(rep_nf_m1/2)+1)*2*(rep_w_m1/rep_nf_m1+0.29)} $ 1/12 of M1, body on source
 Xrep_feed rep_tap vbp vdd vdd sky130_fd_pr__pfet_01v8 w={rep_w_feed} l=0.35 nf={rep_nf_feed}
 + ad={ceil(rep_nf_feed/2)*rep_w_feed/rep_nf_feed*0.29} as={(floor(rep_nf_feed/2)+1)*rep_w_feed/rep_nf_feed*0.29}
-+ pd={ceil(rep_nf_feed/2)*2*(rep_w_feed/rep_nf_feed+0.29)} ps={(floor(rep_nf_feed/2)+1)*2*(rep_w_feed/rep_nf_feed+0.29)} $ 1/12 of the 1.2 mA feed and trim
++ pd={ceil(rep_nf_feed/2)*2*(rep_w_feed/rep_nf_feed+0.29)} ps={(floor(rep_nf_feed/2)+1)*2*(rep_w_feed/rep_nf_feed+0.29)} $ 1/12 of the feed and trim, 1.68 mA at tt
 Xrep_ind rep_port rep_tap vss vss sky130_fd_pr__nfet_01v8 w={rep_w_ind} l=0.15 nf={rep_nf_ind}
 + ad={ceil(rep_nf_ind/2)*rep_w_ind/rep_nf_ind*0.29} as={(floor(rep_nf_ind/2)+1)*rep_w_ind/rep_nf_ind*0.29}
 + pd={ceil(rep_nf_ind/2)*2*(rep_w_ind/rep_nf_ind+0.29)} ps={(floor(rep_nf_ind/2)+1)*2*(rep_w_ind/rep_nf_ind+0.29)} $ 1/12 of Mind
