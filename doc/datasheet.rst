@@ -3,8 +3,8 @@ sopra-delay datasheet
 
 sopra-delay is a tunable true-time delay for a 0.1 to 1.5 GHz differential pulse, made for the
 receive path of a UWB impulse radar on SKY130. A 3-bit code sets the delay, 199 ps at code 4 on
-the typical corner, in steps of 4 to 30 ps. The macro runs from one 1.71 to 1.89 V supply at
--20 to 85 C and draws 8.0 mA at tt (10.0 mA at ff_hot). A sequencer wakes it from power-down
+the typical corner, in steps of 4 to 31 ps. The macro runs from one 1.71 to 1.89 V supply at
+-20 to 85 C and draws 9.0 mA at tt (11.3 mA at ff_hot). A sequencer wakes it from power-down
 and flags when the delay can be used.
 
 Design
@@ -42,7 +42,7 @@ Wake-up
 The sequencer (sopra_seq) synchronises ``wake`` to ``clk``, raises ``en``, counts
 SETTLE_CYCLES clock periods (15 at 100 MHz) and then raises ``ready``. On the wakeup bench
 (1 GHz sine, wake request at 50 ns) ready rises 175 ns after the request, and the delay has
-come within 5% of its final value 110 to 127 ns after it at the five corners. With ``en`` low
+come within 5% of its final value 128 to 145 ns after it at the five corners. With ``en`` low
 the bank's switches open, Mind's gate is pulled down, the reference is cut, each port is tied
 to its own input and each output is pulled to vdd.
 
@@ -102,134 +102,134 @@ named. Mismatch rows use fixed seeds at tt.
      - Source
    * - delay at code 4, 0.1 GHz
      - 170 to 230 ps
-     - 199.4 ps
+     - 198.9 ps
      - tt
      - ac
      - extracted core
    * - delay at code 4 over the corners
      -
-     - 176.6 to 251.5 ps
+     - 178.6 to 250.4 ps
      - ff_hot, ss_cold
      - ac
      - extracted core
    * - group-delay variation, 0.1 to 1.5 GHz, code 4
      - at most 15%
-     - 8.3%
+     - 10.5%
      - ff_hot_rc_high
      - ac
      - extracted core
    * - group-delay variation, every code
      - at most 25%
-     - 17.0%
+     - 19.5%
      - ss_cold_rc_low, code 7
      - ac
      - extracted core
    * - gain ripple, 0.1 to 1.5 GHz
      - at most 3 dB
-     - 2.43 dB
+     - 2.36 dB
      - ff_hot_rc_high
      - ac
      - extracted core
    * - smallest delay step
      - at least 0.1 ps
-     - 3.9 ps
+     - 4.2 ps
      - ff_hot, code 0 to 1
      - ac
      - extracted core
    * - span, code 7 over code 0
      - at least 1.4
-     - 1.448
+     - 1.474
      - ff_hot_rc_high
      - ac
      - extracted core
    * - insertion loss, 0.1 GHz, code 4
      -
-     - 10.2 dB (9.7 to 11.7 dB)
+     - 10.0 dB (9.3 to 11.5 dB)
      - tt (ss_cold to ff_hot)
      - ac
      - extracted core
    * - model against transistors, every code
      - at most 5%
-     - 0.80%
+     - 0.73%
      - ff_hot_rc_high, code 4
      - model
      - model and extracted core
    * - pulse delay at code 4
      - 170 to 230 ps
-     - 200.1 ps
+     - 204.9 ps
      - tt
      - pulse
      - extracted core
    * - pulse fidelity, codes 0, 4 and 7
      - at least 0.9
-     - 0.996
-     - ff_hot_rc_high
+     - 0.994
+     - ss_cold_rc_low
      - pulse
      - extracted core
    * - supply rejection, 1 to 100 MHz, ten mismatch samples
      - at least 30 dB
-     - 30.9 dB
-     - ss_cold_rc_low, sample 3
+     - 37.5 dB
+     - ss_cold, sample 2
      - psrr
      - extracted core
    * - isolation in power-down, 0.1 GHz, code 4
      -
-     - 21.6 dB (21.9 dB at tt)
+     - 21.0 dB (21.5 dB at tt)
      - ff_hot_rc_high
      - model
      - extracted core
    * - supply current, code 4
      - at most 18 mA
-     - 8.03 mA
+     - 8.97 mA
      - tt
      - power
      - extracted core
    * - power-down current
      - at most 5 uA
-     - 0.36 uA
+     - 0.37 uA
      - ff_hot
      - power
      - extracted core
    * - wake-up to 5% of the final 1 GHz delay
      - at most 300 ns
-     - 127 ns
+     - 145 ns
      - ss_cold
      - wakeup
      - extracted core
    * - ready after the delay has settled
      - at least 0 ns
-     - 48 ns
+     - 30 ns
      - ss_cold
      - wakeup
      - extracted core
    * - wake-up, ten mismatch samples
      - at most 300 ns
-     - **409 ns, missed; three samples unsettled at 600 ns**
-     - tt, sample 5
+     - **397 ns, missed; seven samples unsettled at 600 ns**
+     - tt, sample 8
      - wakeup
      - extracted core
    * - ready after the delay has settled, ten mismatch samples
      - at least 0 ns
-     - **-234 ns, missed; three samples give no figure**
-     - tt, sample 5
+     - **-222 ns, missed; seven samples give no figure**
+     - tt, sample 8
      - wakeup
      - extracted core
    * - ringing after steps
      - at most 1%
-     - 0.28%
+     - 0.24%
      - ss_cold_rc_low
      - step
      - extracted core
    * - ringing after steps, ten mismatch samples
      - at most 1%
-     - 0.22%
+     - 0.20%
      - tt, sample 2
      - step
      - extracted core
    * - delay error after a 1 us supply ramp
      - at most 5%
-     - 1.01%
-     - ss_cold
+     - 1.49%
+     - ff_hot
      - startup
      - extracted core
    * - sequencer testbench around the model, failed checks
@@ -258,18 +258,17 @@ named. Mismatch rows use fixed seeds at tt.
      - routed sequencer
    * - sigma/mean of the code-4 delay, 30 samples (stretch)
      - at most 3%
-     - **3.2%, missed**
+     - 2.6%
      - tt
      - delay4
      - extracted core
 
 The servos settle slowly in the worst mismatch samples. On the ten seeds that the supply
-rejection row uses, seven samples settle within the wakeup bench's 600 ns record, in 127 to
-409 ns, and three of them take longer than 300 ns. In samples 1, 2 and 8 the delay still moves
-by more than 1% in the last 50 ns of the record, so the measurement gives them no figure
-rather than one timed against a delay that is not final. Ready rises 175 ns after the request,
-before the delay has settled in six of the seven. On the nominal corners ready comes 48 ns or
-more after the delay has settled.
+rejection row uses, three samples settle within the wakeup bench's 600 ns record, in 299 to
+397 ns. In the other seven the delay still moves by more than 1% in the last 50 ns of the
+record, so the measurement gives them no figure rather than one timed against a delay that is
+not final. Ready rises 175 ns after the request, before the delay has settled in all three. On
+the nominal corners ready comes 30 ns or more after the delay has settled.
 
 Delay against code
 ------------------
@@ -279,11 +278,11 @@ Delay against code
 The figure shows the low-frequency group delay (at 0.1 GHz) at every code and corner from the
 ac bench on the extracted core, from the same bench on the schematic (``signoff sim ... ac
 --schematic``, ``make datasheet-schematic``), and from the real-number model as the model bench
-runs it in Icarus with the parameters fitted at that corner. The model stays within 0.8% of the
-extracted core at every code and corner. The schematic reads about 25% short because the
+runs it in Icarus with the parameters fitted at that corner. The model stays within 0.73% of
+the extracted core at every code and corner. The schematic reads about 26% short because the
 drawn core's wiring and M1's well junctions are in the extracted netlist only, and the devices
-were sized on the extracted core. It misses the delay row at tt (148.5 ps) and the span row
-(1.396 at tt), and is shown only to give the size of the layout's share.
+were sized on the extracted core. It misses the delay row at tt (147.1 ps), and is shown only
+to give the size of the layout's share.
 
 .. list-table:: Group delay at 0.1 GHz (ps), ac bench, extracted core
    :header-rows: 1
@@ -298,54 +297,54 @@ were sized on the extracted core. It misses the delay row at tt (148.5 ps) and t
      - 6
      - 7
    * - tt
-     - 177.4
-     - 181.8
-     - 186.1
-     - 193.1
-     - 199.4
-     - 211.9
-     - 228.2
-     - 258.2
-   * - ss_cold
-     - 219.3
-     - 225.6
-     - 232.2
-     - 241.9
-     - 251.5
-     - 268.3
-     - 290.0
-     - 327.0
-   * - ff_hot
-     - 156.6
-     - 160.5
-     - 164.5
-     - 170.8
-     - 176.6
-     - 187.9
-     - 202.8
-     - 230.3
-   * - ss_cold_rc_low
-     - 204.7
-     - 211.5
-     - 218.7
-     - 229.0
-     - 239.7
-     - 256.9
-     - 279.0
-     - 314.4
-   * - ff_hot_rc_high
-     - 183.5
-     - 187.8
-     - 192.0
+     - 176.1
+     - 180.6
+     - 185.1
+     - 192.3
      - 198.9
+     - 211.7
+     - 228.7
+     - 259.9
+   * - ss_cold
+     - 216.5
+     - 223.1
+     - 230.0
+     - 240.2
+     - 250.4
+     - 267.8
+     - 290.5
+     - 328.6
+   * - ff_hot
+     - 157.1
+     - 161.3
+     - 165.5
+     - 172.2
+     - 178.6
+     - 190.6
+     - 206.7
+     - 236.1
+   * - ss_cold_rc_low
+     - 204.3
+     - 211.8
+     - 220.0
+     - 231.4
+     - 243.4
+     - 262.2
+     - 286.5
+     - 324.5
+   * - ff_hot_rc_high
+     - 182.4
+     - 186.8
+     - 191.2
+     - 198.4
      - 205.0
-     - 217.6
-     - 234.3
-     - 265.8
+     - 218.1
+     - 235.7
+     - 268.9
 
 Each step of the code takes the same conductance G_0 out of the bank, so R_P, and with it
-the delay, rises faster towards code 7. At tt the step between adjacent codes grows from 4 ps
-at the low codes to 30 ps from code 6 to 7.
+the delay, rises faster towards code 7. At tt the step between adjacent codes grows from 4.5 ps
+at the low codes to 31 ps from code 6 to 7.
 
 .. list-table:: Delay step from each code to the next (ps), ac bench, extracted core
    :header-rows: 1
@@ -359,48 +358,48 @@ at the low codes to 30 ps from code 6 to 7.
      - 5 to 6
      - 6 to 7
    * - tt
-     - 4.4
-     - 4.3
-     - 6.9
-     - 6.3
-     - 12.5
-     - 16.3
-     - 30.1
+     - 4.5
+     - 4.5
+     - 7.2
+     - 6.6
+     - 12.8
+     - 16.9
+     - 31.2
    * - ss_cold
-     - 6.3
-     - 6.5
-     - 9.7
-     - 9.6
-     - 16.8
-     - 21.7
-     - 37.0
-   * - ff_hot
-     - 3.9
-     - 3.9
-     - 6.3
-     - 5.8
-     - 11.3
-     - 14.9
-     - 27.5
-   * - ss_cold_rc_low
-     - 6.8
-     - 7.3
-     - 10.3
-     - 10.7
-     - 17.2
-     - 22.1
-     - 35.4
-   * - ff_hot_rc_high
-     - 4.3
-     - 4.2
+     - 6.6
      - 6.9
-     - 6.2
-     - 12.6
-     - 16.7
-     - 31.6
+     - 10.2
+     - 10.2
+     - 17.4
+     - 22.7
+     - 38.1
+   * - ff_hot
+     - 4.2
+     - 4.3
+     - 6.7
+     - 6.4
+     - 12.0
+     - 16.1
+     - 29.4
+   * - ss_cold_rc_low
+     - 7.5
+     - 8.2
+     - 11.3
+     - 12.1
+     - 18.8
+     - 24.2
+     - 38.0
+   * - ff_hot_rc_high
+     - 4.4
+     - 4.4
+     - 7.1
+     - 6.6
+     - 13.1
+     - 17.6
+     - 33.2
 
 Only the typical corner holds 200 ps at code 4. The delay at a given code moves with R C of
-the kit (from 177 ps at ff_hot to 251 ps at ss_cold at code 4), while the span (1.45 to 1.54)
+the kit (from 179 ps at ff_hot to 250 ps at ss_cold at code 4), while the span (1.47 to 1.59)
 and the order of the codes hold at every corner.
 
 Response at tt
@@ -410,8 +409,8 @@ Response at tt
 
 Group delay and gain at every code on the typical corner, ac bench, extracted core. The grey
 band is 0.1 to 1.5 GHz. The delay rises towards the top of the band at the low codes, where
-Q is highest, and is flattest at code 7. The gain at 0.1 GHz is -10.2 dB, the same within
-0.02 dB at every code, and varies by at most 1.13 dB over the band at tt.
+Q is highest, and is flattest at code 7. The gain at 0.1 GHz is -10.0 dB, the same within
+0.01 dB at every code, and varies by at most 0.72 dB over the band at tt.
 
 Pulse delay against code
 ------------------------
@@ -439,39 +438,40 @@ the extracted core.
      - 6
      - 7
    * - tt
-     - 178.1
-     - 182.8
-     - 187.8
-     - 195.1
-     - 202.5
-     - 215.4
-     - 232.3
-     - 260.8
+     - 177.2
+     - 182.0
+     - 187.2
+     - 194.7
+     - 202.4
+     - 215.6
+     - 233.2
+     - 262.6
    * - ss_cold
-     - 221.2
-     - 227.9
-     - 235.3
-     - 245.4
-     - 256.0
-     - 272.6
-     - 293.6
-     - 325.4
+     - 219.4
+     - 226.4
+     - 234.2
+     - 244.6
+     - 255.8
+     - 272.8
+     - 294.7
+     - 326.6
    * - ff_hot
-     - 156.5
-     - 160.6
-     - 165.0
-     - 171.5
-     - 178.1
-     - 189.6
-     - 204.9
-     - 231.0
+     - 157.4
+     - 161.8
+     - 166.6
+     - 173.5
+     - 180.6
+     - 192.8
+     - 209.3
+     - 237.0
 
-The fidelity (peak of the normalised correlation) is at least 0.998 at every code. The pulse
-bench reads 1.3 to 2.5 ps less than the sweep at tt, 1.9 to 3.8 ps less at ss_cold and 1.7 to
-2.2 ps more at ff_hot. Its pulses come 250 to 450 ns after the wake request, while the servos
-are still settling. A scratch copy of the pulse bench with every pulse 1 us later gave 178.4,
-202.8 and 261.0 ps at tt, within 0.3 ps of the sweep, so the sweep gives the settled delay.
-The span of the pulse delay (code 7 over code 0) is 1.464 at tt, against 1.455 at 0.1 GHz.
+The fidelity (peak of the normalised correlation) is at least 0.999 at every code. The pulse
+bench reads 2.3 to 2.5 ps more than the sweep at tt, 1.9 to 2.1 ps more at ss_cold and 6.6 to
+7.9 ps more at ff_hot. Its pulses come 250 to 450 ns after the wake request, while the servos
+are still settling. With the core before its feed was raised, a scratch copy of the pulse
+bench with every pulse 1 us later came within 0.3 ps of the sweep, so the sweep gives the
+settled delay. The span of the pulse delay (code 7 over code 0) is 1.482 at tt, against 1.476
+at 0.1 GHz.
 
 Supply rejection
 ----------------
@@ -491,32 +491,33 @@ every sample at tt and at the worst corner (thin) with the worst sample of each 
      - Worst (dB)
      - Sample
    * - tt
-     - 35.6
+     - 38.7
      - 2
    * - ss_cold
-     - 34.2
+     - 37.5
      - 2
    * - ff_hot
-     - 35.7
+     - 38.9
      - 2
    * - ss_cold_rc_low
-     - 30.9
-     - 3
+     - 37.9
+     - 2
    * - ff_hot_rc_high
-     - 36.0
+     - 38.5
      - 2
 
-The rejection is lowest at the top of the range and at ss_cold_rc_low, where the loads keep
-the least headroom over their saturation voltage and their output conductance differs most
-between the halves.
+The rejection is lowest at the top of the range, 100 MHz, where it falls at 20 dB per decade.
+There the bias line of the PMOS loads and feeds (vbp) no longer follows vdd exactly, so their
+currents move with the supply, and the mismatch of a sample turns that into a differential
+output. Sample 2 is the worst at every corner.
 
 Power-down
 ----------
 
-In power-down the macro draws 0.36 uA at ff_hot (power bench, supply and reference pin,
+In power-down the macro draws 0.37 uA at ff_hot (power bench, supply and reference pin,
 codes 0 and 7). The model bench measures the gain from the source to the output with en low at
 code 4, with the driver holding its enabled common mode as in the power bench. The isolation at
-0.1 GHz is 21.6 to 21.9 dB over the corners, 10 to 12 dB below the gain with en high, and the
+0.1 GHz is 21.0 to 21.6 dB over the corners, 10 to 12 dB below the gain with en high, and the
 real-number model passes that gain in power-down. Where the receive path needs more isolation,
 the stage ahead of the macro has to give it.
 
@@ -558,10 +559,10 @@ CORNER=...``).
      - real out
      - present low-frequency gain
 
-After en rises the output stays at the power-down level for WAKE_DEAD (60 to 80 ns over the
-corners), then appears with a delay error that decays with WAKE_TAU (8 to 29 ns). At tt the
-model's delay is within 5% of final 93 ns after en. The model follows the transistors' delay
-at 0.1 GHz within 0.8% at every code and corner. It does not model the gain's ripple over the
+After en rises the output stays at the power-down level for WAKE_DEAD (70 to 100 ns over the
+corners), then appears with a delay error that decays with WAKE_TAU (6 to 20 ns). At tt the
+model's delay is within 5% of final 112 ns after en. The model follows the transistors' delay
+at 0.1 GHz within 0.73% at every code and corner. It does not model the gain's ripple over the
 band, the servos' slow tail after wake-up, mismatch, or noise.
 
 Layout
@@ -569,7 +570,7 @@ Layout
 
 .. image:: figures/apf_pair_layout.png
 
-The drawn pair is 21,738 um2. It passes the kit's DRC deck and LVS against its schematic
+The drawn pair is 22,473 um2. It passes the kit's DRC deck and LVS against its schematic
 (``signoff run signoff/apf_pair.toml --only drc,lvs``). The picture comes from ``make
 layout-picture``.
 
@@ -582,8 +583,8 @@ model benches) and from ``build/datasheet`` (``make datasheet-schematic`` and ``
 datasheet-pulse``). It stops with the list of missing inputs if any is absent, and prints the
 tables of this page. Each picture carries the name of its generator and the folders it was
 drawn from. The pictures on this page were drawn from the spec folder of the sign-off run that
-the README names (``.ci/run`` on a fresh clone) and from ``make datasheet-schematic`` and
-``make datasheet-pulse``.
+the README names (``signoff run signoff/sopra_delay.toml`` in a working tree) and from
+``make datasheet-schematic`` and ``make datasheet-pulse``.
 
 .. list-table::
    :header-rows: 1

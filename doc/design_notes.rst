@@ -38,30 +38,32 @@ figures below already carry the layout.
      - 0.70 mA, gm1 8.7 mS
      - g_e = gm1/(1 + 50 gm1) = 6.0 mS, so the drawn port's capacitance gives Q near 1/sqrt(3)
    * - R1
-     - res_high_po_2p85, l 0.9
-     - 246 ohm, no DC (servo)
-     - 1.04 times the hand value's 2/gm1 part, set on the extracted core
+     - res_high_po_2p85, l 0.85
+     - 240 ohm, no DC (servo)
+     - set on the extracted core, last after the feed was raised
    * - load
      - pfet_01v8 336/0.7, nf 21
      - 0.70 mA on vbp
      - L = 0.7 for its output resistance where the headroom is least
    * - Mind
      - nfet_01v8 93.3/0.15, nf 16
-     - 1.92 mA, gm_i 20.3 mS
-     - k = gm_i/g_e = 3.4
+     - 2.39 mA, gm_i 22.8 mS
+     - k = gm_i/g_e = 3.7
    * - Cn dummies
      - nfet_01v8 51.3/0.15, nf 8
      - source and drain on the port
      - 0.55 of Mind's width
    * - rshift, feed, trim
-     - 240 ohm (res_high_po_2p85), pfet_01v8 148.4/0.35 and 37.1/0.35
-     - 1.2 mA into the tap
-     - level shift of 0.29 V; L = 0.35 halves the feed's width and so the tap's capacitance
+     - 240 ohm (res_high_po_2p85), pfet_01v8 215.2/0.35 and 37.1/0.35
+     - 1.68 mA into the tap (1.43 mA feed)
+     - level shift of 0.40 V, for the load's headroom (see Headroom); L = 0.35 halves the
+       feed's width and so the tap's capacitance
    * - R_P bank
-     - 369, 228, 457 and 913 ohm in series with nfet switches of 30, 20, 10 and 5 um
+     - 413, 251, 504 and 1009 ohm in series with nfet switches of 30, 20, 10 and 5 um
      - no DC
      - against the en branch the code branches are 3.8 times stronger than in the first cut,
-       which keeps the span at 1.45 or more with the drawn fixed delay
+       which keeps the span at 1.45 or more with the drawn fixed delay; 15% longer since the
+       feed was raised, to give back the L that the larger gm_i took
 
 Device numbers
 --------------
@@ -169,56 +171,96 @@ because the bank carries no DC. It also keeps the feed's drain junction off the 
      - Load r_out (kohm)
    * - tt
      - 0.768
-     - 0.820
-     - 1.588
-     - 0.528
-     - 1.296
-     - 0.504
-     - 0.309
-     - 17.0
+     - 0.848
+     - 1.616
+     - 0.445
+     - 1.213
+     - 0.587
+     - 0.392
+     - 19.8
    * - ss_cold
      - 0.806
-     - 0.844
-     - 1.650
-     - 0.612
-     - 1.418
-     - 0.292
-     - 0.132
-     - 11.2
+     - 0.865
+     - 1.672
+     - 0.543
+     - 1.349
+     - 0.361
+     - 0.201
+     - 15.9
    * - ff_hot
-     - 0.732
-     - 0.811
-     - 1.544
-     - 0.443
-     - 1.175
-     - 0.715
-     - 0.475
-     - 17.1
+     - 0.733
+     - 0.855
+     - 1.588
+     - 0.349
+     - 1.081
+     - 0.809
+     - 0.568
+     - 19.1
    * - ss_cold_rc_low
-     - 0.831
-     - 0.871
-     - 1.702
-     - 0.630
-     - 1.462
-     - 0.248
-     - 0.059
-     - 3.6
+     - 0.832
+     - 0.895
+     - 1.727
+     - 0.559
+     - 1.392
+     - 0.318
+     - 0.129
+     - 7.7
    * - ff_hot_rc_high
      - 0.701
-     - 0.777
-     - 1.477
-     - 0.415
-     - 1.116
-     - 0.774
-     - 0.570
-     - 27.0
+     - 0.816
+     - 1.518
+     - 0.322
+     - 1.023
+     - 0.867
+     - 0.663
+     - 29.6
 
-Both 1.71 V, -20 C corners hold the load's VSD budget of VDSsat + 50 mV, ss_cold_rc_low with
-9 mV to spare. There the load's r_out is 3.6 kohm, about 17 times R1 at that corner's low
-resistance, against the plan's 20 times. The longer load (L = 0.7, first 0.5) bought that from
-1.8 kohm, and a longer one costs the drain node's bandwidth (gain ripple at ff_hot_rc_high).
-The input offset is under 1 mV at every corner, because each half's servo holds the DC across
-R1 at zero.
+The servo holds M1's drain at the input common mode, so the drain, and with it the load's VSD,
+is set by vcm, which the bias's replica makes with the same stack and shift. The budget is a
+load VSD of VDSsat + 120 mV and an r_out of 20 R1 (4.9 kohm) at both 1.71 V, -20 C corners,
+because a low r_out that differs between the halves of a die turns supply ripple into a
+differential output. With the first 1.2 mA of tap current the load had 59 mV over VDSsat and
+3.6 kohm at ss_cold_rc_low (132 mV and 11.2 kohm at ss_cold), and that corner's worst
+sample gave 30.9 dB of supply rejection.
+
+The shift is now raised by current, not by rshift, because rshift is part of R_P and so sets
+the span. The main feed went from 148.4 to 215.2 um (0.99 to 1.43 mA at tt), the trim source
+stayed at 37.1 um, and the replica's feed followed in the same ratio. Each extra mA into the
+tap lowers the drain by rshift - 1/gm_i, which came to 0.18 V at tt and 0.15 V at
+ss_cold_rc_low. The load now has 129 mV over VDSsat and 7.7 kohm there, and 201 mV and
+15.9 kohm at ss_cold. Mind keeps its VDS (the port) at least 0.16 V above VGS_i - VT, the least
+being at ff_hot (0.35 V against 0.19 V). The extra current raised gm_i from 20.3 to
+22.8 mS at tt, so the bank and R1 were re-centred on the extracted core (see The section).
+
+At exactly 1/12 of the core's feed the replica's shift comes out a little small, so vcm sits
+high and the servos turn the trim sources down. With the old feed the trim gates sat 13 mV
+above vbp at tt, and at 1/12 of the new one they would sit about 30 mV above it. The replica's
+feed is therefore 21.7 um rather than 21.0, which puts the nominal trim gate on vbp at tt.
+
+.. list-table:: Servo's final point on the nominal die (scratch operating point, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - trim gate - vbp (mV)
+     - input offset (mV)
+   * - tt
+     - -0.2
+     - -0.26
+   * - ss_cold
+     - 16.4
+     - -0.45
+   * - ff_hot
+     - -38.6
+     - -0.10
+   * - ss_cold_rc_low
+     - 15.0
+     - -0.97
+   * - ff_hot_rc_high
+     - -28.7
+     - 0.12
+
+The input offset is what the servo leaves across R1, and its loop gain is lowest at
+ss_cold_rc_low (38 dB), which is where it comes nearest to 1 mV.
 
 Bias tracking
 -------------
@@ -299,6 +341,27 @@ Design failures
      - The failure sits exactly at ready's rising edge, 515 to 545 ns after start, on nodes
        that change from run to run. It was not found further.
      - The count stays at 15, see Open.
+   * - With the 1.2 mA tap current the load had 59 mV over VDSsat and 3.6 kohm at
+       ss_cold_rc_low, and supply rejection fell to 30.9 dB there.
+     - The stack is 1.70 V there, and a shift of 0.24 V left M1's drain at 1.46 V.
+     - The main feed 215.2 um (1.43 mA at tt) and the replica's feed with it: 129 mV and
+       7.7 kohm (see Headroom).
+   * - The larger feed cut the delay at tt to 189.5 ps and the span to 1.419 at
+       ff_hot_rc_high, and the ripple there rose to 2.87 dB.
+     - gm_i rose from 20.3 to 22.8 mS, so L fell against the fixed delay, and the section's
+       low-frequency loss fell while its loss at 1.5 GHz stayed.
+     - Bank branches 15% longer (span 1.462, but 3.01 dB of ripple), then R1 from 246 to
+       240 ohm: 198.9 ps, span 1.474 and 2.36 dB.
+   * - A replica feed narrowed to centre the trim gates moved them further from vbp.
+     - A trim gate above vbp means vcm is high, so the replica needs more shift, not less.
+     - The replica's feed is 3% over 1/12 (21.7 um).
+   * - With the load's headroom restored, supply rejection was still 33.7 to 35.2 dB, and
+       sample 2 was the worst at every corner.
+     - vbp lagged vdd by 5% at 100 MHz (3 pF of decoupling), so the load and feed currents
+       moved with the supply, and the sample's mismatch made that differential. A diagnostic
+       with 1 nF from vbp to vdd lifted the sample from 35 to about 50 dB at tt, while
+       filtering the driver's common mode gained 1 dB.
+     - vbp_decap from 24/20 to 72/20 (about 9 pF): 37.5 dB worst (ss_cold).
 
 .. list-table:: en branch switch at code 4, the pfet half beside its nfet (headroom bench, first transmission-gate sizes: nfet 30 um, pfet 15 um)
    :header-rows: 1
@@ -417,7 +480,7 @@ the top and bottom runs lie under the vss rails and are tied to them at every wa
    * - every pin labelled on metal in the top cell
      - met, on the band and static tracks and on the upper rails
 
-At the present sizes the core is 21,738 um2 (the apf_pair run's area figure, against a budget
+At the present sizes the core is 22,473 um2 (the apf_pair run's area figure, against a budget
 of 30,000 um2 in ``signoff/apf_pair.toml``). It is clean in the kit's KLayout deck and in
 Magic's full rules, and LVS matches (the apf_pair sign-off run, SIGNOFF PASS).
 
@@ -485,37 +548,37 @@ drawn at the present sizes.
      - 99.0 / 99.3
      - 79.9 / 75.0
      - 77.1 / 75.9
-     - 77.8 / 78.2
+     - 76.9 / 75.5
      - 40
    * - gate
      - 57.5 / 56.1
      - 41.6 / 43.8
      - 38.9 / 41.6
-     - 46.1 / 45.1
+     - 46.3 / 45.7
      - 25
    * - tap
      - 98.3 / 74.8
      - 68.4 / 69.9
      - 68.0 / 72.2
-     - 60.2 / 63.0
+     - 72.5 / 75.0
      - 55
    * - out (M1's drain)
      - 72.3 / 77.6
      - 63.1 / 56.1
      - 59.0 / 52.9
-     - 76.1 / 71.3
+     - 75.4 / 71.2
      - 30
    * - in
      - 36.3 / 31.5
      - 21.6 / 20.6
      - 23.2 / 19.8
-     - 23.1 / 20.4
+     - 22.7 / 18.6
      -
 
 A good part of this is the devices' own. The generated fingers couple source to drain by about
 0.15 fF per um of finger at L = 0.15 um, which gives the port 13.5 fF from Mind and 7 fF from M1,
-and the two M1 wells add 7 fF of overlap. On the tap, the feed and trim stripes give about 35 fF
-(to vdd and vbp) and the switches about 10 fF.
+and the two M1 wells add 7 fF of overlap. On the tap, the feed and trim stripes give about 47 fF
+(to vdd and vbp, 35 fF before the feed was widened) and the switches about 10 fF.
 
 The second cut failed its wiring targets because the port, gate and tap still ran in the long
 channel among the static nets. The third cut takes them out of it, but it misses the targets
@@ -536,7 +599,8 @@ the README's results table.
 The layout fault ``tests/faults/m1_deep_nwell_margin.patch`` draws the M1 deep n-well with
 4.5 um of enclosure instead of 1.03 um, as a designer leaving room for a ring might. DRC and
 LVS pass, and the larger pockets load the ports (the p port more, since its outer wells grow
-more). On the extracted core (ac bench, a scratch copy with the patch) the code-4 group-delay
+more). On the extracted core before the feed was raised (ac bench, a scratch copy with the
+patch) the code-4 group-delay
 variation rose from 7.2% to 17.8% at ss_cold and from 8.6% to 17.0% at ff_hot_rc_high, and the
 ripple at ff_hot_rc_high from 2.42 to 3.26 dB, so gd_variation_code4 catches it. At 3 um the
 fault stayed inside every row (12.5% at ss_cold), so the patch was made larger rather than the
@@ -576,9 +640,20 @@ so a resistor with a different head share than R1 drifts against it with tempera
 
 The cell mirror cell_pmirror is cascoded (cell_pcascode), with its gate one VSG under a 0.5 V
 drop from vdd. The NMOS cascodes are now L = 0.5 um and wide enough to stay saturated with vbp
-at 0.42 V (ss_cold_rc_low), and half of vcas comes from the reference. A MOS capacitor (about
-4 pF, pfet_01v8 with its gate on vbp) decouples vbp to vdd. Together these bring the error of
-the load VSG against vdd from 3.2% (tt) and 5.4% (ss_cold_rc_low) to 0.5% and 1.2% at 1 MHz.
+at 0.42 V (ss_cold_rc_low), and half of vcas comes from the reference. A MOS capacitor
+(pfet_01v8 with its gate on vbp) decouples vbp to vdd. Together these brought the error of
+the load VSG against vdd from 3.2% (tt) and 5.4% (ss_cold_rc_low) to 0.5% and 1.2% at 1 MHz,
+with the first capacitor of 24/20.
+
+That capacitor gives about 3 pF at the operating point, and the vbp line as a whole holds
+about 15 pF now. The gates' coupling to nodes that do not follow vdd (the loads' and feeds'
+drains, and cell_casb, whose gate-to-drain capacitance alone is about 0.19 pF) left vbp 5%
+behind vdd at 100 MHz. Every load and feed current then moved with the supply there, and the
+mismatch of a sample turned that into a differential output, which rises at 20 dB per decade
+and sets the worst supply rejection at 100 MHz. The capacitor is now 72/20 (about 9 pF), which
+raised the worst sample by 3.7 to 4.1 dB at every corner. Its cost is wake-up time, because
+the line starts from vdd: the nominal corners settle 13 to 18 ns later than before. The 10 pF
+of an earlier cut took 170 ns to settle, but that was with the cascode bias at 10 uA.
 
 The start-up kick now watches a small copy of the vbp current instead of cell_gate. With a
 vcas fed from vbp alone, the operating point of one mismatch sample at ff_hot_rc_high had
@@ -626,8 +701,8 @@ the kick off. The servos then drove both trim sources fully on (1 mA each).
      - kit widths only
    * - vbp_decap
      - none
-     - pfet 24/20, about 4 pF to vdd
-     - vbp follows vdd above the cell's bandwidth
+     - pfet 72/20, about 9 pF to vdd (24/20 at first)
+     - vbp follows vdd above the cell's bandwidth, and closely enough at 100 MHz
    * - start-up sense
      - cell_gate
      - copy of the vbp current (pfet 2/0.5, nfet 2/0.5), start_sense 12/0.15
@@ -824,26 +899,76 @@ Design failures
 Open
 ~~~~
 
-On the re-sized, extracted core (the sign-off run in the README) the supply-rejection row holds
-at every corner, with 30.9 dB worst at ss_cold_rc_low sample 3, but the 36 dB aim is missed
-there, at ss_cold (34.2 dB) and at tt (35.6 dB). At ss_cold_rc_low the loads keep 59 mV over
-VDSsat, and their output conductance differs between the halves of a sample. A scratch
-diagnostic with ideal holds on vbp, both trim gates and vbn still gave 28.0 dB in the worst
-sample of the first cut's core, so the limit is in the core's headroom, not in the bias.
-
-Recorded attempts at the rejection aim (schematic, first cut's core):
+On the extracted core the supply-rejection row now meets the 36 dB aim at every corner, with
+37.5 dB worst at ss_cold (sample 2). Before the headroom work it gave 30.9 dB at
+ss_cold_rc_low sample 3, 34.2 dB at ss_cold and 35.6 to 36.0 dB elsewhere. The first three
+attempts below were made on the schematic with the first cut's core, the last three on the
+extracted core with the row's ten fixed seeds (``signoff sim ... psrr``). The 40 dB stretch
+row is still missed.
 
 1. Servo alone, first-cut cell: 34.6 dB worst, ss_cold_rc_low (every other corner 36.1 dB
    or more).
 2. Cell at 32:1 with the cascoded mirror and 10 pF on vbp: 32.1 to 33.5 dB, ss_cold_rc_low,
    depending on the sizes around it; vcm raised 12 mV gave 24.5 dB, lowered 12 mV 27.2 dB.
 3. The two-section servo filter: 28.7 dB, ss_cold_rc_low sample 6.
+4. The load's headroom: feed 215.2 um and the replica's with it, the bank 15% longer and R1 at
+   240 ohm (129 mV over VDSsat and 7.7 kohm at ss_cold_rc_low, 201 mV and 15.9 kohm at
+   ss_cold). ss_cold_rc_low rose to 33.8 dB, but every corner's worst was now sample 2, at
+   33.7 to 35.2 dB.
+5. As 4, with vbp_decap at 48/20 (about 6 pF): 35.8 dB at ss_cold, 36.0 to 37.2 dB elsewhere.
+6. As 4, with vbp_decap at 72/20 (about 9 pF): 37.5 to 38.9 dB, kept.
+
+.. list-table:: Supply rejection on the extracted core, worst and mean of ten samples (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - Attempt 4
+     - Attempt 5
+     - Attempt 6
+   * - tt
+     - 35.6 / 46.3
+     - 35.0 / 45.5
+     - 37.1 / 47.4
+     - 38.7 / 48.8
+   * - ss_cold
+     - 34.2 / 44.1
+     - 33.7 / 44.8
+     - 35.8 / 46.4
+     - 37.5 / 47.5
+   * - ff_hot
+     - 35.7 / 46.1
+     - 35.2 / 45.3
+     - 37.2 / 46.9
+     - 38.9 / 48.3
+   * - ss_cold_rc_low
+     - 30.9 / 38.1
+     - 33.8 / 44.0
+     - 36.0 / 45.6
+     - 37.9 / 46.8
+   * - ff_hot_rc_high
+     - 36.0 / 47.9
+     - 35.0 / 45.7
+     - 36.9 / 47.3
+     - 38.5 / 48.6
+
+The headroom alone (attempt 4) closed the gap at ss_cold_rc_low, where the mean rose from 38.1 to 44.0 dB and the
+spread of the samples from 5.2 to 7.4 dB sigma, which is that of the other corners. What was
+left is the same at every corner and rises at 20 dB per decade to 100 MHz, the vbp lag
+described under Bias block. An earlier diagnostic with ideal holds on vbp, both trim gates and
+vbn gave 28.0 dB on the first cut's core, because there the headroom came first.
 
 Wake-up on the mismatch seeds misses. From the preset, the servo has to move the trim gate by
 up to 80 mV in a bad sample, and at a crossover near 0.35 MHz that takes several hundred ns.
-On the extracted core the ten samples at tt settle between 127 and 497 ns (6 over 300 ns),
-and ready, 175 ns after wake, comes before settling in 9 of them. The five nominal corners
-settle in 110 to 127 ns, with ready 48 to 65 ns later. A faster loop (3.5 pF, 33 k sections,
+On the extracted core with the present sizes (the sign-off run in the README) only samples 6,
+9 and 8 settle within the 600 ns record, in 299 to 397 ns, and ready, 175 ns after wake, comes
+before settling in all three. The five nominal corners settle in 128 to 145 ns, with ready 30 to
+47 ns later. Before the feed was raised for the load's headroom, seven samples settled, in 127
+to 409 ns, and the nominal corners in 110 to 127 ns. The 9 pF on vbp accounts for about 15 ns
+of the nominal figures. It does not account for the samples, since the same feed with the old
+3 pF (samples 1 to 4 at tt, scratch runs) left three of the four unsettled as well. The
+samples' final trim gates lie as far from the preset as before (up to 98 mV, against 110 mV),
+so what slows them is not yet known. A faster loop (3.5 pF, 33 k sections,
 crossover 0.64 to 0.79 MHz) gave 207 to 467 ns, no better in the slowest samples, and broke
 the stability row, so it was not kept. A fast acquisition mode and a filter bypass were tried
 next (Wake-up on the mismatch seeds, below), and these figures were taken before the wake-up
@@ -949,9 +1074,9 @@ The planted sequencer fault (``tests/faults/seq_count_from_wake.patch``) lets th
 the edge that raises en, so ready comes one clock early; the bench reports 28 failures. The
 second circuit fault (``tests/faults/enable_branch_half_length.patch``) draws the bank's enable
 branch at half its length. The model bench follows it, which shows that its parameters come
-from the circuit: at tt g_enable_ms moves from 2.24 to 3.35 and the model still agrees within
-0.6% (a run with the patch applied, ``signoff sim ... model --corner tt``, outside CI), while
-the span falls to 1.28 and the span row fails.
+from the circuit: at tt g_enable_ms moved from 2.24 to 3.35 and the model still agreed within
+0.6% (a run with the patch applied, ``signoff sim ... model --corner tt``, outside CI, before
+the feed was raised), while the span fell to 1.28 and the span row failed.
 
 Wake-up on the mismatch seeds
 -----------------------------
