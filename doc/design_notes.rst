@@ -952,35 +952,35 @@ row is still missed.
      - 36.9 / 47.3
      - 38.5 / 48.6
 
-The headroom alone (attempt 4) closed the gap at ss_cold_rc_low, where the mean rose from 38.1 to 44.0 dB and the
-spread of the samples from 5.2 to 7.4 dB sigma, which is that of the other corners. What was
-left is the same at every corner and rises at 20 dB per decade to 100 MHz, the vbp lag
-described under Bias block. An earlier diagnostic with ideal holds on vbp, both trim gates and
-vbn gave 28.0 dB on the first cut's core, because there the headroom came first. Attempts 4 to 6
-share one layout and so one set of ten dies. The column before comes from the old layout,
-whose seeds fall on other devices (see the wake-up paragraph below), so only its worst and
-mean compare, not its samples.
+The headroom alone (attempt 4) closed the gap at ss_cold_rc_low, where the mean rose from 38.1
+to 44.0 dB and the spread of the samples from 5.2 to 7.4 dB sigma, which is that of the other
+corners. What was left is the same at every corner and rises at 20 dB per decade to 100 MHz,
+the vbp lag described under Bias block. An earlier diagnostic with ideal holds on vbp, both
+trim gates and vbn gave 28.0 dB on the first cut's core, because there the headroom came first.
+Attempts 4 to 6 share one layout and so one set of ten dies. The column before comes from the
+old layout, whose seeds fall on other devices (see the wake-up paragraph below), so only its
+worst and mean compare, not its samples.
 
 Wake-up on the mismatch seeds misses. From the preset, the servo has to move the trim gate by
-up to 80 mV in a bad sample, and at a crossover near 0.35 MHz that takes several hundred ns.
-On the extracted core with the present sizes (the sign-off run in the README) only samples 6,
-9 and 8 settle within the 600 ns record, in 299 to 397 ns, and ready, 175 ns after wake, comes
-before settling in all three. The five nominal corners settle in 128 to 145 ns, with ready 30 to
-47 ns later. Before the feed was raised for the load's headroom, seven samples settled, in 127
-to 409 ns, and the nominal corners in 110 to 127 ns. The 9 pF on vbp accounts for about 15 ns
-of the nominal figures. It does not account for the samples, since the same feed with the old
-3 pF (samples 1 to 4 at tt, scratch runs) left three of the four unsettled as well. The
+up to 80 mV in a bad sample, and at a crossover near 0.35 MHz that takes several hundred ns. On
+the extracted core with the present sizes (the sign-off run in the README) only samples 6, 9
+and 8 settle within the 600 ns record, in 299 to 397 ns, and ready, 175 ns after wake, comes
+before settling in all three. The five nominal corners settle in 128 to 145 ns, with ready 30
+to 47 ns later. Before the feed was raised for the load's headroom, seven samples settled, in
+127 to 409 ns, and the nominal corners in 110 to 127 ns. The 9 pF on vbp accounts for about 15
+ns of the nominal figures. It does not account for the samples, since the same feed with the
+old 3 pF (samples 1 to 4 at tt, scratch runs) left three of the four unsettled as well. The
 samples' final trim gates lie as far from the preset as before (up to 98 mV, against 110 mV).
 Note that a seed does not give the same die from one layout to the next. The extraction lists
 one device per finger, in an order that follows the drawing, and the widened feed added 18
 fingers and moved the parts around them, so each seed's draws now fall on other devices (the
 first entries of the two extracted netlists already differ). The seven-of-ten and three-of-ten
-are therefore two different sets of ten dies, and the change may be partly the draw rather
-than the design. A faster loop (3.5 pF, 33 k sections,
-crossover 0.64 to 0.79 MHz) gave 207 to 467 ns, no better in the slowest samples, and broke
-the stability row, so it was not kept. A fast acquisition mode and a filter bypass were tried
-next (Wake-up on the mismatch seeds, below), and these figures were taken before the wake-up
-measurement began to refuse records that end before the delay settles.
+are therefore two different sets of ten dies, and the change may be partly the draw rather than
+the design. A faster loop (3.5 pF, 33 k sections, crossover 0.64 to 0.79 MHz) gave 207 to 467
+ns, no better in the slowest samples, and broke the stability row, so it was not kept. A fast
+acquisition mode and a filter bypass were tried next (Wake-up on the mismatch seeds, below).
+The figures of the faster loop were taken before the wake-up measurement began to refuse
+records that end before the delay settles.
 
 Real-number model
 -----------------
