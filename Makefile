@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
-SETTLE_CYCLES ?= 15
+SETTLE_CYCLES ?= 22
 
 include mk/cosim.mk
 
@@ -141,6 +141,18 @@ wakeup-long: cosim layout extracted
 	  -D wake_record_ns=$(WAKE_LONG_NS) -j $(SIM_JOBS) --out $(WAKE_LONG)/run > $(WAKE_LONG)/run.log
 	$(PYTHON) measure/wake_table.py $(WAKE_LONG)/run/spec/wakeup --samples $(WAKE_LONG_SAMPLES) \
 	  --out $(WAKE_LONG)/table.md
+
+# psrr and delay4 on 100 mismatch samples at tt and ss_cold_rc_low, outside CI; the table
+# counts the samples under each limit and lists any sample that printed nothing
+YIELD = build/yield
+YIELD_SAMPLES ?= 100
+.PHONY: yield
+yield: cosim layout extracted
+	rm -rf $(YIELD)
+	mkdir -p $(YIELD)
+	-$(SIGNOFF) sim signoff/sopra_delay.toml psrr delay4 --corner tt,ss_cold_rc_low --samples $(YIELD_SAMPLES) \
+	  -j $(SIM_JOBS) --out $(YIELD)/run > $(YIELD)/run.log
+	$(PYTHON) measure/yield_table.py $(YIELD)/run/spec --samples $(YIELD_SAMPLES) --out $(YIELD)/table.md
 
 # datasheet curves from a sign-off run and the folders above
 RUN ?= build/signoff/sopra_delay/spec

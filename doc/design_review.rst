@@ -289,3 +289,75 @@ extracted netlist or the RTL. "Seen" is again the sign-off run that the README n
      - Not changed, since the row holds either way; the datasheet's pulse sweep runs each code
        from the operating point with en held, which gives the settled figure.
      - pulse (200.1 ps at code 4, tt) against pulse_sweep (202.5 ps), datasheet.
+
+Fourth round: margin under mismatch
+-----------------------------------
+
+The plan's third revision was reviewed against the macro as signed off, with 2 us scratch runs
+of the wakeup deck on the supply-rejection row's ten seeds at tt. Its findings carry the plan's
+own labels R3-1 to R3-7, which are not the rows of the table above. R3-5 to R3-7 concern the
+multi-tap line and its long records, which are not built yet; they stay open with the line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and seen
+   * - R3-1
+     - The wake-up figure timed raw zero crossings of a 15 mV output, so each seed's slowly
+       settling output offset (-2.3 to +1.0 mV) read as delay: 385 to 1113 ns raw against 121
+       to 620 ns on the fundamental, and a 600 ns record of seed 3 passed its tail test 8% from
+       its final delay.
+     - high
+     - ``measure/wake.py`` reads the delay cycle by cycle as the phase of the 1 GHz
+       fundamental and prints the offset on its own. The wakeup bench runs an AC deck at the
+       enabled operating point beside the transient, refuses a record whose last 50 ns is more
+       than 0.7% from it, and times settling against the AC value.
+     - tests/test_wake.py (a known delay with 2 mV of DC, seed 3's drifting tail, factor of 2,
+       flipped sign, garbled input); wakeup at five corners and ten seeds, every record within
+       0.7% of its AC run; ``make wakeup-long``.
+   * - R3-2
+     - The trims' error was mostly common mode (the replica's error in vcm), carried by one
+       0.35 MHz loop a half whose sense also saw the signal.
+     - high
+     - One servo block for both halves. Each half's amplifier integrates onto its own trim
+       gate, and capacitors floating between the halves set the difference's speed, so the
+       common mode closes near 2 MHz and the difference near 0.28 MHz, and no loop can
+       integrate against another's offset.
+     - servo_loop: cm and dm rows at five corners; wakeup_time_mismatch and
+       ready_after_settle_mismatch on ten seeds.
+   * - R3-3
+     - A one-pole 3 MHz common loop would move the trims inside the step row's 5 to 10 ns
+       window and fail stability_mismatch. A first cut with a 7.5 k, 1.5 pF first sense
+       section did worse: the section loaded the drain by 3% with an 11 ns time constant.
+     - high
+     - Two common-mode poles, the sense filter near 5 MHz and a 40 k pole at each trim gate
+       near 10 MHz, under a crossover of 1.9 to 2.4 MHz, with 35 k sense sections that load the
+       drain lightly. The common-mode range is stated by servo_loop.
+     - step and stability_mismatch (ten seeds), servo_cm_crossover at most 3 MHz.
+   * - R3-4
+     - A trim held through power-down leaks or draws current from vdd.
+     - high
+     - Dropped: no state is held. Both integrators are preset on vbp in power-down and for
+       110 ns after en, and the amplifiers' mirrors are precharged on vbn during the preset.
+     - power at ff_hot; wakeup from power-down; startup from a supply ramp.
+   * - R3-5
+     - The line's stage budgets did not compose over four sections.
+     - high
+     - Stage gain 0 +/- 0.25 dB with a driver gain that follows the section.
+     - Not built yet: listed in signoff/pending with the multi-tap line.
+   * - R3-6
+     - The line driver and the line over their current.
+     - medium
+     - Driver at most 6 mA, line at most 55 mA, headroom budget on the driver's source.
+     - Not built yet: listed in signoff/pending with the multi-tap line.
+   * - R3-7
+     - Long records break the CI time: 2 us ten-seed records cost about 650 s of CPU each.
+     - medium
+     - CI keeps 600 ns records proven final by the AC run; 2 us ten-seed records are
+       ``make wakeup-long``, and the 100-sample runs are ``make yield``.
+     - CI time on a fresh clone; the make targets' tables in the design notes.

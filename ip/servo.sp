@@ -35,8 +35,8 @@ Xdiff_drain_f_a drain_f_p drain_f_n sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 Xdiff_drain_f_b drain_f_n drain_f_p sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * amplifiers
-Xamp_p in_f_p drain_f_p int_p vbp vbn vdd vss servo_amp
-Xamp_n in_f_n drain_f_n int_n vbp vbn vdd vss servo_amp
+Xamp_p in_f_p drain_f_p int_p preset vbp vbn vdd vss servo_amp
+Xamp_n in_f_n drain_f_n int_n preset vbp vbn vdd vss servo_amp
 
 * integrator
 * The grounded part returns to vdd, so the trim gates follow vdd above the crossover. The
@@ -73,7 +73,7 @@ Xswitch_p_n int_n release vbp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.1
 .ends servo
 
 * folded-cascode transconductor, one a half
-.subckt servo_amp in_f drain_f trim vbp vbn vdd vss
+.subckt servo_amp in_f drain_f trim preset vbp vbn vdd vss
 
 * input pair
 Xpair_in fold_a in_f tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ weak inversion, large for offset
@@ -93,5 +93,12 @@ Xmirror_out trim mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=
 Xcascode_drop vdd cascode_top vss sky130_fd_pr__res_high_po_0p35 l=139.2 $ 130 k, about 0.4 V
 Xcascode_diode cascode_gate cascode_gate cascode_top vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcascode_sink cascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the tail
+
+* mirror precharge
+* The long mirror pair holds about 0.5 pF and starts from ground after power-down, and once
+* the folds are up it took about 90 ns to charge at the fold current, while mirror_out stayed
+* off and the whole fold current ran into the integrator. During the preset the mirror sits
+* on vbn, within 0.1 V of its working point at every corner.
+Xprecharge mirror preset vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, on only during the preset
 
 .ends servo_amp

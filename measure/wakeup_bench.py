@@ -20,8 +20,11 @@ FREQ = 1e9
 WAKE = 50 * wake.NS
 SUMMARY = "wakeup_summary.txt"
 
-# A second operating point of the servos would sit far from the transient's end. The 2 us
-# records ended within 0.7 to 4.3 mV of the AC run's trim gates.
+# A second operating point of the servo would sit far from the transient's end. The common
+# part of the trim gates (their mean) follows the fast loop and ends within about 1.5 mV of
+# the AC run. Their difference follows the slow loop, which is still moving at 600 ns on a
+# mismatch sample, and is printed but not held, since the delay check already shows whether
+# the record is final.
 TRIM_AGREE = 10e-3
 
 
@@ -79,9 +82,10 @@ def trim_gates(text, tag):
 
 
 def trim_difference(transient, ac):
-    """The larger of the two halves' trim-gate differences, and its side."""
-    side = max("pn", key=lambda half: abs(transient[half] - ac[half]))
-    return abs(transient[side] - ac[side]), side
+    """How far the trim gates' common part and their difference end from the AC run's."""
+    common = (transient["p"] + transient["n"] - ac["p"] - ac["n"]) / 2
+    difference = (transient["p"] - transient["n"]) - (ac["p"] - ac["n"])
+    return abs(common), abs(difference)
 
 
 def simulate(run, header, netlist, record_ns, summary):
@@ -95,7 +99,8 @@ def simulate(run, header, netlist, record_ns, summary):
     for half in "pn":
         summary[f"trim_{half}_end_v"] = trim_end[half]
         summary[f"trim_{half}_ac_v"] = trim_ac[half]
-    difference, side = trim_difference(trim_end, trim_ac)
+    common, difference = trim_difference(trim_end, trim_ac)
+    summary["trim_common_mv"] = common * 1e3
     summary["trim_diff_mv"] = difference * 1e3
 
     record = wake.Record(run / "wake.txt", FREQ, centre=ac)
@@ -111,12 +116,13 @@ def simulate(run, header, netlist, record_ns, summary):
     except InputError as error:
         raise InputError(f"{error}; {gates}") from None
     summary.update(figures)
-    if difference > TRIM_AGREE:
-        raise InputError(f"the AC run's operating point is not the transient's end: trim_{side} differs by "
-                         f"{difference * 1e3:.1f} mV, more than {TRIM_AGREE * 1e3:g} mV ({gates})")
+    if common > TRIM_AGREE:
+        raise InputError(f"the AC run's operating point is not the transient's end: the trim gates' common "
+                         f"part differs by {common * 1e3:.1f} mV, more than {TRIM_AGREE * 1e3:g} mV ({gates})")
 
     figures += [(name, summary[name]) for name in
-                ("trim_p_end_v", "trim_n_end_v", "trim_p_ac_v", "trim_n_ac_v", "trim_diff_mv")]
+                ("trim_p_end_v", "trim_n_end_v", "trim_p_ac_v", "trim_n_ac_v", "trim_common_mv",
+                 "trim_diff_mv")]
     return figures
 
 

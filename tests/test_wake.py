@@ -463,13 +463,22 @@ def test_bad_transient_log_fails(garble):
         wakeup_bench.trim_gates(garble(TRANSIENT_LOG), "wake_end")
 
 
-@pytest.mark.parametrize("worse", ["p", "n"])
-def test_trim_difference_takes_the_worse_half(worse):
+@pytest.mark.parametrize("moved", ["p", "n"])
+def test_trim_difference_splits_common_and_difference(moved):
     ac = {"p": 0.62, "n": 0.61}
-    transient = dict(ac)
-    transient[worse] += 0.030
-    transient["pn".replace(worse, "")] -= 0.004
-    assert wakeup_bench.trim_difference(transient, ac) == (pytest.approx(0.030), worse)
+    transient = {"p": 0.62 + 0.012, "n": 0.61 + 0.012}
+    transient[moved] += 0.030
+    common, difference = wakeup_bench.trim_difference(transient, ac)
+    assert common == pytest.approx(0.027)
+    assert difference == pytest.approx(0.030)
+
+
+def test_trim_difference_in_opposition_has_no_common_part():
+    ac = {"p": 0.62, "n": 0.61}
+    transient = {"p": 0.62 + 0.020, "n": 0.61 - 0.020}
+    common, difference = wakeup_bench.trim_difference(transient, ac)
+    assert common == pytest.approx(0.0, abs=1e-12)
+    assert difference == pytest.approx(0.040)
 
 
 def test_deck_behind_the_signoff_files(tmp_path):
