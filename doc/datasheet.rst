@@ -42,7 +42,8 @@ Wake-up
 The sequencer (sopra_seq) synchronises ``wake`` to ``clk``, raises ``en``, counts
 SETTLE_CYCLES clock periods (15 at 100 MHz) and then raises ``ready``. On the wakeup bench
 (1 GHz sine, wake request at 50 ns) ready rises 175 ns after the request, and the delay has
-come within 5% of its final value 128 to 145 ns after it at the five corners. With ``en`` low
+come within 5% of its final value 91 to 104 ns after it at the five corners (extracted core,
+signoff sim wakeup, read on the 1 GHz fundamental). With ``en`` low
 the bank's switches open, Mind's gate is pulled down, the reference is cut, each port is tied
 to its own input and each output is pulled to vdd.
 
@@ -263,12 +264,12 @@ named. Mismatch rows use fixed seeds at tt.
      - delay4
      - extracted core
 
-The servos settle slowly in the worst mismatch samples. On the ten seeds that the supply
-rejection row uses, three samples settle within the wakeup bench's 600 ns record, in 299 to
-397 ns. In the other seven the delay still moves by more than 1% in the last 50 ns of the
-record, so the measurement gives them no figure rather than one timed against a delay that is
-not final. Ready rises 175 ns after the request, before the delay has settled in all three. On
-the nominal corners ready comes 30 ns or more after the delay has settled.
+The servo's common-mode loop takes out the replica's error in vcm near 2 MHz, so on the ten
+seeds that the supply rejection row uses the delay settles 87 to 214 ns after the request
+(extracted core, signoff sim wakeup at tt, each 600 ns record within 0.3% of its AC run). Ready
+rises 175 ns after the request, 28 to 39 ns before the four slowest of them settle. The output offset of those seeds (-9 to +11 mV at
+600 ns) settles more slowly, with the difference loop near 0.3 MHz, and does not move the
+delay.
 
 Delay against code
 ------------------

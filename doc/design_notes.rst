@@ -1220,6 +1220,185 @@ core against about 2 minutes for 600 ns:
 The 1000 ns column is the last 50 ns before 1000 ns of the same 2 us records. The tolerance of
 0.7% sits above the largest difference at 2 us (0.51%), with some room for the motion left
 at 2 us (tt and ss_cold fell by 0.20 and 0.34% over their last microsecond). At 600 ns three nominal corners and nine of the
-ten seeds are not final by this test, so the 600 ns record cannot give their wake-up figures.
+ten seeds were not final by this test with the servo of one loop a half, measured before the
+core's feed was raised, so those 600 ns records could not give their wake-up figures. With the
+split servo below every 600 ns record at the five corners and on the ten seeds ends within
+0.2 to 0.3% of its AC run.
 ``make wakeup-long`` runs the same bench with a 2 us record (``-D wake_record_ns=2000``) on the
 ten seeds and writes a table of every seed, failed ones included.
+
+The earlier analysis of the wake-up rows held that a millivolt of DC across R1 moves the delay
+by several percent. That came from raw crossings. On the fundamental the split servo's ten
+seeds end their 600 ns records with output offsets of -9.1 to +11.0 mV, while the difference
+loop is still moving, and their delays sit within 0.2 to 0.3% of the AC run all the same. The
+offset moves the crossings, not the delay.
+
+Split servo
+-----------
+
+The servo (``ip/servo.sp``) is one block for both halves. Each half still has its own
+folded-cascode amplifier that senses the DC across that half's R1 and integrates onto its own
+node, so at DC each half nulls at its own amplifier's offset exactly as before, and no loop
+can integrate against another. What is new is how the speed is set. The integrator is a small
+grounded capacitor on each node (pfet 10/12, about 1.0 pF to vdd) and a large floating one
+between the two nodes (two mirrored cap_mim_m3_1 of 28 x 28 um, 3.2 pF). The common mode of the
+two nodes sees only the grounded part and the difference sees both, so the common loop, which
+carries the replica's error in vcm, closes near 2 MHz and the difference loop near 0.28 MHz.
+The sense filters are built the same way: 35 k sections, with floating MIMs between the halves'
+filter nodes (four pairs of 14.5 x 14.5 um) for the difference and little but the amplifiers'
+gates for the common mode.
+
+The common mode needs two poles under its crossover, so that a common-mode input step moves the
+trims as t^3 at first and leaves the step row's 5 to 10 ns window alone. The sense gives the
+first, near 5 MHz. The second sits at the trim gate: each integrator drives its trim gate
+through 40 k onto a 0.13 pF pfet beside the trim source's own gate, near 10 MHz. Both
+integrators are preset on vbp in power-down and for 110 ns after en, and each amplifier's
+mirror is precharged on vbn during the preset.
+
+.. list-table:: servo_loop on the extracted core (signoff sim servo_loop, each corner)
+   :header-rows: 1
+
+   * - Corner
+     - Common crossover (MHz)
+     - Common margin (deg)
+     - Difference crossover (MHz)
+     - Difference margin (deg)
+     - Common-mode range (mV)
+   * - tt
+     - 2.24
+     - 58.7
+     - 0.298
+     - 65.6
+     - -205 to +42
+   * - ss_cold
+     - 2.38
+     - 53.9
+     - 0.291
+     - 61.9
+     - -170 to +34
+   * - ff_hot
+     - 1.92
+     - 65.3
+     - 0.286
+     - 70.7
+     - -166 to +54
+   * - ss_cold_rc_low
+     - 1.94
+     - 68.0
+     - 0.298
+     - 72.5
+     - -77 to +35
+   * - ff_hot_rc_high
+     - 2.36
+     - 50.0
+     - 0.277
+     - 59.9
+     - -219 to +53
+
+The range is the shift of the driver's common mode from vcm over which the servo still takes
+out nine tenths of a further shift from the DC across R1 (a DC sweep in the servo_loop bench).
+Its upper end is where the trim source runs out of current, about 35 to 54 mV, and its lower
+end where the amplifier's output nears its rail. At the end of their wakeup records the ten
+seeds' common trims sit -20 to +86 mV from the nominal die's (0.602 V at tt), and every one of
+them settles, so they are inside the range.
+
+Wake-up, from ``signoff sim signoff/sopra_delay.toml wakeup`` on the extracted core with the
+sequencer co-simulated (600 ns records, each proven final against its AC run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Wake-up (ns)
+     - Ready after settling (ns)
+   * - five nominal corners
+     - 91 to 104
+     - 141 to 155
+   * - ten seeds at tt
+     - 87 to 214 (seeds 3, 5, 7 and 10 at 201 to 214)
+     - 31 to 158
+
+The ready margins in the table were measured with SETTLE_CYCLES at 22 (ready 245 ns after
+wake). That count, and 21 and 25, stopped the pulse bench with 'timestep too small' exactly at
+ready's rising edge (at tt for 21 and 22, at ss_cold and ff_hot for 25), so the count stays at
+15 (175 ns), and ready comes 28 to 39 ns before the four slowest seeds settle
+(ready_after_settle_mismatch, open in signoff/pending with these three attempts). The step row gives 0.16% at tt and 0.13 to 0.18% on the
+ten seeds (signoff sim step, tt).
+
+Design failures of the split servo, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First cut with 70 k sections: common-mode margin 33 deg at 2.9 MHz (tt).
+     - The amplifier's gates and the resistors' own capacitance put the common sense pole
+       near 3 MHz, not 10 MHz.
+     - 35 k sections, with the difference's floating MIMs doubled to keep its poles.
+   * - A 7.5 k, 1.5 pF first section (to place two close sense poles) raised the step row's
+       differential part from 2.6 to 85 uV (0.56%).
+     - The section loaded each drain by about 3% with an 11 ns time constant, so the output
+       drifted inside the 5 to 10 ns window.
+     - Sections of 35 k on small capacitors, and the second pole moved to the trim gate.
+   * - With a 60 ns preset, ss_cold's trims swung 120 mV the wrong way after release and
+       ss_cold_rc_low took 289 ns.
+     - The amplifiers' long mirror (4/8) starts from ground and took about 90 ns to charge,
+       while the whole fold current ran into the integrator (2.5 mV/ns).
+     - The mirror is precharged on vbn during the preset.
+   * - With the 60 ns preset and the precharge, ss_cold_rc_low still took 208 ns and ready came
+       32 ns early.
+     - The preset let go while vbp, now decoupled at 9 pF, was still settling.
+     - Preset back at 110 ns, which the nominal corners meet with ready at 15 clocks.
+   * - The wakeup bench refused two seeds because their trim gates ended 12 to 13 mV from the
+       AC run's.
+     - The difference loop is still moving at 600 ns by design, while the delay, which the
+       common part sets, is final.
+     - The operating-point check holds the trims' common part (within 10 mV) and prints their
+       difference.
+   * - Supply rejection fell from 37.5 to 30.8 dB worst (ss_cold_rc_low sample 3).
+     - The common loop has gain from 1 to 3 MHz, where supply ripple reaches both halves'
+       sense, and the halves' mismatch turns its correction into a difference.
+     - Open, in signoff/pending (supply_rejection_budget).
+
+Yield runs
+----------
+
+``make yield`` runs psrr and delay4 on 100 mismatch samples (seeds 1 to 100) at tt and
+ss_cold_rc_low on the extracted core, outside CI. With the split servo:
+
+.. list-table:: make yield (signoff sim psrr delay4, 100 samples)
+   :header-rows: 1
+
+   * - Bench, corner
+     - Mean
+     - Sigma
+     - Least to greatest
+     - Samples under each limit
+   * - psrr, tt
+     - 46.2 dB
+     - 6.6 dB
+     - 33.3 to 65.4 dB
+     - none under 30 dB, 2 under 36 dB, 20 under 40 dB
+   * - psrr, ss_cold_rc_low
+     - 42.2 dB
+     - 6.0 dB
+     - 29.9 to 56.6 dB
+     - 1 under 30 dB, 16 under 36 dB, 41 under 40 dB
+   * - delay4, tt
+     - 197.6 ps
+     - 7.1 ps (3.57%)
+     - 184.2 to 216.8 ps
+     - none outside 170 to 230 ps
+   * - delay4, ss_cold_rc_low
+     - 242.5 ps
+     - 8.9 ps (3.69%)
+     - 227.4 to 267.0 ps
+     - (the delay row holds at tt only)
+
+One sample in a hundred at ss_cold_rc_low falls under the supply-rejection row's 30 dB, although
+the row's own ten samples hold it, so the rejection with the split servo is a yield risk and
+stays open (supply_rejection_budget in signoff/pending). The delay's sigma over 100 samples,
+3.6%, is above the 3% stretch row, which its 30 samples read at less.

@@ -21,9 +21,11 @@ followers drive 150 fF a side, and a SystemVerilog sequencer wakes the macro fro
    inn ◄─50 Ω─ source ─► apf_half n ─ drain_n ──┴──► out_buffer ─► outp ── 150 fF
 ```
 
-The section inverts, so each half drives the opposite pin and the macro is non-inverting. A
-servo on each half senses the DC across R1 (input against drain) and trims a fifth of that
-half's feed, so each half's operating point does not depend on the shared vcm. Each port holds
+The section inverts, so each half drives the opposite pin and the macro is non-inverting. The
+servo senses each half's DC across R1 (input against drain) and trims a part of that half's
+feed. Its two amplifiers integrate onto capacitors that are partly floating between the
+halves, so the common mode of the trims (the replica's error in vcm) settles in a loop near
+2 MHz and their difference (the halves' mismatch) in one near 0.3 MHz. Each port holds
 a grounded MIM, and the pair of halves with their inductors (apf_pair) is drawn in Magic.
 
 ## Results
@@ -108,6 +110,7 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
 | `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
 | `make model` | the model bench at one corner (`CORNER=tt` by default): block simulations, fitted parameters, the model in Icarus against the transistors |
+| `make yield` | psrr and delay4 on 100 mismatch samples at tt and ss_cold_rc_low, outside CI, with a table of each distribution and the count of samples under each limit in `build/yield/table.md` |
 | `make wakeup-long` | the wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (about 7 minutes of one core a seed), and a table of each seed's wake-up, final and AC delays and offset in `build/wakeup_long/table.md` |
 | `make seq-bench` | runs the sequencer's self-checking bench around the model in Icarus (`benches/seq/run.sh`) |
 | `make seq-flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd in `build/seq_flow` (`flow/sopra_seq/run.sh`, about a minute) |
