@@ -1402,3 +1402,8 @@ One sample in a hundred at ss_cold_rc_low falls under the supply-rejection row's
 the row's own ten samples hold it, so the rejection with the split servo is a yield risk and
 stays open (supply_rejection_budget in signoff/pending). The delay's sigma over 100 samples,
 3.6%, is above the 3% stretch row, which its 30 samples read at less.
+
+``make wakeup-long`` on the split servo (2 us records, extracted core, tt) was stopped during its
+tenth seed. Seeds 1 to 9 read the same wake-up times as their 600 ns records (87 to 214 ns),
+with final delays 0.27 to 0.32% above their AC runs and offsets of -6.9 to +5.7 mV, so the
+600 ns records were final in delay. Seed 10 has no 2 us figure.

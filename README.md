@@ -42,37 +42,39 @@ and ff_hot_rc_high, the same with the passives crossed) unless the row names its
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| delay at code 4 (0.1 GHz) | 170 to 230 ps | 198.9 ps | tt | extracted core, ac |
-| group-delay variation, code 4 | at most 15% | 10.5% | ff_hot_rc_high | extracted core, ac |
-| group-delay variation, every code | at most 25% | 19.5% | ss_cold_rc_low, code 7 | extracted core, ac |
-| gain ripple, 0.1 to 1.5 GHz | at most 3 dB | 2.36 dB | ff_hot_rc_high | extracted core, ac |
+| delay at code 4 (0.1 GHz) | 170 to 230 ps | 197.4 ps | tt | extracted core, ac |
+| group-delay variation, code 4 | at most 15% | 11.1% | ff_hot_rc_high | extracted core, ac |
+| group-delay variation, every code | at most 25% | 19.6% | ss_cold_rc_low, code 7 | extracted core, ac |
+| gain ripple, 0.1 to 1.5 GHz | at most 3 dB | 2.39 dB | ff_hot_rc_high | extracted core, ac |
 | smallest delay step | at least 0.1 ps | 4.2 ps | ff_hot | extracted core, ac |
-| span, code 7 over code 0 | at least 1.4 | 1.474 | ff_hot_rc_high | extracted core, ac |
-| supply rejection, 1 to 100 MHz, 10 mismatch samples | at least 30 dB | 37.5 dB | ss_cold, sample 2 | extracted core, psrr |
-| wake-up to 5% of final delay | at most 300 ns | 145 ns | ss_cold | extracted core, wakeup |
-| power-down current | at most 5 uA | 0.37 uA | ff_hot | extracted core, power |
+| span, code 7 over code 0 | at least 1.4 | 1.482 | ff_hot_rc_high | extracted core, ac |
+| supply rejection, 1 to 100 MHz, 10 mismatch samples | at least 30 dB | 30.8 dB | ss_cold_rc_low, sample 3 | extracted core, psrr |
+| wake-up to 5% of final delay | at most 300 ns | 104 ns | ss_cold | extracted core, wakeup |
+| power-down current | at most 5 uA | 0.28 uA | ff_hot | extracted core, power |
 | supply current | at most 18 mA | 8.97 mA | tt | extracted core, power |
-| pulse delay at code 4 | 170 to 230 ps | 204.9 ps | tt | extracted core, pulse |
-| pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.994 | ss_cold_rc_low | extracted core, pulse |
-| ringing after steps | at most 1% | 0.24% | ss_cold_rc_low | extracted core, step |
-| delay error after a supply ramp | at most 5% | 1.49% | ff_hot | extracted core, startup |
-| model against transistors, every code | at most 5% | 0.73% | ff_hot_rc_high, code 4 | model against extracted core, model |
+| pulse delay at code 4 | 170 to 230 ps | 200.1 ps | tt | extracted core, pulse |
+| pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.996 | ff_hot_rc_high | extracted core, pulse |
+| ringing after steps | at most 1% | 0.18% | ss_cold_rc_low | extracted core, step |
+| delay error after a supply ramp | at most 5% | 2.54% | ff_hot_rc_high | extracted core, startup |
+| model against transistors, every code | at most 5% | 0.75% | ff_hot_rc_high, code 4 | model against extracted core, model |
 | sequencer bench, failed checks | none | 0 | | RTL and model, seq_bench |
 | sequencer reset test, unknown outputs | none | 0 | | RTL, seq_bench |
 | sequencer setup slack, 10 ns clock, 5% derate | at least 0 ns | 6.30 ns | slow cells | routed sequencer, seq_flow |
 | sequencer hold slack, 5% derate | at least 0 ns | 0.20 ns | fast cells | routed sequencer, seq_flow |
 | sequencer routing violations | none | 0 | | routed sequencer, seq_flow |
-| project: ready after the delay settles | at least 0 ns | 30 ns | ss_cold | extracted core, wakeup |
-| project: servo phase margin | at least 45 deg | 54 deg | ff_hot_rc_high | schematic servo, servo_loop |
-| project: servo crossover | at most 0.9 MHz | 0.40 MHz | ss_cold | schematic servo, servo_loop |
-| project: wake-up, 10 mismatch samples | at most 300 ns | **397 ns, missed; samples 1, 2, 3, 4, 5, 7 and 10 unsettled at the end of the record** | tt, sample 8 | extracted core, wakeup |
-| project: ringing, 10 mismatch samples | at most 1% | 0.20% | tt, sample 2 | extracted core, step |
-| project: ready after settling, 10 mismatch samples | at least 0 ns | **-222 ns, missed; no figure in samples 1, 2, 3, 4, 5, 7 and 10** | tt, sample 8 | extracted core, wakeup |
+| project: ready after the delay settles | at least 0 ns | 72 ns | ss_cold | extracted core, wakeup |
+| project: servo common-mode loop, phase margin | at least 45 deg | 50 deg | ff_hot_rc_high | schematic servo, extracted core, servo_loop |
+| project: servo common-mode loop, crossover | 1 to 3 MHz | 1.92 to 2.38 MHz | ff_hot, ss_cold | schematic servo, extracted core, servo_loop |
+| project: servo difference loop, phase margin | at least 45 deg | 60 deg | ff_hot_rc_high | schematic servo, extracted core, servo_loop |
+| project: servo difference loop, crossover | at most 0.9 MHz | 0.30 MHz | tt | schematic servo, extracted core, servo_loop |
+| project: wake-up, 10 mismatch samples | at most 300 ns | 214 ns | tt, sample 5 | extracted core, wakeup |
+| project: ringing, 10 mismatch samples | at most 1% | 0.18% | tt, sample 4 | extracted core, step |
+| project: ready after settling, 10 mismatch samples | at least 0 ns | **-38 ns, missed (pending)** | tt, sample 5 | extracted core, wakeup |
 | project: pair's own delay at code 4 | 170 to 230 ps | 198.9 ps | tt | extracted core, pair_delay4 (`signoff/apf_pair.toml`) |
 | project: pair's area | at most 30,000 um2 | 22,473 um2 | | layout |
-| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 2.6% | tt | extracted core, delay4 |
-| stretch: supply rejection | at least 40 dB | 37.5 dB, missed | ss_cold | extracted core, psrr |
-| stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.34% | tt | schematic bias, delay4 |
+| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 2.8% | tt | extracted core, delay4 |
+| stretch: supply rejection | at least 40 dB | 30.8 dB, missed | ss_cold_rc_low | extracted core, psrr |
+| stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.36% | tt | schematic bias, delay4 |
 
 The pulse bench also prints its span (pulse delay at code 7 over code 0): 1.471 to 1.491 over
 the corners, against 1.474 to 1.588 at low frequency. The model bench also prints the fitted parameters
