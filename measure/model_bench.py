@@ -12,7 +12,7 @@ import numpy as np
 import group_delay
 import model_fit
 import wrdata
-from spice_run import SPICE_INIT, spice
+from spice_run import SPICE_INIT, spice, with_settings
 from wrdata import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,11 +28,7 @@ def deck(name, run, header, netlist, params=(), variables=()):
     if netlist:
         lines.append(f".include {netlist}")
     lines += [f".param {key}={value:.10g}" for key, value in params]
-    if variables:
-        if body.count(".control\n") != 1:
-            raise InputError(f"{name}.sp: expected one .control block")
-        settings = "".join(f"set {key} = {value:.10g}\n" for key, value in variables)
-        body = body.replace(".control\n", ".control\n" + settings)
+    body = with_settings(name, body, variables)
     path = run / f"{name}_run.sp"
     path.write_text("\n".join(lines) + "\n" + body + ".end\n")
     return path

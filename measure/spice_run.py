@@ -27,3 +27,13 @@ def spice(path, run):
     if status or failed:
         raise InputError(f"{log}: ngspice failed ({status}): {failed[:3]}")
     return text
+
+
+def with_settings(name, body, variables):
+    """The deck body with `set` lines for variables at the top of its one .control block."""
+    if not variables:
+        return body
+    if body.count(".control\n") != 1:
+        raise InputError(f"{name}.sp: expected one .control block")
+    settings = "".join(f"set {key} = {value:.10g}\n" for key, value in variables)
+    return body.replace(".control\n", ".control\n" + settings)

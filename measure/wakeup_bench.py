@@ -10,7 +10,7 @@ import numpy as np
 
 import wake
 import wrdata
-from spice_run import SPICE_INIT, spice
+from spice_run import SPICE_INIT, spice, with_settings
 from wrdata import NUMBER, InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,11 +40,7 @@ def deck(name, run, header, netlist, variables=()):
         copy.write_text(SEQUENCER.read_text().replace("$ROOT", str(ROOT)))
         body = body.replace(include, f".include {copy}\n")
 
-    if variables:
-        if body.count(".control\n") != 1:
-            raise InputError(f"{name}.sp: expected one .control block")
-        settings = "".join(f"set {key} = {value:.10g}\n" for key, value in variables)
-        body = body.replace(".control\n", ".control\n" + settings)
+    body = with_settings(name, body, variables)
     path = run / f"{name}_run.sp"
     path.write_text("\n".join([title, f".include {header}", f".include {netlist}"]) + "\n" + body + ".end\n")
     return path
