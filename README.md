@@ -123,6 +123,11 @@ junctions), GNU make (matplotlib for `make figures` only), the SKY130 PDK under
 `$PDK_ROOT`, and OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` for the
 sequencer's flow.
 
+`.ci/run` installs whichever of numpy and pytest is missing into a venv at `build/venv`, made
+with `--system-site-packages` so that the machine's klayout module stays visible, and puts its
+`bin` first on PATH. `make clean` leaves it in place. To run the tests by hand with it, use
+`PATH=$PWD/build/venv/bin:$PATH make test`.
+
 ## Layout of the repository
 
 | Path | Contents |
