@@ -466,12 +466,15 @@ the extracted core.
      - 209.3
      - 237.0
 
-The fidelity (peak of the normalised correlation) is at least 0.999 at every code. The pulse
-bench reads 2.3 to 2.5 ps more than the sweep at tt, 1.9 to 2.1 ps more at ss_cold and 6.6 to
-7.9 ps more at ff_hot. Its pulses come 250 to 450 ns after the wake request, while the servos
-are still settling. With the core before its feed was raised, a scratch copy of the pulse
+The fidelity (peak of the normalised correlation) is at least 0.999 at every code. With its
+pulses 250 to 450 ns after the wake request, while the servos were still settling, the pulse
+bench read 2.3 to 2.5 ps more than the sweep at tt, 1.9 to 2.1 ps more at ss_cold and 6.6 to
+7.9 ps more at ff_hot. With the core before its feed was raised, a scratch copy of the pulse
 bench with every pulse 1 us later came within 0.3 ps of the sweep, so the sweep gives the
-settled delay. The span of the pulse delay (code 7 over code 0) is 1.482 at tt, against 1.476
+settled delay. The pulse bench now sends its pulses 350 to 550 ns after the wake request, so
+that ready comes first at a settle count of up to 30, and reads 202.8, 177.2 and 262.4 ps at
+codes 4, 0 and 7 at tt (``signoff sim signoff/sopra_delay.toml pulse --corner tt``, settle
+count 15). The other corners have not been rerun with the later pulses. The span of the pulse delay (code 7 over code 0) is 1.482 at tt, against 1.476
 at 0.1 GHz.
 
 Supply rejection
