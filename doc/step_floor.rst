@@ -19,6 +19,12 @@ comes before the first one at any count up to 30 (ready at about 375 ns). The st
 transients, in the power, pulse_sweep and step benches and in the model bench's wake-up deck,
 drive en from a source and contain no bridge.
 
+The rule was checked past the floor with the image built at a count of 30 (``make cosim
+SETTLE_CYCLES=30``), where ready rises at 375.5 ns. A scratch deck holding only the sequencer
+and its bridges stopped with 'timestep too small' at ready's edge at a 5 ps max step and ran to
+the end at 10 ps, and ``signoff sim signoff/sopra_delay.toml pulse --corner tt`` ran to the end
+with the same printed figures as at a count of 15.
+
 To show that the coarser step costs nothing, we ran the pulse, wakeup and step benches at their
 committed max step and at half of it. The runs use the extracted core at tt with
 SETTLE_CYCLES = 15, so every logic edge comes before 240 ns (ready at 225.5 ns) and both
