@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
-SETTLE_CYCLES ?= 15
+SETTLE_CYCLES ?= 22
 
 include mk/cosim.mk
 

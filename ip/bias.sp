@@ -57,12 +57,14 @@ Xcell_gate_off cell_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad
 Xvbp_off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the 15 pF line
 
 * vbp decoupling
-* A MOS capacitor from vbp to vdd holds the load and feed VSG above the cell's own bandwidth.
-* The gates' coupling to ground-side nodes left vbp 5% behind vdd at 100 MHz with 3 pF, so
-* every load and feed current moved with the supply there, and the mismatch of a sample turned
-* that into a differential output. 9 pF lifts the worst sample by about 3.7 dB and costs about 15 ns
-* of wake-up, because the line starts from vdd.
-Xvbp_decap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=20 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ about 9 pF, inverted at the vbp level
+* MOS capacitors from vbp to vdd hold the load and feed VSG above the cell's own bandwidth.
+* With 9 pF vbp still trailed vdd by 4.6% at 100 MHz, and the feeds turned that into a tap
+* current that a sample's mismatch made differential. Three of them (about 27 pF) halve the lag
+* and lift the worst sample by about 3 to 4.5 dB. The line starts from vdd, so the start-up
+* kick is sized to charge them within the time that 9 pF took.
+Xvbp_decap_a vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=20 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ about 9 pF, inverted at the vbp level
+Xvbp_decap_b vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=20 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ about 9 pF, inverted at the vbp level
+Xvbp_decap_c vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=20 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ about 9 pF, inverted at the vbp level
 
 * cascode bias
 * cell_pmirror alone moved the cell current with its drain voltage, which follows vdd. Its
@@ -89,7 +91,7 @@ Xstart_source start ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 nf=1 a
 Xstart_copy running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 8 uA with the cell running
 Xstart_load running running vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xstart_sense start running vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wins over start_source once the copy carries a quarter of its final current
-Xstart_kick vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbp down while the cell is off
+Xstart_kick vbp start vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.5 mA while the cell is off, so vbp settles in about 60 ns with 27 pF
 Xstart_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the kick off in power-down
 
 * replica half

@@ -32,20 +32,48 @@ def figure(folder, name):
     return value if np.isfinite(value) else None
 
 
+# the worst frequency of a psrr sample, counted in these bands
+BANDS = [("1 to 3 MHz", 0, 3e6), ("3 to 30 MHz", 3e6, 30e6), ("30 to 100 MHz", 30e6, float("inf"))]
+
+
+def worst_frequency(folder, least):
+    """Frequency of the least rejection in a psrr sample's curve, or None where the curve is missing,
+    garbled, or its least value is not the one that the bench printed."""
+    try:
+        lines = (folder / "psrr.txt").read_text().split("\n")
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except (OSError, ValueError):
+        return None
+    if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 2 or not np.isfinite(rows).all():
+        return None
+    worst = np.argmin(rows[:, 1])
+    if abs(rows[worst, 1] - least) > 1e-3:
+        return None
+    return rows[worst, 0]
+
+
 def summary(folder, bench, name, limits, corner, samples):
-    values, missing = [], []
+    values, missing, worst = [], [], []
     for sample in range(1, samples + 1):
-        value = figure(folder / bench / f"{corner}_sample_{sample}", name)
-        if value is None:
+        run = folder / bench / f"{corner}_sample_{sample}"
+        value = figure(run, name)
+        frequency = worst_frequency(run, value) if bench == "psrr" and value is not None else None
+        if value is None or (bench == "psrr" and frequency is None):
             missing.append(sample)
-        else:
-            values.append(value)
-    row = {"bench": bench, "corner": corner, "figure": name, "runs": samples, "missing": missing}
+            continue
+        values.append(value)
+        if bench == "psrr":
+            worst.append((sample, value, frequency))
+    row = {"bench": bench, "corner": corner, "figure": name, "runs": samples, "missing": missing,
+           "worst": worst}
     if values:
         data = np.array(values)
         row.update(mean=data.mean(), sigma=data.std(ddof=1) if len(data) > 1 else 0.0,
                    least=data.min(), greatest=data.max())
         row["counts"] = [(label, int(sum(test(v) for v in data))) for label, test in limits]
+    if worst:
+        row["bands"] = [(label, sum(low <= frequency < high for _, _, frequency in worst))
+                        for label, low, high in BANDS]
     return row
 
 
@@ -59,9 +87,20 @@ def render(rows):
                          f"| - | - | - | - | - | - | {missing} |")
             continue
         counts = "; ".join(f"{count} {label}" for label, count in row["counts"])
+        if "bands" in row:
+            counts += "; least rejection at " + ", ".join(f"{label}: {count}" for label, count in row["bands"])
         lines.append(f"| {row['bench']} | {row['corner']} | {row['figure']} | {row['runs']} "
                      f"| {row['mean']:.3f} | {row['sigma']:.3f} | {100 * row['sigma'] / row['mean']:.2f}% "
                      f"| {row['least']:.3f} | {row['greatest']:.3f} | {counts} | {missing} |")
+    return "\n".join(lines) + "\n"
+
+
+def render_samples(rows):
+    """Every psrr sample with its least rejection and the frequency of it, worst first."""
+    lines = ["| Corner | Sample | psrr_min_db | At (MHz) |", "|---|---|---|---|"]
+    for row in rows:
+        for sample, value, frequency in sorted(row.get("worst", []), key=lambda item: item[1]):
+            lines.append(f"| {row['corner']} | {sample} | {value:.3f} | {frequency / 1e6:.1f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -74,7 +113,7 @@ if __name__ == "__main__":
     args = parser.parse_args()
     rows = [summary(args.folder, bench, name, limits, corner, args.samples)
             for corner in args.corners.split(",") for bench, name, limits in FIGURES]
-    text = render(rows)
+    text = render(rows) + "\n" + render_samples(rows)
     args.out.write_text(text)
     print(text, end="")
     if any(row["missing"] for row in rows):

@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module sopra_seq #(
-  parameter int SETTLE_CYCLES = 15
+  parameter int SETTLE_CYCLES = 22
 ) (
   input  logic clk,
   input  logic rst_n,

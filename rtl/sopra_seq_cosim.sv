@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module sopra_seq_cosim #(
-  parameter int SETTLE_CYCLES = 15
+  parameter int SETTLE_CYCLES = 22
 ) (
   input  logic [2:0] inputs,   // clk, rst_n, wake (MSB first, as listed on the d_cosim line)
   output logic [1:0] outputs   // en, ready
