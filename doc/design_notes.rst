@@ -1319,10 +1319,9 @@ sequencer co-simulated (600 ns records, each proven final against its AC run):
      - 31 to 158
 
 The ready margins in the table were measured with SETTLE_CYCLES at 22 (ready 245 ns after
-wake). That count, and 21 and 25, stopped the pulse bench with 'timestep too small' exactly at
-ready's rising edge (at tt for 21 and 22, at ss_cold and ff_hot for 25), so the count stays at
-15 (175 ns), and ready comes 28 to 39 ns before the four slowest seeds settle
-(ready_after_settle_mismatch, open in signoff/pending with these three attempts). The step row gives 0.16% at tt and 0.13 to 0.18% on the
+wake). That count, and 21 and 25, then stopped the pulse bench with 'timestep too small' exactly
+at ready's rising edge, so the count stayed at 15 (175 ns) until the step floor was found (see
+Transient step floor and Ready count below). The step row gives 0.16% at tt and 0.13 to 0.18% on the
 ten seeds (signoff sim step, tt).
 
 Design failures of the split servo, on the extracted core:
@@ -1407,3 +1406,380 @@ stays open (supply_rejection_budget in signoff/pending). The delay's sigma over 
 tenth seed. Seeds 1 to 9 read the same wake-up times as their 600 ns records (87 to 214 ns),
 with final delays 0.27 to 0.32% above their AC runs and offsets of -6.9 to +5.7 mV, so the
 600 ns records were final in delay. Seed 10 has no 2 us figure.
+
+Supply rejection at the top of the band
+---------------------------------------
+
+With the split servo the worst of the row's fifty samples was 30.8 dB, at ss_cold_rc_low
+sample 3, and seven of that corner's ten samples had their least rejection at 100 MHz, the top
+of the row's range. The paths were separated on that sample and on the worst of the 100-sample
+yield run (ss_cold_rc_low sample 53, 29.9 dB) by diagnostic holds in scratch copies of their
+run folders' decks, run with the sign-off start-up file. A hold is an ideal element that only a
+scratch deck may carry. "Held" below means a 1 F capacitor from the node to vdd (vbp, the trim
+gates) or to ground (vcm, vbn), so that the node follows it exactly at AC and keeps its
+operating point. "Quiet" means that a group's supply pins move to a copy of vdd with no AC, with
+its gates held on that copy: the core's feeds and trims, the core's loads, every capacitor of
+the extracted core to vdd (mostly the isolated wells' junctions on the ports and the bank), and
+the output buffers. Each hold is added to the ones above it, so that the rows add up.
+
+.. list-table:: Supply-to-differential output over signal gain at 100 MHz, holds added in turn,
+   old netlist (drains' common-mode ripple in mV per volt of supply in brackets)
+   :header-rows: 1
+
+   * - Holds
+     - ss_cold_rc_low sample 3
+     - ss_cold_rc_low sample 53 (yield run)
+   * - none (the sign-off figure)
+     - 0.0288, 30.8 dB (49)
+     - 0.0320, 29.9 dB (66)
+   * - vbp held
+     - 0.0148, 36.6 dB (25)
+     - 0.0093, 40.6 dB (42)
+   * - and the trim gates held
+     - 0.0136, 37.3 dB (18)
+     - 0.0100, 40.0 dB (30)
+   * - and the feeds and trims quiet
+     - 0.0087, 41.2 dB (10)
+     - 0.0076, 42.4 dB (10)
+   * - and the loads quiet
+     - 0.0091, 40.9 dB (17)
+     - 0.0069, 43.2 dB (21)
+   * - and the wells quiet
+     - 0.0045, 46.9 dB (5)
+     - 0.0046, 46.9 dB (9)
+   * - and vcm held
+     - 0.0057, 44.9 dB (9)
+     - 0.0047, 46.6 dB (15)
+   * - and the buffers quiet, vbn held
+     - 0.0056, 45.0 dB (9)
+     - 0.0045, 46.9 dB (15)
+
+vbp's lag is the largest path, about half of the total on sample 3 and over two thirds on
+sample 53. It reaches the output almost entirely through the feeds. With the feeds and trims
+quiet and vbp left alone, sample 3 already reads 40.8 dB, while quieting the loads instead
+makes it slightly worse (30.0 dB). The feeds carry twice the loads' current at half their
+length, and their current enters the tap, where the split between Mind and M1 depends on the
+inductor's impedance, which rises with frequency, and on the halves' mismatch. The feeds'
+own output conductance and the trim gates' lag come next, then the wells' junctions to vdd on
+the ports. vcm following vdd partly cancels the rest, so holding vcm makes the figure worse
+(28.9 dB on sample 3 alone). Single holds on sample 3 give 36.6 dB (vbp), 31.2 dB (trim gates)
+and 28.9 dB (vcm), which agrees with the earlier reading.
+
+vbp's lag is not made by the loads' gate-to-drain capacitance alone. Moving the loads' gates
+off vbp left the lag at 46 mV per volt, because their gate-to-source capacitance to vdd goes
+with them, and holding the cell's own nodes (cell_gate, vcas, pcascode_gate) changed it by a
+few mV at most. The lag is the ratio of everything on vbp that returns to ground (the core's
+vbp wiring to vss, 110 fF, gave 6 mV of it) to the decoupling to vdd, so it falls almost
+inversely with the decoupling. Ideal capacitors added to vbp on sample 3 showed the trend:
+18 pF more halved the lag to 23 mV per volt and gave 33.5 dB, 27 pF more gave 18 mV and
+34.1 dB, and vbp held gave 36.6 dB. Over all fifty samples of the old netlist the same
+ideal capacitors gave 33.5 and 34.1 dB worst, and vbp held 36.6 dB, so vbp alone can take the
+old set's worst die just past 36 dB and no further, and the feeds' conductance and the wells
+would have to be cut as well. Both are in the drawn core.
+
+The repair kept in the bias decouples vbp with three of the 72/20 MOS capacitors instead of
+one (about 27 pF), which halves the lag. The line starts from vdd at every wake, so 27 pF on
+the first cut's start-up kick took vbp 143 to 164 ns after en to settle within 1% of its swing.
+The kick is now six times wider (6/0.15). It pulls vbp down until the small copy of the vbp
+current reaches its threshold, as before, and the release point is unchanged, so the final vbp
+is the same to 1 mV. Scratch transients of the whole macro with en stepped (the psrr decks of
+the nominal corners with their control block replaced) put vbp within 1% of its swing 51 to 61
+ns after en and within 0.3% 68 to 79 ns after en, at the five corners. With 9 pF and the
+narrow kick the same decks took 62 to 74 ns to 1% (tt, ss_cold and ss_cold_rc_low). The bias draws no more current.
+
+.. list-table:: psrr on the extracted core, ten fixed samples a corner, worst and mean (dB),
+   signoff sim signoff/sopra_delay.toml psrr at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Split servo, 9 pF
+     - 27 pF and the wider kick
+   * - tt
+     - 35.3 / 44.2
+     - 44.4 / 48.7
+   * - ss_cold
+     - 32.9 / 42.2
+     - 42.1 / 46.7
+   * - ff_hot
+     - 35.8 / 44.9
+     - 45.1 / 49.9
+   * - ss_cold_rc_low
+     - 30.8 / 41.0
+     - 41.2 / 45.8
+   * - ff_hot_rc_high
+     - 36.6 / 45.6
+     - 44.9 / 49.8
+
+Every fixed sample now meets the 36 dB aim and the 40 dB stretch row. Note that the two
+columns are not the same dies. The two added capacitors are devices with mismatch of their own,
+so every draw after them in the netlist falls on another device, and the fixed seeds are a new
+set of fifty dies. The means, which depend little on the draw, rose by 4.2 to 4.9 dB at every
+corner. On the new set, the same netlist with the two added capacitors' gates moved to vdd
+(so that no draw moves) gives 36.7 dB worst, so the repair is worth 4.5 dB on the new set's
+worst die. On the old set's two worst dies, the same two capacitors added at the end of the
+macro's netlist (where they move no earlier draw) and the wider kick give 33.5 dB (sample 3) and
+34.4 dB (sample 53), with the drains' common-mode ripple at 35 and 52 mV per volt. The aim of
+about 13 mV per volt is therefore not reached on those dies, and 36 dB on every die needs the
+feeds' and the wells' paths cut in the core.
+
+``make yield`` on the repaired bias (100 samples at tt and ss_cold_rc_low, extracted core) gives
+the table below. Its seeds also draw a new set of dies. Each psrr sample's least rejection is
+listed with its frequency in ``build/yield/table.md``. At ss_cold_rc_low two samples fall under
+36 dB: sample 86 at 34.5 dB, whose least rejection now sits at 1 MHz in the common loop's band,
+and sample 12 at 35.0 dB at 100 MHz. Every other sample is above 36.3 dB. About 60% of the
+samples still have their least rejection in the 30 to 100 MHz band, the rest near the servo's
+loops. With the split servo and 9 pF the same run had one sample under 30 dB and sixteen under
+36 dB at ss_cold_rc_low (least 29.9 dB), and two under 36 dB at tt (least 33.3 dB).
+
+.. list-table:: make yield (signoff sim psrr delay4, 100 samples), 27 pF on vbp
+   :header-rows: 1
+
+   * - Bench, corner
+     - Mean
+     - Sigma
+     - Least to greatest
+     - Samples under each limit
+     - Least rejection at 1 to 3, 3 to 30, 30 to 100 MHz
+   * - psrr, tt
+     - 49.0 dB
+     - 6.0 dB
+     - 39.8 to 68.4 dB
+     - none under 30 or 36 dB, 2 under 40 dB
+     - 23, 13, 64
+   * - psrr, ss_cold_rc_low
+     - 44.7 dB
+     - 5.4 dB
+     - 34.5 to 59.3 dB
+     - none under 30 dB, 2 under 36 dB, 19 under 40 dB
+     - 24, 15, 61
+   * - delay4, tt
+     - 198.1 ps
+     - 6.7 ps (3.36%)
+     - 186.2 to 220.3 ps
+     - none outside 170 to 230 ps
+     -
+   * - delay4, ss_cold_rc_low
+     - 243.2 ps
+     - 8.2 ps (3.39%)
+     - 224.9 to 273.7 ps
+     - (the delay row holds at tt only)
+     -
+
+The same run prints the constant-gm cell's drop at 2.13% sigma/mean over the 100 samples at
+ss_cold_rc_low, against the 2% of its stretch row, which the sign-off run reads on 30 samples. The 36 dB aim
+therefore holds on every fixed sample but not yet on every die, and stays open
+(supply_rejection_budget in signoff/pending).
+
+Transient step floor
+--------------------
+
+ngspice never takes a transient step shorter than 1e-11 of the max step (the fourth argument
+of ``tran``). At a 5 ps max step that is 5e-23 s, which falls under the spacing of doubles once
+the time passes about 240 ns. The first logic-to-analog edge after that point (a dac_bridge
+edge out of the co-simulated sequencer) then stops the run with 'timestep too small'. Every
+transient must therefore keep its max step at 2.5e-5 of the time of its last logic-to-analog
+edge or more. Clock edges into the co-simulator that change no output do not count, which is
+why the 2 us wakeup records run at 10 ps once ready has risen.
+
+Only the pulse, wakeup and startup benches carry the sequencer. The wakeup bench runs at a
+10 ps max step, which covers a ready edge up to 400 ns. With en rising at about 75 ns and one
+count per 10 ns clock, that is a settle count of about 32. The pulse bench used to run at 5 ps
+and now runs at 10 ps as well. It keeps its 5 ps output grid, because ``linearize`` uses the
+first argument of ``tran``, and its monocycles are placed at 400, 500 and 600 ns, so ready
+comes before the first one at any count up to 30 (ready at about 375 ns). The startup bench's
+50 ps covers edges up to 2 us, and its ready comes near 1.4 us at a count of 30. The other
+transients, in the power, pulse_sweep and step benches and in the model bench's wake-up deck,
+drive en from a source and contain no bridge.
+
+The rule was checked past the floor with the image built at a count of 30 (``make cosim
+SETTLE_CYCLES=30``), where ready rises at 375.5 ns. A scratch deck holding only the sequencer
+and its bridges stopped with 'timestep too small' at ready's edge at a 5 ps max step and ran to
+the end at 10 ps, and ``signoff sim signoff/sopra_delay.toml pulse --corner tt`` ran to the end
+with the same printed figures as at a count of 15.
+
+To show that the coarser step costs nothing, we ran the pulse, wakeup and step benches at their
+committed max step and at half of it. The runs use the extracted core at tt with
+SETTLE_CYCLES = 15, so every logic edge comes before 240 ns (ready at 225.5 ns) and both
+steps run to the end. The committed runs were ``signoff sim signoff/sopra_delay.toml pulse
+--corner tt``, and the same with ``step --samples 0`` and ``wakeup --samples 0``. The finer
+runs were the same commands on a scratch configuration that includes
+``signoff/sopra_delay.toml`` and adds copies of the three benches that differ only in their
+``tran`` line: ``tran 5p 620n 390n 5p`` for the pulse bench, ``tran 5p 50n 0 2.5p`` for the
+step bench (whose ``tran 5p 50n`` defaults to a 5 ps max step) and ``tran 10p {$record_ns}n 0
+5p`` in the wakeup deck, with the 600 ns record. The wakeup run at 5 ps did not hit the step
+floor. Every figure that the benches print is listed below, and the largest difference is
+0.09 ps of pulse delay at code 7. The finer step took 1.7 to 2 times the wall time (737 against
+384 s for the pulse bench, on a shared machine).
+
+.. list-table:: Figures at the committed and the halved max step, extracted core, tt
+   :header-rows: 1
+   :widths: 10 24 18 18 14 16
+
+   * - Bench
+     - Figure
+     - Committed step
+     - Finer step
+     - Difference
+     - Tolerance
+   * - pulse
+     - delay_ps (code 4)
+     - 202.839 ps (10 ps)
+     - 202.765 ps (5 ps)
+     - 0.074 ps
+     - 0.5 ps
+   * - pulse
+     - delay_code0_ps
+     - 177.157 ps
+     - 177.093 ps
+     - 0.064 ps
+     - 0.5 ps
+   * - pulse
+     - delay_code7_ps
+     - 262.361 ps
+     - 262.272 ps
+     - 0.089 ps
+     - 0.5 ps
+   * - pulse
+     - span
+     - 1.48096
+     - 1.48099
+     - 0.00003
+     - 0.003
+   * - pulse
+     - fidelity (lowest code)
+     - 0.999544
+     - 0.999547
+     - 0.000003
+     - 0.005
+   * - pulse
+     - fidelity_code0, 4, 7
+     - 0.999544, 0.999802, 0.999764
+     - 0.999547, 0.999807, 0.999767
+     - 0.000005
+     - 0.005
+   * - step
+     - before (codes 0, 7)
+     - 2.13, -2.23 pV (5 ps)
+     - 2.47, -2.42 pV (2.5 ps)
+     - 0.34 pV
+     - 1 uV
+   * - step
+     - after (codes 0, 7)
+     - 15.75442, 15.75446 mV
+     - 15.75442, 15.75446 mV
+     - under 0.01 uV
+     - 1 uV
+   * - step
+     - ring_dm (codes 0, 7)
+     - 24.952, 24.904 uV
+     - 24.964, 24.917 uV
+     - 0.013 uV
+     - 3 uV
+   * - step
+     - ring_cm (codes 0, 7)
+     - 12.3705, 11.8935 uV
+     - 12.3704, 11.8934 uV
+     - 0.0001 uV
+     - 3 uV
+   * - step
+     - ring_code0_pct
+     - 0.158379
+     - 0.158460
+     - 0.00008
+     - 0.02
+   * - step
+     - ring_code7_pct
+     - 0.158077
+     - 0.158157
+     - 0.00008
+     - 0.02
+   * - step
+     - ring_pct
+     - 0.158379
+     - 0.158460
+     - 0.00008
+     - 0.02
+   * - wakeup
+     - t_wake_ns
+     - 93 ns (10 ps)
+     - 93 ns (5 ps)
+     - 0
+     - 2 ns
+   * - wakeup
+     - t_ready_ns
+     - 175.522 ns
+     - 175.519 ns
+     - 0.003 ns
+     - 0.5 ns
+   * - wakeup
+     - ready_margin_ns
+     - 82.522 ns
+     - 82.519 ns
+     - 0.003 ns
+     - 2 ns
+   * - wakeup
+     - delay_final_ps
+     - 201.318 ps
+     - 201.270 ps
+     - 0.048 ps
+     - 0.5 ps
+   * - wakeup
+     - delay_ac_ps (AC run)
+     - 200.799 ps
+     - 200.799 ps
+     - 0
+     - 0
+   * - wakeup
+     - offset_mv
+     - -0.00121 mV
+     - -0.00118 mV
+     - 0.00003 mV
+     - 0.01 mV
+   * - wakeup
+     - trim_p_end_v, trim_n_end_v
+     - 0.602298, 0.602301 V
+     - 0.602298, 0.602301 V
+     - under 1 uV
+     - 1 mV
+   * - wakeup
+     - trim_p_ac_v, trim_n_ac_v (AC run)
+     - 0.60133, 0.60133 V
+     - 0.60133, 0.60133 V
+     - 0
+     - 0
+   * - wakeup
+     - trim_common_mv
+     - 0.9695 mV
+     - 0.9695 mV
+     - 0
+     - 0.5 mV
+   * - wakeup
+     - trim_diff_mv
+     - 0.003 mV
+     - 0.003 mV
+     - 0
+     - 0.5 mV
+
+The tolerances are set from what the rows can bear. A pulse delay of 0.5 ps is a quarter of a
+percent of the delay at code 4 and under 1% of the 170 to 230 ps window. The ringing tolerance
+of 0.02 points (3 uV on the 15.75 mV step) is 2% of the 1% limit, and 2 ns of wake-up is two of
+the 1 ns source periods in which t_wake_ns is timed. The figures of the two AC runs do not
+depend on the transient step and must agree exactly. The pulse delays moved by about what the
+trapezoidal rule's frequency warping predicts, which is about 0.07% at 1.5 GHz for a 10 ps
+step and a quarter of that at 5 ps.
+
+Ready count
+-----------
+
+The count is set last, from the slowest seed measured after the rejection repair, because the
+repair moves vbp's settling and with it the servo's preset. On the repaired bias with the old
+count of 15 the ten seeds at tt woke 80 to 204 ns after the request (``signoff sim
+signoff/sopra_delay.toml wakeup --corner tt --samples 10``, 600 ns records, each within 0.7% of
+its AC run), with seed 3 the slowest at 204 ns and seed 8 next at 156 ns, and ready at 175.5 ns
+came 28 ns before seed 3 settled. SETTLE_CYCLES is now 22 (the Makefile's default and the RTL's
+parameter), which puts ready 245.5 ns after the request and 295.5 ns into the wakeup and pulse
+benches, so seed 3 has about 41 ns of margin, a fifth of its wake-up time. The wakeup row's
+300 ns leaves room for a count of up to about 27 on these seeds. The sequencer's bench passes at
+22 (1765 checks) and its planted fault, which counts from the edge that raises en, does not
+depend on the count. The pulse bench ran to its end with the count of 22 at ss_cold, where 25
+had stopped it before (``signoff sim signoff/sopra_delay.toml pulse --corner ss_cold``).

@@ -361,3 +361,64 @@ multi-tap line and its long records, which are not built yet; they stay open wit
      - CI keeps 600 ns records proven final by the AC run; 2 us ten-seed records are
        ``make wakeup-long``, and the 100-sample runs are ``make yield``.
      - CI time on a fresh clone; the make targets' tables in the design notes.
+
+Fifth round: supply rejection at the top of the band, the ready count
+----------------------------------------------------------------------
+
+The margin work landed with two open items, and the plan's fourth revision read them against
+the bench curves and the simulator. Its findings carry the plan's labels R4-1 to R4-6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and seen
+   * - R4-1
+     - The ready count was held by the simulator, not the circuit. ngspice's smallest step is
+       1e-11 of the max step, under the spacing of doubles past about 240 ns at 5 ps, so counts
+       of 21 to 25 stopped the pulse bench at ready's edge.
+     - high
+     - Every transient keeps its max step at 2.5e-5 of the time of its last logic-to-analog edge
+       or more. The pulse bench runs at 10 ps with its monocycles at 400, 500 and 600 ns, after
+       ready at any count up to 30. SETTLE_CYCLES is 22 (ready 245 ns after wake).
+     - The pulse bench at the five corners with the count of 22 in the sign-off run;
+       ready_after_settle_mismatch on ten seeds; the comparison against the halved step in the
+       design notes (Transient step floor).
+   * - R4-2
+     - Supply rejection is lost at 100 MHz, not in the common loop's band: ss_cold_rc_low sample
+       3 read 40.1 dB at 1 MHz and 30.8 dB at 100 MHz.
+     - high
+     - Paths separated by holds on sample 3 and on the yield run's worst: vbp's lag, through the
+       feeds, is the largest. vbp is now decoupled at about 27 pF with a wider start-up kick.
+     - psrr at five corners on ten seeds: 41.2 dB worst (was 30.8); the path table and
+       ``make yield`` in the design notes (Supply rejection at the top of the band).
+   * - R4-3
+     - vbp within 1% cannot reach 36 dB alone, because the paths add.
+     - medium
+     - Confirmed: vbp held exactly gives 36.6 dB worst over the old netlist's fifty dies, and
+       the two worst old dies read 33.5 and 34.4 dB with the repair. The feeds' conductance and
+       the wells' junctions are the next paths, both in the drawn core.
+     - The path table; supply_rejection_budget in signoff/pending with the yield figures.
+   * - R4-4
+     - More decoupling on vbp slows the wake by about 2.5 ns a pF.
+     - high
+     - The start-up kick is six times wider, so vbp settles within 1% 51 to 61 ns after en at
+       the five corners with 27 pF (62 to 74 ns with 9 pF before). The count was set after.
+     - Scratch transients of the macro with en stepped (design notes); wakeup_time at five
+       corners and wakeup_time_mismatch on ten seeds (80 to 204 ns at tt).
+   * - R4-5
+     - The finer-step comparison has nothing to compare at the new count.
+     - low
+     - Compared at the count of 15, where every edge comes before 240 ns.
+     - Pulse, wakeup and step at tt at the committed and halved max step: 0.09 ps of pulse
+       delay at most, wake-up and ringing unchanged within their tolerances (design notes).
+   * - R4-6
+     - The sequencer's bench cannot tell a short count, since the model's typical wake-up settles
+       long before the slowest seed.
+     - low
+     - ready_after_settle_mismatch alone holds the count.
+     - ready_after_settle_mismatch on ten seeds; seq_bench passes at 22 (1765 checks).

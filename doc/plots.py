@@ -28,6 +28,8 @@ COLOURS = dict(zip(CORNERS, ("C0", "C3", "C2", "C1", "C4")))
 SIZE = (5, 3.5)
 DPI = 110
 MODEL_HEADER = ["code", "transistor_ps", "model_ps"]
+# figures name their runs by command, never by the folder they were read from
+SIGNOFF_RUN = "signoff run signoff/sopra_delay.toml"
 
 
 class Inputs:
@@ -153,8 +155,8 @@ def delay_against_code(inputs, out):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("group delay at 0.1 GHz (ps)", fontsize=8)
     axes[0].legend(fontsize=5.5, loc="upper left")
-    source = f"ac bench, extracted core ({inputs.run}); ac --schematic ({inputs.datasheet / 'schematic'}); "
-    source += f"model bench ({inputs.run})" if inputs.model else "model left out (--without-model)"
+    source = f"ac bench, extracted core ({SIGNOFF_RUN}); ac --schematic (make datasheet-schematic); "
+    source += f"model bench ({SIGNOFF_RUN})" if inputs.model else "model left out (--without-model)"
     stamp(fig, source)
     fig.savefig(out / "delay_vs_code.png")
     plt.close(fig)
@@ -177,7 +179,7 @@ def response(inputs, out):
     low, high = top.get_ylim()
     top.set_ylim(low, high + 0.3 * (high - low))
     top.legend(fontsize=6, ncol=4, loc="upper left")
-    stamp(fig, f"ac bench at tt, extracted core ({inputs.run})")
+    stamp(fig, f"ac bench at tt, extracted core ({SIGNOFF_RUN})")
     fig.savefig(out / "response_tt.png")
     plt.close(fig)
 
@@ -210,7 +212,7 @@ def pulse_against_code(inputs, out):
     axis.set_xlabel("code")
     axis.set_ylabel("pulse delay (ps)")
     axis.grid(alpha=0.3)
-    stamp(fig, f"pulse_sweep ({inputs.datasheet / 'pulse'}) and pulse bench ({inputs.run}), "
+    stamp(fig, f"pulse_sweep (make datasheet-pulse) and pulse bench ({SIGNOFF_RUN}), "
                "extracted core")
     fig.savefig(out / "pulse_vs_code.png")
     plt.close(fig)
@@ -243,7 +245,7 @@ def rejection(inputs, out):
     axis.set_ylabel("supply rejection (dB)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6)
-    stamp(fig, f"psrr bench, mismatch samples, extracted core ({inputs.run})")
+    stamp(fig, f"psrr bench, mismatch samples, extracted core ({SIGNOFF_RUN})")
     fig.savefig(out / "psrr.png")
     plt.close(fig)
 
