@@ -40,8 +40,8 @@ Wake-up
 ~~~~~~~
 
 The sequencer (sopra_seq) synchronises ``wake`` to ``clk``, raises ``en``, counts
-SETTLE_CYCLES clock periods (15 at 100 MHz) and then raises ``ready``. On the wakeup bench
-(1 GHz sine, wake request at 50 ns) ready rises 175 ns after the request, and the delay has
+SETTLE_CYCLES clock periods (22 at 100 MHz) and then raises ``ready``. On the wakeup bench
+(1 GHz sine, wake request at 50 ns) ready rises 245 ns after the request, and the delay has
 come within 5% of its final value 91 to 104 ns after it at the five corners (extracted core,
 signoff sim wakeup, read on the 1 GHz fundamental). With ``en`` low
 the bank's switches open, Mind's gate is pulled down, the reference is cut, each port is tied
