@@ -89,7 +89,8 @@ layout (Magic's extraction with the isolated wells' junctions added at the kit's
 the bias, servos and buffers as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 -20 C), ff_hot (1.89 V, 85 C), and ss_cold_rc_low and ff_hot_rc_high, the same with the
 resistors and capacitors crossed. Each figure is the worst over the five unless a corner is
-named. Mismatch rows use fixed seeds at tt.
+named. The wake-up and ringing mismatch rows use ten fixed seeds at tt, and the supply
+rejection row ten at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -103,74 +104,74 @@ named. Mismatch rows use fixed seeds at tt.
      - Source
    * - delay at code 4, 0.1 GHz
      - 170 to 230 ps
-     - 198.9 ps
+     - 197.4 ps
      - tt
      - ac
      - extracted core
    * - delay at code 4 over the corners
      -
-     - 178.6 to 250.4 ps
+     - 176.8 to 249.1 ps
      - ff_hot, ss_cold
      - ac
      - extracted core
    * - group-delay variation, 0.1 to 1.5 GHz, code 4
      - at most 15%
-     - 10.5%
+     - 11.1%
      - ff_hot_rc_high
      - ac
      - extracted core
    * - group-delay variation, every code
      - at most 25%
-     - 19.5%
+     - 19.6%
      - ss_cold_rc_low, code 7
      - ac
      - extracted core
    * - gain ripple, 0.1 to 1.5 GHz
      - at most 3 dB
-     - 2.36 dB
+     - 2.39 dB
      - ff_hot_rc_high
      - ac
      - extracted core
    * - smallest delay step
      - at least 0.1 ps
      - 4.2 ps
-     - ff_hot, code 0 to 1
+     - ff_hot
      - ac
      - extracted core
    * - span, code 7 over code 0
      - at least 1.4
-     - 1.474
+     - 1.482
      - ff_hot_rc_high
      - ac
      - extracted core
    * - insertion loss, 0.1 GHz, code 4
      -
-     - 10.0 dB (9.3 to 11.5 dB)
+     - 10.0 dB (9.4 to 11.6 dB)
      - tt (ss_cold to ff_hot)
      - ac
      - extracted core
    * - model against transistors, every code
      - at most 5%
-     - 0.73%
-     - ff_hot_rc_high, code 4
+     - 0.75%
+     - ff_hot_rc_high
      - model
      - model and extracted core
    * - pulse delay at code 4
      - 170 to 230 ps
-     - 204.9 ps
+     - 202.8 ps
      - tt
      - pulse
      - extracted core
    * - pulse fidelity, codes 0, 4 and 7
      - at least 0.9
-     - 0.994
-     - ss_cold_rc_low
+     - 0.995
+     - ff_hot_rc_high
      - pulse
      - extracted core
    * - supply rejection, 1 to 100 MHz, ten mismatch samples
      - at least 30 dB
-     - 37.5 dB
-     - ss_cold, sample 2
+     - 41.2 dB
+     - ss_cold_rc_low, sample 6
      - psrr
      - extracted core
    * - isolation in power-down, 0.1 GHz, code 4
@@ -187,50 +188,50 @@ named. Mismatch rows use fixed seeds at tt.
      - extracted core
    * - power-down current
      - at most 5 uA
-     - 0.37 uA
+     - 0.28 uA
      - ff_hot
      - power
      - extracted core
    * - wake-up to 5% of the final 1 GHz delay
      - at most 300 ns
-     - 145 ns
-     - ss_cold
+     - 109 ns
+     - ff_hot
      - wakeup
      - extracted core
    * - ready after the delay has settled
      - at least 0 ns
-     - 30 ns
-     - ss_cold
+     - 137 ns
+     - ff_hot
      - wakeup
      - extracted core
    * - wake-up, ten mismatch samples
      - at most 300 ns
-     - **397 ns, missed; seven samples unsettled at 600 ns**
-     - tt, sample 8
+     - 204 ns
+     - tt, sample 3
      - wakeup
      - extracted core
    * - ready after the delay has settled, ten mismatch samples
      - at least 0 ns
-     - **-222 ns, missed; seven samples give no figure**
-     - tt, sample 8
+     - 41.5 ns
+     - tt, sample 3
      - wakeup
      - extracted core
    * - ringing after steps
      - at most 1%
-     - 0.24%
-     - ss_cold_rc_low
+     - 0.17%
+     - ff_hot
      - step
      - extracted core
    * - ringing after steps, ten mismatch samples
      - at most 1%
-     - 0.20%
-     - tt, sample 2
+     - 0.17%
+     - tt, sample 8
      - step
      - extracted core
    * - delay error after a 1 us supply ramp
      - at most 5%
-     - 1.49%
-     - ff_hot
+     - 2.58%
+     - ff_hot_rc_high
      - startup
      - extracted core
    * - sequencer testbench around the model, failed checks
@@ -247,7 +248,7 @@ named. Mismatch rows use fixed seeds at tt.
      - RTL
    * - sequencer setup and hold slack, 10 ns clock, 5% derate
      - at least 0 ns
-     - 6.30 ns and 0.20 ns
+     - 6.30 ns and 0.21 ns
      - slow and fast cells
      - seq_flow
      - routed sequencer
@@ -259,17 +260,23 @@ named. Mismatch rows use fixed seeds at tt.
      - routed sequencer
    * - sigma/mean of the code-4 delay, 30 samples (stretch)
      - at most 3%
-     - 2.6%
+     - 3.1%, missed
      - tt
      - delay4
      - extracted core
+   * - supply rejection (stretch)
+     - at least 40 dB
+     - 41.2 dB
+     - ss_cold_rc_low, sample 6
+     - psrr
+     - extracted core
 
 The servo's common-mode loop takes out the replica's error in vcm near 2 MHz, so on the ten
-seeds that the supply rejection row uses the delay settles 87 to 214 ns after the request
-(extracted core, signoff sim wakeup at tt, each 600 ns record within 0.3% of its AC run). Ready
-rises 175 ns after the request, 28 to 39 ns before the four slowest of them settle. The output offset of those seeds (-9 to +11 mV at
-600 ns) settles more slowly, with the difference loop near 0.3 MHz, and does not move the
-delay.
+seeds that the supply rejection row uses the delay settles 80 to 204 ns after the request
+(extracted core, tt, each 600 ns record within 0.7% of its AC run). Ready rises 245 ns after
+the request, 41.5 ns after the slowest of them settles. The output offset of those seeds (-10
+to +7 mV at 600 ns) settles more slowly, with the difference loop near 0.3 MHz, and does not move
+the delay.
 
 Delay against code
 ------------------
@@ -472,9 +479,10 @@ bench read 2.3 to 2.5 ps more than the sweep at tt, 1.9 to 2.1 ps more at ss_col
 7.9 ps more at ff_hot. With the core before its feed was raised, a scratch copy of the pulse
 bench with every pulse 1 us later came within 0.3 ps of the sweep, so the sweep gives the
 settled delay. The pulse bench now sends its pulses 350 to 550 ns after the wake request, so
-that ready comes first at a settle count of up to 30, and reads 202.8, 177.2 and 262.4 ps at
-codes 4, 0 and 7 at tt (``signoff sim signoff/sopra_delay.toml pulse --corner tt``, settle
-count 15). The other corners have not been rerun with the later pulses. The span of the pulse delay (code 7 over code 0) is 1.482 at tt, against 1.476
+that ready comes first at a settle count of up to 30. With the count of 22 it reads 202.8,
+177.2 and 262.4 ps at codes 4, 0 and 7 at tt, and 180.5 ps (ff_hot) to 256.7 ps (ss_cold) at
+code 4 over the corners (the sign-off run). The span of the pulse delay (code 7 over code 0)
+is 1.481 at tt and 1.481 to 1.506 over the corners, against 1.484 at tt and 1.482 to 1.597
 at 0.1 GHz.
 
 Supply rejection
@@ -495,25 +503,27 @@ every sample at tt and at the worst corner (thin) with the worst sample of each 
      - Worst (dB)
      - Sample
    * - tt
-     - 38.7
-     - 2
+     - 44.4
+     - 4
    * - ss_cold
-     - 37.5
-     - 2
+     - 42.1
+     - 4
    * - ff_hot
-     - 38.9
-     - 2
+     - 45.1
+     - 4
    * - ss_cold_rc_low
-     - 37.9
-     - 2
+     - 41.2
+     - 6
    * - ff_hot_rc_high
-     - 38.5
-     - 2
+     - 44.9
+     - 4
 
-The rejection is lowest at the top of the range, 100 MHz, where it falls at 20 dB per decade.
-There the bias line of the PMOS loads and feeds (vbp) no longer follows vdd exactly, so their
-currents move with the supply, and the mismatch of a sample turns that into a differential
-output. Sample 2 is the worst at every corner.
+The rejection of most samples is lowest at the top of the range, 100 MHz. There the bias line
+of the PMOS loads and feeds (vbp) no longer follows vdd exactly, and the feeds turn its lag into
+a tap current that the mismatch of a sample makes differential. vbp is decoupled to vdd by
+about 27 pF, which holds its lag near 2% at 100 MHz. Over 100 samples (``make yield``) the
+worst is 39.8 dB at tt and 34.5 dB at ss_cold_rc_low, with two samples of a hundred under
+36 dB there and none under 30 dB.
 
 Power-down
 ----------

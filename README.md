@@ -48,41 +48,42 @@ and ff_hot_rc_high, the same with the passives crossed) unless the row names its
 | gain ripple, 0.1 to 1.5 GHz | at most 3 dB | 2.39 dB | ff_hot_rc_high | extracted core, ac |
 | smallest delay step | at least 0.1 ps | 4.2 ps | ff_hot | extracted core, ac |
 | span, code 7 over code 0 | at least 1.4 | 1.482 | ff_hot_rc_high | extracted core, ac |
-| supply rejection, 1 to 100 MHz, 10 mismatch samples | at least 30 dB | 30.8 dB | ss_cold_rc_low, sample 3 | extracted core, psrr |
-| wake-up to 5% of final delay | at most 300 ns | 104 ns | ss_cold | extracted core, wakeup |
+| supply rejection, 1 to 100 MHz, 10 mismatch samples | at least 30 dB | 41.2 dB | ss_cold_rc_low, sample 6 | extracted core, psrr |
+| wake-up to 5% of final delay | at most 300 ns | 109 ns | ff_hot | extracted core, wakeup |
 | power-down current | at most 5 uA | 0.28 uA | ff_hot | extracted core, power |
 | supply current | at most 18 mA | 8.97 mA | tt | extracted core, power |
-| pulse delay at code 4 | 170 to 230 ps | 200.1 ps | tt | extracted core, pulse |
-| pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.996 | ff_hot_rc_high | extracted core, pulse |
-| ringing after steps | at most 1% | 0.18% | ss_cold_rc_low | extracted core, step |
-| delay error after a supply ramp | at most 5% | 2.54% | ff_hot_rc_high | extracted core, startup |
+| pulse delay at code 4 | 170 to 230 ps | 202.8 ps | tt | extracted core, pulse |
+| pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.995 | ff_hot_rc_high | extracted core, pulse |
+| ringing after steps | at most 1% | 0.17% | ff_hot | extracted core, step |
+| delay error after a supply ramp | at most 5% | 2.58% | ff_hot_rc_high | extracted core, startup |
 | model against transistors, every code | at most 5% | 0.75% | ff_hot_rc_high, code 4 | model against extracted core, model |
 | sequencer bench, failed checks | none | 0 | | RTL and model, seq_bench |
 | sequencer reset test, unknown outputs | none | 0 | | RTL, seq_bench |
 | sequencer setup slack, 10 ns clock, 5% derate | at least 0 ns | 6.30 ns | slow cells | routed sequencer, seq_flow |
-| sequencer hold slack, 5% derate | at least 0 ns | 0.20 ns | fast cells | routed sequencer, seq_flow |
+| sequencer hold slack, 5% derate | at least 0 ns | 0.21 ns | fast cells | routed sequencer, seq_flow |
 | sequencer routing violations | none | 0 | | routed sequencer, seq_flow |
-| project: ready after the delay settles | at least 0 ns | 72 ns | ss_cold | extracted core, wakeup |
+| project: ready after the delay settles | at least 0 ns | 137 ns | ff_hot | extracted core, wakeup |
 | project: servo common-mode loop, phase margin | at least 45 deg | 50 deg | ff_hot_rc_high | schematic servo, extracted core, servo_loop |
 | project: servo common-mode loop, crossover | 1 to 3 MHz | 1.92 to 2.38 MHz | ff_hot, ss_cold | schematic servo, extracted core, servo_loop |
 | project: servo difference loop, phase margin | at least 45 deg | 60 deg | ff_hot_rc_high | schematic servo, extracted core, servo_loop |
 | project: servo difference loop, crossover | at most 0.9 MHz | 0.30 MHz | tt | schematic servo, extracted core, servo_loop |
-| project: wake-up, 10 mismatch samples | at most 300 ns | 214 ns | tt, sample 5 | extracted core, wakeup |
-| project: ringing, 10 mismatch samples | at most 1% | 0.18% | tt, sample 4 | extracted core, step |
-| project: ready after settling, 10 mismatch samples | at least 0 ns | **-38 ns, missed (pending)** | tt, sample 5 | extracted core, wakeup |
-| project: pair's own delay at code 4 | 170 to 230 ps | 198.9 ps | tt | extracted core, pair_delay4 (`signoff/apf_pair.toml`) |
+| project: wake-up, 10 mismatch samples | at most 300 ns | 204 ns | tt, sample 3 | extracted core, wakeup |
+| project: ringing, 10 mismatch samples | at most 1% | 0.17% | tt, sample 8 | extracted core, step |
+| project: ready after settling, 10 mismatch samples | at least 0 ns | 41.5 ns | tt, sample 3 | extracted core, wakeup |
+| project: pair's own delay at code 4 | 170 to 230 ps | 197.4 ps | tt | extracted core, pair_delay4 (`signoff/apf_pair.toml`) |
 | project: pair's area | at most 30,000 um2 | 22,473 um2 | | layout |
-| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 2.8% | tt | extracted core, delay4 |
-| stretch: supply rejection | at least 40 dB | 30.8 dB, missed | ss_cold_rc_low | extracted core, psrr |
-| stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.36% | tt | schematic bias, delay4 |
+| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 3.1%, missed | tt | extracted core, delay4 |
+| stretch: supply rejection | at least 40 dB | 41.2 dB | ss_cold_rc_low, sample 6 | extracted core, psrr |
+| stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.37% | tt | schematic bias, delay4 |
 
-The pulse bench also prints its span (pulse delay at code 7 over code 0): 1.471 to 1.491 over
-the corners, against 1.474 to 1.588 at low frequency. The model bench also prints the fitted parameters
-at each corner and the isolation in power-down, 21.0 to 21.6 dB at 0.1 GHz. Four planted faults
+The pulse bench also prints its span (pulse delay at code 7 over code 0): 1.481 to 1.506 over
+the corners, against 1.482 to 1.597 at low frequency. The model bench also prints the fitted parameters
+at each corner and the isolation in power-down, 21.0 to 21.7 dB at 0.1 GHz. Four planted faults
 (`tests/faults/`: two in circuits, one in the layout, one in the sequencer) are each caught by a
 row. `signoff/apf_pair.toml` signs off the drawn
 pair alone (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction, its own rows):
-SIGNOFF PASS. The main configuration's verdict is SIGNOFF OPEN.
+SIGNOFF PASS. The main configuration gives SIGNOFF PASS as well: every locked and project row
+is met, and what stays open are the project's own aims and the work past the specification.
 
 Everything that is missed or not built is listed, with its reason and what was tried, in
 `signoff/pending`, which CI prints at the end. The design is explained in
