@@ -1778,7 +1778,10 @@ signoff/sopra_delay.toml wakeup --corner tt --samples 10``, 600 ns records, each
 its AC run), with seed 3 the slowest at 204 ns and seed 8 next at 156 ns, and ready at 175.5 ns
 came 28 ns before seed 3 settled. SETTLE_CYCLES is now 22 (the Makefile's default and the RTL's
 parameter), which puts ready 245.5 ns after the request and 295.5 ns into the wakeup and pulse
-benches, so seed 3 has about 41 ns of margin, a fifth of its wake-up time. The wakeup row's
+benches, so seed 3 has about 41 ns of margin, a fifth of its wake-up time. The sign-off run of
+``.ci/run`` on a fresh clone reads ready_after_settle_mismatch at 41.5 to 165.5 ns on the ten
+seeds (seed 3 the least) and ready_after_settle at 136.5 to 155.5 ns at the five corners, and
+the pulse bench runs to its end at every corner. The wakeup row's
 300 ns leaves room for a count of up to about 27 on these seeds. The sequencer's bench passes at
 22 (1765 checks) and its planted fault, which counts from the edge that raises en, does not
 depend on the count. The pulse bench ran to its end with the count of 22 at ss_cold, where 25

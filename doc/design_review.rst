@@ -385,9 +385,10 @@ the bench curves and the simulator. Its findings carry the plan's labels R4-1 to
      - Every transient keeps its max step at 2.5e-5 of the time of its last logic-to-analog edge
        or more. The pulse bench runs at 10 ps with its monocycles at 400, 500 and 600 ns, after
        ready at any count up to 30. SETTLE_CYCLES is 22 (ready 245 ns after wake).
-     - The pulse bench at the five corners with the count of 22 in the sign-off run;
-       ready_after_settle_mismatch on ten seeds; the comparison against the halved step in the
-       design notes (Transient step floor).
+     - The pulse bench ran to its end at the five corners with the count of 22 in the
+       sign-off run (202.8 ps at tt); ready_after_settle_mismatch met on ten seeds, 41.5 ns
+       worst (tt sample 3); the comparison against the halved step in the design notes
+       (Transient step floor).
    * - R4-2
      - Supply rejection is lost at 100 MHz, not in the common loop's band: ss_cold_rc_low sample
        3 read 40.1 dB at 1 MHz and 30.8 dB at 100 MHz.
@@ -408,8 +409,9 @@ the bench curves and the simulator. Its findings carry the plan's labels R4-1 to
      - high
      - The start-up kick is six times wider, so vbp settles within 1% 51 to 61 ns after en at
        the five corners with 27 pF (62 to 74 ns with 9 pF before). The count was set after.
-     - Scratch transients of the macro with en stepped (design notes); wakeup_time at five
-       corners and wakeup_time_mismatch on ten seeds (80 to 204 ns at tt).
+     - Scratch transients of the macro with en stepped (design notes); in the sign-off run
+       wakeup_time 90 to 109 ns at five corners and wakeup_time_mismatch 80 to 204 ns on ten
+       seeds, with ready 137 ns or more after settling at the corners.
    * - R4-5
      - The finer-step comparison has nothing to compare at the new count.
      - low

@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+import wrdata
+from wrdata import InputError
+
 # bench, figure, and the limits that each sample is counted against
 FIGURES = [
     ("psrr", "psrr_min_db", [("under 30 dB (the row)", lambda v: v < 30),
@@ -40,11 +43,8 @@ def worst_frequency(folder, least):
     """Frequency of the least rejection in a psrr sample's curve, or None where the curve is missing,
     garbled, or its least value is not the one that the bench printed."""
     try:
-        lines = (folder / "psrr.txt").read_text().split("\n")
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except (OSError, ValueError):
-        return None
-    if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 2 or not np.isfinite(rows).all():
+        rows = wrdata.read(folder / "psrr.txt", "frequency", 2)
+    except InputError:
         return None
     worst = np.argmin(rows[:, 1])
     if abs(rows[worst, 1] - least) > 1e-3:
