@@ -1786,3 +1786,77 @@ the pulse bench runs to its end at every corner. The wakeup row's
 22 (1765 checks) and its planted fault, which counts from the edge that raises en, does not
 depend on the count. The pulse bench ran to its end with the count of 22 at ss_cold, where 25
 had stopped it before (``signoff sim signoff/sopra_delay.toml pulse --corner ss_cold``).
+
+Long wake-up records
+--------------------
+
+``make wakeup-long`` ran the wakeup bench with 2 us records on the ten seeds at tt with the
+repaired bias and the count of 22 (extracted core). Its first run shared the machine with a
+fresh-clone ``.ci/run`` and four parallel records, and seeds 8, 9 and 10 hit signoff's 30 minute
+time-out without a figure, while seeds 1 to 7 passed. The second run, on a machine with
+nothing else running and eight records in parallel, finished every seed, each in 28 to 45
+minutes of one core:
+
+.. list-table:: make wakeup-long (signoff sim wakeup --samples 10 -D wake_record_ns=2000, tt)
+   :header-rows: 1
+
+   * - Seed
+     - Wake-up (ns)
+     - Final delay (ps)
+     - AC delay (ps)
+     - Offset at the end (mV)
+   * - 1
+     - 88
+     - 205.02
+     - 204.47
+     - 5.22
+   * - 2
+     - 80
+     - 200.46
+     - 199.94
+     - 5.25
+   * - 3
+     - 204
+     - 202.53
+     - 201.96
+     - -2.29
+   * - 4
+     - 81
+     - 201.77
+     - 201.20
+     - -0.93
+   * - 5
+     - 84
+     - 200.10
+     - 199.57
+     - 0.03
+   * - 6
+     - 102
+     - 197.75
+     - 197.25
+     - 3.29
+   * - 7
+     - 87
+     - 201.47
+     - 200.88
+     - 4.59
+   * - 8
+     - 156
+     - 198.92
+     - 198.40
+     - -2.24
+   * - 9
+     - 95
+     - 207.12
+     - 206.48
+     - 0.42
+   * - 10
+     - 84
+     - 197.30
+     - 196.76
+     - -0.42
+
+Every seed wakes at the time its 600 ns record gives, and ready (245.5 ns) follows the slowest
+by 41.5 ns. The final delays sit 0.50 to 0.64 ps (0.25 to 0.32%) above their AC runs, the
+offset of the 50 mV sine that the notes on measuring the wake-up describe, so the 600 ns
+records were final in delay.
