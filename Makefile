@@ -128,7 +128,7 @@ datasheet-extracted: cosim layout extracted
 	  done; \
 	done
 
-# wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (about 7 minutes of
+# wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (17 to 28 minutes of
 # one core a seed); every seed gets a row of build/wakeup_long/table.md, failed ones too
 WAKE_LONG = build/wakeup_long
 WAKE_LONG_NS ?= 2000

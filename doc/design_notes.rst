@@ -1794,7 +1794,7 @@ Long wake-up records
 repaired bias and the count of 22 (extracted core). Its first run shared the machine with a
 fresh-clone ``.ci/run`` and four parallel records, and seeds 8, 9 and 10 hit signoff's 30 minute
 time-out without a figure, while seeds 1 to 7 passed. The second run, on a machine with
-nothing else running and eight records in parallel, finished every seed, each in 28 to 45
+nothing else running and eight records in parallel, finished every seed, each in 17 to 28
 minutes of one core:
 
 .. list-table:: make wakeup-long (signoff sim wakeup --samples 10 -D wake_record_ns=2000, tt)

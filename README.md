@@ -114,7 +114,7 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
 | `make model` | the model bench at one corner (`CORNER=tt` by default): block simulations, fitted parameters, the model in Icarus against the transistors |
 | `make yield` | psrr and delay4 on 100 mismatch samples at tt and ss_cold_rc_low, outside CI, with a table of each distribution and the count of samples under each limit in `build/yield/table.md` |
-| `make wakeup-long` | the wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (28 to 45 minutes of one core a seed with eight in parallel), and a table of each seed's wake-up, final and AC delays and offset in `build/wakeup_long/table.md` |
+| `make wakeup-long` | the wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (17 to 28 minutes of one core a seed, three to eight in parallel), and a table of each seed's wake-up, final and AC delays and offset in `build/wakeup_long/table.md` |
 | `make seq-bench` | runs the sequencer's self-checking bench around the model in Icarus (`benches/seq/run.sh`) |
 | `make seq-flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd in `build/seq_flow` (`flow/sopra_seq/run.sh`, about a minute) |
 
