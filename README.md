@@ -109,7 +109,7 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make figures` | redraws the datasheet curves (`doc/plots.py`) from the last sign-off run and `build/datasheet` |
 | `make datasheet-schematic` | the ac bench on the schematic at the five corners, for the datasheet |
 | `make datasheet-pulse` | the pulse_sweep bench (pulse delay at all eight codes) at tt, ss_cold and ff_hot, outside CI |
-| `make layout` | draws the core, apf_pair, into `build/layout/apf_pair.gds` (Magic, from the kit's generators) |
+| `make layout` | draws each drawn block into `build/layout/BLOCK/BLOCK.gds` (Magic, from the kit's generators) |
 | `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
 | `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
 | `make model` | the model bench at one corner (`CORNER=tt` by default): block simulations, fitted parameters, the model in Icarus against the transistors |
