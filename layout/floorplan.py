@@ -1,0 +1,192 @@
+"""Floorplan of the sopra_delay macro: the drawn blocks placed, and the wires between them."""
+
+import argparse
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+from PIL import Image, ImageDraw, ImageFont
+
+INSTANCES = {
+    "bias": "bias",
+    "core": "apf_pair",
+    "servo": "servo",
+    "buffer_p": "out_buffer",
+    "buffer_n": "out_buffer",
+}
+GAP = 10.0
+
+# nets between the blocks, as the macro's subcircuit connects them (instance, pin)
+NETS = {
+    "vbp": [("bias", "vbp"), ("core", "vbp"), ("servo", "vbp")],
+    "vbn": [("bias", "vbn"), ("servo", "vbn"), ("buffer_p", "vbn"), ("buffer_n", "vbn")],
+    "drain_p": [("core", "outp"), ("servo", "drain_p"), ("buffer_n", "in")],
+    "drain_n": [("core", "outn"), ("servo", "drain_n"), ("buffer_p", "in")],
+    "trim_p": [("servo", "trim_p"), ("core", "trim_p")],
+    "trim_n": [("servo", "trim_n"), ("core", "trim_n")],
+    "inp": [("core", "inp"), ("servo", "inp")],
+    "inn": [("core", "inn"), ("servo", "inn")],
+}
+
+# wire capacitance of a minimum metal3 run over the substrate and its neighbours, fF/um
+WIRE_FF_PER_UM = 0.08
+
+LAYERS = [
+    ("64/18", "#7f7fff"), ("64/20", "#c0c0ff"), ("65/20", "#00c000"), ("65/44", "#008000"),
+    ("66/20", "#ff4040"), ("67/20", "#a0a040"), ("68/20", "#4080ff"), ("69/20", "#ff60ff"),
+    ("70/20", "#40c0c0"), ("89/44", "#ffa040"), ("71/20", "#c08000"),
+]
+NET_COLOURS = ["#d00000", "#0060d0", "#008000", "#b000b0", "#c06000", "#006060", "#606000", "#404040"]
+
+
+def read_block(path):
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    pins = {}
+    for layer in layout.layer_indexes():
+        for shape in top.shapes(layer).each():
+            if shape.is_text():
+                text = shape.dtext
+                pins.setdefault(text.string.lower(), (text.x, text.y))
+    return top.dbbox(), pins
+
+
+def place(boxes):
+    """Lower-left corners in um. The bias, core and buffers stand in one row, the buffers
+    facing the core's drains, and the servo sits under the core, next to its inputs and trims."""
+    bias, core, servo, buffer = (boxes[name] for name in ("bias", "apf_pair", "servo", "out_buffer"))
+    x_core = bias.width() + GAP
+    y_servo = 0.0
+    y_core = servo.height() + GAP
+    x_buffers = x_core + max(core.width(), servo.width()) + GAP
+    placed = {
+        "bias": (0.0, y_core),
+        "core": (x_core, y_core),
+        "servo": (x_core, y_servo),
+        "buffer_p": (x_buffers, y_core + core.height() / 2 + GAP / 2),
+        "buffer_n": (x_buffers, y_core + core.height() / 2 - GAP / 2 - buffer.height()),
+    }
+    return placed
+
+
+def rectilinear_tree(points):
+    """Prim's minimum spanning tree under the Manhattan metric; returns its edges."""
+    inside = [points[0]]
+    rest = list(points[1:])
+    edges = []
+    while rest:
+        best = min(((abs(a[0] - b[0]) + abs(a[1] - b[1]), a, b) for a in inside for b in rest))
+        edges.append((best[1], best[2]))
+        inside.append(best[2])
+        rest.remove(best[2])
+    return edges
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", required=True, help="folder of the drawn blocks, BLOCK/BLOCK.gds")
+    parser.add_argument("--png", required=True)
+    parser.add_argument("--width", type=int, default=1400)
+    args = parser.parse_args()
+
+    cells = sorted(set(INSTANCES.values()))
+    boxes, pins = {}, {}
+    for cell in cells:
+        boxes[cell], pins[cell] = read_block(f"{args.gds}/{cell}/{cell}.gds")
+    origin = place(boxes)
+
+    def pin_point(instance, pin):
+        cell = INSTANCES[instance]
+        if pin not in pins[cell]:
+            raise ValueError(f"{cell} has no label {pin}")
+        box = boxes[cell]
+        x, y = pins[cell][pin]
+        return (origin[instance][0] + x - box.left, origin[instance][1] + y - box.bottom)
+
+    # the placed blocks as one layout, for the picture
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("sopra_delay_floorplan")
+    for cell in cells:
+        layout.read(f"{args.gds}/{cell}/{cell}.gds")
+    for instance, cell in INSTANCES.items():
+        child = layout.cell(cell)
+        box = boxes[cell]
+        shift = db.DTrans(origin[instance][0] - box.left, origin[instance][1] - box.bottom)
+        top.insert(db.DCellInstArray(child.cell_index(), shift))
+    outline = top.dbbox()
+
+    print(f"{'net':10} {'length um':>10} {'estimate fF':>12}")
+    routes = {}
+    for net, ends in NETS.items():
+        points = [pin_point(*end) for end in ends]
+        edges = rectilinear_tree(points)
+        length = sum(abs(a[0] - b[0]) + abs(a[1] - b[1]) for a, b in edges)
+        routes[net] = edges
+        print(f"{net:10} {length:10.1f} {length * WIRE_FF_PER_UM:12.1f}")
+    print(f"macro outline: {outline.width():.1f} x {outline.height():.1f} um, "
+          f"{outline.width() * outline.height():.0f} um2")
+    for instance, cell in INSTANCES.items():
+        print(f"{instance:10} {cell:10} at ({origin[instance][0]:.1f}, {origin[instance][1]:.1f}), "
+              f"{boxes[cell].width():.1f} x {boxes[cell].height():.1f} um")
+
+    # picture
+    scratch = f"{args.png}.gds"
+    layout.write(scratch)
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(scratch)
+    view.max_hier()
+    view.clear_layers()
+    for spec, colour in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{spec}@1"
+        props.fill_color = int(colour[1:], 16)
+        props.frame_color = int(colour[1:], 16)
+        props.dither_pattern = 1
+        props.transparent = True
+        view.insert_layer(view.end_layers(), props)
+    margin = 0.04 * max(outline.width(), outline.height())
+    frame = outline.enlarged(margin, margin)
+    height = int(args.width * frame.height() / frame.width())
+    view.zoom_box(frame)
+    view.save_image(args.png, args.width, height)
+
+    picture = Image.open(args.png).convert("RGB")
+    seen = view.box()
+    scale_x = picture.width / seen.width()
+    scale_y = picture.height / seen.height()
+
+    def pixel(point):
+        return ((point[0] - seen.left) * scale_x, picture.height - (point[1] - seen.bottom) * scale_y)
+
+    draw = ImageDraw.Draw(picture)
+    font = ImageFont.load_default(size=14)
+    for instance, cell in INSTANCES.items():
+        box = boxes[cell]
+        corner_a = pixel(origin[instance])
+        corner_b = pixel((origin[instance][0] + box.width(), origin[instance][1] + box.height()))
+        draw.rectangle([corner_a[0], corner_b[1], corner_b[0], corner_a[1]], outline="black", width=2)
+        draw.text((corner_a[0] + 4, corner_b[1] + 4), instance, fill="black", font=font)
+    for index, (net, edges) in enumerate(routes.items()):
+        colour = NET_COLOURS[index % len(NET_COLOURS)]
+        for a, b in edges:
+            bend = (b[0], a[1])
+            draw.line([pixel(a), pixel(bend), pixel(b)], fill=colour, width=2)
+        draw.text(pixel(edges[0][0]), net, fill=colour, font=font)
+
+    band = 18
+    stamped = Image.new("RGB", (picture.width, picture.height + band), "white")
+    stamped.paste(picture, (0, 0))
+    ImageDraw.Draw(stamped).text((4, picture.height + 3),
+                                 "make floorplan: layout/floorplan.py on the blocks that make layout draws",
+                                 fill="grey", font=ImageFont.load_default(size=11))
+    stamped.save(args.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
