@@ -24,8 +24,8 @@ Xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 
 * reference input
 Xref_switch ref_tail en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 3 mV at 40 uA, cuts the pin
-Xref_diode iref iref ref_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA at 10 uA/um
-Xref_copy ref_pgate iref ref_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, 20 uA
+Xref_diode iref iref ref_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 20 uA at 10 uA/um, two fingers so that the layout can cross them with ref_copy
+Xref_copy ref_pgate iref ref_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 1:1, 20 uA, two fingers as ref_diode
 Xref_pdiode ref_pgate ref_pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA at 4 uA/um
 Xref_pgate_off ref_pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only
 
@@ -40,6 +40,8 @@ Xvbn_off vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * and the core's 18 uA/um so that gm R tracks M1. The resistor is six 2.85 um units of the
 * same length-to-width as R1, which keeps its head share, and so its temperature drift, the
 * same as R1's.
+* The layout ends the pair's array and the resistor row in dummies with every terminal on
+* vss. LVS drops shorted devices, so they have no lines here.
 Xcell_pdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=20 ad=15.66 as=17.23 pd=113.8 ps=125.2 $ drives the vbp line
 Xcell_pmirror cell_mirror vbp vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=20 ad=15.66 as=17.23 pd=113.8 ps=125.2 $ 1:1 with cell_pdiode
 Xcell_pcascode cell_gate pcascode_gate cell_mirror vdd sky130_fd_pr__pfet_01v8 w=432 l=0.5 nf=48 ad=62.64 as=65.25 pd=445.9 ps=464.5 $ wide for a low VSG, holds cell_pmirror under vdd
