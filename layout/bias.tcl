@@ -32,6 +32,9 @@ proc square {layer x y size} {
 
 # One line a part: name, model, nodes (d g s b, or the two ends and the body), w (the part's
 # total), l, nf. A device split over several parts for matching is merged again by LVS.
+# xpcascode_drop and xcas_res are folded into seven and three segments (the last column), so
+# that row b stays as low as the mirror. Their segment lengths give Magic's extracted l within
+# 0.1% of the schematic's 25.4 and 10 um.
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set r285 sky130_fd_pr__res_high_po_2p85
@@ -57,10 +60,10 @@ set part_table [list \
     xvbn_diode $nfet {vbn vbn vss vss} 10 0.5 2 \
     xpcascode_sink $nfet {pcascode_gate vbn vss vss} 4 0.5 1 \
     xpcascode_diode $pfet {pcascode_gate pcascode_gate pcascode_top vdd} 35 0.5 4 \
-    xpcascode_drop $r069 {vdd pcascode_top vss} - 25.4 - \
+    xpcascode_drop $r069 {vdd pcascode_top vss} - 3.64 7 \
     xcas_track $pfet {vcas vbp vdd vdd} 5 0.5 1 \
     xcas_diode $nfet {vcas vcas cas_source vss} 2.4 0.15 1 \
-    xcas_res $r069 {cas_source vss vss} - 10.0 - \
+    xcas_res $r069 {cas_source vss vss} - 3.07 3 \
     xstart_copy $pfet {running vbp vdd vdd} 2 0.5 1 \
     xstart_load $nfet {running running vss vss} 2 0.5 1 \
     xstart_sense $nfet {start running vss vss} 12 0.15 2 \
@@ -110,7 +113,12 @@ set top_ports {iref en vbp vbn vcm vdd vss}
 set parts [dict create]
 foreach {name model nodes w l nf} $part_table {
     set params [dict create l $l]
-    if {$w ne "-"} {dict set params w $w; dict set params nf $nf}
+    if {$w ne "-"} {
+        dict set params w $w
+        dict set params nf $nf
+    } elseif {$nf ne "-"} {
+        dict set params segments $nf
+    }
     dict set parts $name [dict create model $model nodes $nodes params $params]
 }
 
@@ -175,6 +183,10 @@ dict for {name part} $parts {
         res {
             dict set gen l [dict get $params l]
             dict set gen viagt 100
+            if {[dict exists $params segments]} {
+                dict set gen nx [dict get $params segments]
+                dict set gen snake 1
+            }
         }
     }
     set key [list $model $gen]
@@ -261,6 +273,16 @@ proc device_terminals {kind nodes layers} {
                 if {$d - $b < 0.3} continue
                 list $a $b $c $d
             }]
+            # A folded resistor's end contacts come without metal, so they get the viali and
+            # metal1 that the generator draws on a straight one.
+            if {$ends eq {}} {
+                set ends [lsort -real -index 1 [dict get $layers xpolycontact]]
+                foreach end [list [lindex $ends 0] [lindex $ends end]] {
+                    lassign $end a b c d
+                    lappend hookups [list viali [expr {$a + 0.08}] [expr {$b + 0.085}] [expr {$c - 0.08}] [expr {$d - 0.09}]]
+                    lappend hookups [list metal1 [expr {$a + 0.05}] [expr {$b + 0.025}] [expr {$c - 0.05}] [expr {$d - 0.03}]]
+                }
+            }
             foreach end [list [lindex $ends 0] [lindex $ends end]] node [list $first $second] {
                 lassign $end a b c d
                 set x [expr {($a + $c) / 2.0}]
