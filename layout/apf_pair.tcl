@@ -243,6 +243,8 @@ foreach def [lsort -unique [dict values $cell_of]] {
 
 # ---------------------------------------------------------------- terminals
 
+set power_nets {vdd vss vbp}
+
 # Each terminal is a bar (layer, y range) that spans its slot, plus the shapes that tie it
 # to the device; a riser column is later chosen anywhere along the bar.
 proc device_terminals {kind nodes layers} {
@@ -259,8 +261,15 @@ proc device_terminals {kind nodes layers} {
                 list [expr {($a + $c) / 2.0}] [expr {$b - 0.03}] [expr {$d + 0.03}]
             }]]
             set top [tcl::mathfunc::min {*}[lmap s $stripes {lindex $s 2}]]
+            set bottom [tcl::mathfunc::max {*}[lmap s $stripes {lindex $s 1}]]
             set y_drain [expr {$top - 0.3}]
             set y_source [expr {$y_drain - 0.6}]
+            # A source on a supply takes its bar at the far end of the fingers, away from the
+            # drain's bar and the band, and its riser then crosses no finger.
+            global power_nets
+            if {$source in $power_nets && $top - $bottom >= 1.2} {
+                set y_source [expr {$bottom + 0.3}]
+            }
             # Short fingers can't hold both bars, so the source stripes run on in metal1
             # below the diffusion; that needs the gate contacts all on top.
             set pads [dict get $layers polycont]
@@ -284,10 +293,20 @@ proc device_terminals {kind nodes layers} {
             # At l under 0.26 the generator puts the gate contacts of alternate fingers at
             # the bottom, so the gate gets a bar on each side and its riser joins them.
             set high_pads [lmap r $pads {if {[lindex $r 3] <= 0} continue; set r}]
-            foreach group [list $high_pads $low_pads] {
-                if {$group eq {}} continue
-                lassign [bounds $group] - gy1 - gy2
-                lappend terms [list $gate metal1 [expr {$gy1 - 0.03}] [expr {$gy2 + 0.03}]]
+            lassign [bounds $high_pads] - gy1 - gy2
+            lappend terms [list $gate metal1 [expr {$gy1 - 0.03}] [expr {$gy2 + 0.03}]]
+            # Alternate fingers are contacted at the far end, so a poly bar at each end ties
+            # every finger there and the gate is taken from the near end alone.
+            if {$low_pads ne {}} {
+                set channel [dict get $layers [expr {$kind eq "nmos" ? "nmos" : "pmos"}]]
+                lassign [bounds $channel] - cy1 - cy2
+                lassign [bounds [dict get $layers poly]] px1 py1 px2 py2
+                lappend hookups [list poly $px1 [expr {$cy2 + 0.11}] $px2 $py2]
+                lappend hookups [list poly $px1 $py1 $px2 [expr {$cy1 - 0.11}]]
+                lassign [bounds $low_pads] lx1 ly1 lx2 ly2
+                set half [expr {max(($lx2 - $lx1) / 2.0 + 0.06, 0.22)}]
+                set mid [expr {($lx1 + $lx2) / 2.0}]
+                lappend hookups [list metal1 [expr {$mid - $half}] [expr {$ly1 - 0.03}] [expr {$mid + $half}] [expr {$ly2 + 0.03}]]
             }
             set tapc [expr {$kind eq "nmos" ? "psubdiffcont" : "nsubdiffcont"}]
             set ring_top [lindex [lsort -real -index 3 [dict get $layers $tapc]] end]
