@@ -1,23 +1,11 @@
-# apf_pair core layout, drawn from the kit's device generators
+# apf_pair core layout: the kit's devices placed by hand, with bars, band tracks and rails
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 set out_gds apf_pair.gds
 if {[info exists ::env(APF_PAIR_GDS)]} {set out_gds $::env(APF_PAIR_GDS)}
 
-# grid and clearances (um)
-set col_pitch 0.8
-# Band tracks one wide pitch apart couple less than tracks with an empty one between them,
-# and the shorter band shortens every riser into it.
-set track_pitch 1.1
 set pad 0.4
-set slot_gap 0.5
-set well_gap 1.5
-set dnwell_clear 5.2
-set channel_margin 0.4
-set wall_gap 3.6
-set band_layer metal2
-set band_spacing 0
-set static_layer metal4
+set dnwell_margin 1.03
+set power_nets {vdd vss vbp}
 
 proc on_grid {v} {return [expr {round($v * 200.0) / 200.0}]}
 proc um {v} {return [format %.3fum [on_grid $v]]}
@@ -30,128 +18,158 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# ---------------------------------------------------------------- netlist
-
-proc read_spice {files} {
-    set subckts [dict create]
-    foreach file $files {
-        set handle [open $file]
-        set lines {}
-        foreach line [split [read $handle] \n] {
-            set line [string trim [regsub {\$.*$} $line {}]]
-            if {$line eq "" || [string index $line 0] eq "*"} continue
-            if {[string index $line 0] eq "+"} {
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-            } else {
-                lappend lines $line
-            }
-        }
-        close $handle
-        set current ""
-        foreach line $lines {
-            set words [regexp -all -inline {\S+} [string tolower $line]]
-            switch -glob -- [lindex $words 0] {
-                .subckt {
-                    set current [lindex $words 1]
-                    dict set subckts $current ports [lrange $words 2 end]
-                    dict set subckts $current elements {}
-                }
-                .ends {set current ""}
-                .* {}
-                x* {
-                    if {$current eq ""} continue
-                    set nodes {}
-                    set params [dict create]
-                    set model ""
-                    foreach word [lrange $words 1 end] {
-                        if {[string first = $word] > 0} {
-                            lassign [split $word =] key value
-                            dict set params $key $value
-                        } elseif {$model eq ""} {
-                            lappend nodes $word
-                        }
-                    }
-                    # the model is the last bare word before the parameters
-                    set model [lindex $nodes end]
-                    set nodes [lrange $nodes 0 end-1]
-                    dict with subckts $current {
-                        lappend elements [list [lindex $words 0] $model $nodes $params]
-                    }
-                }
-                default {
-                    if {$current ne ""} {
-                        error "[lindex $words 0] in $current is not a kit device; LVS takes kit devices only"
-                    }
-                }
-            }
-        }
-    }
-    return $subckts
-}
-
-proc flatten {subckts cell prefix netmap} {
-    set devices {}
-    foreach element [dict get $subckts $cell elements] {
-        lassign $element name model nodes params
-        set mapped {}
-        foreach node $nodes {
-            if {[dict exists $netmap $node]} {
-                lappend mapped [dict get $netmap $node]
-            } else {
-                lappend mapped "$prefix$node"
-            }
-        }
-        if {[dict exists $subckts $model]} {
-            set inner [dict create]
-            foreach port [dict get $subckts $model ports] net $mapped {
-                dict set inner $port $net
-            }
-            lappend devices {*}[flatten $subckts $model "$prefix${name}_" $inner]
-        } elseif {[string match sky130_fd_pr__* $model]} {
-            lappend devices [list "$prefix$name" $model $mapped $params]
-        } else {
-            error "unknown model $model for $prefix$name"
-        }
-    }
-    return $devices
-}
-
-set subckts [read_spice [list $root/ip/apf_half.sp $root/ip/active_inductor.sp $root/ip/apf_pair.sp]]
-set top_ports [dict get $subckts apf_pair ports]
-set netmap [dict create]
-foreach port $top_ports {dict set netmap $port $port}
-foreach element [dict get $subckts apf_pair elements] {
-    foreach node [lindex $element 2] {
-        if {![dict exists $netmap $node]} {dict set netmap $node $node}
-    }
-}
-set flat [flatten $subckts apf_pair "" $netmap]
-
 # ---------------------------------------------------------------- parts
 
-# Matched devices are split into two finger groups for ABBA placement.
-set split_patterns {xhalf_*_xm1 xind_*_xind xcn_*}
-
-set parts [dict create]
-foreach device $flat {
-    lassign $device name model nodes params
-    set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
-    set pieces 1
-    foreach pattern $split_patterns {
-        if {[string match $pattern $name] && $nf % 2 == 0} {set pieces 2}
-    }
-    for {set k 0} {$k < $pieces} {incr k} {
-        set part_params $params
-        if {$pieces == 2} {
-            set part_name "${name}_[lindex {a b} $k]"
-            dict set part_params nf [expr {$nf / 2}]
-            dict set part_params w [expr {[dict get $params w] / 2.0}]
-        } else {
-            set part_name $name
-        }
-        dict set parts $part_name [dict create model $model nodes $nodes params $part_params]
-    }
+# Each part: name, kit model, nets (drain gate source body, or the two ends and the body, or
+# the two plates), size (finger width, length, fingers; a resistor's length; a MIM's width and
+# length), origin x and y, mirrored (1 for the upper row, which faces the band upside down),
+# and a riser column per net, as an offset from the origin.
+# The upper row reads: each half's bank, load and R1, with the M1 group in the middle. The
+# lower row reads from the ends inwards: decode, trim and feed, switch wells, rshift and gate
+# pull-down, then parks, MIM halves, and the Mind and Cn group in the middle.
+set parts {
+    {xind_p_xr_0 res_high_po_1p41 {xind_p_node_0 gate_p vss} {3.173} 104.51 17.295 1 {gate_p -0.51 vss 0.29 xind_p_node_0 1.09}}
+    {xind_p_xr_1 res_high_po_2p85 {xind_p_node_1 gate_p vss} {3.169} 108.865 17.295 1 {gate_p -1.665 vss -0.865 xind_p_node_1 -0.065}}
+    {xind_p_xr_2 res_high_po_5p73 {xind_p_node_2 gate_p vss} {3.154} 115.315 17.285 1 {gate_p -3.315 vss -2.515 xind_p_node_2 -1.715}}
+    {xind_p_xr_en res_high_po_5p73 {xind_p_node_en gate_p vss} {6.014} 123.205 18.715 1 {gate_p -3.205 vss -2.405 xind_p_node_en -1.605}}
+    {xhalf_p_xload pfet_01v8 {outp vbp vdd vdd} {16 0.7 21} 138.63 21.72 1 {outp -10.63 vbp -9.83 vdd -9.03}}
+    {xhalf_p_xr1 res_high_po_2p85 {inp outp vss} {0.85} 152.615 16.135 1 {inp -1.415 outp -0.615 vss 0.185}}
+    {xhalf_p_xm1_a nfet_01v8 {outp inp port_p port_p} {8.8 0.15 3} 165.77 18.25 1 {inp -0.97 outp -0.17 port_p 0.63}}
+    {xhalf_n_xm1_a nfet_01v8 {outn inn port_n port_n} {8.8 0.15 3} 170.47 18.25 1 {inn -0.87 outn -0.07 port_n 0.73}}
+    {xhalf_n_xm1_b nfet_01v8 {outn inn port_n port_n} {8.8 0.15 3} 175.17 18.25 1 {inn -0.77 outn 0.03 port_n 0.83}}
+    {xhalf_p_xm1_b nfet_01v8 {outp inp port_p port_p} {8.8 0.15 3} 179.87 18.25 1 {inp -0.67 outp 0.13 port_p 0.93}}
+    {xhalf_n_xr1 res_high_po_2p85 {inn outn vss} {0.85} 192.525 16.135 1 {inn -1.325 outn -0.525 vss 0.275}}
+    {xhalf_n_xload pfet_01v8 {outn vbp vdd vdd} {16 0.7 21} 206.51 21.72 1 {outn -10.51 vbp -9.71 vdd -8.91}}
+    {xind_n_xr_en res_high_po_5p73 {xind_n_node_en gate_n vss} {6.014} 221.935 18.715 1 {gate_n -2.735 vss -1.935 xind_n_node_en -1.135}}
+    {xind_n_xr_2 res_high_po_5p73 {xind_n_node_2 gate_n vss} {3.154} 229.825 17.285 1 {gate_n -2.625 vss -1.825 xind_n_node_2 -1.025}}
+    {xind_n_xr_1 res_high_po_2p85 {xind_n_node_1 gate_n vss} {3.169} 236.275 17.295 1 {gate_n -1.875 vss -1.075 xind_n_node_1 -0.275}}
+    {xind_n_xr_0 res_high_po_1p41 {xind_n_node_0 gate_n vss} {3.173} 240.63 17.295 1 {gate_n -0.63 vss 0.17 xind_n_node_0 0.97}}
+    {xind_p_xnor0_nb nfet_01v8 {xind_p_drive0 d0 vss vss} {0.5 0.15 1} 2.4 -1.145 0 {d0 -0.8 vss 0 xind_p_drive0 0.8}}
+    {xind_p_xnor0_na nfet_01v8 {xind_p_drive0 xind_p_en_b vss vss} {0.5 0.15 1} 6.1 -1.145 0 {vss -1.3 xind_p_drive0 -0.5 xind_p_en_b 0.3}}
+    {xind_p_xnor0_pb pfet_01v8 {xind_p_drive0 d0 xind_p_nor0_mid vdd} {2 0.15 1} 10.2 -1.92 0 {d0 -1.4 vdd -0.6 xind_p_drive0 0.2 xind_p_nor0_mid 1}}
+    {xind_p_xnor0_pa pfet_01v8 {xind_p_nor0_mid xind_p_en_b vdd vdd} {2 0.15 1} 15.1 -1.92 0 {vdd -0.7 xind_p_en_b 0.1 xind_p_nor0_mid 0.9}}
+    {xind_p_xnor1_nb nfet_01v8 {xind_p_drive1 d1 vss vss} {0.5 0.15 1} 18.8 -1.145 0 {d1 -1.2 vss -0.4 xind_p_drive1 0.4}}
+    {xind_p_xnor1_na nfet_01v8 {xind_p_drive1 xind_p_en_b vss vss} {0.5 0.15 1} 22.5 -1.145 0 {vss -0.9 xind_p_drive1 -0.1 xind_p_en_b 0.7}}
+    {xind_p_xnor1_pb pfet_01v8 {xind_p_drive1 d1 xind_p_nor1_mid vdd} {2 0.15 1} 26.6 -1.92 0 {d1 -1 vdd -0.2 xind_p_drive1 0.6 xind_p_nor1_mid 1.4}}
+    {xind_p_xnor1_pa pfet_01v8 {xind_p_nor1_mid xind_p_en_b vdd vdd} {2 0.15 1} 31.5 -1.92 0 {vdd -1.1 xind_p_en_b -0.3 xind_p_nor1_mid 0.5}}
+    {xind_p_xnor2_nb nfet_01v8 {xind_p_drive2 d2 vss vss} {0.5 0.15 1} 35.2 -1.145 0 {d2 -0.8 vss 0 xind_p_drive2 0.8}}
+    {xind_p_xnor2_na nfet_01v8 {xind_p_drive2 xind_p_en_b vss vss} {0.5 0.15 1} 38.9 -1.145 0 {vss -1.3 xind_p_drive2 -0.5 xind_p_en_b 0.3}}
+    {xind_p_xnor2_pb pfet_01v8 {xind_p_drive2 d2 xind_p_nor2_mid vdd} {2 0.15 1} 43 -1.92 0 {d2 -1.4 vdd -0.6 xind_p_drive2 0.2 xind_p_nor2_mid 1}}
+    {xind_p_xnor2_pa pfet_01v8 {xind_p_nor2_mid xind_p_en_b vdd vdd} {2 0.15 1} 47.9 -1.92 0 {vdd -0.7 xind_p_en_b 0.1 xind_p_nor2_mid 0.9}}
+    {xind_p_xinv_en_n nfet_01v8 {xind_p_en_b en vss vss} {0.5 0.15 1} 51.6 -1.145 0 {en -1.2 vss -0.4 xind_p_en_b 0.4}}
+    {xind_p_xinv_en_p pfet_01v8 {xind_p_en_b en vdd vdd} {1 0.15 1} 55.3 -1.42 0 {en -0.9 vdd -0.1 xind_p_en_b 0.7}}
+    {xind_p_xtrim pfet_01v8 {xind_p_tap trim_p vdd vdd} {7.42 0.35 5} 60.635 -4.63 0 {trim_p -1.435 vdd -0.635 xind_p_tap 0.165}}
+    {xind_p_xfeed pfet_01v8 {xind_p_tap vbp vdd vdd} {7.42 0.35 29} 74.485 -4.63 0 {vbp -9.685 vdd -8.885 xind_p_tap -8.085}}
+    {xind_p_xsw_0 nfet_01v8 {xind_p_tap xind_p_drive0 xind_p_node_0 xind_p_node_0} {5 0.15 1} 91.9 -3.395 0 {xind_p_drive0 -0.7 xind_p_node_0 0.1 xind_p_tap 0.9}}
+    {xind_p_xsw_1 nfet_01v8 {xind_p_tap xind_p_drive1 xind_p_node_1 xind_p_node_1} {5 0.15 2} 96.6 -3.55 0 {xind_p_drive1 -0.6 xind_p_node_1 0.2 xind_p_tap 1}}
+    {xind_p_xsw_2 nfet_01v8 {xind_p_tap xind_p_drive2 xind_p_node_2 xind_p_node_2} {5 0.15 4} 101.495 -3.55 0 {xind_p_drive2 -0.695 xind_p_node_2 0.105 xind_p_tap 0.905}}
+    {xind_p_xsw_en nfet_01v8 {xind_p_tap en xind_p_node_en xind_p_node_en} {5 0.15 6} 107.065 -3.55 0 {en -1.465 xind_p_node_en -0.665 xind_p_tap 0.135}}
+    {xind_p_xrshift res_high_po_2p85 {port_p xind_p_tap vss} {0.85} 116.795 -3.335 0 {port_p -1.595 vss -0.795 xind_p_tap 0.005}}
+    {xind_p_xgate_off nfet_01v8 {gate_p xind_p_en_b vss vss} {1 0.15 1} 121.15 -1.395 0 {gate_p -0.35 vss -1.15 xind_p_en_b 0.45}}
+    {xpark_p pfet_01v8 {port_p en inp vdd} {1 0.15 1} 128.85 -1.42 0 {en -1.65 inp -0.85 port_p -0.05 vdd 0.75}}
+    {xhalf_n_xmim_a cap_mim_m3_1 {port_n vss} {2 2} 136.48 -1.2 0 {port_n -4.48 vss -1.28}}
+    {xhalf_p_xmim_a cap_mim_m3_1 {port_p vss} {2 2} 147.24 -1.2 0 {port_p -4.04 vss -0.84}}
+    {xcn_p_a nfet_01v8 {port_p gate_n port_p vss} {6.4125 0.15 4} 154.665 -4.255 0 {gate_n -1.065 port_p -0.265 vss 0.535}}
+    {xind_n_xind_a nfet_01v8 {port_n gate_n vss vss} {5.83125 0.15 8} 159.715 -3.965 0 {gate_n -2.115 port_n -1.315 vss -0.515}}
+    {xcn_n_a nfet_01v8 {port_n gate_p port_n vss} {6.4125 0.15 4} 164.765 -4.255 0 {gate_p -0.765 port_n 0.035 vss 0.835}}
+    {xind_p_xind_a nfet_01v8 {port_p gate_p vss vss} {5.83125 0.15 8} 169.815 -3.965 0 {gate_p -1.815 port_p -1.015 vss -0.215}}
+    {xind_p_xind_b nfet_01v8 {port_p gate_p vss vss} {5.83125 0.15 8} 175.825 -3.965 0 {gate_p -2.225 port_p -1.425 vss -0.625}}
+    {xcn_n_b nfet_01v8 {port_n gate_p port_n vss} {6.4125 0.15 4} 180.875 -4.255 0 {gate_p -0.875 port_n -0.075 vss 0.725}}
+    {xind_n_xind_b nfet_01v8 {port_n gate_n vss vss} {5.83125 0.15 8} 185.925 -3.965 0 {gate_n -1.925 port_n -1.125 vss -0.325}}
+    {xcn_p_b nfet_01v8 {port_p gate_n port_p vss} {6.4125 0.15 4} 190.975 -4.255 0 {gate_n -1.375 port_p -0.575 vss 0.225}}
+    {xhalf_p_xmim_b cap_mim_m3_1 {port_p vss} {2 2} 198.4 -1.2 0 {port_p -4.8 vss -1.6}}
+    {xhalf_n_xmim_b cap_mim_m3_1 {port_n vss} {2 2} 209.16 -1.2 0 {port_n -4.36 vss -1.16}}
+    {xpark_n pfet_01v8 {port_n en inn vdd} {1 0.15 1} 216.79 -1.42 0 {en -1.59 inn -0.79 port_n 0.01 vdd 0.81}}
+    {xind_n_xgate_off nfet_01v8 {gate_n xind_n_en_b vss vss} {1 0.15 1} 224.49 -1.395 0 {gate_n -1.29 vss -0.49 xind_n_en_b 0.31}}
+    {xind_n_xrshift res_high_po_2p85 {port_n xind_n_tap vss} {0.85} 228.845 -3.335 0 {port_n -1.645 vss -0.845 xind_n_tap -0.045}}
+    {xind_n_xsw_en nfet_01v8 {xind_n_tap en xind_n_node_en xind_n_node_en} {5 0.15 6} 239.075 -3.55 0 {en -1.475 xind_n_node_en -0.675 xind_n_tap 0.125}}
+    {xind_n_xsw_2 nfet_01v8 {xind_n_tap xind_n_drive2 xind_n_node_2 xind_n_node_2} {5 0.15 4} 244.645 -3.55 0 {xind_n_drive2 -1.445 xind_n_node_2 -0.645 xind_n_tap 0.155}}
+    {xind_n_xsw_1 nfet_01v8 {xind_n_tap xind_n_drive1 xind_n_node_1 xind_n_node_1} {5 0.15 2} 249.54 -3.55 0 {xind_n_drive1 -0.74 xind_n_node_1 0.06 xind_n_tap 0.86}}
+    {xind_n_xsw_0 nfet_01v8 {xind_n_tap xind_n_drive0 xind_n_node_0 xind_n_node_0} {5 0.15 1} 254.24 -3.395 0 {xind_n_drive0 -0.64 xind_n_node_0 0.16 xind_n_tap 0.96}}
+    {xind_n_xfeed pfet_01v8 {xind_n_tap vbp vdd vdd} {7.42 0.35 29} 271.155 -4.63 0 {vbp -9.555 vdd -8.755 xind_n_tap -7.955}}
+    {xind_n_xtrim pfet_01v8 {xind_n_tap trim_n vdd vdd} {7.42 0.35 5} 285.005 -4.63 0 {trim_n -1.805 vdd -1.005 xind_n_tap -0.205}}
+    {xind_n_xinv_en_p pfet_01v8 {xind_n_en_b en vdd vdd} {1 0.15 1} 290.34 -1.42 0 {en -0.74 vdd 0.06 xind_n_en_b 0.86}}
+    {xind_n_xinv_en_n nfet_01v8 {xind_n_en_b en vss vss} {0.5 0.15 1} 294.04 -1.145 0 {en -1.24 vss -0.44 xind_n_en_b 0.36}}
+    {xind_n_xnor2_pa pfet_01v8 {xind_n_nor2_mid xind_n_en_b vdd vdd} {2 0.15 1} 297.74 -1.92 0 {vdd -0.94 xind_n_en_b -0.14 xind_n_nor2_mid 0.66}}
+    {xind_n_xnor2_pb pfet_01v8 {xind_n_drive2 d2 xind_n_nor2_mid vdd} {2 0.15 1} 302.64 -1.92 0 {d2 -1.04 vdd -0.24 xind_n_drive2 0.56 xind_n_nor2_mid 1.36}}
+    {xind_n_xnor2_na nfet_01v8 {xind_n_drive2 xind_n_en_b vss vss} {0.5 0.15 1} 306.74 -1.145 0 {vss -1.14 xind_n_drive2 -0.34 xind_n_en_b 0.46}}
+    {xind_n_xnor2_nb nfet_01v8 {xind_n_drive2 d2 vss vss} {0.5 0.15 1} 310.44 -1.145 0 {d2 -0.84 vss -0.04 xind_n_drive2 0.76}}
+    {xind_n_xnor1_pa pfet_01v8 {xind_n_nor1_mid xind_n_en_b vdd vdd} {2 0.15 1} 314.14 -1.92 0 {vdd -0.54 xind_n_en_b 0.26 xind_n_nor1_mid 1.06}}
+    {xind_n_xnor1_pb pfet_01v8 {xind_n_drive1 d1 xind_n_nor1_mid vdd} {2 0.15 1} 319.04 -1.92 0 {d1 -1.44 vdd -0.64 xind_n_drive1 0.16 xind_n_nor1_mid 0.96}}
+    {xind_n_xnor1_na nfet_01v8 {xind_n_drive1 xind_n_en_b vss vss} {0.5 0.15 1} 323.14 -1.145 0 {vss -0.74 xind_n_drive1 0.06 xind_n_en_b 0.86}}
+    {xind_n_xnor1_nb nfet_01v8 {xind_n_drive1 d1 vss vss} {0.5 0.15 1} 326.84 -1.145 0 {d1 -1.24 vss -0.44 xind_n_drive1 0.36}}
+    {xind_n_xnor0_pa pfet_01v8 {xind_n_nor0_mid xind_n_en_b vdd vdd} {2 0.15 1} 330.54 -1.92 0 {vdd -0.94 xind_n_en_b -0.14 xind_n_nor0_mid 0.66}}
+    {xind_n_xnor0_pb pfet_01v8 {xind_n_drive0 d0 xind_n_nor0_mid vdd} {2 0.15 1} 335.44 -1.92 0 {d0 -1.04 vdd -0.24 xind_n_drive0 0.56 xind_n_nor0_mid 1.36}}
+    {xind_n_xnor0_na nfet_01v8 {xind_n_drive0 xind_n_en_b vss vss} {0.5 0.15 1} 339.54 -1.145 0 {vss -1.14 xind_n_drive0 -0.34 xind_n_en_b 0.46}}
+    {xind_n_xnor0_nb nfet_01v8 {xind_n_drive0 d0 vss vss} {0.5 0.15 1} 343.24 -1.145 0 {d0 -0.84 vss -0.04 xind_n_drive0 0.76}}
 }
+
+# Band tracks (metal2, between the rows) carry the sensitive nets, and the static channel
+# (metal4, below the lower row) the code, enable and trim nets. A track reaches every riser
+# of its net.
+set tracks {
+    outn {metal2 10.25}
+    inn {metal2 9.15}
+    xind_p_node_en {metal2 8.05}
+    outp {metal2 8.05}
+    gate_p {metal2 6.95}
+    xind_n_node_2 {metal2 6.95}
+    xind_p_node_2 {metal2 5.85}
+    gate_n {metal2 5.85}
+    xind_p_node_1 {metal2 4.75}
+    inp {metal2 4.75}
+    xind_n_tap {metal2 4.75}
+    xind_p_node_0 {metal2 3.65}
+    port_p {metal2 3.65}
+    xind_n_node_en {metal2 3.65}
+    xind_n_node_0 {metal2 3.65}
+    xind_p_tap {metal2 2.55}
+    port_n {metal2 2.55}
+    xind_n_node_1 {metal2 2.55}
+    d0 {metal4 -11.81}
+    xind_p_drive0 {metal4 -12.91}
+    xind_n_en_b {metal4 -12.91}
+    xind_p_en_b {metal4 -14.01}
+    xind_n_drive2 {metal4 -14.01}
+    xind_n_nor1_mid {metal4 -14.01}
+    xind_n_nor0_mid {metal4 -14.01}
+    xind_p_nor0_mid {metal4 -15.11}
+    xind_p_drive1 {metal4 -15.11}
+    xind_n_drive1 {metal4 -15.11}
+    d1 {metal4 -16.21}
+    xind_p_nor1_mid {metal4 -17.31}
+    d2 {metal4 -17.31}
+    xind_p_drive2 {metal4 -18.41}
+    xind_n_drive0 {metal4 -18.41}
+    xind_p_nor2_mid {metal4 -19.51}
+    trim_p {metal4 -19.51}
+    trim_n {metal4 -19.51}
+    xind_n_nor2_mid {metal4 -19.51}
+    en {metal4 -20.61}
+}
+
+# supply rails: y of each rail above the upper row (a) and below the lower row (b), their x
+# span, and the metal3 strap joining each pair (vdd and vbp at the left, vss at the right)
+set rail_width 1.0
+set rail_y {a,vdd 33.74 a,vss 35.24 a,vbp 36.74 b,vdd -23.06 b,vss -24.56 b,vbp -26.06}
+set rail_x1 -5.4
+set rail_x2 346.84
+set straps {vdd -0.2 vss 345.84 vbp -4.4}
+
+# guard rings: p-tap runs on vss round each half's own group and round the matched core; each
+# inner wall is at x_upper in the upper row and jogs across the band to x_lower
+set ring_jog 6.4
+set ring_walls {{-0.2 -0.2} {157.17 125.05} {188.47 221.09} {345.84 345.84}}
+
+# isolated p-wells: one deep n-well per group, a pocket per member, and the column where the
+# n-well ring's tap is tied to vdd
+set well_groups {
+    m1 {xhalf_p_xm1_a xhalf_n_xm1_a xhalf_n_xm1_b xhalf_p_xm1_b} 164.0
+    switches_p {xind_p_xsw_0 xind_p_xsw_1 xind_p_xsw_2 xind_p_xsw_en} 90.4
+    switches_n {xind_n_xsw_en xind_n_xsw_2 xind_n_xsw_1 xind_n_xsw_0} 236.8
+}
+
+set ports {inp inn outp outn d2 d1 d0 en vbp trim_p trim_n vdd vss}
 
 # ---------------------------------------------------------------- generated cells
 
@@ -186,10 +204,10 @@ proc bounds {rects} {
 
 proc kind_of {model} {
     switch -glob -- $model {
-        sky130_fd_pr__nfet_* {return nmos}
-        sky130_fd_pr__pfet_* {return pmos}
-        sky130_fd_pr__res_high_po_* {return res}
-        sky130_fd_pr__cap_mim_m3_1 {return mim}
+        nfet_* {return nmos}
+        pfet_* {return pmos}
+        res_high_po_* {return res}
+        cap_mim_m3_1 {return mim}
     }
     error "no generator for $model"
 }
@@ -197,34 +215,34 @@ proc kind_of {model} {
 load probe
 set generated [dict create]
 set cell_of [dict create]
-dict for {name part} $parts {
-    set model [dict get $part model]
-    set params [dict get $part params]
+foreach part $parts {
+    lassign $part name model nets size
     set kind [kind_of $model]
-    set gen [sky130::${model}_defaults]
+    set gen [sky130::sky130_fd_pr__${model}_defaults]
     switch $kind {
         nmos - pmos {
-            set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+            lassign $size w l nf
+            dict set gen w $w
+            dict set gen l $l
             dict set gen nf $nf
-            dict set gen w [expr {double([dict get $params w]) / $nf}]
-            dict set gen l [dict get $params l]
             dict set gen topc 1
             dict set gen botc 0
             dict set gen viagt 100
         }
         res {
-            dict set gen l [dict get $params l]
+            dict set gen l [lindex $size 0]
             dict set gen viagt 100
         }
         mim {
-            dict set gen w [dict get $params w]
-            dict set gen l [dict get $params l]
+            lassign $size w l
+            dict set gen w $w
+            dict set gen l $l
         }
     }
     set key [list $model $gen]
     if {![dict exists $generated $key]} {
         box 0 0 0 0
-        magic::gencell sky130::$model probe_inst {*}$gen
+        magic::gencell sky130::sky130_fd_pr__$model probe_inst {*}$gen
         select cell probe_inst
         set def [instance list celldef]
         delete
@@ -243,18 +261,15 @@ foreach def [lsort -unique [dict values $cell_of]] {
 
 # ---------------------------------------------------------------- terminals
 
-set power_nets {vdd vss vbp}
-
-# Each terminal is a bar (layer, y range) that spans its slot, plus the shapes that tie it
-# to the device; a riser column is later chosen anywhere along the bar.
-proc device_terminals {kind nodes layers} {
-    global pad
+# Each terminal is a bar {net layer y1 y2 x1 x2} over the part's own shapes of that net,
+# drawn on to the net's riser column, plus the shapes that tie it to the device.
+proc device_terminals {kind nets layers} {
+    global pad power_nets
     set terms {}
     set hookups {}
-    set lo_x {}
     switch $kind {
         nmos - pmos {
-            lassign $nodes drain gate source body
+            lassign $nets drain gate source body
             set diffc [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
             set stripes [lsort -real -index 0 [lmap r [dict get $layers $diffc] {
                 lassign $r a b c d
@@ -265,8 +280,7 @@ proc device_terminals {kind nodes layers} {
             set y_drain [expr {$top - 0.3}]
             set y_source [expr {$y_drain - 0.6}]
             # A source on a supply takes its bar at the far end of the fingers, away from the
-            # drain's bar and the band, and its riser then crosses no finger.
-            global power_nets
+            # drain's bar and the band, so its riser crosses no finger.
             if {$source in $power_nets && $top - $bottom >= 1.2} {
                 set y_source [expr {$bottom + 0.3}]
             }
@@ -274,7 +288,10 @@ proc device_terminals {kind nodes layers} {
             # below the diffusion; that needs the gate contacts all on top.
             set pads [dict get $layers polycont]
             set low_pads [lmap r $pads {if {[lindex $r 3] > 0} continue; set r}]
+            set high_pads [lmap r $pads {if {[lindex $r 3] <= 0} continue; set r}]
             set k 0
+            set drain_x {}
+            set source_x {}
             foreach stripe $stripes {
                 lassign $stripe x sy1 sy2
                 if {$k % 2 == 0} {
@@ -283,20 +300,21 @@ proc device_terminals {kind nodes layers} {
                         lappend hookups [list metal1 [expr {$x - 0.115}] [expr {$y_source - 0.16}] [expr {$x + 0.115}] $sy2]
                     }
                     lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y_source - 0.16}] [expr {$x + 0.13}] [expr {$y_source + 0.16}]]
+                    lappend source_x $x
                 } else {
                     lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y_drain - 0.16}] [expr {$x + 0.13}] [expr {$y_drain + 0.16}]]
+                    lappend drain_x $x
                 }
                 incr k
             }
-            lappend terms [list $drain metal2 [expr {$y_drain - $pad / 2}] [expr {$y_drain + $pad / 2}]]
-            lappend terms [list $source metal2 [expr {$y_source - $pad / 2}] [expr {$y_source + $pad / 2}]]
-            # At l under 0.26 the generator puts the gate contacts of alternate fingers at
-            # the bottom, so the gate gets a bar on each side and its riser joins them.
-            set high_pads [lmap r $pads {if {[lindex $r 3] <= 0} continue; set r}]
-            lassign [bounds $high_pads] - gy1 - gy2
-            lappend terms [list $gate metal1 [expr {$gy1 - 0.03}] [expr {$gy2 + 0.03}]]
-            # Alternate fingers are contacted at the far end, so a poly bar at each end ties
-            # every finger there and the gate is taken from the near end alone.
+            foreach net [list $drain $source] y [list $y_drain $y_source] xs [list $drain_x $source_x] {
+                lappend terms [list $net metal2 [expr {$y - $pad / 2}] [expr {$y + $pad / 2}] \
+                    [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+            }
+            lassign [bounds $high_pads] gx1 gy1 gx2 gy2
+            lappend terms [list $gate metal1 [expr {$gy1 - 0.03}] [expr {$gy2 + 0.03}] [expr {$gx1 - 0.06}] [expr {$gx2 + 0.06}]]
+            # At l under 0.26 the generator contacts alternate fingers at the far end, so a
+            # poly bar at each end ties every finger and the gate is taken from the near end.
             if {$low_pads ne {}} {
                 set channel [dict get $layers [expr {$kind eq "nmos" ? "nmos" : "pmos"}]]
                 lassign [bounds $channel] - cy1 - cy2
@@ -309,11 +327,11 @@ proc device_terminals {kind nodes layers} {
                 lappend hookups [list metal1 [expr {$mid - $half}] [expr {$ly1 - 0.03}] [expr {$mid + $half}] [expr {$ly2 + 0.03}]]
             }
             set tapc [expr {$kind eq "nmos" ? "psubdiffcont" : "nsubdiffcont"}]
-            set ring_top [lindex [lsort -real -index 3 [dict get $layers $tapc]] end]
-            lappend terms [list $body metal1 [expr {[lindex $ring_top 1] - 0.03}] [expr {[lindex $ring_top 3] + 0.03}]]
+            lassign [lindex [lsort -real -index 3 [dict get $layers $tapc]] end] rx1 ry1 rx2 ry2
+            lappend terms [list $body metal1 [expr {$ry1 - 0.03}] [expr {$ry2 + 0.03}] $rx1 $rx2]
         }
         res {
-            lassign $nodes first second body
+            lassign $nets first second body
             set ends [lsort -real -index 1 [dict get $layers viali]]
             set ends [lmap r $ends {
                 lassign $r a b c d
@@ -325,19 +343,21 @@ proc device_terminals {kind nodes layers} {
                 set x [expr {($a + $c) / 2.0}]
                 set y [expr {($b + $d) / 2.0}]
                 lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]]
-                lappend terms [list $node metal2 [expr {$y - $pad / 2}] [expr {$y + $pad / 2}]]
+                lappend terms [list $node metal2 [expr {$y - $pad / 2}] [expr {$y + $pad / 2}] [expr {$x - 0.2}] [expr {$x + 0.2}]]
             }
-            set ring_top [lindex [lsort -real -index 3 [dict get $layers psubdiffcont]] end]
-            lappend terms [list $body metal1 [expr {[lindex $ring_top 1] - 0.03}] [expr {[lindex $ring_top 3] + 0.03}]]
+            lassign [lindex [lsort -real -index 3 [dict get $layers psubdiffcont]] end] rx1 ry1 rx2 ry2
+            lappend terms [list $body metal1 [expr {$ry1 - 0.03}] [expr {$ry2 + 0.03}] $rx1 $rx2]
         }
         mim {
-            lassign $nodes plate_top plate_bottom
+            # the top plate is reached by a metal4 bar from the riser, the bottom plate by the
+            # riser landing on its metal3 edge
+            lassign $nets plate_top plate_bottom
             set plate [bounds [dict get $layers metal3]]
             set contact [bounds [dict get $layers mimcapcontact]]
             lassign $contact cx1 cy1 cx2 cy2
             set y [expr {($cy1 + $cy2) / 2.0}]
             lappend terms [list $plate_top metal4 [expr {$y - $pad / 2}] [expr {$y + $pad / 2}] \
-                -1e9 [expr {[lindex $plate 0] - 1.6}] [expr {$cx1 + 0.2}]]
+                [expr {$cx1 + 0.2}] [expr {$cx1 + 0.2}]]
             lappend terms [list $plate_bottom metal3 [lindex $plate 1] [expr {[lindex $plate 1] + 0.4}] \
                 [expr {[lindex $plate 0] + 0.3}] [expr {[lindex $plate 2] - 0.3}]]
         }
@@ -345,92 +365,35 @@ proc device_terminals {kind nodes layers} {
     return [list $terms $hookups]
 }
 
-# ---------------------------------------------------------------- placement plan
-
-# Row a sits above the strap band, row b below it, and the static channel below row b.
-# Each entry is a part, or {well NAME part ...} for isolated nfets sharing one deep n-well,
-# each in its own p-well, or | for a wall of the guard rings between the p half, the matched
-# core and the n half. Row a holds only parts whose nets are sensitive or supplies (M1, R1,
-# the loads), so it never reaches the static channel. Row b reads outwards from the core: MIM
-# halves and parks against the port, rshift between port and tap, then the tap's switches,
-# feed and trim, the bank resistors on their way back to the gate, and the decode last.
-set plan_a {
-    xind_p_xr_0 xind_p_xr_1 xind_p_xr_2 xind_p_xr_en
-    xhalf_p_xload xhalf_p_xr1 |
-    {well m1 xhalf_p_xm1_a xhalf_n_xm1_a xhalf_n_xm1_b xhalf_p_xm1_b}
-    | xhalf_n_xr1 xhalf_n_xload
-    xind_n_xr_en xind_n_xr_2 xind_n_xr_1 xind_n_xr_0
-}
-set plan_b {
-    xind_p_xnor0_nb xind_p_xnor0_na xind_p_xnor0_pb xind_p_xnor0_pa
-    xind_p_xnor1_nb xind_p_xnor1_na xind_p_xnor1_pb xind_p_xnor1_pa
-    xind_p_xnor2_nb xind_p_xnor2_na xind_p_xnor2_pb xind_p_xnor2_pa
-    xind_p_xinv_en_n xind_p_xinv_en_p
-    xind_p_xtrim xind_p_xfeed
-    {well switches_p xind_p_xsw_0 xind_p_xsw_1 xind_p_xsw_2 xind_p_xsw_en}
-    xind_p_xrshift xind_p_xgate_off |
-    xpark_p xhalf_n_xmim_a xhalf_p_xmim_a
-    xcn_p_a xind_n_xind_a xcn_n_a xind_p_xind_a xind_p_xind_b xcn_n_b xind_n_xind_b xcn_p_b
-    xhalf_p_xmim_b xhalf_n_xmim_b xpark_n
-    | xind_n_xgate_off xind_n_xrshift
-    {well switches_n xind_n_xsw_en xind_n_xsw_2 xind_n_xsw_1 xind_n_xsw_0}
-    xind_n_xfeed xind_n_xtrim
-    xind_n_xinv_en_p xind_n_xinv_en_n
-    xind_n_xnor2_pa xind_n_xnor2_pb xind_n_xnor2_na xind_n_xnor2_nb
-    xind_n_xnor1_pa xind_n_xnor1_pb xind_n_xnor1_na xind_n_xnor1_nb
-    xind_n_xnor0_pa xind_n_xnor0_pb xind_n_xnor0_na xind_n_xnor0_nb
+proc shift {r dx dy} {
+    if {$r eq {}} {return {}}
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-# parts that no plan names go at the end of row b
-set named {}
-foreach entry [concat $plan_a $plan_b] {
-    if {[lindex $entry 0] eq "well"} {lappend named {*}[lrange $entry 2 end]} elseif {$entry ne "|"} {lappend named $entry}
-}
-foreach name [lsort [dict keys $parts]] {
-    if {$name ni $named} {lappend plan_b $name}
-}
-# drop the plan's entries that name no part of this netlist
-proc kept_plan {plan parts} {
-    lmap entry $plan {
-        if {[lindex $entry 0] eq "well"} {
-            set kept [lmap p [lrange $entry 2 end] {if {![dict exists $parts $p]} continue; set p}]
-            if {$kept eq {}} continue
-            concat well [lindex $entry 1] $kept
-        } elseif {$entry ne "|" && ![dict exists $parts $entry]} {continue} else {set entry}
-    }
-}
-set plan_a [kept_plan $plan_a $parts]
-set plan_b [kept_plan $plan_b $parts]
-
-# Row a is drawn upside down, so that its parts' terminal bars (at the top of the fingers
-# in the generator's frame) face the band and their risers stay short.
-set flipped {}
-foreach entry $plan_a {
-    if {[lindex $entry 0] eq "well"} {lappend flipped {*}[lrange $entry 2 end]} elseif {$entry ne "|"} {lappend flipped $entry}
-}
 proc mirror_rect {r} {
     if {$r eq {}} {return {}}
     lassign $r x1 y1 x2 y2
     return [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
 }
 
-# per-part geometry in the part's own frame
+# part geometry in the core's frame
 set info [dict create]
-dict for {name part} $parts {
+foreach part $parts {
+    lassign $part name model nets size x y flip columns
     set def [dict get $cell_of $name]
     set layers [dict get $geometry $def]
-    set kind [kind_of [dict get $part model]]
+    set kind [kind_of $model]
     set all {}
     dict for {layer rects} $layers {
         if {$layer in {checkpaint fixed_bbox}} continue
         lappend all {*}$rects
     }
-    lassign [device_terminals $kind [dict get $part nodes] $layers] terms hookups
-    set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
+    lassign [device_terminals $kind $nets $layers] terms hookups
     set extent [bounds $all]
     set fixed [dict get $layers fixed_bbox]
     set pwell [expr {[dict exists $layers pwell] ? [bounds [dict get $layers pwell]] : {}}]
-    if {$name in $flipped} {
+    if {$flip} {
         set terms [lmap t $terms {
             lassign $t net layer y1 y2
             lreplace $t 2 3 [expr {-$y2}] [expr {-$y1}]
@@ -440,216 +403,52 @@ dict for {name part} $parts {
         set fixed [mirror_rect $fixed]
         set pwell [mirror_rect $pwell]
     }
-    set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
-    set need [expr {[llength $nets] * $col_pitch + 0.8}]
-    if {$kind eq "mim"} {set need [expr {$width + 6.4}]}
-    dict set info $name [dict create kind $kind def $def extent $extent terms $terms \
-        hookups $hookups nets $nets fixed $fixed pwell $pwell \
-        slot_width [expr {max($width, $need)}]]
+    set terms [lmap t $terms {
+        lassign $t net layer y1 y2 x1 x2
+        list $net $layer [expr {$y1 + $y}] [expr {$y2 + $y}] [expr {$x1 + $x}] [expr {$x2 + $x}]
+    }]
+    set hookups [lmap h $hookups {list [lindex $h 0] {*}[shift [lrange $h 1 4] $x $y]}]
+    dict set info $name [dict create kind $kind def $def row [expr {$flip ? "a" : "b"}] \
+        x $x y $y flip $flip extent [shift $extent $x $y] fixed $fixed pwell [shift $pwell $x $y] \
+        terms $terms hookups $hookups columns $columns nets $nets]
 }
 
-# x placement: slots left to right, parts centred in their slots
-proc place_row {plan} {
-    global info slot_gap well_gap dnwell_clear wall_gap
-    set x 0.0
-    set slots {}
-    set wells {}
-    set walls {}
-    set previous ""
-    foreach entry $plan {
-        if {$entry eq "|"} {
-            lappend walls [list | [expr {$x + $wall_gap / 2.0}] [expr {$x + $wall_gap / 2.0}]]
-            set x [expr {$x + $wall_gap}]
-            set previous ""
-            continue
+# no two parts may overlap
+set names [dict keys $info]
+for {set i 0} {$i < [llength $names]} {incr i} {
+    lassign [dict get $info [lindex $names $i] extent] ax1 ay1 ax2 ay2
+    for {set j [expr {$i + 1}]} {$j < [llength $names]} {incr j} {
+        lassign [dict get $info [lindex $names $j] extent] bx1 by1 bx2 by2
+        if {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2} {
+            error "[lindex $names $i] overlaps [lindex $names $j]"
         }
-        if {[lindex $entry 0] eq "well"} {
-            set x [expr {$x + $dnwell_clear}]
-            set members {}
-            foreach name [lrange $entry 2 end] {
-                set width [dict get $info $name slot_width]
-                lappend slots [list $name $x [expr {$x + $width}]]
-                lappend members $name
-                set x [expr {$x + $width + $well_gap}]
-            }
-            lappend wells [list [lindex $entry 1] $members]
-            set x [expr {$x - $well_gap + $dnwell_clear}]
-        } else {
-            # separate n-wells keep 1.27 um apart
-            if {$previous eq "pmos" && [dict get $info $entry kind] eq "pmos"} {
-                set x [expr {$x + 1.3 - $slot_gap}]
-            }
-            set width [dict get $info $entry slot_width]
-            lappend slots [list $entry $x [expr {$x + $width}]]
-            set x [expr {$x + $width + $slot_gap}]
-            set previous [dict get $info $entry kind]
-            continue
-        }
-        set previous well
     }
-    return [list $slots $wells $walls]
 }
 
-lassign [place_row $plan_a] slots_a wells_a walls_a
-lassign [place_row $plan_b] slots_b wells_b walls_b
+# ---------------------------------------------------------------- risers
 
-proc slot_centre {slots name} {
-    foreach slot $slots {
-        if {[lindex $slot 0] eq $name} {return [expr {([lindex $slot 1] + [lindex $slot 2]) / 2.0}]}
-    }
-    return 0.0
-}
-proc shift_slots {slots dx} {
-    return [lmap s $slots {list [lindex $s 0] [expr {[lindex $s 1] + $dx}] [expr {[lindex $s 2] + $dx}]}]
-}
-# Centre the two matched groups on one axis: the M1 group's middle above Mind's middle.
-set axis_a [expr {([slot_centre $slots_a xhalf_n_xm1_a] + [slot_centre $slots_a xhalf_n_xm1_b]) / 2.0}]
-set axis_b [expr {([slot_centre $slots_b xind_p_xind_a] + [slot_centre $slots_b xind_p_xind_b]) / 2.0}]
-set shift [expr {$axis_a - $axis_b}]
-if {$shift > 0} {
-    set slots_b [shift_slots $slots_b $shift]
-    set walls_b [shift_slots $walls_b $shift]
-} else {
-    set slots_a [shift_slots $slots_a [expr {-$shift}]]
-    set walls_a [shift_slots $walls_a [expr {-$shift}]]
-}
-set left [expr {min([lindex $slots_a 0 1], [lindex $slots_b 0 1])}]
-set slots_a [shift_slots $slots_a [expr {$col_pitch - $left}]]
-set slots_b [shift_slots $slots_b [expr {$col_pitch - $left}]]
-set walls_a [shift_slots $walls_a [expr {$col_pitch - $left}]]
-set walls_b [shift_slots $walls_b [expr {$col_pitch - $left}]]
-
-# part x offset: the part's extent centred in its slot
-set x_of [dict create]
-foreach slot [concat $slots_a $slots_b] {
-    lassign $slot name x1 x2
-    lassign [dict get $info $name extent] ex1 - ex2 -
-    dict set x_of $name [expr {[on_grid [expr {($x1 + $x2) / 2.0 - ($ex1 + $ex2) / 2.0}]]}]
-    dict set info $name slot [list $x1 $x2]
-}
-
-# well groups: pwell union in x (frame of the row) and the column range of the ring
-proc well_frames {wells} {
-    global info x_of
-    set frames {}
-    foreach well $wells {
-        lassign $well wname members
-        set xs {}
-        foreach name $members {
-            lassign [dict get $info $name pwell] px1 - px2 -
-            set dx [dict get $x_of $name]
-            lappend xs [expr {$px1 + $dx}] [expr {$px2 + $dx}]
-        }
-        lappend frames [list $wname $members [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    return $frames
-}
-set frames_a [well_frames $wells_a]
-set frames_b [well_frames $wells_b]
-
-# ---------------------------------------------------------------- riser columns
-
-# Supply risers leave each row away from the band, to rails above row a and below row b, and
-# the static nets' risers leave row b downwards to the static channel, so only the sensitive
-# nets meet in the band. A band column may be shared by the two rows when the row a net's
-# track lies above the row b net's; those constraints must stay acyclic.
-set power_nets {vdd vss vbp}
-set static_patterns {en d0 d1 d2 trim_p trim_n *_drive* *_en_b *_nor*_mid}
-proc is_static {net} {
-    global static_patterns
-    foreach pattern $static_patterns {
-        if {[string match $pattern $net]} {return 1}
-    }
-    return 0
-}
-proc is_outward {net} {
-    global power_nets
-    return [expr {$net in $power_nets || [is_static $net]}]
-}
-set used [dict create a {} b {}]
-set owner [dict create]
-set above [dict create]
-
-proc reaches {from to} {
-    global above
-    set seen [dict create]
-    set stack [list $from]
-    while {[llength $stack]} {
-        set net [lindex $stack end]
-        set stack [lrange $stack 0 end-1]
-        if {$net eq $to} {return 1}
-        if {[dict exists $seen $net]} continue
-        dict set seen $net 1
-        if {[dict exists $above $net]} {lappend stack {*}[dict get $above $net]}
-    }
-    return 0
-}
-
-proc take_column {row net lo hi} {
-    global used owner above col_pitch power_nets
-    set other [expr {$row eq "a" ? "b" : "a"}]
-    set k [expr {int(ceil($lo / $col_pitch))}]
-    while {$k * $col_pitch <= $hi} {
-        if {[dict exists $used $row $k]} {incr k; continue}
-        set ok 1
-        if {![is_outward $net] && [dict exists $owner $other,$k]} {
-            set them [dict get $owner $other,$k]
-            if {$them eq $net} {
-                set ok 0
-            } elseif {$row eq "a"} {
-                if {[reaches $them $net]} {set ok 0} else {dict lappend above $net $them}
-            } else {
-                if {[reaches $net $them]} {set ok 0} else {dict lappend above $them $net}
-            }
-        }
-        if {$ok} {
-            dict set used $row $k 1
-            if {![is_outward $net]} {dict set owner $row,$k $net}
-            return [expr {$k * $col_pitch}]
-        }
-        incr k
-    }
-    return ""
-}
-
-# risers: {net column row part bars}
+# {net column row part}: every part's nets, then each well group's ring tie
 set risers {}
-foreach row {a b} {
-    foreach slot [set slots_$row] {
-        lassign $slot name sx1 sx2
-        set dx [dict get $x_of $name]
-        foreach net [dict get $info $name nets] {
-            set lo [expr {$sx1 + 0.3}]
-            set hi [expr {$sx2 - 0.3}]
-            set bars {}
-            foreach term [dict get $info $name terms] {
-                lassign $term tnet layer y1 y2 rx1 rx2
-                if {$tnet ne $net} continue
-                if {$rx1 ne ""} {
-                    set lo [expr {max($lo, $rx1 + $dx)}]
-                    set hi [expr {min($hi, $rx2 + $dx)}]
-                }
-                lappend bars $term
-            }
-            set column [take_column $row $net $lo $hi]
-            if {$column eq ""} {error "no free riser column for $net in $name"}
-            lappend risers [list $net $column $row $name $bars]
-        }
-    }
-    foreach frame [set frames_$row] {
-        lassign $frame wname members wx1 wx2
-        set column [take_column $row vdd [expr {$wx1 - 0.5}] [expr {$wx2 + 0.5}]]
-        if {$column eq ""} {error "no free riser column for the $wname well ring"}
-        lappend risers [list vdd $column $row ring:$wname {}]
+dict for {name part} $info {
+    foreach {net offset} [dict get $part columns] {
+        lappend risers [list $net [on_grid [expr {[dict get $part x] + $offset}]] [dict get $part row] $name]
     }
 }
+foreach {group members column} $well_groups {
+    lappend risers [list vdd $column [dict get $info [lindex $members 0] row] ring:$group]
+}
 
-# ---------------------------------------------------------------- band and channel tracks
+proc track_y {net} {
+    global tracks
+    return [lindex [dict get $tracks $net] 1]
+}
 
+# a track runs from its net's first riser to its last
 set spans [dict create]
 foreach riser $risers {
-    lassign $riser net column row
-    if {$row eq "a" && [is_static $net]} {error "static net $net in row a, which has no static channel"}
+    lassign $riser net column
+    if {$net in $power_nets} continue
+    if {![dict exists $tracks $net]} {error "$net has no track"}
     if {[dict exists $spans $net]} {
         lassign [dict get $spans $net] a b
         dict set spans $net [list [expr {min($a, $column)}] [expr {max($b, $column)}]]
@@ -658,183 +457,78 @@ foreach riser $risers {
     }
 }
 
-# constrained left edge, track 0 next to row b, with spacing empty tracks after each one
-proc pack {nets layer spacing {tracks 0}} {
-    global spans above track_of layer_of
-    if {$nets eq {}} {return $tracks}
-    set pending [lsort -real -index 1 [lmap net $nets {list $net {*}[dict get $spans $net]}]]
-    while {[llength $pending]} {
-        set taken {}
-        set rest {}
-        foreach item $pending {
-            lassign $item net a b
-            set ready 1
-            foreach span $taken {
-                lassign $span ta tb
-                if {$a <= $tb + 1.6 && $b >= $ta - 1.6} {set ready 0; break}
-            }
-            if {$ready && [dict exists $above $net]} {
-                foreach below [dict get $above $net] {
-                    if {![dict exists $track_of $below] || [dict get $track_of $below] >= $tracks} {set ready 0}
-                }
-            }
-            if {$ready} {
-                dict set track_of $net $tracks
-                dict set layer_of $net $layer
-                lappend taken [list $a $b]
-            } else {
-                lappend rest $item
-            }
-        }
-        if {$taken eq {}} {error "track constraints form a cycle: [lmap i $pending {lindex $i 0}]"}
-        set pending $rest
-        incr tracks [expr {1 + $spacing}]
-    }
-    return [expr {$tracks - $spacing}]
-}
-set track_of [dict create]
-set layer_of [dict create]
-set band_nets [lmap net [dict keys $spans] {if {[is_outward $net]} continue; set net}]
-set static_nets [lmap net [dict keys $spans] {if {![is_static $net]} continue; set net}]
-set band_tracks [pack $band_nets $band_layer $band_spacing]
-set static_tracks [pack $static_nets $static_layer 0]
-
-# ---------------------------------------------------------------- vertical placement
-
-proc row_extent {slots} {
-    global info
-    set y1 1e9; set y2 -1e9
-    foreach slot $slots {
-        lassign [dict get $info [lindex $slot 0] extent] - a - b
-        set y1 [expr {min($y1, $a)}]; set y2 [expr {max($y2, $b)}]
-    }
-    return [list $y1 $y2]
-}
-lassign [row_extent $slots_b] b_y1 b_y2
-lassign [row_extent $slots_a] a_y1 a_y2
-
-# Row b hangs down from y = 0 and row a stands on the band, each part against the band so
-# that its sensitive risers stay short. Well rings reach 1.43 um past the p-wells, so each
-# row keeps that much more from the band, the static channel and the rails.
-set ring 1.6
-set channel_y1 [expr {$ring + $channel_margin}]
-set channel_y2 [expr {$channel_y1 + $band_tracks * $track_pitch}]
-set base_a [expr {$channel_y2 + $channel_margin + $ring}]
-set y_of [dict create]
-foreach slot $slots_a {
-    set name [lindex $slot 0]
-    dict set y_of $name [expr {[on_grid [expr {$base_a - [lindex [dict get $info $name extent] 1]}]]}]
-}
-foreach slot $slots_b {
-    set name [lindex $slot 0]
-    dict set y_of $name [expr {[on_grid [expr {-[lindex [dict get $info $name extent] 3]}]]}]
-}
-set static_y2 [expr {-($b_y2 - $b_y1) - $ring - $channel_margin}]
-set static_y1 [expr {$static_y2 - $static_tracks * $track_pitch}]
-proc track_y {net} {
-    global channel_y1 static_y2 track_pitch track_of
-    set k [dict get $track_of $net]
-    if {[is_static $net]} {return [expr {$static_y2 - ($k + 0.5) * $track_pitch}]}
-    return [expr {$channel_y1 + ($k + 0.5) * $track_pitch}]
-}
-set rail_width 1.0
-set rail_y [dict create]
-set top [expr {$base_a + $a_y2 - $a_y1 + $ring + 1.0}]
-set bottom [expr {$static_y1 - $channel_margin - 1.0}]
-dict set rail_y a,vdd [expr {$top + 0.5}]
-dict set rail_y a,vss [expr {$top + 2.0}]
-dict set rail_y a,vbp [expr {$top + 3.5}]
-dict set rail_y b,vdd [expr {$bottom - 0.5}]
-dict set rail_y b,vss [expr {$bottom - 2.0}]
-dict set rail_y b,vbp [expr {$bottom - 3.5}]
-
 # ---------------------------------------------------------------- drawing
 
 load apf_pair
 box 0 0 0 0
 select clear
 
-# devices
-foreach row {a b} {
-    foreach slot [set slots_$row] {
-        set name [lindex $slot 0]
-        lassign [dict get $info $name fixed] fx1 fy1
-        set x [expr {[dict get $x_of $name] + $fx1}]
-        set y [expr {[dict get $y_of $name] + $fy1}]
-        box [um $x] [um $y] [um $x] [um $y]
-        if {$name in $flipped} {
-            getcell [dict get $info $name def] v child 0 0 parent \
-                [um [dict get $x_of $name]] [um [dict get $y_of $name]]
+# devices and their terminal bars
+dict for {name part} $info {
+    dict with part {
+        lassign $fixed fx1 fy1
+        box [um [expr {$x + $fx1}]] [um [expr {$y + $fy1}]] [um [expr {$x + $fx1}]] [um [expr {$y + $fy1}]]
+        if {$flip} {
+            getcell $def v child 0 0 parent [um $x] [um $y]
         } else {
-            getcell [dict get $info $name def]
+            getcell $def
         }
         identify $name
         select clear
-        set dx [dict get $x_of $name]
-        set dy [dict get $y_of $name]
-        foreach shape [dict get $info $name hookups] {
-            lassign $shape layer x1 y1 x2 y2
-            rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        foreach shape $hookups {
+            rect {*}$shape
         }
-        # slot-wide bars, except the MIM's plates
-        lassign [dict get $info $name slot] sx1 sx2
-        foreach term [dict get $info $name terms] {
-            lassign $term net layer y1 y2 rx1
-            if {$rx1 ne ""} continue
-            rect $layer $sx1 [expr {$y1 + $dy}] $sx2 [expr {$y2 + $dy}]
+        foreach term $terms {
+            lassign $term net layer y1 y2 x1 x2
+            if {$kind eq "mim"} continue
+            set column [on_grid [expr {$x + [dict get $columns $net]}]]
+            rect $layer [expr {min($x1, $column - 0.2)}] $y1 [expr {max($x2, $column + 0.2)}] $y2
         }
     }
 }
 
-# deep n-wells: one per group, an nwell wall between the members so that each has its own p-well
-# (listed with their body nets for the junction script)
+# deep n-wells: one per group, an n-well wall between the members so that each has its own
+# p-well, listed with their body nets for the junction script
 set wells_file [open [file rootname $out_gds].wells w]
 puts $wells_file "# group part body_net x_um y_um"
 set ring_bars [dict create]
-foreach row {a b} {
-    foreach frame [set frames_$row] {
-        lassign $frame wname members wx1 wx2
-        set wy1 1e9; set wy2 -1e9
-        foreach name $members {
-            lassign [dict get $info $name pwell] - py1 - py2
-            set dy [dict get $y_of $name]
-            set wy1 [expr {min($wy1, $py1 + $dy)}]; set wy2 [expr {max($wy2, $py2 + $dy)}]
-        }
-        set dx1 [expr {$wx1 - 1.03}]; set dx2 [expr {$wx2 + 1.03}]
-        set dy1 [expr {$wy1 - 1.03}]; set dy2 [expr {$wy2 + 1.03}]
-        box [um $dx1] [um $dy1] [um $dx2] [um $dy2]
-        sky130::deep_nwell_draw
-        set previous ""
-        foreach name $members {
-            lassign [dict get $info $name pwell] px1 - px2 -
-            set px1 [expr {$px1 + [dict get $x_of $name]}]
-            set px2 [expr {$px2 + [dict get $x_of $name]}]
-            if {$previous ne ""} {rect nwell $previous $dy1 $px1 $dy2}
-            set previous $px2
-            puts $wells_file [format "%s %s %s %.3f %.3f" $wname $name \
-                [lindex [dict get $parts $name nodes] 3] [expr {($px1 + $px2) / 2.0}] [expr {($wy1 + $wy2) / 2.0}]]
-        }
-        # the ring's tap on the rail side carries vdd
-        set y_edge [expr {$row eq "a" ? $dy2 : $dy1}]
-        rect viali [expr {$dx1 + 0.4}] [expr {$y_edge - 0.055}] [expr {$dx2 - 0.4}] [expr {$y_edge + 0.115}]
-        rect metal1 [expr {$dx1 + 0.34}] [expr {$y_edge - 0.085}] [expr {$dx2 - 0.34}] [expr {$y_edge + 0.145}]
-        dict set ring_bars $wname [list [expr {$y_edge - 0.085}] [expr {$y_edge + 0.145}]]
-        dict set info ring:$wname well [list $dx1 $dy1 $dx2 $dy2]
+foreach {group members column} $well_groups {
+    set xs {}; set ys {}
+    foreach name $members {
+        lassign [dict get $info $name pwell] px1 py1 px2 py2
+        lappend xs $px1 $px2; lappend ys $py1 $py2
     }
+    set wx1 [tcl::mathfunc::min {*}$xs]; set wx2 [tcl::mathfunc::max {*}$xs]
+    set wy1 [tcl::mathfunc::min {*}$ys]; set wy2 [tcl::mathfunc::max {*}$ys]
+    set dx1 [expr {$wx1 - $dnwell_margin}]; set dx2 [expr {$wx2 + $dnwell_margin}]
+    set dy1 [expr {$wy1 - $dnwell_margin}]; set dy2 [expr {$wy2 + $dnwell_margin}]
+    box [um $dx1] [um $dy1] [um $dx2] [um $dy2]
+    sky130::deep_nwell_draw
+    set previous ""
+    foreach name $members {
+        lassign [dict get $info $name pwell] px1 - px2 -
+        if {$previous ne ""} {rect nwell $previous $dy1 $px1 $dy2}
+        set previous $px2
+        puts $wells_file [format "%s %s %s %.3f %.3f" $group $name \
+            [lindex [dict get $info $name nets] 3] [expr {($px1 + $px2) / 2.0}] [expr {($wy1 + $wy2) / 2.0}]]
+    }
+    # the ring's tap on the rail side carries vdd
+    set row [dict get $info [lindex $members 0] row]
+    set y_edge [expr {$row eq "a" ? $dy2 : $dy1}]
+    rect viali [expr {$dx1 + 0.4}] [expr {$y_edge - 0.055}] [expr {$dx2 - 0.4}] [expr {$y_edge + 0.115}]
+    rect metal1 [expr {$dx1 + 0.34}] [expr {$y_edge - 0.085}] [expr {$dx2 - 0.34}] [expr {$y_edge + 0.145}]
+    dict set ring_bars $group [list [expr {$y_edge - 0.085}] [expr {$y_edge + 0.145}]]
 }
-
 close $wells_file
 
-# risers: sensitive nets to their band track, static nets to the static channel, supplies to
-# their row's rail
-set rail_span [dict create]
-set riser_length [dict create]
+# Risers: metal3, sensitive nets to their band track, static nets to the static channel,
+# supplies to their row's rail. Risers of two nets may share a column only where they do not
+# meet.
+set drawn [dict create]
 foreach riser $risers {
-    lassign $riser net column row name bars
-    if {![string match ring:* $name]} {set dy [dict get $y_of $name]}
+    lassign $riser net column row name
     if {$net in $power_nets} {
         set yt [dict get $rail_y $row,$net]
-        dict lappend rail_span $row,$net $column
     } else {
         set yt [track_y $net]
     }
@@ -846,20 +540,20 @@ foreach riser $risers {
         square via2 $column $y $pad
         lappend ys $y
     } else {
-        foreach bar $bars {
-            lassign $bar - layer y1 y2 rx1 rx2 plate_x
-            set y [expr {($y1 + $y2) / 2.0 + $dy}]
+        foreach term [dict get $info $name terms] {
+            lassign $term tnet layer y1 y2 x1 x2
+            if {$tnet ne $net} continue
+            set y [expr {($y1 + $y2) / 2.0}]
             switch $layer {
                 metal1 {
                     rect via1 [expr {$column - 0.16}] [expr {$y - 0.13}] [expr {$column + 0.16}] [expr {$y + 0.13}]
                     square via2 $column $y $pad
                 }
                 metal2 {square via2 $column $y $pad}
-                metal3 {set y [expr {$y1 + $dy + 0.3}]}
+                metal3 {set y [expr {$y1 + 0.3}]}
                 metal4 {
                     square via3 $column $y $pad
-                    rect metal4 [expr {$column - $pad / 2}] [expr {$y - $pad / 2}] \
-                        [expr {$plate_x + [dict get $x_of $name]}] [expr {$y + $pad / 2}]
+                    rect metal4 [expr {$column - $pad / 2}] [expr {$y - $pad / 2}] $x2 [expr {$y + $pad / 2}]
                 }
             }
             lappend ys $y
@@ -867,10 +561,13 @@ foreach riser $risers {
     }
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
+    foreach other [dict get [dict merge [dict create $column {}] $drawn] $column] {
+        lassign $other onet oy1 oy2
+        if {$onet ne $net && $y1 < $oy2 + 0.3 && $oy1 < $y2 + 0.3} {error "risers of $net and $onet meet at x = $column"}
+    }
+    dict lappend drawn $column [list $net $y1 $y2]
     rect metal3 [expr {$column - $pad / 2}] $y1 [expr {$column + $pad / 2}] $y2
-    if {![dict exists $riser_length $net]} {dict set riser_length $net 0.0}
-    dict set riser_length $net [expr {[dict get $riser_length $net] + $y2 - $y1}]
-    if {$net ni $power_nets && [dict get $layer_of $net] eq "metal2"} {
+    if {$net ni $power_nets && [lindex [dict get $tracks $net] 0] eq "metal2"} {
         square via2 $column $yt $pad
     } else {
         square via3 $column $yt $pad
@@ -878,29 +575,14 @@ foreach riser $risers {
 }
 
 # signal tracks
-dict for {net k} $track_of {
-    lassign [dict get $spans $net] a b
-    set y [track_y $net]
-    rect [dict get $layer_of $net] [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
+dict for {net span} $spans {
+    lassign $span a b
+    lassign [dict get $tracks $net] layer y
+    rect $layer [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
 }
 
-# supply rails, joined by a wide metal3 strap at each side (vbp and vdd left, vss right)
-set columns [lmap r $risers {lindex $r 1}]
-set x_left [expr {[tcl::mathfunc::min {*}$columns] - 3.0}]
-set x_right [expr {[tcl::mathfunc::max {*}$columns] + 3.0}]
-set ring_left [expr {min([lindex $slots_a 0 1], [lindex $slots_b 0 1]) - 1.0}]
-set ring_right [expr {max([lindex $slots_a end 2], [lindex $slots_b end 2]) + 1.0}]
-set x_outer [expr {$x_left - 3.0}]
-# A strap that lands just beside a ring's tie breaks metal3 spacing, so it is moved onto the tie.
-foreach side {x_left x_right x_outer} {
-    foreach wall [list $ring_left $ring_right] {
-        set gap [expr {abs([set $side] - $wall)}]
-        if {$gap > 0.0 && $gap < 1.6} {set $side $wall}
-    }
-}
-set rail_x1 [expr {min($x_outer, $ring_left) - 1.0}]
-set rail_x2 [expr {max($x_right, $ring_right) + 1.0}]
-foreach net $power_nets strap [list $x_left $x_right $x_outer] {
+# supply rails, each pair joined by its metal3 strap
+foreach {net strap} $straps {
     foreach row {a b} {
         set y [dict get $rail_y $row,$net]
         rect metal4 $rail_x1 [expr {$y - $rail_width / 2}] $rail_x2 [expr {$y + $rail_width / 2}]
@@ -911,10 +593,8 @@ foreach net $power_nets strap [list $x_left $x_right $x_outer] {
 }
 
 # guard rings
-# A p-tap ring round the p half's own devices, one round the matched core (M1, Mind, Cn, the
-# MIMs and the parks) and one round the n half's. Neighbouring rings share their wall, which
-# jogs across the band below every metal the band uses. The top and bottom runs lie
-# under the vss rails and are tied to them at each wall.
+# The top and bottom runs lie under the vss rails and are tied to them at each wall; a wall
+# between two rings jogs across the band below every metal the band uses.
 proc tap_run {x1 y1 x2 y2} {
     set xa [expr {min($x1, $x2) - 0.205}]; set xb [expr {max($x1, $x2) + 0.205}]
     set ya [expr {min($y1, $y2) - 0.205}]; set yb [expr {max($y1, $y2) + 0.205}]
@@ -931,15 +611,11 @@ proc tap_tie {x y} {
 }
 set ring_top [dict get $rail_y a,vss]
 set ring_bottom [dict get $rail_y b,vss]
-set ring_jog [expr {($channel_y1 + $channel_y2) / 2.0}]
-set walls [list [list $ring_left $ring_left]]
-foreach wall_a $walls_a wall_b $walls_b {
-    lappend walls [list [lindex $wall_a 1] [lindex $wall_b 1]]
-}
-lappend walls [list $ring_right $ring_right]
+set ring_left [lindex $ring_walls 0 0]
+set ring_right [lindex $ring_walls end 0]
 tap_run $ring_left $ring_top $ring_right $ring_top
 tap_run $ring_left $ring_bottom $ring_right $ring_bottom
-foreach wall $walls {
+foreach wall $ring_walls {
     lassign $wall xa xb
     tap_run $xa $ring_top $xa $ring_jog
     tap_run $xa $ring_jog $xb $ring_jog
@@ -948,38 +624,24 @@ foreach wall $walls {
     tap_tie $xb $ring_bottom
 }
 
-# port labels on their tracks and rails
+# pin labels on their tracks and on the upper rails
 set index 0
-foreach port $top_ports {
+foreach port $ports {
     if {$port in $power_nets} {
         set y [dict get $rail_y a,$port]
         box [um $rail_x1] [um [expr {$y - $rail_width / 2}]] [um $rail_x2] [um [expr {$y + $rail_width / 2}]]
+        set layer metal4
     } else {
-        if {![dict exists $track_of $port]} {error "port $port has no track"}
         lassign [dict get $spans $port] a b
-        set y [track_y $port]
+        lassign [dict get $tracks $port] layer y
         box [um [expr {$a - $pad / 2}]] [um [expr {$y - $pad / 2}]] [um [expr {$b + $pad / 2}]] [um [expr {$y + $pad / 2}]]
     }
-    label $port c [expr {[dict exists $layer_of $port] ? [dict get $layer_of $port] : "metal4"}]
+    label $port c $layer
     port make [incr index]
 }
 
-# route lengths per net, for the notes
-set routes_file [open [file rootname $out_gds].routes w]
-puts $routes_file "# net risers riser_um track_um"
-dict for {net length} $riser_length {
-    set count [llength [lsearch -all -index 0 $risers $net]]
-    set track 0.0
-    if {[dict exists $track_of $net]} {
-        lassign [dict get $spans $net] a b
-        set track [expr {$b - $a + 0.8}]
-    }
-    puts $routes_file [format "%s %d %.1f %.1f" $net $count $length $track]
-}
-close $routes_file
-
 select top cell
-puts "apf_pair: [llength [dict keys $parts]] parts, [llength $risers] risers, $band_tracks band tracks, $static_tracks static tracks"
+puts "apf_pair: [llength $parts] parts, [llength $risers] risers"
 puts "apf_pair: bbox [box values]"
 gds write $out_gds
 quit -noprompt
