@@ -228,6 +228,14 @@ foreach part $parts {
             dict set gen topc 1
             dict set gen botc 0
             dict set gen viagt 100
+            # Where the source is on a supply, its bar is at the far end of the fingers, so the
+            # metal1 of each stripe covers only the 70% at its own bar's end. The stripes then
+            # face each other in metal1 over 40% of the finger rather than all of it, and the
+            # li1 left alone adds well under 1 ohm to each terminal.
+            if {[lindex $nets 2] in $power_nets && $w >= 1.2} {
+                dict set gen viadrn +70
+                dict set gen viasrc -70
+            }
         }
         res {
             dict set gen l [lindex $size 0]
