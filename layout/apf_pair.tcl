@@ -229,12 +229,15 @@ foreach part $parts {
             dict set gen botc 0
             dict set gen viagt 100
             # Where the source is on a supply, its bar is at the far end of the fingers, so the
-            # metal1 of each stripe covers only the 70% at its own bar's end. The stripes then
-            # face each other in metal1 over 40% of the finger rather than all of it, and the
-            # li1 left alone adds well under 1 ohm to each terminal.
+            # metal1 of each stripe covers only the part at its own bar's end: 70%, so that the
+            # stripes face each other in metal1 over 40% of the finger, and 50% on the feed and
+            # trim, which face not at all. The li1 left alone adds about 0.4 ohm to each of
+            # Mind's terminals, 1 ohm to the load's and 1.5 ohm to the feed's, which the
+            # extraction does not see.
             if {[lindex $nets 2] in $power_nets && $w >= 1.2} {
-                dict set gen viadrn +70
-                dict set gen viasrc -70
+                set cover [expr {$name in {xind_p_xfeed xind_n_xfeed xind_p_xtrim xind_n_xtrim} ? 50 : 70}]
+                dict set gen viadrn +$cover
+                dict set gen viasrc -$cover
             }
         }
         res {
