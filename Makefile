@@ -67,6 +67,14 @@ build/extracted/%.spice: build/layout/%/$$*.gds layout/junctions.py layout/finge
 	fi
 	$(PYTHON) layout/fingers.py build/extracted/$*/wells.spice --out $@
 
+# the macro's floorplan: the drawn blocks placed, with the wire lengths that the top level's
+# estimates in ip/sopra_delay.sp come from
+.PHONY: floorplan
+floorplan: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
+	$(PYTHON) layout/floorplan.py --gds build/layout --png doc/figures/sopra_delay_floorplan.png \
+	  > build/layout/floorplan.txt
+	cat build/layout/floorplan.txt
+
 layout-picture: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
 	for block in $(BLOCKS); do \
 	  $(PYTHON) layout/picture.py build/layout/$$block/$$block.gds doc/figures/$${block}_layout.png || exit 1; \

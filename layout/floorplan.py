@@ -28,8 +28,8 @@ NETS = {
     "inn": [("core", "inn"), ("servo", "inn")],
 }
 
-# wire capacitance of a minimum metal3 run over the substrate and its neighbours, fF/um
-WIRE_FF_PER_UM = 0.08
+# wire capacitance, fF/um: the core's extraction gives its tracks and risers about 0.05 fF/um
+WIRE_FF_PER_UM = 0.05
 
 LAYERS = [
     ("64/18", "#7f7fff"), ("64/20", "#c0c0ff"), ("65/20", "#00c000"), ("65/44", "#008000"),
@@ -53,21 +53,21 @@ def read_block(path):
 
 
 def place(boxes):
-    """Lower-left corners in um. The bias, core and buffers stand in one row, the buffers
-    facing the core's drains, and the servo sits under the core, next to its inputs and trims."""
+    """Lower-left corners in um. The core sits between the bias on its left and the servo under
+    it, whose halves face the core's two ends, and the buffers stand over the core's middle,
+    where its drains leave the band."""
     bias, core, servo, buffer = (boxes[name] for name in ("bias", "apf_pair", "servo", "out_buffer"))
     x_core = bias.width() + GAP
-    y_servo = 0.0
     y_core = servo.height() + GAP
-    x_buffers = x_core + max(core.width(), servo.width()) + GAP
-    placed = {
+    middle = x_core + core.width() / 2
+    y_buffers = y_core + core.height() + GAP
+    return {
         "bias": (0.0, y_core),
         "core": (x_core, y_core),
-        "servo": (x_core, y_servo),
-        "buffer_p": (x_buffers, y_core + core.height() / 2 + GAP / 2),
-        "buffer_n": (x_buffers, y_core + core.height() / 2 - GAP / 2 - buffer.height()),
+        "servo": (middle - servo.width() / 2, 0.0),
+        "buffer_p": (middle + GAP / 2, y_buffers),
+        "buffer_n": (middle - GAP / 2 - buffer.width(), y_buffers),
     }
-    return placed
 
 
 def rectilinear_tree(points):
@@ -152,16 +152,14 @@ def main():
     margin = 0.04 * max(outline.width(), outline.height())
     frame = outline.enlarged(margin, margin)
     height = int(args.width * frame.height() / frame.width())
-    view.zoom_box(frame)
-    view.save_image(args.png, args.width, height)
+    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, frame, False)
 
     picture = Image.open(args.png).convert("RGB")
-    seen = view.box()
-    scale_x = picture.width / seen.width()
-    scale_y = picture.height / seen.height()
+    scale_x = picture.width / frame.width()
+    scale_y = picture.height / frame.height()
 
     def pixel(point):
-        return ((point[0] - seen.left) * scale_x, picture.height - (point[1] - seen.bottom) * scale_y)
+        return ((point[0] - frame.left) * scale_x, picture.height - (point[1] - frame.bottom) * scale_y)
 
     draw = ImageDraw.Draw(picture)
     font = ImageFont.load_default(size=14)
