@@ -433,11 +433,14 @@ g_e makes the 50 ohm share smaller) and keep the MIM at its least size.
 Drawn core
 ----------
 
-The pair is drawn by ``layout/apf_pair.tcl`` in Magic from the kit's device generators, and
-``make layout`` writes ``build/layout/apf_pair.gds`` from an empty folder. The script reads every
-device's w, l and nf (and each resistor's l and each MIM's w and l) from ``ip/apf_half.sp``,
-``ip/active_inductor.sp`` and ``ip/apf_pair.sp`` by instance name, so a re-sized schematic is
-redrawn by running it again. It refuses any element that is not a kit device, because LVS does.
+The pair is drawn by ``layout/apf_pair.tcl`` from the kit's device generators, and ``make
+layout`` writes ``build/layout/apf_pair/apf_pair.gds`` from an empty folder. The script is a
+placement written out by hand. A table gives every part's model, nets, size, origin and a riser
+column for each of its nets, and the tracks, rails, ring walls and well groups are listed the
+same way. It reads no netlist, so a size changed in the schematic has to be changed in the part
+table too. LVS catches a table that was missed, because netgen compares every device's size,
+resistor lengths included. The first three cuts below were drawn by an earlier script that
+read the schematic and allocated its risers and tracks itself.
 
 The parts stand in two rows that face each other across a short band of metal2 tracks, and
 only the sensitive nets (port, gate, tap, the bank's branch nodes, M1's drain and input) run in
@@ -596,15 +599,113 @@ instead (see The section). The MIM is left at its least size and so holds far le
 port's wiring, which is listed as open. The figures of every row on the extracted core are in
 the README's results table.
 
-The layout fault ``tests/faults/m1_deep_nwell_margin.patch`` draws the M1 deep n-well with
-4.5 um of enclosure instead of 1.03 um, as a designer leaving room for a ring might. DRC and
-LVS pass, and the larger pockets load the ports (the p port more, since its outer wells grow
-more). On the extracted core before the feed was raised (ac bench, a scratch copy with the
-patch) the code-4 group-delay
-variation rose from 7.2% to 17.8% at ss_cold and from 8.6% to 17.0% at ff_hot_rc_high, and the
-ripple at ff_hot_rc_high from 2.42 to 3.26 dB, so gd_variation_code4 catches it. At 3 um the
-fault stayed inside every row (12.5% at ss_cold), so the patch was made larger rather than the
-design weaker.
+Redraw
+~~~~~~
+
+The redraw keeps the third cut's floorplan and changes how each device is wired rather than
+where it sits, in three steps. First, the generator contacts alternate gate fingers at the far
+end at L = 0.15 um, so a poly bar at each end now ties every finger and the gate is taken from
+the near end only. Second, each terminal bar runs over its own stripes and on to its riser, and
+a source on a supply takes its bar at the far end of the fingers. Third, on those devices each
+stripe's metal1 covers only the end at its own bar (70% of the finger, 50% on the feed and
+trim), so drain and source metal1 face each other over 40% of the finger or not at all. The li1
+left alone adds about 0.4 ohm to each of Mind's terminals, 1 ohm to the load's and 1.5 ohm to
+the feed's (a hand estimate), which the capacitance-only extraction does not see.
+
+.. list-table:: Wiring per net in the redraw, Magic's extraction (fF, p side / n side)
+   :header-rows: 1
+
+   * - Net
+     - Third cut
+     - Gate ties
+     - Own-stripe bars
+     - Stripe metal1
+     - Budget
+   * - port
+     - 76.9 / 75.5
+     - 74.6 / 73.0
+     - 71.2 / 69.8
+     - 66.5 / 65.1
+     - the MIM
+   * - gate
+     - 46.3 / 45.7
+     - 43.4 / 42.6
+     - 40.8 / 40.2
+     - 40.5 / 39.9
+     - 25
+   * - tap
+     - 72.5 / 75.0
+     - 70.7 / 73.2
+     - 67.8 / 70.0
+     - 51.2 / 53.3
+     - 55
+   * - out
+     - 75.4 / 71.2
+     - 73.5 / 69.3
+     - 72.2 / 68.1
+     - 62.0 / 57.8
+     -
+
+The tap now meets its budget. The port does not, and cannot by wiring alone. Extracted on their
+own, Mind's stripes couple the port to vss by 11 fF, M1's stripes and well couple it to the
+drain by about 10 fF, and the M1 wells add 7.8 fF to vdd, so about 37 fF of each port's 66 fF is
+the devices' own. Most of the other 30 fF is track and riser to the substrate at about
+0.05 fF/um. A wider band pitch (1.65 or 2.2 um) only traded port-to-port coupling for longer
+risers, moving the bank inward made the port worse, and the guard rings hold under 0.5 fF of any
+net. The gate is about 13 fF of devices plus a 77 um track and nine risers between the bank and
+the Mind group, so 25 fF needs the bank moved beside Mind.
+
+The MIM cannot re-centre the delay, because the delay follows the gate and not the port. At tt,
+10 fF more on each port (ideal capacitors in a scratch copy) moved the code-4 delay by -0.3 ps
+and raised the code-4 variation from 8.4 to 9.9%, while 10 fF more on each gate added 3.2 ps.
+The delay therefore fell with the gate and tap wiring, from 197.4 to 189.2 ps at tt on the ac
+bench (drawn core extracted, the other blocks from their schematics). MIM halves of 4 x 4 um,
+about 70 fF a port and so above the port's wiring, give 187.4 ps and 15.6% code-4 variation at
+tt, over the 15% row, and halves of 2.3 x 2.3 um gave -1.4 ps and 10.8%. The MIM is left at its
+least size.
+
+.. list-table:: The macro's ac bench on each cut (signoff sim, drawn core extracted, worst over the five corners)
+   :header-rows: 1
+
+   * - Cut
+     - Delay at tt
+     - Code-4 variation
+     - All-codes variation
+     - Ripple
+     - Span
+   * - third cut (before)
+     - 197.4 ps
+     - 11.1%
+     - 19.6%
+     - 2.39 dB
+     - 1.482
+   * - gate ties
+     - 195.3 ps
+     - 11.2%
+     - 19.1%
+     - 2.43 dB
+     - 1.482
+   * - own-stripe bars
+     - 193.4 ps
+     - 11.4%
+     - 18.3%
+     - 2.35 dB
+     - 1.480
+   * - stripe metal1
+     - 189.2 ps
+     - 10.4%
+     - 19.2%
+     - 2.24 dB
+     - 1.492
+
+The three core faults make their slip in the part table, and in the schematic as well where
+the designer would have written it there. The R1 fault draws 190 ohm as a 2.85 um resistor of
+the least length, 0.5 um (187 ohm), because the 5.73 um part does not fit R1's slot. It raises
+the code-4 variation at tt from 7.6 to 31.6%. The enable branch at half length brings the span
+at tt from 1.493 to 1.299. The M1 deep n-well at 4.5 um of margin raises the code-4 variation at
+ss_cold from 8.7 to 18.7%, with DRC and LVS still clean (ac bench on a patched copy, drawn core
+extracted, before the finger merge and the other blocks' extraction).
+
 
 Open
 ----
