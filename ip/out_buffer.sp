@@ -7,12 +7,12 @@
 
 * follower
 * The body sits in its own p-well tied to the source, so the gain stays near 1 and
-* most of Cgs is bootstrapped. That puts the p-well to deep n-well junction on out. It is a
-* linear estimate, because the kit's pw2dn diode here stalls the power-down transient once
-* the outputs are parked at vdd.
+* most of Cgs is bootstrapped. That puts the p-well to deep n-well junction on out. The
+* schematic leaves it out, since LVS takes no ideal element, and the extracted netlist
+* carries it as a linear capacitor to vdd: the kit's pw2dn diode here stalls the power-down
+* transient once the outputs are parked at vdd.
 xfollower vdd in out out sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 + ad=8.7 as=10.15 pd=63.48 ps=74.06 ; gm 16 mS at 1.45 mA, wider only adds Cgd
-Cwell out vdd 29f ; p-well 7.6 x 8.2 um with tap ring, junction at the operating bias
 
 * sink
 xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30
