@@ -36,7 +36,7 @@ clean: cosim-clean
 # drawn blocks
 # Each block's script draws into a folder of its own, emptied first, because Magic reads a stale
 # .mag of a generated cell before it draws a new one.
-BLOCKS = apf_pair out_buffer
+BLOCKS = apf_pair out_buffer servo
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)

@@ -59,7 +59,14 @@ Xgate_cap_n vdd trim_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1
 * covers vbp settling, so the loops start from the nominal trim and not from a rail.
 Xhold_up hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhold_down hold_tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_res hold hold_tail vss sky130_fd_pr__res_high_po_0p35 l=182.0 $ 170 k
+* The 170 k resistor is five series units: the kit's generator draws no bend, and one
+* 182 um strip would set the height of its row. Each unit's ends add about 350 ohm, so the
+* units come to 180 um in all (a unit of 36.1 um left its end vias off Magic's grid).
+Xhold_res_0 hold hold_1 vss sky130_fd_pr__res_high_po_0p35 l=36.0
+Xhold_res_1 hold_1 hold_2 vss sky130_fd_pr__res_high_po_0p35 l=36.0
+Xhold_res_2 hold_2 hold_3 vss sky130_fd_pr__res_high_po_0p35 l=36.0
+Xhold_res_3 hold_3 hold_4 vss sky130_fd_pr__res_high_po_0p35 l=36.0
+Xhold_res_4 hold_4 hold_tail vss sky130_fd_pr__res_high_po_0p35 l=36.0
 Xhold_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 pF
 Xrelease_p release hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrelease_n release hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -88,9 +95,14 @@ Xsource_a fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4.7 nf=4 ad=2.9 as=4
 Xsource_b fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4.7 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ about 5 uA on vbp
 Xcascode_a mirror cascode_gate fold_a vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low density, VSG under that of cascode_diode
 Xcascode_b trim cascode_gate fold_b vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion, low gm for offset
-Xmirror_out trim mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcascode_drop vdd cascode_top vss sky130_fd_pr__res_high_po_0p35 l=139.2 $ 130 k, about 0.4 V
+* The mirror pair has two fingers each for its common-centroid placement.
+Xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ strong inversion, low gm for offset
+Xmirror_out trim mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 130 k, about 0.4 V, as four series units for the same reason as the preset's hold resistor
+Xcascode_drop_0 vdd drop_1 vss sky130_fd_pr__res_high_po_0p35 l=34.5
+Xcascode_drop_1 drop_1 drop_2 vss sky130_fd_pr__res_high_po_0p35 l=34.5
+Xcascode_drop_2 drop_2 drop_3 vss sky130_fd_pr__res_high_po_0p35 l=34.5
+Xcascode_drop_3 drop_3 cascode_top vss sky130_fd_pr__res_high_po_0p35 l=34.5
 Xcascode_diode cascode_gate cascode_gate cascode_top vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcascode_sink cascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the tail
 

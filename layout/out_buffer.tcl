@@ -356,9 +356,9 @@ set frames_b [well_frames $wells_b]
 
 # ---------------------------------------------------------------- riser columns
 
-# Supply risers leave each row away from the band, to rails above row a and below row b, and
-# the static nets' risers leave row b downwards to the static channel, so only the sensitive
-# nets meet in the band. A band column may be shared by the two rows when the row a net's
+# Supply risers leave each row away from the band, to rails above row a and below row b, so
+# only the signal nets meet in the band. Nets matched by static_patterns would leave row b
+# downwards to a channel of their own; this block has none. A band column may be shared by the two rows when the row a net's
 # track lies above the row b net's; those constraints must stay acyclic.
 set power_nets {vdd vss}
 set static_patterns {}
@@ -522,7 +522,7 @@ if {$slots_a eq {}} {set a_y1 0.0; set a_y2 0.0} else {lassign [row_extent $slot
 
 # Row b hangs down from y = 0 and row a stands on the band, each part against the band so
 # that its sensitive risers stay short. Well rings reach 1.43 um past the p-wells, so each
-# row keeps that much more from the band, the static channel and the rails.
+# row keeps that much more from the band, any static channel and the rails.
 set ring 1.6
 set channel_y1 [expr {$ring + $channel_margin}]
 set channel_y2 [expr {$channel_y1 + $band_tracks * $track_pitch}]
@@ -632,7 +632,7 @@ foreach row {a b} {
 
 if {[info exists wells_file]} {close $wells_file}
 
-# risers: sensitive nets to their band track, static nets to the static channel, supplies to
+# risers: signal nets to their band track, static nets to their channel, supplies to
 # their row's rail
 set rail_span [dict create]
 set riser_length [dict create]
@@ -691,7 +691,7 @@ dict for {net k} $track_of {
     rect [dict get $layer_of $net] [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
 }
 
-# supply rails, joined by a wide metal3 strap at each side (vbp and vdd left, vss right)
+# supply rails, joined by a wide metal3 strap at each side (vss right, the others left)
 set columns [lmap r $risers {lindex $r 1}]
 set x_left [expr {[tcl::mathfunc::min {*}$columns] - 3.0}]
 set x_right [expr {[tcl::mathfunc::max {*}$columns] + 3.0}]
@@ -725,10 +725,9 @@ foreach net $power_nets strap [list $x_left $x_right $x_outer] {
 }
 
 # guard rings
-# A p-tap ring round the p half's own devices, one round the matched core (M1, Mind, Cn, the
-# MIMs and the parks) and one round the n half's. Neighbouring rings share their wall, which
-# jogs across the band below every metal the band uses. The top and bottom runs lie
-# under the vss rails and are tied to them at each wall.
+# One p-tap ring round the block, clear of any deep n-well's own ring. Its top and bottom
+# runs lie under the vss rails and are tied to them at each side, and its sides jog across
+# the band below every metal the band uses.
 proc tap_run {x1 y1 x2 y2} {
     set xa [expr {min($x1, $x2) - 0.205}]; set xb [expr {max($x1, $x2) + 0.205}]
     set ya [expr {min($y1, $y2) - 0.205}]; set yb [expr {max($y1, $y2) + 0.205}]
@@ -791,6 +790,17 @@ dict for {net length} $riser_length {
     puts $routes_file [format "%s %d %.1f %.1f" $net $count $length $track]
 }
 close $routes_file
+
+# slot centres, for checking the matching
+set places_file [open [file rootname $out_gds].places w]
+puts $places_file "# part row x_um"
+foreach row {a b} {
+    foreach slot [set slots_$row] {
+        lassign $slot name x1 x2
+        puts $places_file [format "%s %s %.3f" $name $row [expr {($x1 + $x2) / 2.0}]]
+    }
+}
+close $places_file
 
 select top cell
 puts "$top_cell: [llength [dict keys $parts]] parts, [llength $risers] risers, $band_tracks band tracks, $static_tracks static tracks"

@@ -1,0 +1,912 @@
+# servo layout: the two halves' amplifiers and sense filters mirrored about the preset logic
+
+set top_cell servo
+set out_gds servo.gds
+
+# grid and clearances (um)
+set col_pitch 0.8
+# Band tracks one wide pitch apart couple less than tracks with an empty one between them,
+# and the shorter band shortens every riser into it.
+set track_pitch 1.1
+set pad 0.4
+set slot_gap 0.5
+set well_gap 1.5
+set dnwell_clear 5.2
+set channel_margin 0.4
+set wall_gap 3.6
+set band_layer metal2
+set band_spacing 0
+set static_layer metal4
+
+proc on_grid {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc um {v} {return [format %.3fum [on_grid $v]]}
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# ---------------------------------------------------------------- parts
+
+# name model {nodes} params, nodes in the kit's order (MOS d g s b, resistor ends and body,
+# MIM top plate first); the input pair and the NMOS mirror are split in two for ABBA
+set top_ports {inp inn drain_p drain_n trim_p trim_n en vbp vbn vdd vss}
+set parts [dict create]
+proc part {name model nodes args} {
+    global parts
+    dict set parts $name [dict create model $model nodes $nodes params [dict create {*}$args]]
+}
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set res sky130_fd_pr__res_high_po_0p35
+set mim sky130_fd_pr__cap_mim_m3_1
+
+foreach half {p n} {
+    set in [expr {$half eq "p" ? "inp" : "inn"}]
+
+    # sense filters
+    part xfilter_in_$half $res [list $in in_m_$half vss] l 37.2
+    part xfilter_drain_$half $res [list drain_$half drain_m_$half vss] l 37.2
+    part xfilter_in_f_$half $res [list in_m_$half in_f_$half vss] l 37.2
+    part xfilter_drain_f_$half $res [list drain_m_$half drain_f_$half vss] l 37.2
+
+    # amplifier
+    set a xamp_${half}_
+    foreach k {a b} {
+        part ${a}xpair_in_$k $nfet [list ${a}fold_a in_f_$half ${a}tail vss] w 16 l 2 nf 2
+        part ${a}xpair_drain_$k $nfet [list ${a}fold_b drain_f_$half ${a}tail vss] w 16 l 2 nf 2
+        part ${a}xmirror_diode_$k $nfet [list ${a}mirror ${a}mirror vss vss] w 2 l 8 nf 1
+        part ${a}xmirror_out_$k $nfet [list int_$half ${a}mirror vss vss] w 2 l 8 nf 1
+    }
+    part ${a}xtail $nfet [list ${a}tail vbn vss vss] w 1 l 2 nf 1
+    part ${a}xsource_a $pfet [list ${a}fold_a vbp vdd vdd] w 20 l 4.7 nf 4
+    part ${a}xsource_b $pfet [list ${a}fold_b vbp vdd vdd] w 20 l 4.7 nf 4
+    part ${a}xcascode_a $pfet [list ${a}mirror ${a}cascode_gate ${a}fold_a vdd] w 8 l 1 nf 2
+    part ${a}xcascode_b $pfet [list int_$half ${a}cascode_gate ${a}fold_b vdd] w 8 l 1 nf 2
+    part ${a}xcascode_drop_0 $res [list vdd ${a}drop_1 vss] l 34.5
+    part ${a}xcascode_drop_1 $res [list ${a}drop_1 ${a}drop_2 vss] l 34.5
+    part ${a}xcascode_drop_2 $res [list ${a}drop_2 ${a}drop_3 vss] l 34.5
+    part ${a}xcascode_drop_3 $res [list ${a}drop_3 ${a}cascode_top vss] l 34.5
+    part ${a}xcascode_diode $pfet [list ${a}cascode_gate ${a}cascode_gate ${a}cascode_top vdd] w 1 l 1 nf 1
+    part ${a}xcascode_sink $nfet [list ${a}cascode_gate vbn vss vss] w 1 l 2 nf 1
+    part ${a}xprecharge $nfet [list ${a}mirror preset vbn vss] w 1 l 0.15 nf 1
+
+    # integrator, trim gate pole and preset switches
+    part xint_$half $pfet [list vdd int_$half vdd vdd] w 10 l 12 nf 1
+    part xgate_$half $res [list int_$half trim_$half vss] l 42.5
+    part xgate_cap_$half $pfet [list vdd trim_$half vdd vdd] w 4 l 4 nf 1
+    part xswitch_n_$half $nfet [list int_$half preset vbp vss] w 4 l 0.15 nf 1
+    part xswitch_p_$half $pfet [list int_$half release vbp vdd] w 8 l 0.15 nf 2
+}
+
+# floating capacitors between the halves
+foreach node {in_m drain_m in_f drain_f} {
+    part xdiff_${node}_a $mim [list ${node}_p ${node}_n] w 14.5 l 14.5
+    part xdiff_${node}_b $mim [list ${node}_n ${node}_p] w 14.5 l 14.5
+}
+part xint_diff_a $mim {int_p int_n} w 28 l 28
+part xint_diff_b $mim {int_n int_p} w 28 l 28
+
+# preset
+part xhold_up $pfet {hold en vdd vdd} w 1 l 0.15 nf 1
+part xhold_down $nfet {hold_tail en vss vss} w 1 l 0.15 nf 1
+part xhold_res_0 $res {hold hold_1 vss} l 36.0
+part xhold_res_1 $res {hold_1 hold_2 vss} l 36.0
+part xhold_res_2 $res {hold_2 hold_3 vss} l 36.0
+part xhold_res_3 $res {hold_3 hold_4 vss} l 36.0
+part xhold_res_4 $res {hold_4 hold_tail vss} l 36.0
+part xhold_cap $nfet {vss hold vss vss} w 10 l 12 nf 1
+part xrelease_p $pfet {release hold vdd vdd} w 1 l 0.15 nf 1
+part xrelease_n $nfet {release hold vss vss} w 0.5 l 0.15 nf 1
+part xpreset_p $pfet {preset release vdd vdd} w 1 l 0.15 nf 1
+part xpreset_n $nfet {preset release vss vss} w 0.5 l 0.15 nf 1
+
+# ---------------------------------------------------------------- generated cells
+
+proc read_mag {file} {
+    set layers [dict create]
+    set handle [open $file]
+    set layer ""
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict set layers fixed_bbox [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $handle
+    return $layers
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc kind_of {model} {
+    switch -glob -- $model {
+        sky130_fd_pr__nfet_* {return nmos}
+        sky130_fd_pr__pfet_* {return pmos}
+        sky130_fd_pr__res_high_po_* {return res}
+        sky130_fd_pr__cap_mim_m3_1 {return mim}
+    }
+    error "no generator for $model"
+}
+
+load probe
+set generated [dict create]
+set cell_of [dict create]
+dict for {name part} $parts {
+    set model [dict get $part model]
+    set params [dict get $part params]
+    set kind [kind_of $model]
+    set gen [sky130::${model}_defaults]
+    switch $kind {
+        nmos - pmos {
+            set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+            dict set gen nf $nf
+            dict set gen w [expr {double([dict get $params w]) / $nf}]
+            dict set gen l [dict get $params l]
+            dict set gen topc 1
+            dict set gen botc 0
+            dict set gen viagt 100
+        }
+        res {
+            dict set gen l [dict get $params l]
+            dict set gen viagt 100
+        }
+        mim {
+            dict set gen w [dict get $params w]
+            dict set gen l [dict get $params l]
+        }
+    }
+    set key [list $model $gen]
+    if {![dict exists $generated $key]} {
+        box 0 0 0 0
+        magic::gencell sky130::$model probe_inst {*}$gen
+        select cell probe_inst
+        set def [instance list celldef]
+        delete
+        dict set generated $key $def
+    }
+    dict set cell_of $name [dict get $generated $key]
+}
+select clear
+foreach def [lsort -unique [dict values $cell_of]] {
+    writeall force $def
+}
+set geometry [dict create]
+foreach def [lsort -unique [dict values $cell_of]] {
+    dict set geometry $def [read_mag $def.mag]
+}
+
+# ---------------------------------------------------------------- terminals
+
+# Each terminal is a bar (layer, y range) that spans its slot, plus the shapes that tie it
+# to the device; a riser column is later chosen anywhere along the bar.
+proc device_terminals {kind nodes layers} {
+    global pad
+    set terms {}
+    set hookups {}
+    set lo_x {}
+    switch $kind {
+        nmos - pmos {
+            lassign $nodes drain gate source body
+            set diffc [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
+            set stripes [lsort -real -index 0 [lmap r [dict get $layers $diffc] {
+                lassign $r a b c d
+                list [expr {($a + $c) / 2.0}] [expr {$b - 0.03}] [expr {$d + 0.03}]
+            }]]
+            set top [tcl::mathfunc::min {*}[lmap s $stripes {lindex $s 2}]]
+            set y_drain [expr {$top - 0.3}]
+            set y_source [expr {$y_drain - 0.6}]
+            # Short fingers can't hold both bars, so the source stripes run on in metal1
+            # below the diffusion; that needs the gate contacts all on top.
+            set pads [dict get $layers polycont]
+            set low_pads [lmap r $pads {if {[lindex $r 3] > 0} continue; set r}]
+            set k 0
+            foreach stripe $stripes {
+                lassign $stripe x sy1 sy2
+                if {$k % 2 == 0} {
+                    if {$y_source - 0.16 < $sy1} {
+                        if {$low_pads ne {}} {error "fingers too short for two bars with gate contacts below"}
+                        lappend hookups [list metal1 [expr {$x - 0.115}] [expr {$y_source - 0.16}] [expr {$x + 0.115}] $sy2]
+                    }
+                    lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y_source - 0.16}] [expr {$x + 0.13}] [expr {$y_source + 0.16}]]
+                } else {
+                    lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y_drain - 0.16}] [expr {$x + 0.13}] [expr {$y_drain + 0.16}]]
+                }
+                incr k
+            }
+            lappend terms [list $drain metal2 [expr {$y_drain - $pad / 2}] [expr {$y_drain + $pad / 2}]]
+            lappend terms [list $source metal2 [expr {$y_source - $pad / 2}] [expr {$y_source + $pad / 2}]]
+            # At l under 0.26 the generator puts the gate contacts of alternate fingers at
+            # the bottom, so the gate gets a bar on each side and its riser joins them.
+            set high_pads [lmap r $pads {if {[lindex $r 3] <= 0} continue; set r}]
+            foreach group [list $high_pads $low_pads] {
+                if {$group eq {}} continue
+                lassign [bounds $group] - gy1 - gy2
+                lappend terms [list $gate metal1 [expr {$gy1 - 0.03}] [expr {$gy2 + 0.03}]]
+            }
+            set tapc [expr {$kind eq "nmos" ? "psubdiffcont" : "nsubdiffcont"}]
+            set ring_top [lindex [lsort -real -index 3 [dict get $layers $tapc]] end]
+            lappend terms [list $body metal1 [expr {[lindex $ring_top 1] - 0.03}] [expr {[lindex $ring_top 3] + 0.03}]]
+        }
+        res {
+            lassign $nodes first second body
+            set ends [lsort -real -index 1 [dict get $layers viali]]
+            set ends [lmap r $ends {
+                lassign $r a b c d
+                if {$d - $b < 0.3} continue
+                list $a $b $c $d
+            }]
+            foreach end [list [lindex $ends 0] [lindex $ends end]] node [list $first $second] {
+                lassign $end a b c d
+                set x [expr {($a + $c) / 2.0}]
+                set y [expr {($b + $d) / 2.0}]
+                lappend hookups [list via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]]
+                lappend terms [list $node metal2 [expr {$y - $pad / 2}] [expr {$y + $pad / 2}]]
+            }
+            set ring_top [lindex [lsort -real -index 3 [dict get $layers psubdiffcont]] end]
+            lappend terms [list $body metal1 [expr {[lindex $ring_top 1] - 0.03}] [expr {[lindex $ring_top 3] + 0.03}]]
+        }
+        mim {
+            lassign $nodes plate_top plate_bottom
+            set plate [bounds [dict get $layers metal3]]
+            set contact [bounds [dict get $layers mimcapcontact]]
+            lassign $contact cx1 cy1 cx2 cy2
+            set y [expr {($cy1 + $cy2) / 2.0}]
+            lappend terms [list $plate_top metal4 [expr {$y - $pad / 2}] [expr {$y + $pad / 2}] \
+                -1e9 [expr {[lindex $plate 0] - 1.6}] [expr {$cx1 + 0.2}]]
+            lappend terms [list $plate_bottom metal3 [lindex $plate 1] [expr {[lindex $plate 1] + 0.4}] \
+                [expr {[lindex $plate 0] + 0.3}] [expr {[lindex $plate 2] - 0.3}]]
+        }
+    }
+    return [list $terms $hookups]
+}
+
+# ---------------------------------------------------------------- placement plan
+
+# Row a holds the amplifiers, the p half's read left to right towards the preset logic in the
+# middle and the n half's in mirror order, each input pair and mirror ABBA. Row b holds the
+# sense filters outside and the floating MIMs in the middle, each pair's a on the p side and
+# its b at the mirrored place on the n side.
+set half_a {
+    xamp_H_xcascode_drop_0 xamp_H_xcascode_drop_1 xamp_H_xcascode_drop_2 xamp_H_xcascode_drop_3
+    xamp_H_xcascode_diode xamp_H_xcascode_sink xamp_H_xsource_a xamp_H_xcascode_a
+    xamp_H_xpair_in_a xamp_H_xpair_drain_a xamp_H_xpair_drain_b xamp_H_xpair_in_b
+    xamp_H_xtail xamp_H_xcascode_b xamp_H_xsource_b
+    xamp_H_xmirror_diode_a xamp_H_xmirror_out_a xamp_H_xmirror_out_b xamp_H_xmirror_diode_b
+    xamp_H_xprecharge xswitch_n_H xswitch_p_H xint_H xgate_H xgate_cap_H
+}
+set centre_a {
+    xhold_res_0 xhold_res_1 xhold_res_2 xhold_up xhold_down xhold_cap
+    xrelease_p xrelease_n xpreset_p xpreset_n xhold_res_3 xhold_res_4
+}
+set half_b {
+    xfilter_in_H xfilter_in_f_H xfilter_drain_H xfilter_drain_f_H
+    xdiff_in_m_S xdiff_drain_m_S xdiff_in_f_S xdiff_drain_f_S xint_diff_S
+}
+proc half {plan half side} {
+    set plan [string map [list _H_ _${half}_] $plan]
+    regsub -all {_H\M} $plan _$half plan
+    regsub -all {_S\M} $plan _$side plan
+    return $plan
+}
+set plan_a [concat [half $half_a p a] $centre_a [lreverse [half $half_a n b]]]
+set plan_b [concat [half $half_b p a] [lreverse [half $half_b n b]]]
+foreach name [dict keys $parts] {
+    if {$name ni [concat $plan_a $plan_b]} {error "$name is not placed"}
+}
+
+# Row a is drawn upside down, so that its parts' terminal bars (at the top of the fingers
+# in the generator's frame) face the band and their risers stay short.
+set flipped {}
+foreach entry $plan_a {
+    if {[lindex $entry 0] eq "well"} {lappend flipped {*}[lrange $entry 2 end]} elseif {$entry ne "|"} {lappend flipped $entry}
+}
+proc mirror_rect {r} {
+    if {$r eq {}} {return {}}
+    lassign $r x1 y1 x2 y2
+    return [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+}
+
+# per-part geometry in the part's own frame
+set info [dict create]
+dict for {name part} $parts {
+    set def [dict get $cell_of $name]
+    set layers [dict get $geometry $def]
+    set kind [kind_of [dict get $part model]]
+    set all {}
+    dict for {layer rects} $layers {
+        if {$layer in {checkpaint fixed_bbox}} continue
+        lappend all {*}$rects
+    }
+    lassign [device_terminals $kind [dict get $part nodes] $layers] terms hookups
+    set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
+    set extent [bounds $all]
+    set fixed [dict get $layers fixed_bbox]
+    set pwell [expr {[dict exists $layers pwell] ? [bounds [dict get $layers pwell]] : {}}]
+    if {$name in $flipped} {
+        set terms [lmap t $terms {
+            lassign $t net layer y1 y2
+            lreplace $t 2 3 [expr {-$y2}] [expr {-$y1}]
+        }]
+        set hookups [lmap h $hookups {list [lindex $h 0] {*}[mirror_rect [lrange $h 1 4]]}]
+        set extent [mirror_rect $extent]
+        set fixed [mirror_rect $fixed]
+        set pwell [mirror_rect $pwell]
+    }
+    set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
+    set need [expr {[llength $nets] * $col_pitch + 0.8}]
+    if {$kind eq "mim"} {set need [expr {$width + 6.4}]}
+    dict set info $name [dict create kind $kind def $def extent $extent terms $terms \
+        hookups $hookups nets $nets fixed $fixed pwell $pwell \
+        slot_width [expr {max($width, $need)}]]
+}
+
+# x placement: slots left to right, parts centred in their slots
+proc place_row {plan} {
+    global info slot_gap well_gap dnwell_clear wall_gap
+    set x 0.0
+    set slots {}
+    set wells {}
+    set walls {}
+    set previous ""
+    foreach entry $plan {
+        if {$entry eq "|"} {
+            lappend walls [list | [expr {$x + $wall_gap / 2.0}] [expr {$x + $wall_gap / 2.0}]]
+            set x [expr {$x + $wall_gap}]
+            set previous ""
+            continue
+        }
+        if {[lindex $entry 0] eq "well"} {
+            set x [expr {$x + $dnwell_clear}]
+            set members {}
+            foreach name [lrange $entry 2 end] {
+                set width [dict get $info $name slot_width]
+                lappend slots [list $name $x [expr {$x + $width}]]
+                lappend members $name
+                set x [expr {$x + $width + $well_gap}]
+            }
+            lappend wells [list [lindex $entry 1] $members]
+            set x [expr {$x - $well_gap + $dnwell_clear}]
+        } else {
+            # separate n-wells keep 1.27 um apart
+            if {$previous eq "pmos" && [dict get $info $entry kind] eq "pmos"} {
+                set x [expr {$x + 1.3 - $slot_gap}]
+            }
+            set width [dict get $info $entry slot_width]
+            lappend slots [list $entry $x [expr {$x + $width}]]
+            set x [expr {$x + $width + $slot_gap}]
+            set previous [dict get $info $entry kind]
+            continue
+        }
+        set previous well
+    }
+    return [list $slots $wells $walls]
+}
+
+lassign [place_row $plan_a] slots_a wells_a walls_a
+lassign [place_row $plan_b] slots_b wells_b walls_b
+
+proc slot_centre {slots name} {
+    foreach slot $slots {
+        if {[lindex $slot 0] eq $name} {return [expr {([lindex $slot 1] + [lindex $slot 2]) / 2.0}]}
+    }
+    return 0.0
+}
+proc shift_slots {slots dx} {
+    return [lmap s $slots {list [lindex $s 0] [expr {[lindex $s 1] + $dx}] [expr {[lindex $s 2] + $dx}]}]
+}
+# Centre the rows on one axis: the preset logic's middle above the middle of the MIMs.
+set axis_a [expr {([lindex $slots_a 0 1] + [lindex $slots_a end 2]) / 2.0}]
+set axis_b [expr {([slot_centre $slots_b xint_diff_a] + [slot_centre $slots_b xint_diff_b]) / 2.0}]
+set shift [expr {$axis_a - $axis_b}]
+if {$shift > 0} {
+    set slots_b [shift_slots $slots_b $shift]
+    set walls_b [shift_slots $walls_b $shift]
+} else {
+    set slots_a [shift_slots $slots_a [expr {-$shift}]]
+    set walls_a [shift_slots $walls_a [expr {-$shift}]]
+}
+set left [tcl::mathfunc::min {*}[lmap s [concat $slots_a $slots_b] {lindex $s 1}]]
+set slots_a [shift_slots $slots_a [expr {$col_pitch - $left}]]
+set slots_b [shift_slots $slots_b [expr {$col_pitch - $left}]]
+set walls_a [shift_slots $walls_a [expr {$col_pitch - $left}]]
+set walls_b [shift_slots $walls_b [expr {$col_pitch - $left}]]
+
+# part x offset: the part's extent centred in its slot
+set x_of [dict create]
+foreach slot [concat $slots_a $slots_b] {
+    lassign $slot name x1 x2
+    lassign [dict get $info $name extent] ex1 - ex2 -
+    dict set x_of $name [expr {[on_grid [expr {($x1 + $x2) / 2.0 - ($ex1 + $ex2) / 2.0}]]}]
+    dict set info $name slot [list $x1 $x2]
+}
+
+# well groups: pwell union in x (frame of the row) and the column range of the ring
+proc well_frames {wells} {
+    global info x_of
+    set frames {}
+    foreach well $wells {
+        lassign $well wname members
+        set xs {}
+        foreach name $members {
+            lassign [dict get $info $name pwell] px1 - px2 -
+            set dx [dict get $x_of $name]
+            lappend xs [expr {$px1 + $dx}] [expr {$px2 + $dx}]
+        }
+        lappend frames [list $wname $members [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    return $frames
+}
+set frames_a [well_frames $wells_a]
+set frames_b [well_frames $wells_b]
+
+# ---------------------------------------------------------------- riser columns
+
+# Supply risers leave each row away from the band, to rails above row a and below row b, so
+# only the signal nets meet in the band. Nets matched by static_patterns would leave row b
+# downwards to a channel of their own; this block has none. A band column may be shared by the two rows when the row a net's
+# track lies above the row b net's; those constraints must stay acyclic.
+set power_nets {vdd vss vbp}
+set static_patterns {}
+proc is_static {net} {
+    global static_patterns
+    foreach pattern $static_patterns {
+        if {[string match $pattern $net]} {return 1}
+    }
+    return 0
+}
+proc is_outward {net} {
+    global power_nets
+    return [expr {$net in $power_nets || [is_static $net]}]
+}
+set used [dict create a {} b {}]
+set owner [dict create]
+set above [dict create]
+
+proc reaches {from to} {
+    global above
+    set seen [dict create]
+    set stack [list $from]
+    while {[llength $stack]} {
+        set net [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        if {$net eq $to} {return 1}
+        if {[dict exists $seen $net]} continue
+        dict set seen $net 1
+        if {[dict exists $above $net]} {lappend stack {*}[dict get $above $net]}
+    }
+    return 0
+}
+
+proc take_column {row net lo hi} {
+    global used owner above col_pitch power_nets
+    set other [expr {$row eq "a" ? "b" : "a"}]
+    set k [expr {int(ceil($lo / $col_pitch))}]
+    while {$k * $col_pitch <= $hi} {
+        if {[dict exists $used $row $k]} {incr k; continue}
+        set ok 1
+        if {![is_outward $net] && [dict exists $owner $other,$k]} {
+            set them [dict get $owner $other,$k]
+            if {$them eq $net} {
+                set ok 0
+            } elseif {$row eq "a"} {
+                if {[reaches $them $net]} {set ok 0} else {dict lappend above $net $them}
+            } else {
+                if {[reaches $net $them]} {set ok 0} else {dict lappend above $them $net}
+            }
+        }
+        if {$ok} {
+            dict set used $row $k 1
+            if {![is_outward $net]} {dict set owner $row,$k $net}
+            return [expr {$k * $col_pitch}]
+        }
+        incr k
+    }
+    return ""
+}
+
+# risers: {net column row part bars}
+set risers {}
+foreach row {a b} {
+    foreach slot [set slots_$row] {
+        lassign $slot name sx1 sx2
+        set dx [dict get $x_of $name]
+        foreach net [dict get $info $name nets] {
+            set lo [expr {$sx1 + 0.3}]
+            set hi [expr {$sx2 - 0.3}]
+            set bars {}
+            foreach term [dict get $info $name terms] {
+                lassign $term tnet layer y1 y2 rx1 rx2
+                if {$tnet ne $net} continue
+                if {$rx1 ne ""} {
+                    set lo [expr {max($lo, $rx1 + $dx)}]
+                    set hi [expr {min($hi, $rx2 + $dx)}]
+                }
+                lappend bars $term
+            }
+            set column [take_column $row $net $lo $hi]
+            if {$column eq ""} {error "no free riser column for $net in $name"}
+            lappend risers [list $net $column $row $name $bars]
+        }
+    }
+    foreach frame [set frames_$row] {
+        lassign $frame wname members wx1 wx2
+        set column [take_column $row vdd [expr {$wx1 - 0.5}] [expr {$wx2 + 0.5}]]
+        if {$column eq ""} {error "no free riser column for the $wname well ring"}
+        lappend risers [list vdd $column $row ring:$wname {}]
+    }
+}
+
+# ---------------------------------------------------------------- band and channel tracks
+
+set spans [dict create]
+foreach riser $risers {
+    lassign $riser net column row
+    if {$row eq "a" && [is_static $net]} {error "static net $net in row a, which has no static channel"}
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] a b
+        dict set spans $net [list [expr {min($a, $column)}] [expr {max($b, $column)}]]
+    } else {
+        dict set spans $net [list $column $column]
+    }
+}
+
+# constrained left edge, track 0 next to row b, with spacing empty tracks after each one
+proc pack {nets layer spacing {tracks 0}} {
+    global spans above track_of layer_of
+    if {$nets eq {}} {return $tracks}
+    set pending [lsort -real -index 1 [lmap net $nets {list $net {*}[dict get $spans $net]}]]
+    while {[llength $pending]} {
+        set taken {}
+        set rest {}
+        foreach item $pending {
+            lassign $item net a b
+            set ready 1
+            foreach span $taken {
+                lassign $span ta tb
+                if {$a <= $tb + 1.6 && $b >= $ta - 1.6} {set ready 0; break}
+            }
+            if {$ready && [dict exists $above $net]} {
+                foreach below [dict get $above $net] {
+                    if {![dict exists $track_of $below] || [dict get $track_of $below] >= $tracks} {set ready 0}
+                }
+            }
+            if {$ready} {
+                dict set track_of $net $tracks
+                dict set layer_of $net $layer
+                lappend taken [list $a $b]
+            } else {
+                lappend rest $item
+            }
+        }
+        if {$taken eq {}} {error "track constraints form a cycle: [lmap i $pending {lindex $i 0}]"}
+        set pending $rest
+        incr tracks [expr {1 + $spacing}]
+    }
+    return [expr {$tracks - $spacing}]
+}
+set track_of [dict create]
+set layer_of [dict create]
+set band_nets [lmap net [dict keys $spans] {if {[is_outward $net]} continue; set net}]
+set static_nets [lmap net [dict keys $spans] {if {![is_static $net]} continue; set net}]
+set band_tracks [pack $band_nets $band_layer $band_spacing]
+set static_tracks [pack $static_nets $static_layer 0]
+
+# ---------------------------------------------------------------- vertical placement
+
+proc row_extent {slots} {
+    global info
+    set y1 1e9; set y2 -1e9
+    foreach slot $slots {
+        lassign [dict get $info [lindex $slot 0] extent] - a - b
+        set y1 [expr {min($y1, $a)}]; set y2 [expr {max($y2, $b)}]
+    }
+    return [list $y1 $y2]
+}
+if {$slots_b eq {}} {set b_y1 0.0; set b_y2 0.0} else {lassign [row_extent $slots_b] b_y1 b_y2}
+if {$slots_a eq {}} {set a_y1 0.0; set a_y2 0.0} else {lassign [row_extent $slots_a] a_y1 a_y2}
+
+# Row b hangs down from y = 0 and row a stands on the band, each part against the band so
+# that its sensitive risers stay short. Well rings reach 1.43 um past the p-wells, so each
+# row keeps that much more from the band, any static channel and the rails.
+set ring 1.6
+set channel_y1 [expr {$ring + $channel_margin}]
+set channel_y2 [expr {$channel_y1 + $band_tracks * $track_pitch}]
+set base_a [expr {$channel_y2 + $channel_margin + $ring}]
+set y_of [dict create]
+foreach slot $slots_a {
+    set name [lindex $slot 0]
+    dict set y_of $name [expr {[on_grid [expr {$base_a - [lindex [dict get $info $name extent] 1]}]]}]
+}
+foreach slot $slots_b {
+    set name [lindex $slot 0]
+    dict set y_of $name [expr {[on_grid [expr {-[lindex [dict get $info $name extent] 3]}]]}]
+}
+set static_y2 [expr {-($b_y2 - $b_y1) - $ring - $channel_margin}]
+set static_y1 [expr {$static_y2 - $static_tracks * $track_pitch}]
+proc track_y {net} {
+    global channel_y1 static_y2 track_pitch track_of
+    set k [dict get $track_of $net]
+    if {[is_static $net]} {return [expr {$static_y2 - ($k + 0.5) * $track_pitch}]}
+    return [expr {$channel_y1 + ($k + 0.5) * $track_pitch}]
+}
+set rail_width 1.0
+set rail_y [dict create]
+set top [expr {$base_a + $a_y2 - $a_y1 + $ring + 1.0}]
+set bottom [expr {$static_y1 - $channel_margin - 1.0}]
+foreach net $power_nets offset {0.5 2.0 3.5} {
+    dict set rail_y a,$net [expr {$top + $offset}]
+    dict set rail_y b,$net [expr {$bottom - $offset}]
+}
+
+# ---------------------------------------------------------------- drawing
+
+load $top_cell
+box 0 0 0 0
+select clear
+
+# devices
+foreach row {a b} {
+    foreach slot [set slots_$row] {
+        set name [lindex $slot 0]
+        lassign [dict get $info $name fixed] fx1 fy1
+        set x [expr {[dict get $x_of $name] + $fx1}]
+        set y [expr {[dict get $y_of $name] + $fy1}]
+        box [um $x] [um $y] [um $x] [um $y]
+        if {$name in $flipped} {
+            getcell [dict get $info $name def] v child 0 0 parent \
+                [um [dict get $x_of $name]] [um [dict get $y_of $name]]
+        } else {
+            getcell [dict get $info $name def]
+        }
+        identify $name
+        select clear
+        set dx [dict get $x_of $name]
+        set dy [dict get $y_of $name]
+        foreach shape [dict get $info $name hookups] {
+            lassign $shape layer x1 y1 x2 y2
+            rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        }
+        # slot-wide bars, except the MIM's plates
+        lassign [dict get $info $name slot] sx1 sx2
+        foreach term [dict get $info $name terms] {
+            lassign $term net layer y1 y2 rx1
+            if {$rx1 ne ""} continue
+            rect $layer $sx1 [expr {$y1 + $dy}] $sx2 [expr {$y2 + $dy}]
+        }
+    }
+}
+
+# deep n-wells: one per group, an nwell wall between the members so that each has its own p-well
+# (listed with their body nets for the junction script)
+if {[llength [concat $frames_a $frames_b]]} {
+    set wells_file [open [file rootname $out_gds].wells w]
+    puts $wells_file "# group part body_net x_um y_um"
+}
+set ring_bars [dict create]
+foreach row {a b} {
+    foreach frame [set frames_$row] {
+        lassign $frame wname members wx1 wx2
+        set wy1 1e9; set wy2 -1e9
+        foreach name $members {
+            lassign [dict get $info $name pwell] - py1 - py2
+            set dy [dict get $y_of $name]
+            set wy1 [expr {min($wy1, $py1 + $dy)}]; set wy2 [expr {max($wy2, $py2 + $dy)}]
+        }
+        set dx1 [expr {$wx1 - 1.03}]; set dx2 [expr {$wx2 + 1.03}]
+        set dy1 [expr {$wy1 - 1.03}]; set dy2 [expr {$wy2 + 1.03}]
+        box [um $dx1] [um $dy1] [um $dx2] [um $dy2]
+        sky130::deep_nwell_draw
+        set previous ""
+        foreach name $members {
+            lassign [dict get $info $name pwell] px1 - px2 -
+            set px1 [expr {$px1 + [dict get $x_of $name]}]
+            set px2 [expr {$px2 + [dict get $x_of $name]}]
+            if {$previous ne ""} {rect nwell $previous $dy1 $px1 $dy2}
+            set previous $px2
+            puts $wells_file [format "%s %s %s %.3f %.3f" $wname $name \
+                [lindex [dict get $parts $name nodes] 3] [expr {($px1 + $px2) / 2.0}] [expr {($wy1 + $wy2) / 2.0}]]
+        }
+        # the ring's tap on the rail side carries vdd
+        set y_edge [expr {$row eq "a" ? $dy2 : $dy1}]
+        rect viali [expr {$dx1 + 0.4}] [expr {$y_edge - 0.055}] [expr {$dx2 - 0.4}] [expr {$y_edge + 0.115}]
+        rect metal1 [expr {$dx1 + 0.34}] [expr {$y_edge - 0.085}] [expr {$dx2 - 0.34}] [expr {$y_edge + 0.145}]
+        dict set ring_bars $wname [list [expr {$y_edge - 0.085}] [expr {$y_edge + 0.145}]]
+        dict set info ring:$wname well [list $dx1 $dy1 $dx2 $dy2]
+    }
+}
+
+if {[info exists wells_file]} {close $wells_file}
+
+# risers: signal nets to their band track, static nets to their channel, supplies to
+# their row's rail
+set rail_span [dict create]
+set riser_length [dict create]
+foreach riser $risers {
+    lassign $riser net column row name bars
+    if {![string match ring:* $name]} {set dy [dict get $y_of $name]}
+    if {$net in $power_nets} {
+        set yt [dict get $rail_y $row,$net]
+        dict lappend rail_span $row,$net $column
+    } else {
+        set yt [track_y $net]
+    }
+    set ys [list $yt]
+    if {[string match ring:* $name]} {
+        lassign [dict get $ring_bars [string range $name 5 end]] y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect via1 [expr {$column - 0.16}] [expr {$y - 0.13}] [expr {$column + 0.16}] [expr {$y + 0.13}]
+        square via2 $column $y $pad
+        lappend ys $y
+    } else {
+        foreach bar $bars {
+            lassign $bar - layer y1 y2 rx1 rx2 plate_x
+            set y [expr {($y1 + $y2) / 2.0 + $dy}]
+            switch $layer {
+                metal1 {
+                    rect via1 [expr {$column - 0.16}] [expr {$y - 0.13}] [expr {$column + 0.16}] [expr {$y + 0.13}]
+                    square via2 $column $y $pad
+                }
+                metal2 {square via2 $column $y $pad}
+                metal3 {set y [expr {$y1 + $dy + 0.3}]}
+                metal4 {
+                    square via3 $column $y $pad
+                    rect metal4 [expr {$column - $pad / 2}] [expr {$y - $pad / 2}] \
+                        [expr {$plate_x + [dict get $x_of $name]}] [expr {$y + $pad / 2}]
+                }
+            }
+            lappend ys $y
+        }
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
+    rect metal3 [expr {$column - $pad / 2}] $y1 [expr {$column + $pad / 2}] $y2
+    if {![dict exists $riser_length $net]} {dict set riser_length $net 0.0}
+    dict set riser_length $net [expr {[dict get $riser_length $net] + $y2 - $y1}]
+    if {$net ni $power_nets && [dict get $layer_of $net] eq "metal2"} {
+        square via2 $column $yt $pad
+    } else {
+        square via3 $column $yt $pad
+    }
+}
+
+# signal tracks
+dict for {net k} $track_of {
+    lassign [dict get $spans $net] a b
+    set y [track_y $net]
+    rect [dict get $layer_of $net] [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
+}
+
+# supply rails, joined by a wide metal3 strap at each side (vss right, the others left)
+set columns [lmap r $risers {lindex $r 1}]
+set x_left [expr {[tcl::mathfunc::min {*}$columns] - 3.0}]
+set x_right [expr {[tcl::mathfunc::max {*}$columns] + 3.0}]
+set ends [lmap s [concat $slots_a $slots_b] {lrange $s 1 2}]
+set ring_left [expr {[tcl::mathfunc::min {*}[lmap e $ends {lindex $e 0}]] - 1.0}]
+set ring_right [expr {[tcl::mathfunc::max {*}[lmap e $ends {lindex $e 1}]] + 1.0}]
+# A deep n-well's own ring reaches 1.43 um past its p-wells, and the p-tap ring keeps clear of it.
+foreach frame [concat $frames_a $frames_b] {
+    lassign $frame - - wx1 wx2
+    set ring_left [expr {min($ring_left, $wx1 - 1.43 - 1.2)}]
+    set ring_right [expr {max($ring_right, $wx2 + 1.43 + 1.2)}]
+}
+set x_outer [expr {$x_left - 3.0}]
+# A strap that lands just beside a ring's tie breaks metal3 spacing, so it is moved onto the tie.
+foreach side {x_left x_right x_outer} {
+    foreach wall [list $ring_left $ring_right] {
+        set gap [expr {abs([set $side] - $wall)}]
+        if {$gap > 0.0 && $gap < 1.6} {set $side $wall}
+    }
+}
+set rail_x1 [expr {min($x_outer, $ring_left) - 1.0}]
+set rail_x2 [expr {max($x_right, $ring_right) + 1.0}]
+foreach net $power_nets strap [list $x_left $x_right $x_outer] {
+    foreach row {a b} {
+        set y [dict get $rail_y $row,$net]
+        rect metal4 $rail_x1 [expr {$y - $rail_width / 2}] $rail_x2 [expr {$y + $rail_width / 2}]
+        rect via3 [expr {$strap - 0.6}] [expr {$y - 0.3}] [expr {$strap + 0.6}] [expr {$y + 0.3}]
+    }
+    rect metal3 [expr {$strap - 1.0}] [expr {[dict get $rail_y b,$net] - $rail_width / 2}] \
+        [expr {$strap + 1.0}] [expr {[dict get $rail_y a,$net] + $rail_width / 2}]
+}
+
+# guard rings
+# One p-tap ring round the block, clear of any deep n-well's own ring. Its top and bottom
+# runs lie under the vss rails and are tied to them at each side, and its sides jog across
+# the band below every metal the band uses.
+proc tap_run {x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2) - 0.205}]; set xb [expr {max($x1, $x2) + 0.205}]
+    set ya [expr {min($y1, $y2) - 0.205}]; set yb [expr {max($y1, $y2) + 0.205}]
+    rect psubdiff $xa $ya $xb $yb
+    rect li $xa $ya $xb $yb
+    rect psubdiffcont [expr {$xa + 0.12}] [expr {$ya + 0.12}] [expr {$xb - 0.12}] [expr {$yb - 0.12}]
+}
+proc tap_tie {x y} {
+    square viali $x $y 0.4
+    square via1 $x $y 0.4
+    square via2 $x $y 0.4
+    square via3 $x $y 0.4
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {$y + 0.4}]
+}
+set ring_top [dict get $rail_y a,vss]
+set ring_bottom [dict get $rail_y b,vss]
+set ring_jog [expr {($channel_y1 + $channel_y2) / 2.0}]
+set walls [list [list $ring_left $ring_left]]
+foreach wall_a $walls_a wall_b $walls_b {
+    lappend walls [list [lindex $wall_a 1] [lindex $wall_b 1]]
+}
+lappend walls [list $ring_right $ring_right]
+tap_run $ring_left $ring_top $ring_right $ring_top
+tap_run $ring_left $ring_bottom $ring_right $ring_bottom
+foreach wall $walls {
+    lassign $wall xa xb
+    tap_run $xa $ring_top $xa $ring_jog
+    tap_run $xa $ring_jog $xb $ring_jog
+    tap_run $xb $ring_jog $xb $ring_bottom
+    tap_tie $xa $ring_top
+    tap_tie $xb $ring_bottom
+}
+
+# port labels on their tracks and rails
+set index 0
+foreach port $top_ports {
+    if {$port in $power_nets} {
+        set y [dict get $rail_y a,$port]
+        box [um $rail_x1] [um [expr {$y - $rail_width / 2}]] [um $rail_x2] [um [expr {$y + $rail_width / 2}]]
+    } else {
+        if {![dict exists $track_of $port]} {error "port $port has no track"}
+        lassign [dict get $spans $port] a b
+        set y [track_y $port]
+        box [um [expr {$a - $pad / 2}]] [um [expr {$y - $pad / 2}]] [um [expr {$b + $pad / 2}]] [um [expr {$y + $pad / 2}]]
+    }
+    label $port c [expr {[dict exists $layer_of $port] ? [dict get $layer_of $port] : "metal4"}]
+    port make [incr index]
+}
+
+# route lengths per net, for the notes
+set routes_file [open [file rootname $out_gds].routes w]
+puts $routes_file "# net risers riser_um track_um"
+dict for {net length} $riser_length {
+    set count [llength [lsearch -all -index 0 $risers $net]]
+    set track 0.0
+    if {[dict exists $track_of $net]} {
+        lassign [dict get $spans $net] a b
+        set track [expr {$b - $a + 0.8}]
+    }
+    puts $routes_file [format "%s %d %.1f %.1f" $net $count $length $track]
+}
+close $routes_file
+
+# slot centres, for checking the matching
+set places_file [open [file rootname $out_gds].places w]
+puts $places_file "# part row x_um"
+foreach row {a b} {
+    foreach slot [set slots_$row] {
+        lassign $slot name x1 x2
+        puts $places_file [format "%s %s %.3f" $name $row [expr {($x1 + $x2) / 2.0}]]
+    }
+}
+close $places_file
+
+select top cell
+puts "$top_cell: [llength [dict keys $parts]] parts, [llength $risers] risers, $band_tracks band tracks, $static_tracks static tracks"
+puts "$top_cell: bbox [box values]"
+gds write $out_gds
+quit -noprompt
+
