@@ -22,15 +22,14 @@ Cload out 0 150f
 .control
 op
 let out_dc = v(out)
-let buffer_ma = -1000 * i(vdd)
 echo "out_dc_v = $&out_dc"
 
 ac dec 100 10meg 50g
 let gain_db = db(v(out) / v(src))
 meas ac gain_lf_db find gain_db at=100e6
 let edge_db = gain_lf_db - 3
-meas ac corner when gain_db=$&edge_db fall=1
-let bandwidth_ghz = corner / 1e9
+meas ac f3db when gain_db=$&edge_db fall=1
+let bandwidth_ghz = f3db / 1e9
 meas ac gain_1g5_db find gain_db at=1.5e9
 echo "bandwidth_ghz = $&bandwidth_ghz"
 .endc

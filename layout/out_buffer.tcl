@@ -548,7 +548,8 @@ set rail_width 1.0
 set rail_y [dict create]
 set top [expr {$base_a + $a_y2 - $a_y1 + $ring + 1.0}]
 set bottom [expr {$static_y1 - $channel_margin - 1.0}]
-foreach net $power_nets offset {0.5 2.0 3.5} {
+set last [expr {[llength $power_nets] - 1}]
+foreach net $power_nets offset [lrange {0.5 2.0 3.5} 0 $last] {
     dict set rail_y a,$net [expr {$top + $offset}]
     dict set rail_y b,$net [expr {$bottom - $offset}]
 }
@@ -714,7 +715,7 @@ foreach side {x_left x_right x_outer} {
 }
 set rail_x1 [expr {min($x_outer, $ring_left) - 1.0}]
 set rail_x2 [expr {max($x_right, $ring_right) + 1.0}]
-foreach net $power_nets strap [list $x_left $x_right $x_outer] {
+foreach net $power_nets strap [lrange [list $x_left $x_right $x_outer] 0 $last] {
     foreach row {a b} {
         set y [dict get $rail_y $row,$net]
         rect metal4 $rail_x1 [expr {$y - $rail_width / 2}] $rail_x2 [expr {$y + $rail_width / 2}]
