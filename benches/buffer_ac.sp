@@ -10,11 +10,12 @@ Xbias iref en vbp vbn vcm vdd 0 bias
 Xref iref vbench iref_feed
 
 * source like the core's drain
-* The servo holds the DC across R1 at zero, so the drain sits at vcm. Its output resistance
-* is R1 and the 50 ohm source in series, shunted by the load pfet's 7.7 k or more: 280 ohm.
+* The servo holds the DC across R1 at zero, so the drain sits at vcm. The drain's output
+* resistance in the macro at code 4 is flat from 0.1 to 1 GHz and reads 174 to 231 ohm over
+* the corners (203 at tt), so the source is 200 ohm.
 Ecm cm 0 vcm 0 1
 Vsig src cm dc 0 ac 1
-Rcore src in 280
+Rcore src in 200
 
 Xdut in out vbn vdd 0 out_buffer
 Cload out 0 150f
