@@ -281,22 +281,22 @@ proc device_terminals {kind nodes layers} {
 
 # Row a holds the amplifiers, the p half's read left to right towards the preset logic in the
 # middle and the n half's in mirror order, each input pair and mirror ABBA. Row b holds the
-# sense filters outside and the floating MIMs in the middle, each pair's a on the p side and
-# its b at the mirrored place on the n side.
+# cascode drops and sense filters outside, then the integrators, and the floating MIMs in the
+# middle, each pair's a on the p side and its b at the mirrored place on the n side.
 set half_a {
-    xamp_H_xcascode_drop_0 xamp_H_xcascode_drop_1 xamp_H_xcascode_drop_2 xamp_H_xcascode_drop_3
     xamp_H_xcascode_diode xamp_H_xcascode_sink xamp_H_xsource_a xamp_H_xcascode_a
     xamp_H_xpair_in_a xamp_H_xpair_drain_a xamp_H_xpair_drain_b xamp_H_xpair_in_b
     xamp_H_xtail xamp_H_xcascode_b xamp_H_xsource_b
     xamp_H_xmirror_diode_a xamp_H_xmirror_out_a xamp_H_xmirror_out_b xamp_H_xmirror_diode_b
-    xamp_H_xprecharge xswitch_n_H xswitch_p_H xint_H xgate_H xgate_cap_H
+    xamp_H_xprecharge xswitch_n_H xswitch_p_H
 }
 set centre_a {
     xhold_res_0 xhold_res_1 xhold_res_2 xhold_up xhold_down xhold_cap
     xrelease_p xrelease_n xpreset_p xpreset_n xhold_res_3 xhold_res_4
 }
 set half_b {
-    xfilter_in_H xfilter_in_f_H xfilter_drain_H xfilter_drain_f_H
+    xamp_H_xcascode_drop_0 xamp_H_xcascode_drop_1 xamp_H_xcascode_drop_2 xamp_H_xcascode_drop_3
+    xfilter_in_H xfilter_in_f_H xfilter_drain_H xfilter_drain_f_H xgate_cap_H xgate_H xint_H
     xdiff_in_m_S xdiff_drain_m_S xdiff_in_f_S xdiff_drain_f_S xint_diff_S
 }
 proc half {plan half side} {
