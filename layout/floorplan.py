@@ -1,7 +1,9 @@
 """Floorplan of the sopra_delay macro: the drawn blocks placed, and the wires between them."""
 
 import argparse
+import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -132,7 +134,7 @@ def main():
               f"{boxes[cell].width():.1f} x {boxes[cell].height():.1f} um")
 
     # picture
-    scratch = f"{args.png}.gds"
+    scratch = os.path.join(tempfile.mkdtemp(), "floorplan.gds")
     layout.write(scratch)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
