@@ -49,10 +49,14 @@ Xint_diff_b int_n int_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * trim gate pole
 * A sense filter light enough for the drains keeps only one common-mode pole, so the second
 * one sits here, near 10 MHz, and a common-mode input step moves the trims as t^3 at first.
-Xgate_p int_p trim_p vss sky130_fd_pr__res_high_po_0p35 l=42.5 $ 40 k
-Xgate_n int_n trim_n vss sky130_fd_pr__res_high_po_0p35 l=42.5 $ 40 k
-Xgate_cap_p vdd trim_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.13 pF beside the trim source's gate
-Xgate_cap_n vdd trim_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The trim gate is a high-impedance node that the supply reaches through any wiring to
+* another net, and the drawn servo put about 1.5 fF more of it on trim_p than on trim_n, which
+* cost 16 dB of supply rejection at tt. A third of the resistance and three times the
+* capacitance keep the pole and cut that share threefold.
+Xgate_p int_p trim_p vss sky130_fd_pr__res_high_po_0p35 l=14.2 $ 13.3 k
+Xgate_n int_n trim_n vss sky130_fd_pr__res_high_po_0p35 l=14.2 $ 13.3 k
+Xgate_cap_p vdd trim_p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 0.4 pF beside the trim source's gate
+Xgate_cap_n vdd trim_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * preset
 * Both integrators are held on vbp in power-down and for about 110 ns after en rises, which

@@ -76,8 +76,8 @@ foreach half {p n} {
 
     # integrator, trim gate pole and preset switches
     part xint_$half $pfet [list vdd int_$half vdd vdd] w 10 l 12 nf 1
-    part xgate_$half $res [list int_$half trim_$half vss] l 42.5
-    part xgate_cap_$half $pfet [list vdd trim_$half vdd vdd] w 4 l 4 nf 1
+    part xgate_$half $res [list int_$half trim_$half vss] l 14.2
+    part xgate_cap_$half $pfet [list vdd trim_$half vdd vdd] w 12 l 4 nf 1
     part xswitch_n_$half $nfet [list int_$half preset vbp vss] w 4 l 0.15 nf 1
     part xswitch_p_$half $pfet [list int_$half release vbp vdd] w 8 l 0.15 nf 2
 }
