@@ -1,6 +1,7 @@
-"""Renders the drawn apf_pair to a small PNG for the design notes."""
+"""Renders a drawn block to a small PNG for the datasheet."""
 
 import argparse
+import os
 import sys
 
 import klayout.lay as lay
@@ -50,7 +51,8 @@ def main():
     box = view.active_cellview().cell.dbbox()
     height = max(200, int(args.width * box.height() / box.width()))
     view.save_image(args.png, args.width, height)
-    stamp(args.png, f"layout/picture.py: {args.gds}, drawn layout")
+    block = os.path.splitext(os.path.basename(args.gds))[0]
+    stamp(args.png, f"make layout-picture: {block} as layout/{block}.tcl draws it")
 
 
 def stamp(png, text):

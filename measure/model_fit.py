@@ -212,105 +212,46 @@ def fit_powerdown(freq, h):
     return {"isolation": isolation}
 
 
-class Crossings:
-    """A wrdata table of time, vin, vout and a logic column, with the output crossings tracked against vin.
-
-    The model's transport delay is timed at the instants its output changes, so the wake-up fit
-    takes zero crossings rather than the phase of the fundamental."""
-
-    def __init__(self, path, freq):
-        self.path = path
-        self.time, self.vin, self.vout, self.ready = wrdata.read(path, "time", 4).T
-        self.end = self.time[-1]
-        period = 1 / freq
-        if np.diff(self.time).max() > period / 10:
-            raise InputError(f"{path}: time step over a tenth of the source period")
-
-        # input cycles
-        self.starts = wake.rising(self.time, self.vin)
-        if len(self.starts) < 3:
-            raise InputError(f"{path}: fewer than three rising crossings of vin")
-        spacing = np.median(np.diff(self.starts))
-        if abs(spacing / period - 1) > 0.01:
-            raise InputError(f"{path}: vin period is {spacing:.4g} s, not 1/{freq:.4g} Hz")
-        cycles = len(self.starts) - 1
-
-        # output amplitude in each input cycle
-        bounds = np.searchsorted(self.time, self.starts)
-        self.amplitude = np.array([np.ptp(self.vout[bounds[k]:bounds[k + 1] + 1]) / 2
-                                   for k in range(cycles)])
-        tail = self.starts[:-1] >= self.end - wake.TAIL
-        if not tail.any():
-            raise InputError(f"{path}: no whole input cycle in the last 50 ns")
-        # noise alone would pass for a live output, so a tail far under the source fails
-        self.final_amplitude = final_amplitude = np.median(self.amplitude[tail])
-        if final_amplitude < 0.01 * np.ptp(self.vin[self.time >= self.end - wake.TAIL]) / 2:
-            raise InputError(f"{path}: vout is dead at the end of the record")
-
-        # output crossings, kept where the output is alive
-        crossings = wake.rising(self.time, self.vout)
-        cycle = np.searchsorted(self.starts, crossings, side="right") - 1
-        keep = (cycle >= 0) & (cycle < cycles)
-        crossings, cycle = crossings[keep], cycle[keep]
-        valid = self.amplitude[cycle] >= wake.DEAD * final_amplitude
-        self.crossings = crossings[valid]
-        self.cycle = cycle[valid]
-        self.delay = self.crossings - self.starts[self.cycle]
-
-    def final_delay(self):
-        """Median delay of the last 50 ns, refused while the delay still moves there."""
-        tail = self.crossings >= self.end - wake.TAIL
-        if not tail.any():
-            raise InputError(f"{self.path}: no valid output crossing in the last 50 ns")
-        final = np.median(self.delay[tail])
-        if final <= 0:
-            raise InputError(f"{self.path}: final delay is not positive")
-        early = self.delay[tail & (self.crossings < self.end - wake.TAIL / 2)]
-        late = self.delay[self.crossings >= self.end - wake.TAIL / 2]
-        if not len(early) or not len(late):
-            raise InputError(f"{self.path}: too few crossings in the last 50 ns")
-        drift = abs(late.mean() - early.mean()) / final
-        if drift > wake.DRIFT:
-            raise InputError(f"{self.path}: the delay still moves {100 * drift:.2g}% in the last 50 ns, "
-                             "so the record ends before it settles")
-        return final
-
-
 def fit_wake(path, freq):
     """Dead time, starting errors and time constant of the settling after en rises.
 
-    The output is live from the first crossing after en from which every delay stays within
-    100% of the final one; before that it is the power-down feed-through and the start-up step.
-    The delay error then falls as e0 exp(-t / tau), fitted on the crossings until the error
-    first drops under half the 5% band or changes sign."""
-    record = Crossings(path, freq)
+    Each source cycle gives the phase delay of the output's fundamental, so the slow drift of
+    the output's offset while the servo's difference loop settles is not read as delay. The
+    output is live from the first cycle after en from which every delay stays within 100% of the
+    final one; before that it is the power-down feed-through and the start-up step. The delay
+    error then falls as e0 exp(-t / tau), fitted on the cycles, each timed at its middle, until
+    the error first drops under half the 5% band or changes sign."""
+    record = wake.Record(path, freq)
     enable = record.ready
     en_times = wake.rising(record.time, enable - enable.max() / 2)
     if len(en_times) != 1:
         raise InputError(f"{path}: en rises {len(en_times)} times, expected once")
     en_time = en_times[0]
 
+    record.check_drift()
     final_delay = record.final_delay()
+    if final_delay <= 0:
+        raise InputError(f"{path}: final delay is not positive")
     error = record.delay / final_delay - 1
 
-    wild = np.nonzero((record.crossings <= en_time) | (np.abs(error) >= 1))[0]
+    wild = np.nonzero((record.starts <= en_time) | ~record.live | (np.abs(error) >= 1))[0]
     first = wild[-1] + 1 if len(wild) else 0
     if first >= len(error) - 2:
         raise InputError(f"{path}: the delay is not within 100% of final for three cycles")
-    times = record.crossings[first:] - en_time
+    times = record.starts[first:] + record.period / 2 - en_time
     errors = error[first:]
     sign = np.sign(errors[0])
     stop = np.nonzero((np.abs(errors) < wake.SETTLED / 2) | (np.sign(errors) != sign))[0]
     count = stop[0] if len(stop) else len(errors)
     if count < 2:
-        raise InputError(f"{path}: fewer than two crossings to time the settling")
+        raise InputError(f"{path}: fewer than two cycles to time the settling")
     slope, intercept = np.polyfit(times[:count] - times[0], np.log(np.abs(errors[:count])), 1)
     if slope >= 0:
         raise InputError(f"{path}: the delay error does not fall after en")
     return {
         "wake_dead": times[0],
         "wake_delay_start": sign * math.exp(intercept),
-        "wake_gain_start": 1 - record.amplitude[record.cycle[first]] / record.final_amplitude,
+        "wake_gain_start": 1 - record.amplitude[first] / record.final_amplitude,
         "wake_tau": -1 / slope,
     }
 

@@ -208,14 +208,16 @@ EN = 20 * NS
 FINAL = 200e-12
 
 
-def write_wake(path, dead=70 * NS, start=0.4, tau=12 * NS, step=50e-12, end=420 * NS):
+def write_wake(path, dead=70 * NS, start=0.4, tau=12 * NS, step=50e-12, end=420 * NS, drift=0.0):
     time = np.arange(0, end + step / 2, step)
     since = time - EN - dead
     delay = FINAL * (1 + start * np.exp(-np.clip(since, 0, None) / tau))
     live = since >= 0
     vin = 0.05 * np.sin(2 * np.pi * WAKE_FREQ * time)
+    # drift: output offset that grows linearly from en to the end of the record (V)
+    offset = drift * np.clip((time - EN) / (end - EN), 0, 1)
     vout = np.where(live, 0.015 * np.sin(2 * np.pi * WAKE_FREQ * (time - delay)),
-                    1e-4 * np.sin(2 * np.pi * WAKE_FREQ * (time - 3e-9)))
+                    1e-4 * np.sin(2 * np.pi * WAKE_FREQ * (time - 3e-9))) + offset
     enable = 1.8 * np.clip((time - EN) / 0.1e-9, 0, 1)
     wrdata.write(path, ["time", "vin", "vout", "enable"], [time, vin, vout, enable])
 
@@ -234,6 +236,14 @@ def test_wake_time_constant_doubled_is_seen(tmp_path):
     write_wake(tmp_path / "wake.txt", tau=24 * NS)
     fit = model_fit.fit_wake(tmp_path / "wake.txt", WAKE_FREQ)
     assert fit["wake_tau"] == pytest.approx(24 * NS, rel=0.05)
+
+
+def test_wake_offset_drift_is_not_delay(tmp_path):
+    # 1 mV of offset on a 15 mV output moves a zero crossing by about 10 ps at 0.1 GHz
+    write_wake(tmp_path / "wake.txt", drift=-1e-3)
+    fit = model_fit.fit_wake(tmp_path / "wake.txt", WAKE_FREQ)
+    assert fit["wake_tau"] == pytest.approx(12 * NS, rel=0.05)
+    assert 70 * NS <= fit["wake_dead"] <= 80 * NS
 
 
 def test_wake_refused_without_settling(tmp_path):
