@@ -32,9 +32,9 @@ half's operating point independent of the shared input common mode (vcm). NMOS s
 drive 150 fF a side. The section inverts, so each half drives the opposite output pin and the
 macro as a whole does not invert.
 
-The pair of halves with their inductors (apf_pair) is drawn in Magic from the kit's device
-generators, with M1 and Mind of both halves in common-centroid groups. The bias, the servos and
-the buffers are schematics.
+Every block is drawn in Magic from the kit's device generators: the pair of halves with their
+inductors (apf_pair), with M1 and Mind of both halves in common-centroid groups, the bias, the
+servo and the two output buffers. The figures below come from the extracted blocks.
 
 Wake-up
 ~~~~~~~
@@ -84,9 +84,10 @@ Results
 Every delay and gain figure runs from the open-circuit voltage of the 100 ohm differential
 source to the differential output at the 150 fF loads. Each comes from the sign-off run of
 ``signoff/sopra_delay.toml`` that ``.ci/run`` makes (the bench is named in the table), except
-the schematic curves and the pulse sweep, which come from the make targets under Figures. "Extracted core" means apf_pair from its extracted
-layout (Magic's extraction with the isolated wells' junctions added at the kit's values) with
-the bias, servos and buffers as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
+the schematic curves and the pulse sweep, which come from the make targets under Figures.
+"Extracted" means every block (apf_pair, bias, servo and both buffers) from its extracted
+layout (Magic's extraction with the isolated wells' junctions added at the kit's values and
+each device's fingers merged), with the top level's wire estimates between them. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 -20 C), ff_hot (1.89 V, 85 C), and ss_cold_rc_low and ff_hot_rc_high, the same with the
 resistors and capacitors crossed. Each figure is the worst over the five unless a corner is
 named. The wake-up and ringing mismatch rows use ten fixed seeds at tt, and the supply
@@ -107,133 +108,133 @@ rejection row ten at every corner.
      - 197.4 ps
      - tt
      - ac
-     - extracted core
+     - extracted
    * - delay at code 4 over the corners
      -
      - 176.8 to 249.1 ps
      - ff_hot, ss_cold
      - ac
-     - extracted core
+     - extracted
    * - group-delay variation, 0.1 to 1.5 GHz, code 4
      - at most 15%
      - 11.1%
      - ff_hot_rc_high
      - ac
-     - extracted core
+     - extracted
    * - group-delay variation, every code
      - at most 25%
      - 19.6%
      - ss_cold_rc_low, code 7
      - ac
-     - extracted core
+     - extracted
    * - gain ripple, 0.1 to 1.5 GHz
      - at most 3 dB
      - 2.39 dB
      - ff_hot_rc_high
      - ac
-     - extracted core
+     - extracted
    * - smallest delay step
      - at least 0.1 ps
      - 4.2 ps
      - ff_hot
      - ac
-     - extracted core
+     - extracted
    * - span, code 7 over code 0
      - at least 1.4
      - 1.482
      - ff_hot_rc_high
      - ac
-     - extracted core
+     - extracted
    * - insertion loss, 0.1 GHz, code 4
      -
      - 10.0 dB (9.4 to 11.6 dB)
      - tt (ss_cold to ff_hot)
      - ac
-     - extracted core
+     - extracted
    * - model against transistors, every code
      - at most 5%
      - 0.75%
      - ff_hot_rc_high
      - model
-     - model and extracted core
+     - model and extracted
    * - pulse delay at code 4
      - 170 to 230 ps
      - 202.8 ps
      - tt
      - pulse
-     - extracted core
+     - extracted
    * - pulse fidelity, codes 0, 4 and 7
      - at least 0.9
      - 0.995
      - ff_hot_rc_high
      - pulse
-     - extracted core
+     - extracted
    * - supply rejection, 1 to 100 MHz, ten mismatch samples
      - at least 30 dB
      - 41.2 dB
      - ss_cold_rc_low, sample 6
      - psrr
-     - extracted core
+     - extracted
    * - isolation in power-down, 0.1 GHz, code 4
      -
      - 21.0 dB (21.5 dB at tt)
      - ff_hot_rc_high
      - model
-     - extracted core
+     - extracted
    * - supply current, code 4
      - at most 18 mA
      - 8.97 mA
      - tt
      - power
-     - extracted core
+     - extracted
    * - power-down current
      - at most 5 uA
      - 0.28 uA
      - ff_hot
      - power
-     - extracted core
+     - extracted
    * - wake-up to 5% of the final 1 GHz delay
      - at most 300 ns
      - 109 ns
      - ff_hot
      - wakeup
-     - extracted core
+     - extracted
    * - ready after the delay has settled
      - at least 0 ns
      - 137 ns
      - ff_hot
      - wakeup
-     - extracted core
+     - extracted
    * - wake-up, ten mismatch samples
      - at most 300 ns
      - 204 ns
      - tt, sample 3
      - wakeup
-     - extracted core
+     - extracted
    * - ready after the delay has settled, ten mismatch samples
      - at least 0 ns
      - 41.5 ns
      - tt, sample 3
      - wakeup
-     - extracted core
+     - extracted
    * - ringing after steps
      - at most 1%
      - 0.17%
      - ff_hot
      - step
-     - extracted core
+     - extracted
    * - ringing after steps, ten mismatch samples
      - at most 1%
      - 0.17%
      - tt, sample 8
      - step
-     - extracted core
+     - extracted
    * - delay error after a 1 us supply ramp
      - at most 5%
      - 2.58%
      - ff_hot_rc_high
      - startup
-     - extracted core
+     - extracted
    * - sequencer testbench around the model, failed checks
      - none
      - 0
@@ -263,13 +264,13 @@ rejection row ten at every corner.
      - 3.1%, missed
      - tt
      - delay4
-     - extracted core
+     - extracted
    * - supply rejection (stretch)
      - at least 40 dB
      - 41.2 dB
      - ss_cold_rc_low, sample 6
      - psrr
-     - extracted core
+     - extracted
 
 The servo's common-mode loop takes out the replica's error in vcm near 2 MHz, so on the ten
 seeds that the supply rejection row uses the delay settles 80 to 204 ns after the request

@@ -26,15 +26,17 @@ servo senses each half's DC across R1 (input against drain) and trims a part of 
 feed. Its two amplifiers integrate onto capacitors that are partly floating between the
 halves, so the common mode of the trims (the replica's error in vcm) settles in a loop near
 2 MHz and their difference (the halves' mismatch) in one near 0.3 MHz. Each port holds
-a grounded MIM, and the pair of halves with their inductors (apf_pair) is drawn in Magic.
+a grounded MIM. Every block (apf_pair, bias, servo, out_buffer) is drawn in Magic from the
+kit's generators, and the floorplan in `doc/figures/sopra_delay_floorplan.png` places them.
 
 ## Results
 
 All figures come from the sign-off run that `.ci/run` makes (`signoff run
-signoff/sopra_delay.toml`, benches in `benches/`). The all-pass pair is simulated from its
+signoff/sopra_delay.toml`, benches in `benches/`). Every block is simulated from its
 **extracted** layout (`make layout extracted`: Magic's extraction with the isolated wells'
-junctions added at the kit's values), while the bias, the servos and the buffers are their
-schematics; the "Source" column says so for each figure. The real-number model
+junctions added at the kit's values and each device's fingers merged into one instance), and
+the top level adds its wire estimates between the blocks from the floorplan; the "Source"
+column names the bench. The real-number model
 (`model/sopra_delay_model.sv`) takes its parameters from block simulations at each corner and
 is compared with the transistors there by the model bench. Each figure is the worst over the
 five corners (tt; ss_cold at 1.71 V and -20 C; ff_hot at 1.89 V and 85 C; ss_cold_rc_low
@@ -110,8 +112,9 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make datasheet-schematic` | the ac bench on the schematic at the five corners, for the datasheet |
 | `make datasheet-pulse` | the pulse_sweep bench (pulse delay at all eight codes) at tt, ss_cold and ff_hot, outside CI |
 | `make layout` | draws each drawn block into `build/layout/BLOCK/BLOCK.gds` (Magic, from the kit's generators) |
-| `make extracted` | extracts the core and adds its isolated wells' junctions, `build/extracted/apf_pair.spice` |
-| `make layout-picture` | redraws `doc/figures/apf_pair_layout.png` from the built layout |
+| `make extracted` | extracts each drawn block, adds its isolated wells' junctions and merges its fingers, `build/extracted/BLOCK.spice` |
+| `make layout-picture` | redraws `doc/figures/BLOCK_layout.png` for each drawn block |
+| `make floorplan` | places the drawn blocks, prints the wire lengths between them and draws `doc/figures/sopra_delay_floorplan.png` |
 | `make model` | the model bench at one corner (`CORNER=tt` by default): block simulations, fitted parameters, the model in Icarus against the transistors |
 | `make yield` | psrr and delay4 on 100 mismatch samples at tt and ss_cold_rc_low, outside CI, with a table of each distribution and the count of samples under each limit in `build/yield/table.md` |
 | `make wakeup-long` | the wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (17 to 28 minutes of one core a seed, three to eight in parallel), and a table of each seed's wake-up, final and AC delays and offset in `build/wakeup_long/table.md` |
