@@ -1,4 +1,4 @@
-# servo layout: the two halves' amplifiers and sense filters mirrored about the preset logic
+# servo layout: the two halves and their routing mirrored about the preset logic
 
 set top_cell servo
 set out_gds servo.gds
@@ -21,7 +21,7 @@ set static_layer metal4
 proc on_grid {v} {return [expr {round($v * 200.0) / 200.0}]}
 proc um {v} {return [format %.3fum [on_grid $v]]}
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 proc square {layer x y size} {
@@ -280,7 +280,7 @@ proc device_terminals {kind nodes layers} {
 # ---------------------------------------------------------------- placement plan
 
 # Row a holds the amplifiers, the p half's read left to right towards the preset logic in the
-# middle and the n half's in mirror order, each input pair and mirror ABBA. Row b holds the
+# middle and the n half's as its mirror image, each input pair and mirror ABBA. Row b holds the
 # cascode drops and sense filters outside, then the integrators, and the floating MIMs in the
 # middle, each pair's a on the p side and its b at the mirrored place on the n side.
 set half_a {
@@ -311,6 +311,28 @@ foreach name [dict keys $parts] {
     if {$name ni [concat $plan_a $plan_b]} {error "$name is not placed"}
 }
 
+# The n half is the p half's mirror image about the axis, down to the devices, so each p part
+# has a partner and each p net a mirror net; the preset logic and its nets are their own.
+set partner [dict create]
+foreach plan [list $half_a $half_b] {
+    foreach p [half $plan p a] n [half $plan n b] {
+        dict set partner $p $n
+        dict set partner $n $p
+    }
+}
+set mirrored [concat [half $half_a n b] [half $half_b n b]]
+proc mirror_net {net} {
+    switch -- $net {inp {return inn} inn {return inp}}
+    if {[regsub {^xamp_p_} $net xamp_n_ other]} {return $other}
+    if {[regsub {^xamp_n_} $net xamp_p_ other]} {return $other}
+    if {[regsub {_p$} $net _n other]} {return $other}
+    if {[regsub {_n$} $net _p other]} {return $other}
+    return $net
+}
+proc is_p_side {net} {
+    return [expr {$net eq "inp" || [string match xamp_p_* $net] || [string match *_p $net]}]
+}
+
 # Row a is drawn upside down, so that its parts' terminal bars (at the top of the fingers
 # in the generator's frame) face the band and their risers stay short.
 set flipped {}
@@ -321,6 +343,12 @@ proc mirror_rect {r} {
     if {$r eq {}} {return {}}
     lassign $r x1 y1 x2 y2
     return [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+}
+
+proc side_rect {r} {
+    if {$r eq {}} {return {}}
+    lassign $r x1 y1 x2 y2
+    return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
 }
 
 # per-part geometry in the part's own frame
@@ -348,6 +376,18 @@ dict for {name part} $parts {
         set extent [mirror_rect $extent]
         set fixed [mirror_rect $fixed]
         set pwell [mirror_rect $pwell]
+    }
+    if {$name in $mirrored} {
+        set terms [lmap t $terms {
+            lassign $t net layer y1 y2 rx1 rx2 plate_x
+            if {$rx1 eq ""} {set t} else {
+                list $net $layer $y1 $y2 [expr {-$rx2}] [expr {-$rx1}] {*}[lmap x $plate_x {expr {-$x}}]
+            }
+        }]
+        set hookups [lmap h $hookups {list [lindex $h 0] {*}[side_rect [lrange $h 1 4]]}]
+        set extent [side_rect $extent]
+        set fixed [side_rect $fixed]
+        set pwell [side_rect $pwell]
     }
     set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
     set need [expr {[llength $nets] * $col_pitch + 0.8}]
@@ -422,11 +462,16 @@ if {$shift > 0} {
     set slots_a [shift_slots $slots_a [expr {-$shift}]]
     set walls_a [shift_slots $walls_a [expr {-$shift}]]
 }
+# The axis lands on a riser column, so every column has its mirror image.
 set left [tcl::mathfunc::min {*}[lmap s [concat $slots_a $slots_b] {lindex $s 1}]]
-set slots_a [shift_slots $slots_a [expr {$col_pitch - $left}]]
-set slots_b [shift_slots $slots_b [expr {$col_pitch - $left}]]
-set walls_a [shift_slots $walls_a [expr {$col_pitch - $left}]]
-set walls_b [shift_slots $walls_b [expr {$col_pitch - $left}]]
+set axis [expr {([lindex $slots_a 0 1] + [lindex $slots_a end 2]) / 2.0 + $col_pitch - $left}]
+set axis_column [expr {int(ceil($axis / $col_pitch - 1e-9))}]
+set dx [expr {$col_pitch - $left + $axis_column * $col_pitch - $axis}]
+set axis [expr {$axis_column * $col_pitch}]
+set slots_a [shift_slots $slots_a $dx]
+set slots_b [shift_slots $slots_b $dx]
+set walls_a [shift_slots $walls_a $dx]
+set walls_b [shift_slots $walls_b $dx]
 
 # part x offset: the part's extent centred in its slot
 set x_of [dict create]
@@ -435,6 +480,9 @@ foreach slot [concat $slots_a $slots_b] {
     lassign [dict get $info $name extent] ex1 - ex2 -
     dict set x_of $name [expr {[on_grid [expr {($x1 + $x2) / 2.0 - ($ex1 + $ex2) / 2.0}]]}]
     dict set info $name slot [list $x1 $x2]
+}
+foreach name $mirrored {
+    dict set x_of $name [on_grid [expr {2 * $axis - [dict get $x_of [dict get $partner $name]]}]]
 }
 
 # well groups: pwell union in x (frame of the row) and the column range of the ring
@@ -494,62 +542,105 @@ proc reaches {from to} {
     return 0
 }
 
-proc take_column {row net lo hi} {
-    global used owner above col_pitch power_nets
+# A column is free for a net when its row has nothing there and the other row's owner, if
+# any, can keep its track on the far side of this net's; the order is recorded in above.
+proc claim_column {row net k} {
+    global used owner above
+    if {[dict exists $used $row $k]} {return 0}
     set other [expr {$row eq "a" ? "b" : "a"}]
-    set k [expr {int(ceil($lo / $col_pitch))}]
-    while {$k * $col_pitch <= $hi} {
-        if {[dict exists $used $row $k]} {incr k; continue}
-        set ok 1
-        if {![is_outward $net] && [dict exists $owner $other,$k]} {
-            set them [dict get $owner $other,$k]
-            if {$them eq $net} {
-                set ok 0
-            } elseif {$row eq "a"} {
-                if {[reaches $them $net]} {set ok 0} else {dict lappend above $net $them}
-            } else {
-                if {[reaches $net $them]} {set ok 0} else {dict lappend above $them $net}
-            }
+    if {![is_outward $net] && [dict exists $owner $other,$k]} {
+        set them [dict get $owner $other,$k]
+        if {$them eq $net} {return 0}
+        if {$row eq "a"} {
+            if {[reaches $them $net]} {return 0}
+            dict lappend above $net $them
+        } else {
+            if {[reaches $net $them]} {return 0}
+            dict lappend above $them $net
         }
-        if {$ok} {
-            dict set used $row $k 1
-            if {![is_outward $net]} {dict set owner $row,$k $net}
-            return [expr {$k * $col_pitch}]
+    }
+    dict set used $row $k 1
+    if {![is_outward $net]} {dict set owner $row,$k $net}
+    return 1
+}
+
+# first free column in lo..hi, and for a p part the mirror column in its partner as well
+proc take_column {row net lo hi {mirror_lo ""} {mirror_hi ""}} {
+    global used owner above col_pitch axis_column
+    set k [expr {int(ceil($lo / $col_pitch - 1e-9))}]
+    while {$k * $col_pitch <= $hi + 1e-9} {
+        if {$mirror_lo eq ""} {
+            if {[claim_column $row $net $k]} {return [list [expr {$k * $col_pitch}]]}
+            incr k
+            continue
+        }
+        set km [expr {2 * $axis_column - $k}]
+        if {$km != $k && $km * $col_pitch >= $mirror_lo - 1e-9 && $km * $col_pitch <= $mirror_hi + 1e-9} {
+            set saved [list $used $owner $above]
+            if {[claim_column $row $net $k] && [claim_column $row [mirror_net $net] $km]} {
+                return [list [expr {$k * $col_pitch}] [expr {$km * $col_pitch}]]
+            }
+            lassign $saved used owner above
         }
         incr k
     }
     return ""
 }
 
+# column range a part leaves a net: its slot, narrowed by a bar that does not span it
+proc column_range {name net} {
+    global info x_of
+    lassign [dict get $info $name slot] sx1 sx2
+    set dx [dict get $x_of $name]
+    set lo [expr {$sx1 + 0.3}]
+    set hi [expr {$sx2 - 0.3}]
+    set bars {}
+    foreach term [dict get $info $name terms] {
+        lassign $term tnet layer y1 y2 rx1 rx2
+        if {$tnet ne $net} continue
+        if {$rx1 ne ""} {
+            set lo [expr {max($lo, $rx1 + $dx)}]
+            set hi [expr {min($hi, $rx2 + $dx)}]
+        }
+        lappend bars $term
+    }
+    return [list $lo $hi $bars]
+}
+
+# Row b keeps the axis and its two neighbours out of the band, for the jogs of the nets
+# that cross it.
+foreach k [list [expr {$axis_column - 1}] $axis_column [expr {$axis_column + 1}]] {
+    dict set used b $k 1
+}
+
 # risers: {net column row part bars}
 set risers {}
 foreach row {a b} {
     foreach slot [set slots_$row] {
-        lassign $slot name sx1 sx2
-        set dx [dict get $x_of $name]
+        set name [lindex $slot 0]
+        if {$name in $mirrored} continue
         foreach net [dict get $info $name nets] {
-            set lo [expr {$sx1 + 0.3}]
-            set hi [expr {$sx2 - 0.3}]
-            set bars {}
-            foreach term [dict get $info $name terms] {
-                lassign $term tnet layer y1 y2 rx1 rx2
-                if {$tnet ne $net} continue
-                if {$rx1 ne ""} {
-                    set lo [expr {max($lo, $rx1 + $dx)}]
-                    set hi [expr {min($hi, $rx2 + $dx)}]
-                }
-                lappend bars $term
+            lassign [column_range $name $net] lo hi bars
+            if {[dict exists $partner $name]} {
+                set twin [dict get $partner $name]
+                lassign [column_range $twin [mirror_net $net]] mirror_lo mirror_hi mirror_bars
+                set columns [take_column $row $net $lo $hi $mirror_lo $mirror_hi]
+                if {$columns eq ""} {error "no free mirrored riser columns for $net in $name"}
+                lassign $columns column mirror_column
+                lappend risers [list $net $column $row $name $bars]
+                lappend risers [list [mirror_net $net] $mirror_column $row $twin $mirror_bars]
+            } else {
+                set columns [take_column $row $net $lo $hi]
+                if {$columns eq ""} {error "no free riser column for $net in $name"}
+                lappend risers [list $net [lindex $columns 0] $row $name $bars]
             }
-            set column [take_column $row $net $lo $hi]
-            if {$column eq ""} {error "no free riser column for $net in $name"}
-            lappend risers [list $net $column $row $name $bars]
         }
     }
     foreach frame [set frames_$row] {
         lassign $frame wname members wx1 wx2
-        set column [take_column $row vdd [expr {$wx1 - 0.5}] [expr {$wx2 + 0.5}]]
-        if {$column eq ""} {error "no free riser column for the $wname well ring"}
-        lappend risers [list vdd $column $row ring:$wname {}]
+        set columns [take_column $row vdd [expr {$wx1 - 0.5}] [expr {$wx2 + 0.5}]]
+        if {$columns eq ""} {error "no free riser column for the $wname well ring"}
+        lappend risers [list vdd [lindex $columns 0] $row ring:$wname {}]
     }
 }
 
@@ -601,11 +692,103 @@ proc pack {nets layer spacing {tracks 0}} {
     }
     return [expr {$tracks - $spacing}]
 }
+# Band tracks mirrored about the axis. A p net and its mirror net share a track, each on its
+# own side. A pair whose spans overlap (the MIM pairs join the halves) takes two tracks and
+# swaps them at the axis, so each net runs on the lower one on its own side. The preset
+# logic's nets go on top, where their risers from row a cross none of the halves' tracks:
+# first those that reach into the halves, then those that stay in the middle.
+proc pack_mirrored {nets layer} {
+    global spans above track_of layer_of crossing axis centre_x1 centre_x2
+    set units {}
+    foreach net $nets {
+        set twin [mirror_net $net]
+        lassign [dict get $spans $net] a b
+        if {$twin eq $net} {
+            set group [expr {$a >= $centre_x1 && $b <= $centre_x2 ? 2 : 1}]
+            lappend units [list $group $a [list $net] [list [list $a $b]] 1]
+            continue
+        }
+        if {![is_p_side $net]} continue
+        if {![dict exists $spans $twin]} {error "$net has no mirror net in the band"}
+        lassign [dict get $spans $twin] c d
+        if {$b + 1.6 >= $c} {
+            lappend units [list 0 $a [list $net $twin] [list [list [expr {min($a, $c)}] [expr {max($b, $d)}]]] 2]
+        } else {
+            lappend units [list 0 $a [list $net $twin] [list [list $a $b] [list $c $d]] 1]
+        }
+    }
+    set level 0
+    set taken [dict create]
+    foreach group {0 1 2} {
+        set pending [lsort -real -index 1 [lmap u $units {if {[lindex $u 0] != $group} continue; set u}]]
+        set idle 0
+        while {[llength $pending]} {
+            set rest {}
+            set placed 0
+            foreach unit $pending {
+                lassign $unit - - members intervals height
+                set ready 1
+                foreach net $members {
+                    if {![dict exists $above $net]} continue
+                    foreach below [dict get $above $net] {
+                        if {$below in $members} continue
+                        if {![dict exists $track_of $below] || [dict get $track_of $below] + [track_height $below] > $level} {set ready 0}
+                    }
+                }
+                for {set k $level} {$ready && $k < $level + $height} {incr k} {
+                    foreach span [expr {[dict exists $taken $k] ? [dict get $taken $k] : {}}] {
+                        lassign $span ta tb
+                        foreach interval $intervals {
+                            lassign $interval a b
+                            if {$a <= $tb + 1.6 && $b >= $ta - 1.6} {set ready 0}
+                        }
+                    }
+                }
+                if {$ready} {
+                    for {set k $level} {$k < $level + $height} {incr k} {
+                        foreach interval $intervals {dict lappend taken $k $interval}
+                    }
+                    foreach net $members {
+                        dict set track_of $net $level
+                        dict set layer_of $net $layer
+                        if {$height == 2} {dict set crossing $net 1}
+                    }
+                    set placed 1
+                } else {
+                    lappend rest $unit
+                }
+            }
+            if {$placed} {set idle 0} elseif {[incr idle] > 2} {
+                error "track constraints form a cycle: [lmap u $rest {lindex $u 2}]"
+            }
+            set pending $rest
+            incr level
+        }
+        set level [expr {max($level, [tcl::mathfunc::max 0 {*}[lmap {net k} $track_of {expr {$k + [track_height $net]}}]])}]
+    }
+    return $level
+}
+proc track_height {net} {
+    global crossing
+    return [expr {[dict exists $crossing $net] ? 2 : 1}]
+}
+
+# track of a net at a column: a crossing pair's own-side track is the lower one
+proc track_at {net column} {
+    global track_of crossing axis
+    set k [dict get $track_of $net]
+    if {[dict exists $crossing $net] && ([is_p_side $net] ? $column > $axis : $column < $axis)} {incr k}
+    return $k
+}
+
+set crossing [dict create]
+set centre_x1 [tcl::mathfunc::min {*}[lmap s $slots_a {if {[lindex $s 0] ni $centre_a} continue; lindex $s 1}]]
+set centre_x2 [tcl::mathfunc::max {*}[lmap s $slots_a {if {[lindex $s 0] ni $centre_a} continue; lindex $s 2}]]
 set track_of [dict create]
 set layer_of [dict create]
 set band_nets [lmap net [dict keys $spans] {if {[is_outward $net]} continue; set net}]
 set static_nets [lmap net [dict keys $spans] {if {![is_static $net]} continue; set net}]
-set band_tracks [pack $band_nets $band_layer $band_spacing]
+set band_tracks [pack_mirrored $band_nets $band_layer]
 set static_tracks [pack $static_nets $static_layer 0]
 
 # ---------------------------------------------------------------- vertical placement
@@ -640,9 +823,9 @@ foreach slot $slots_b {
 }
 set static_y2 [expr {-($b_y2 - $b_y1) - $ring - $channel_margin}]
 set static_y1 [expr {$static_y2 - $static_tracks * $track_pitch}]
-proc track_y {net} {
+proc track_y {net {column ""}} {
     global channel_y1 static_y2 track_pitch track_of
-    set k [dict get $track_of $net]
+    set k [expr {$column eq "" ? [dict get $track_of $net] : [track_at $net $column]}]
     if {[is_static $net]} {return [expr {$static_y2 - ($k + 0.5) * $track_pitch}]}
     return [expr {$channel_y1 + ($k + 0.5) * $track_pitch}]
 }
@@ -670,8 +853,10 @@ foreach row {a b} {
         set x [expr {[dict get $x_of $name] + $fx1}]
         set y [expr {[dict get $y_of $name] + $fy1}]
         box [um $x] [um $y] [um $x] [um $y]
-        if {$name in $flipped} {
-            getcell [dict get $info $name def] v child 0 0 parent \
+        set orientation [dict get {00 "" 01 h 10 v 11 180} \
+            [expr {$name in $flipped}][expr {$name in $mirrored}]]
+        if {$orientation ne ""} {
+            getcell [dict get $info $name def] $orientation child 0 0 parent \
                 [um [dict get $x_of $name]] [um [dict get $y_of $name]]
         } else {
             getcell [dict get $info $name def]
@@ -746,7 +931,7 @@ foreach riser $risers {
         set yt [dict get $rail_y $row,$net]
         dict lappend rail_span $row,$net $column
     } else {
-        set yt [track_y $net]
+        set yt [track_y $net $column]
     }
     set ys [list $yt]
     if {[string match ring:* $name]} {
@@ -790,14 +975,47 @@ foreach riser $risers {
 # signal tracks
 dict for {net k} $track_of {
     lassign [dict get $spans $net] a b
-    set y [track_y $net]
-    rect [dict get $layer_of $net] [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
+    set layer [dict get $layer_of $net]
+    if {![dict exists $crossing $net]} {
+        set y [track_y $net]
+        rect $layer [expr {$a - 0.4}] [expr {$y - $pad / 2}] [expr {$b + 0.4}] [expr {$y + $pad / 2}]
+        continue
+    }
+    set low [expr {$channel_y1 + ($k + 0.5) * $track_pitch}]
+    set high [expr {$low + $track_pitch}]
+    if {[is_p_side $net]} {
+        # the p net steps up at the axis on a metal3 jog
+        rect $layer [expr {$a - 0.4}] [expr {$low - $pad / 2}] [expr {$axis + $pad / 2}] [expr {$low + $pad / 2}]
+        rect $layer [expr {$axis - $pad / 2}] [expr {$high - $pad / 2}] [expr {$b + 0.4}] [expr {$high + $pad / 2}]
+        square via2 $axis $low $pad
+        square via2 $axis $high $pad
+        rect metal3 [expr {$axis - $pad / 2}] [expr {$low - $pad / 2}] [expr {$axis + $pad / 2}] [expr {$high + $pad / 2}]
+        # a metal4 stub that balances the n net's bridge
+        square via3 $axis $low $pad
+        rect metal4 [expr {$axis - $col_pitch - $pad / 2}] [expr {$low - $pad / 2}] [expr {$axis + $pad / 2}] [expr {$low + $pad / 2}]
+    } else {
+        # and the n net steps down over it in metal4, one column either side
+        set west [expr {$axis - $col_pitch}]
+        set east [expr {$axis + $col_pitch}]
+        rect $layer [expr {$a - 0.4}] [expr {$high - $pad / 2}] [expr {$west + $pad / 2}] [expr {$high + $pad / 2}]
+        rect $layer [expr {$east - $pad / 2}] [expr {$low - $pad / 2}] [expr {$b + 0.4}] [expr {$low + $pad / 2}]
+        square via2 $west $high $pad
+        square via3 $west $high $pad
+        square via2 $east $low $pad
+        square via3 $east $low $pad
+        # metal3 landings tall enough for the minimum area
+        rect metal3 [expr {$west - $pad / 2}] [expr {$high - 0.35}] [expr {$west + $pad / 2}] [expr {$high + 0.35}]
+        rect metal3 [expr {$east - $pad / 2}] [expr {$low - 0.35}] [expr {$east + $pad / 2}] [expr {$low + 0.35}]
+        rect metal4 [expr {$west - $pad / 2}] [expr {$high - $pad / 2}] [expr {$east + $pad / 2}] [expr {$high + $pad / 2}]
+        rect metal4 [expr {$east - $pad / 2}] [expr {$low - $pad / 2}] [expr {$east + $pad / 2}] [expr {$high + $pad / 2}]
+    }
 }
 
-# supply rails, joined by a wide metal3 strap at each side (vss right, the others left)
+# supply rails, joined by wide metal3 straps at both sides in mirrored order, vss innermost,
+# so that the outermost risers of the two halves see the same supplies
 set columns [lmap r $risers {lindex $r 1}]
-set x_left [expr {[tcl::mathfunc::min {*}$columns] - 3.0}]
-set x_right [expr {[tcl::mathfunc::max {*}$columns] + 3.0}]
+set column_min [tcl::mathfunc::min {*}$columns]
+set column_max [tcl::mathfunc::max {*}$columns]
 set ends [lmap s [concat $slots_a $slots_b] {lrange $s 1 2}]
 set ring_left [expr {[tcl::mathfunc::min {*}[lmap e $ends {lindex $e 0}]] - 1.0}]
 set ring_right [expr {[tcl::mathfunc::max {*}[lmap e $ends {lindex $e 1}]] + 1.0}]
@@ -807,24 +1025,37 @@ foreach frame [concat $frames_a $frames_b] {
     set ring_left [expr {min($ring_left, $wx1 - 1.43 - 1.2)}]
     set ring_right [expr {max($ring_right, $wx2 + 1.43 + 1.2)}]
 }
-set x_outer [expr {$x_left - 3.0}]
-# A strap that lands just beside a ring's tie breaks metal3 spacing, so it is moved onto the tie.
-foreach side {x_left x_right x_outer} {
-    foreach wall [list $ring_left $ring_right] {
+set strap_offset [dict create vss 3.0 vdd 6.0 vbp 9.0]
+set straps [dict create]
+foreach net $power_nets {
+    set offset [dict get $strap_offset $net]
+    dict set straps $net [list [expr {$column_min - $offset}] [expr {$column_max + $offset}]]
+}
+# A vss strap that lands just beside a ring's tie breaks metal3 spacing, so it is moved onto the tie.
+lassign [dict get $straps vss] x_left x_right
+foreach wall [list $ring_left $ring_right] {
+    foreach side {x_left x_right} {
         set gap [expr {abs([set $side] - $wall)}]
         if {$gap > 0.0 && $gap < 1.6} {set $side $wall}
     }
 }
-set rail_x1 [expr {min($x_outer, $ring_left) - 1.0}]
-set rail_x2 [expr {max($x_right, $ring_right) + 1.0}]
-foreach net $power_nets strap [lrange [list $x_left $x_right $x_outer] 0 $last] {
+dict set straps vss [list $x_left $x_right]
+set outer [expr {[tcl::mathfunc::max {*}[dict values $strap_offset]]}]
+set rail_x1 [expr {min($column_min - $outer, $ring_left) - 1.0}]
+set rail_x2 [expr {max($column_max + $outer, $ring_right) + 1.0}]
+foreach net $power_nets {
     foreach row {a b} {
         set y [dict get $rail_y $row,$net]
         rect metal4 $rail_x1 [expr {$y - $rail_width / 2}] $rail_x2 [expr {$y + $rail_width / 2}]
-        rect via3 [expr {$strap - 0.6}] [expr {$y - 0.3}] [expr {$strap + 0.6}] [expr {$y + 0.3}]
     }
-    rect metal3 [expr {$strap - 1.0}] [expr {[dict get $rail_y b,$net] - $rail_width / 2}] \
-        [expr {$strap + 1.0}] [expr {[dict get $rail_y a,$net] + $rail_width / 2}]
+    foreach strap [dict get $straps $net] {
+        foreach row {a b} {
+            set y [dict get $rail_y $row,$net]
+            rect via3 [expr {$strap - 0.6}] [expr {$y - 0.3}] [expr {$strap + 0.6}] [expr {$y + 0.3}]
+        }
+        rect metal3 [expr {$strap - 1.0}] [expr {[dict get $rail_y b,$net] - $rail_width / 2}] \
+            [expr {$strap + 1.0}] [expr {[dict get $rail_y a,$net] + $rail_width / 2}]
+    }
 }
 
 # guard rings
@@ -873,7 +1104,7 @@ foreach port $top_ports {
     } else {
         if {![dict exists $track_of $port]} {error "port $port has no track"}
         lassign [dict get $spans $port] a b
-        set y [track_y $port]
+        set y [track_y $port $a]
         box [um [expr {$a - $pad / 2}]] [um [expr {$y - $pad / 2}]] [um [expr {$b + $pad / 2}]] [um [expr {$y + $pad / 2}]]
     }
     label $port c [expr {[dict exists $layer_of $port] ? [dict get $layer_of $port] : "metal4"}]
