@@ -992,7 +992,7 @@ dict for {net k} $track_of {
         rect metal3 [expr {$axis - $pad / 2}] [expr {$low - $pad / 2}] [expr {$axis + $pad / 2}] [expr {$high + $pad / 2}]
         # a metal4 stub that balances the n net's bridge
         square via3 $axis $low $pad
-        rect metal4 [expr {$axis - $col_pitch - $pad / 2}] [expr {$low - $pad / 2}] [expr {$axis + $pad / 2}] [expr {$low + $pad / 2}]
+        rect metal4 [expr {$axis - 2 * $col_pitch - $pad / 2}] [expr {$low - $pad / 2}] [expr {$axis + $pad / 2}] [expr {$low + $pad / 2}]
     } else {
         # and the n net steps down over it in metal4, one column either side
         set west [expr {$axis - $col_pitch}]
