@@ -55,3 +55,13 @@ def test_continuation_lines_are_refused(tmp_path, monkeypatch):
     with pytest.raises(ValueError):
         fingers.main()
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_devices_sorted_by_model_and_nets():
+    lines = [".subckt cell a b g vss", "X9 b g a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+             "C0 a vss 1e-15", "X1 a b vss sky130_fd_pr__res_high_po_0p69 l=3.0",
+             "X4 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", ".ends"]
+    ordered = fingers.in_order(lines)
+    assert ordered[0] == ".subckt cell a b g vss" and ordered[-1] == ".ends"
+    assert [line.split()[0] for line in ordered[1:4]] == ["X4", "X9", "X1"]
+    assert "C0 a vss 1e-15" in ordered[4:]
