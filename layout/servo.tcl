@@ -1011,6 +1011,67 @@ dict for {net k} $track_of {
     }
 }
 
+# integrator shield
+# An n-well on vdd lies under the int MIM pair, their risers and the band over int's span, so
+# that the integrator's wiring returns to vdd like its own capacitor. Wiring to the substrate
+# made the trims lag vdd near the loop's crossover, which the core's mismatch turned into
+# supply ripple at the output.
+set shield_x1 [expr {[lindex [dict get $info xint_diff_a slot] 0] - 3.0}]
+set shield_x2 [expr {2 * $axis - $shield_x1}]
+lassign [dict get $info xint_diff_a extent] - plate_y1 - -
+set plate_y1 [expr {$plate_y1 + [dict get $y_of xint_diff_a]}]
+rect nwell $shield_x1 [expr {$plate_y1 - 10.0}] $shield_x2 $channel_y1
+lassign [dict get $spans int_p] span_p1 span_p2
+lassign [dict get $spans int_n] span_n1 span_n2
+set shield_reach [expr {max($axis - min($span_p1, $span_n1), max($span_p2, $span_n2) - $axis) + 4.0}]
+rect nwell [expr {$axis - $shield_reach}] 1.3 [expr {$axis + $shield_reach}] [expr {$base_a - 1.3}]
+
+# The band's n-well reaches closer to each row except within 1.27 um of a PMOS well. Those
+# gaps are taken from both halves and mirrored, since the preset logic is not symmetric.
+proc clear_runs {row_slots lo hi} {
+    global info x_of axis
+    set blocked {}
+    foreach slot $row_slots {
+        set name [lindex $slot 0]
+        if {[dict get $info $name kind] ne "pmos"} continue
+        lassign [dict get $info $name extent] ex1 - ex2 -
+        set x1 [expr {$ex1 + [dict get $x_of $name] - 1.3}]
+        set x2 [expr {$ex2 + [dict get $x_of $name] + 1.3}]
+        lappend blocked [list $x1 $x2] [list [expr {2 * $axis - $x2}] [expr {2 * $axis - $x1}]]
+    }
+    set runs [list [list $lo $hi]]
+    foreach block $blocked {
+        lassign $block b1 b2
+        set next {}
+        foreach run $runs {
+            lassign $run r1 r2
+            if {$b2 <= $r1 || $b1 >= $r2} {lappend next $run; continue}
+            if {$b1 > $r1} {lappend next [list $r1 $b1]}
+            if {$b2 < $r2} {lappend next [list $b2 $r2]}
+        }
+        set runs $next
+    }
+    return [lmap run $runs {if {[lindex $run 1] - [lindex $run 0] < 1.3} continue; set run}]
+}
+foreach run [clear_runs $slots_a [expr {$axis - $shield_reach}] [expr {$axis + $shield_reach}]] {
+    rect nwell [lindex $run 0] [expr {$base_a - 1.5}] [lindex $run 1] [expr {$base_a - 0.4}]
+}
+foreach run [clear_runs $slots_b [expr {$axis - $shield_reach}] [expr {$axis + $shield_reach}]] {
+    rect nwell [lindex $run 0] 0.4 [lindex $run 1] 1.5
+}
+
+# its tap, on the axis between the plates, drops on metal3 to the lower vdd rail
+set tap_y [expr {$plate_y1 + 1.0}]
+square nsubdiff $axis $tap_y 0.8
+square nsubdiffcont $axis $tap_y 0.56
+square li $axis $tap_y 0.8
+square viali $axis $tap_y 0.4
+square via1 $axis $tap_y 0.4
+square via2 $axis $tap_y 0.4
+set vdd_y [dict get $rail_y b,vdd]
+rect metal3 [expr {$axis - $pad / 2}] [expr {$vdd_y - $pad / 2}] [expr {$axis + $pad / 2}] [expr {$tap_y + $pad / 2}]
+square via3 $axis $vdd_y $pad
+
 # supply rails, joined by wide metal3 straps at both sides in mirrored order, vss innermost,
 # so that the outermost risers of the two halves see the same supplies
 set columns [lmap r $risers {lindex $r 1}]
