@@ -870,11 +870,28 @@ foreach row {a b} {
             rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
         }
         # slot-wide bars, except the MIM's plates
+        # The integrator's metal2 bars run only from their contacts to their risers, since
+        # wiring on int that does not return to vdd makes the trims lag it.
         lassign [dict get $info $name slot] sx1 sx2
         foreach term [dict get $info $name terms] {
             lassign $term net layer y1 y2 rx1
             if {$rx1 ne ""} continue
-            rect $layer $sx1 [expr {$y1 + $dy}] $sx2 [expr {$y2 + $dy}]
+            set x1 $sx1
+            set x2 $sx2
+            if {[string match int_* $net] && $layer eq "metal2"} {
+                set xs {}
+                foreach shape [dict get $info $name hookups] {
+                    lassign $shape hlayer hx1 hy1 hx2 hy2
+                    if {$hlayer eq "via1" && $hy1 < $y2 && $hy2 > $y1} {lappend xs [expr {($hx1 + $hx2) / 2.0 + $dx}]}
+                }
+                foreach riser $risers {
+                    lassign $riser rnet column - owner
+                    if {$rnet eq $net && $owner eq $name} {lappend xs $column}
+                }
+                set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+                set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            }
+            rect $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
         }
     }
 }
@@ -1071,6 +1088,27 @@ square via2 $axis $tap_y 0.4
 set vdd_y [dict get $rail_y b,vdd]
 rect metal3 [expr {$axis - $pad / 2}] [expr {$vdd_y - $pad / 2}] [expr {$axis + $pad / 2}] [expr {$tap_y + $pad / 2}]
 square via3 $axis $vdd_y $pad
+
+# The trim resistor's int riser climbs its whole length over the resistor's p-tap ring, so a
+# metal1 strip on vdd runs under it, from the lower vdd rail to just short of the ring's own
+# metal1 bar.
+foreach half {p n} {
+    set name xgate_$half
+    set dy [dict get $y_of $name]
+    foreach riser $risers {
+        lassign $riser net column - owner
+        if {$net eq "int_$half" && $owner eq $name} break
+    }
+    foreach term [dict get $info $name terms] {
+        lassign $term net layer y1
+        if {$net eq "vss" && $layer eq "metal1"} {set strip_top [expr {$y1 + $dy - 0.3}]}
+    }
+    rect metal1 [expr {$column - $pad / 2}] [expr {$vdd_y - $pad / 2}] [expr {$column + $pad / 2}] $strip_top
+    square via1 $column $vdd_y $pad
+    square via2 $column $vdd_y $pad
+    square via3 $column $vdd_y $pad
+    rect metal3 [expr {$column - $pad / 2}] [expr {$vdd_y - 0.4}] [expr {$column + $pad / 2}] [expr {$vdd_y + 0.4}]
+}
 
 # supply rails, joined by wide metal3 straps at both sides in mirrored order, vss innermost,
 # so that the outermost risers of the two halves see the same supplies
