@@ -23,14 +23,14 @@ Xpark_n outn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * Lengths are the floorplan's (make floorplan), pin to pin, at the 0.05 fF/um that the core's
 * own tracks extract to. The blocks' own wiring is in their extractions.
 Cwire_vbp vbp vss 20f $ 404 um, bias to core and servo
-Cwire_vbn vbn vss 31f $ 616 um, bias to servo and both buffers
-Cwire_drain_p drain_p vss 16.5f $ 330 um, core to servo and buffer_n
-Cwire_drain_n drain_n vss 15.8f $ 317 um, core to servo and buffer_p
-Cwire_inp inp vss 12.8f $ 256 um, core to servo
+Cwire_vbn vbn vss 30.5f $ 610 um, bias to servo and both buffers
+Cwire_drain_p drain_p vss 16.8f $ 335 um, core to servo and buffer_n
+Cwire_drain_n drain_n vss 15.6f $ 313 um, core to servo and buffer_p
+Cwire_inp inp vss 13.1f $ 262 um, core to servo
 Cwire_inn inn vss 13.1f $ 262 um, core to servo
 Cwire_outp outp vss 8f $ about 160 um, buffer to the macro's pin
 Cwire_outn outn vss 8f $ about 160 um, buffer to the macro's pin
-Cwire_trim_p trim_p vss 5.7f $ 114 um, servo to core
-Cwire_trim_n trim_n vss 6.1f $ 122 um, servo to core
+Cwire_trim_p trim_p vss 5.9f $ 119 um, servo to core
+Cwire_trim_n trim_n vss 5.9f $ 118 um, servo to core
 
 .ends sopra_delay
