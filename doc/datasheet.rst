@@ -3,8 +3,8 @@ sopra-delay datasheet
 
 sopra-delay is a tunable true-time delay for a 0.1 to 1.5 GHz differential pulse, made for the
 receive path of a UWB impulse radar on SKY130. A 3-bit code sets the delay, 199 ps at code 4 on
-the typical corner, in steps of 4 to 31 ps. The macro runs from one 1.71 to 1.89 V supply at
--20 to 85 C and draws 9.0 mA at tt (11.3 mA at ff_hot). A sequencer wakes it from power-down
+the typical corner, in steps of 4 to 37 ps. The macro runs from one 1.71 to 1.89 V supply at
+-20 to 85 C and draws 8.9 mA at tt (11.4 mA at ff_hot). A sequencer wakes it from power-down
 and flags when the delay can be used.
 
 Design
@@ -42,7 +42,7 @@ Wake-up
 The sequencer (sopra_seq) synchronises ``wake`` to ``clk``, raises ``en``, counts
 SETTLE_CYCLES clock periods (22 at 100 MHz) and then raises ``ready``. On the wakeup bench
 (1 GHz sine, wake request at 50 ns) ready rises 245 ns after the request, and the delay has
-come within 5% of its final value 91 to 104 ns after it at the five corners (extracted core,
+come within 5% of its final value 80 to 152 ns after it at the five corners (extracted,
 signoff sim wakeup, read on the 1 GHz fundamental). With ``en`` low
 the bank's switches open, Mind's gate is pulled down, the reference is cut, each port is tied
 to its own input and each output is pulled to vdd.
@@ -105,43 +105,43 @@ rejection row ten at every corner.
      - Source
    * - delay at code 4, 0.1 GHz
      - 170 to 230 ps
-     - 197.4 ps
+     - 199.1 ps
      - tt
      - ac
      - extracted
    * - delay at code 4 over the corners
      -
-     - 176.8 to 249.1 ps
+     - 178.4 to 248.7 ps
      - ff_hot, ss_cold
      - ac
      - extracted
    * - group-delay variation, 0.1 to 1.5 GHz, code 4
      - at most 15%
-     - 11.1%
+     - 8.3%
      - ff_hot_rc_high
      - ac
      - extracted
    * - group-delay variation, every code
      - at most 25%
-     - 19.6%
+     - 18.3%
      - ss_cold_rc_low, code 7
      - ac
      - extracted
    * - gain ripple, 0.1 to 1.5 GHz
      - at most 3 dB
-     - 2.39 dB
+     - 2.57 dB
      - ff_hot_rc_high
      - ac
      - extracted
    * - smallest delay step
      - at least 0.1 ps
-     - 4.2 ps
+     - 4.1 ps
      - ff_hot
      - ac
      - extracted
    * - span, code 7 over code 0
      - at least 1.4
-     - 1.482
+     - 1.462
      - ff_hot_rc_high
      - ac
      - extracted
@@ -153,13 +153,13 @@ rejection row ten at every corner.
      - extracted
    * - model against transistors, every code
      - at most 5%
-     - 0.75%
+     - 0.71%
      - ff_hot_rc_high
      - model
      - model and extracted
    * - pulse delay at code 4
      - 170 to 230 ps
-     - 202.8 ps
+     - 202.5 ps
      - tt
      - pulse
      - extracted
@@ -171,67 +171,67 @@ rejection row ten at every corner.
      - extracted
    * - supply rejection, 1 to 100 MHz, ten mismatch samples
      - at least 30 dB
-     - 41.2 dB
-     - ss_cold_rc_low, sample 6
+     - 32.8 dB
+     - ss_cold, sample 8
      - psrr
      - extracted
    * - isolation in power-down, 0.1 GHz, code 4
      -
-     - 21.0 dB (21.5 dB at tt)
+     - 20.7 dB (21.1 dB at tt)
      - ff_hot_rc_high
      - model
      - extracted
    * - supply current, code 4
      - at most 18 mA
-     - 8.97 mA
+     - 8.94 mA
      - tt
      - power
      - extracted
    * - power-down current
      - at most 5 uA
-     - 0.28 uA
+     - 0.29 uA
      - ff_hot
      - power
      - extracted
    * - wake-up to 5% of the final 1 GHz delay
      - at most 300 ns
-     - 109 ns
+     - 152 ns
      - ff_hot
      - wakeup
      - extracted
    * - ready after the delay has settled
      - at least 0 ns
-     - 137 ns
+     - 94 ns
      - ff_hot
      - wakeup
      - extracted
    * - wake-up, ten mismatch samples
      - at most 300 ns
-     - 204 ns
-     - tt, sample 3
+     - 199 ns
+     - tt, sample 9
      - wakeup
      - extracted
    * - ready after the delay has settled, ten mismatch samples
      - at least 0 ns
-     - 41.5 ns
-     - tt, sample 3
+     - 46.5 ns
+     - tt, sample 9
      - wakeup
      - extracted
    * - ringing after steps
      - at most 1%
-     - 0.17%
-     - ff_hot
+     - 0.12%
+     - ss_cold_rc_low
      - step
      - extracted
    * - ringing after steps, ten mismatch samples
      - at most 1%
-     - 0.17%
+     - 0.20%
      - tt, sample 8
      - step
      - extracted
    * - delay error after a 1 us supply ramp
      - at most 5%
-     - 2.58%
+     - 2.69%
      - ff_hot_rc_high
      - startup
      - extracted
@@ -261,21 +261,21 @@ rejection row ten at every corner.
      - routed sequencer
    * - sigma/mean of the code-4 delay, 30 samples (stretch)
      - at most 3%
-     - 3.1%, missed
+     - 2.6%, met
      - tt
      - delay4
      - extracted
    * - supply rejection (stretch)
      - at least 40 dB
-     - 41.2 dB
-     - ss_cold_rc_low, sample 6
+     - 32.8 dB, missed
+     - ss_cold, sample 8
      - psrr
      - extracted
 
 The servo's common-mode loop takes out the replica's error in vcm near 2 MHz, so on the ten
-seeds that the supply rejection row uses the delay settles 80 to 204 ns after the request
-(extracted core, tt, each 600 ns record within 0.7% of its AC run). Ready rises 245 ns after
-the request, 41.5 ns after the slowest of them settles. The output offset of those seeds (-10
+seeds that the supply rejection row uses the delay settles 82 to 199 ns after the request
+(extracted, tt, each 600 ns record proven against its AC run). Ready rises 245 ns after
+the request, 46.5 ns after the slowest of them settles. The output offset of those seeds (-14
 to +7 mV at 600 ns) settles more slowly, with the difference loop near 0.3 MHz, and does not move
 the delay.
 
@@ -285,15 +285,16 @@ Delay against code
 .. image:: figures/delay_vs_code.png
 
 The figure shows the low-frequency group delay (at 0.1 GHz) at every code and corner from the
-ac bench on the extracted core, from the same bench on the schematic (``signoff sim ... ac
+ac bench on the extracted blocks, from the same bench on the schematic (``signoff sim ... ac
 --schematic``, ``make datasheet-schematic``), and from the real-number model as the model bench
-runs it in Icarus with the parameters fitted at that corner. The model stays within 0.73% of
-the extracted core at every code and corner. The schematic reads about 26% short because the
-drawn core's wiring and M1's well junctions are in the extracted netlist only, and the devices
-were sized on the extracted core. It misses the delay row at tt (147.1 ps), and is shown only
+runs it in Icarus with the parameters fitted at that corner. The model stays within 0.71% of
+the extracted blocks at every code and corner. The schematic reads about 25% short because the
+drawn blocks' wiring, M1's well junctions and the top level's wire estimates are in the
+extracted netlist only, and the devices were sized on the extracted core. It misses the delay
+row at tt (148.4 ps), and is shown only
 to give the size of the layout's share.
 
-.. list-table:: Group delay at 0.1 GHz (ps), ac bench, extracted core
+.. list-table:: Group delay at 0.1 GHz (ps), ac bench, extracted
    :header-rows: 1
 
    * - Code
@@ -306,56 +307,56 @@ to give the size of the layout's share.
      - 6
      - 7
    * - tt
-     - 176.1
-     - 180.6
-     - 185.1
-     - 192.3
-     - 198.9
-     - 211.7
-     - 228.7
-     - 259.9
+     - 176.7
+     - 181.1
+     - 185.5
+     - 192.5
+     - 199.1
+     - 211.6
+     - 228.2
+     - 258.7
    * - ss_cold
-     - 216.5
-     - 223.1
-     - 230.0
-     - 240.2
-     - 250.4
-     - 267.8
-     - 290.5
-     - 328.6
+     - 215.9
+     - 222.2
+     - 228.9
+     - 238.6
+     - 248.7
+     - 265.4
+     - 287.5
+     - 324.4
    * - ff_hot
-     - 157.1
-     - 161.3
-     - 165.5
-     - 172.2
-     - 178.6
-     - 190.6
-     - 206.7
-     - 236.1
+     - 157.3
+     - 161.4
+     - 165.6
+     - 172.1
+     - 178.4
+     - 190.2
+     - 205.9
+     - 234.6
    * - ss_cold_rc_low
-     - 204.3
-     - 211.8
-     - 220.0
-     - 231.4
-     - 243.4
-     - 262.2
-     - 286.5
-     - 324.5
+     - 201.9
+     - 209.0
+     - 216.8
+     - 227.4
+     - 239.2
+     - 257.0
+     - 280.4
+     - 316.4
    * - ff_hot_rc_high
-     - 182.4
-     - 186.8
-     - 191.2
+     - 182.8
+     - 187.1
+     - 191.5
      - 198.4
      - 205.0
-     - 218.1
-     - 235.7
-     - 268.9
+     - 217.7
+     - 234.9
+     - 267.3
 
 Each step of the code takes the same conductance G_0 out of the bank, so R_P, and with it
-the delay, rises faster towards code 7. At tt the step between adjacent codes grows from 4.5 ps
+the delay, rises faster towards code 7. At tt the step between adjacent codes grows from 4.4 ps
 at the low codes to 31 ps from code 6 to 7.
 
-.. list-table:: Delay step from each code to the next (ps), ac bench, extracted core
+.. list-table:: Delay step from each code to the next (ps), ac bench, extracted
    :header-rows: 1
 
    * - Corner
@@ -367,48 +368,48 @@ at the low codes to 31 ps from code 6 to 7.
      - 5 to 6
      - 6 to 7
    * - tt
-     - 4.5
-     - 4.5
-     - 7.2
-     - 6.6
-     - 12.8
-     - 16.9
-     - 31.2
+     - 4.4
+     - 4.4
+     - 7.0
+     - 6.5
+     - 12.6
+     - 16.6
+     - 30.5
    * - ss_cold
-     - 6.6
-     - 6.9
-     - 10.2
-     - 10.2
-     - 17.4
-     - 22.7
-     - 38.1
-   * - ff_hot
-     - 4.2
-     - 4.3
+     - 6.3
      - 6.7
-     - 6.4
-     - 12.0
-     - 16.1
-     - 29.4
+     - 9.7
+     - 10.1
+     - 16.7
+     - 22.1
+     - 36.8
+   * - ff_hot
+     - 4.1
+     - 4.2
+     - 6.5
+     - 6.3
+     - 11.8
+     - 15.7
+     - 28.7
    * - ss_cold_rc_low
-     - 7.5
-     - 8.2
-     - 11.3
-     - 12.1
-     - 18.8
-     - 24.2
-     - 38.0
-   * - ff_hot_rc_high
-     - 4.4
-     - 4.4
      - 7.1
-     - 6.6
-     - 13.1
-     - 17.6
-     - 33.2
+     - 7.8
+     - 10.6
+     - 11.8
+     - 17.7
+     - 23.4
+     - 36.1
+   * - ff_hot_rc_high
+     - 4.3
+     - 4.3
+     - 7.0
+     - 6.5
+     - 12.8
+     - 17.2
+     - 32.4
 
 Only the typical corner holds 200 ps at code 4. The delay at a given code moves with R C of
-the kit (from 179 ps at ff_hot to 250 ps at ss_cold at code 4), while the span (1.47 to 1.59)
+the kit (from 178 ps at ff_hot to 249 ps at ss_cold at code 4), while the span (1.46 to 1.57)
 and the order of the codes hold at every corner.
 
 Response at tt
@@ -416,10 +417,10 @@ Response at tt
 
 .. image:: figures/response_tt.png
 
-Group delay and gain at every code on the typical corner, ac bench, extracted core. The grey
+Group delay and gain at every code on the typical corner, ac bench, extracted blocks. The grey
 band is 0.1 to 1.5 GHz. The delay rises towards the top of the band at the low codes, where
 Q is highest, and is flattest at code 7. The gain at 0.1 GHz is -10.0 dB, the same within
-0.01 dB at every code, and varies by at most 0.72 dB over the band at tt.
+0.01 dB at every code, and varies by at most 0.93 dB over the band at tt.
 
 Pulse delay against code
 ------------------------
@@ -432,9 +433,9 @@ between 0.1 and 1.5 GHz. The pulse bench, which holds the sign-off rows on the p
 macro through the co-simulated sequencer and sends one monocycle at each of codes 4, 0 and 7
 (squares). The pulse_sweep bench (``make datasheet-pulse``, outside the sign-off rows) sends the
 same monocycle at all eight codes from the operating point with en held high (dots). Both use
-the extracted core.
+the extracted blocks.
 
-.. list-table:: Pulse delay (ps), pulse_sweep bench, extracted core
+.. list-table:: Pulse delay (ps), pulse_sweep bench, extracted
    :header-rows: 1
 
    * - Code
@@ -447,32 +448,32 @@ the extracted core.
      - 6
      - 7
    * - tt
-     - 177.2
-     - 182.0
-     - 187.2
-     - 194.7
-     - 202.4
-     - 215.6
-     - 233.2
-     - 262.6
+     - 177.9
+     - 182.6
+     - 187.6
+     - 195.0
+     - 202.5
+     - 215.4
+     - 232.5
+     - 261.4
    * - ss_cold
-     - 219.4
-     - 226.4
-     - 234.2
-     - 244.6
-     - 255.8
-     - 272.8
-     - 294.7
-     - 326.6
+     - 218.1
+     - 224.8
+     - 232.3
+     - 242.2
+     - 253.3
+     - 269.7
+     - 291.2
+     - 322.5
    * - ff_hot
-     - 157.4
-     - 161.8
-     - 166.6
-     - 173.5
-     - 180.6
-     - 192.8
-     - 209.3
-     - 237.0
+     - 158.3
+     - 162.6
+     - 167.2
+     - 173.9
+     - 181.0
+     - 192.9
+     - 209.0
+     - 236.1
 
 The fidelity (peak of the normalised correlation) is at least 0.999 at every code. With its
 pulses 250 to 450 ns after the wake request, while the servos were still settling, the pulse
@@ -480,11 +481,11 @@ bench read 2.3 to 2.5 ps more than the sweep at tt, 1.9 to 2.1 ps more at ss_col
 7.9 ps more at ff_hot. With the core before its feed was raised, a scratch copy of the pulse
 bench with every pulse 1 us later came within 0.3 ps of the sweep, so the sweep gives the
 settled delay. The pulse bench now sends its pulses 350 to 550 ns after the wake request, so
-that ready comes first at a settle count of up to 30. With the count of 22 it reads 202.8,
-177.2 and 262.4 ps at codes 4, 0 and 7 at tt, and 180.5 ps (ff_hot) to 256.7 ps (ss_cold) at
-code 4 over the corners (the sign-off run). The span of the pulse delay (code 7 over code 0)
-is 1.481 at tt and 1.481 to 1.506 over the corners, against 1.484 at tt and 1.482 to 1.597
-at 0.1 GHz.
+that ready comes first at a settle count of up to 30. With the count of 22 it reads 202.5,
+178.2 and 261.2 ps at codes 4, 0 and 7 at tt, and 181.1 ps (ff_hot) to 253.8 ps (ss_cold) at
+code 4 over the corners (the sign-off run), within 0.8 ps of the sweep at tt, ss_cold and
+ff_hot. The span of the pulse delay (code 7 over code 0) is 1.466 at tt and 1.466 to 1.490
+over the corners, against 1.464 at tt and 1.462 to 1.567 at 0.1 GHz.
 
 Supply rejection
 ----------------
@@ -497,42 +498,44 @@ stage would pass on supply ripple. The psrr bench runs it on ten fixed-seed mism
 every corner, since a matched pair turns supply ripple into common mode only. The figure shows
 every sample at tt and at the worst corner (thin) with the worst sample of each (thick).
 
-.. list-table:: Worst supply rejection from 1 to 100 MHz over ten samples, psrr bench, extracted core
+.. list-table:: Worst supply rejection from 1 to 100 MHz over ten samples, psrr bench, extracted
    :header-rows: 1
 
    * - Corner
      - Worst (dB)
      - Sample
    * - tt
-     - 44.4
-     - 4
+     - 35.9
+     - 8
    * - ss_cold
-     - 42.1
-     - 4
+     - 32.8
+     - 8
    * - ff_hot
-     - 45.1
-     - 4
+     - 37.0
+     - 3
    * - ss_cold_rc_low
-     - 41.2
-     - 6
+     - 33.5
+     - 3
    * - ff_hot_rc_high
-     - 44.9
-     - 4
+     - 36.7
+     - 8
 
-The rejection of most samples is lowest at the top of the range, 100 MHz. There the bias line
-of the PMOS loads and feeds (vbp) no longer follows vdd exactly, and the feeds turn its lag into
-a tap current that the mismatch of a sample makes differential. vbp is decoupled to vdd by
-about 27 pF, which holds its lag near 2% at 100 MHz. Over 100 samples (``make yield``) the
-worst is 39.8 dB at tt and 34.5 dB at ss_cold_rc_low, with two samples of a hundred under
-36 dB there and none under 30 dB.
+With every block extracted, the rejection of most samples is lowest near 3 MHz, just above the
+servo's common-mode crossover, where the trim gates follow vdd through the integrator's
+capacitance and any lag becomes a common tap current that the mismatch of a sample makes
+differential; the rest are lowest at 100 MHz, where the bias line of the loads and feeds (vbp)
+lags vdd in the same way. Over 100 samples (``make yield``) the worst is 20.6 dB at tt (one die
+whose p trim has run out of range, with 10 of 100 under 36 dB) and 30.0 dB at ss_cold_rc_low
+(20 of 100 under 36 dB). The fixed samples meet the specification's 30 dB; the design's aim of
+36 dB and the 40 dB stretch row are open (``signoff/pending``).
 
 Power-down
 ----------
 
-In power-down the macro draws 0.37 uA at ff_hot (power bench, supply and reference pin,
+In power-down the macro draws 0.29 uA at ff_hot (power bench, supply and reference pin,
 codes 0 and 7). The model bench measures the gain from the source to the output with en low at
 code 4, with the driver holding its enabled common mode as in the power bench. The isolation at
-0.1 GHz is 21.0 to 21.6 dB over the corners, 10 to 12 dB below the gain with en high, and the
+0.1 GHz is 20.7 to 21.2 dB over the corners, 10 to 12 dB below the gain with en high, and the
 real-number model passes that gain in power-down. Where the receive path needs more isolation,
 the stage ahead of the macro has to give it.
 
@@ -574,20 +577,60 @@ CORNER=...``).
      - real out
      - present low-frequency gain
 
-After en rises the output stays at the power-down level for WAKE_DEAD (70 to 100 ns over the
-corners), then appears with a delay error that decays with WAKE_TAU (6 to 20 ns). At tt the
-model's delay is within 5% of final 112 ns after en. The model follows the transistors' delay
-at 0.1 GHz within 0.73% at every code and corner. It does not model the gain's ripple over the
+After en rises the output stays at the power-down level for WAKE_DEAD (35 to 45 ns over the
+corners), then appears with a delay error that decays with WAKE_TAU (10 to 57 ns, the longest at
+ff_hot and ff_hot_rc_high). At tt the model's delay is within 5% of final 72 ns after en. The
+model follows the transistors' delay at 0.1 GHz within 0.71% at every code and corner. It does not model the gain's ripple over the
 band, the servos' slow tail after wake-up, mismatch, or noise.
 
 Layout
 ------
 
+Every block is drawn in Magic by its own script in ``layout/`` from the kit's device generators,
+and each is clean in the kit's KLayout deck and in Magic's rules and matches its schematic in
+LVS (``signoff run signoff/BLOCK.toml``, SIGNOFF PASS for all four in the fresh-clone
+``.ci/run``). The macro's outline comes from ``make floorplan``, which places the drawn blocks
+and gives the lengths of the wires between them; the top level of ``ip/sopra_delay.sp`` carries
+those wires as its only estimates. Every figure on this page is from the four extracted blocks
+unless it says schematic or model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching
+   * - apf_pair
+     - 22,473 um2
+     - M1 and Mind of both halves in ABBA groups on one axis, Cn beside Mind, MIM halves
+       mirrored
+   * - bias
+     - 20,882 um2
+     - constant-gm pair interleaved with end dummies, resistor units interleaved, mirror pairs
+       ABBA
+   * - servo
+     - 49,088 um2
+     - halves mirrored with their tracks, input pairs and mirrors ABBA, integrator nodes over
+       an n-well on vdd
+   * - out_buffer (two)
+     - 1,142 um2 each
+     - follower in its own p-well beside the sink
+   * - sopra_delay
+     - 627.5 x 235.1 um (147,543 um2 outline)
+     - floorplan below
+
+.. image:: figures/sopra_delay_floorplan.png
+
 .. image:: figures/apf_pair_layout.png
 
-The drawn pair is 22,473 um2. It passes the kit's DRC deck and LVS against its schematic
-(``signoff run signoff/apf_pair.toml --only drc,lvs``). The picture comes from ``make
-layout-picture``.
+.. image:: figures/bias_layout.png
+
+.. image:: figures/servo_layout.png
+
+.. image:: figures/out_buffer_layout.png
+
+The block pictures come from ``make layout-picture`` and the floorplan from ``make floorplan``;
+each carries the command that drew it.
 
 Figures
 -------

@@ -1961,3 +1961,254 @@ Every seed wakes at the time its 600 ns record gives, and ready (245.5 ns) follo
 by 41.5 ns. The final delays sit 0.50 to 0.64 ps (0.25 to 0.32%) above their AC runs, the
 offset of the 50 mV sine that the notes on measuring the wake-up describe, so the 600 ns
 records were final in delay.
+
+Every block drawn
+-----------------
+
+Every leaf block of the macro is now drawn in Magic from the kit's generators and has its own
+sign-off configuration of kind analog: DRC in the kit's KLayout deck and in Magic's rules, LVS,
+extraction and one row on the block. ``signoff/sopra_delay.toml`` lists the four blocks with
+their layout keys, so every row of the macro runs on the extracted blocks, and the top level
+keeps only its own wire estimates between them.
+
+.. list-table:: Drawn blocks (fresh-clone ``.ci/run``, each block's ``signoff run``)
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Area
+     - Row on the block alone
+     - Figure over the five corners
+   * - apf_pair
+     - ``layout/apf_pair.tcl``
+     - 22,473 um2
+     - code-4 delay with the rest of the macro from schematics
+     - 192.4 ps at tt (the row is held at tt only)
+   * - bias
+     - ``layout/bias.tcl``
+     - 20,882 um2
+     - cell current through a bench copy of cell_pdiode, 215 to 860 uA
+     - 330 to 581 uA (431.6 uA at tt)
+   * - servo
+     - ``layout/servo.tcl``
+     - 49,088 um2
+     - common-mode loop crossover at code 4, 1 to 3 MHz
+     - 1.43 to 1.88 MHz
+   * - out_buffer
+     - ``layout/out_buffer.tcl``
+     - 1,142 um2
+     - -3 dB bandwidth into 150 fF from 200 ohm at vcm, at least 4.5 GHz
+     - 8.28 to 8.47 GHz
+
+Bias layout
+~~~~~~~~~~~
+
+The bias is drawn as two rows of generated devices on either side of a metal2 band that carries
+the analog nets. The supplies and vbp run on metal4 rails above and below, and en and en_b have
+a metal4 channel of their own under the lower row, so the enable logic never enters the band.
+The upper row holds the matched parts: the cell resistor, the constant-gm array, the NMOS
+cascodes and the vcm replica. The lower row holds everything on en or en_b at its left end,
+then the reference, the vbn, vcas and pcascode bias, the start-up and the PMOS mirror. The three
+vbp capacitors sit under the lower rails with their gates facing the vbp rail.
+
+Matching is done by placing split devices, which LVS merges again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Placement
+   * - cell_ndiode / cell_nwide
+     - cell_ndiode's four fingers at 16, 48, 80 and 112 of cell_nwide's 128, with a shorted
+       two-finger dummy at each end of the array
+   * - cell resistor
+     - units alternate between the two strings, with a shorted dummy unit at each end
+   * - cell_pdiode / cell_pmirror
+     - ABBA, ten fingers a part
+   * - cell_casa / cell_casb
+     - ABBA, twelve fingers a part
+   * - ref_diode / ref_copy
+     - ABBA, one 1 um finger a part
+   * - replica
+     - kept together, with rep_m1 in its own isolated p-well
+
+Every terminal of the dummies is on vss, so LVS drops them and the schematic has none. The ref
+pair became two fingers each (w=2 nf=2) so that it could be crossed. Drawn as single 1 um
+fingers it put iref 9 mV above the schematic, and the change moved the macro's supply current at
+tt from 8.967 to 8.948 mA on the schematic. pcascode_drop and cas_res are drawn folded.
+
+The extraction keeps the block's levels. At tt, vbp and vbn agree with the schematic to 0.1 mV
+and vcm to 0.5 mV, and over the five corners to 0.3 mV and 2.4 mV. The cell carries 431.6 uA in
+both. Magic puts 791 fF of wiring on vbp, 618 fF of it to vdd, where it adds to the decoupling,
+and only 2.2 fF to en and en_b. vcm carries 13.9 fF. After en rises, vbp settles to within 1% of
+its level in 46 ns extracted and 53 ns on the schematic (bias_cell deck, 2 us transient).
+
+Output buffer and servo layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output buffer is one row. The follower (60/0.15, 12 fingers) sits in its own p-well, tied
+to out, inside a deep n-well whose n-well ring is tied to vdd, and the sink (150/0.5, 30
+fingers) stands beside it. The schematic no longer carries the 29 fF estimate of the pocket's
+junction, because LVS takes no ideal element. ``layout/junctions.py`` adds the kit's pw2dn
+junction of the drawn pocket to the extracted netlist instead: the pocket is 52.8 um2 with a
+29.1 um edge, which gives 22.2 fF at 1.1 V reverse bias, Magic already holds 6.2 fF of it, and
+16.0 fF is added between out and vdd. out sits at 0.30 to 0.52 V, so the real reverse bias is
+1.2 to 1.5 V and the added junction is slightly high. The buffer's row is fed at vcm through
+200 ohm, which is how the core's drain looks in the macro at code 4 (174 to 231 ohm over the
+corners).
+
+The servo is two rows around one routing band, mirrored about the preset logic. The upper row
+holds the two amplifiers. Each input pair and each NMOS mirror is split in two and placed ABBA,
+so the mirror devices now have two 2 um fingers each. The lower row holds the cascode drops and
+sense filters at the outside, then the integrators and trim-gate poles, and the floating MIMs in
+the middle. Each MIM pair has its a device on the p side and its b device at the mirrored place,
+so both halves see the same bottom plate. The kit's resistor generator draws straight strips
+only, so the 130 k cascode drop and the 170 k hold resistor are series units of 34.5 and 36.0 um,
+shortened for their extra ends.
+
+The first cut placed the halves mirrored but packed the band's tracks from the left, so a net
+and its mirror image sat beside different neighbours, up to 9 fF apart (tail, fold_b) and 3.3 fF
+on the trim gates. The script now chooses every riser column of a p part together with its
+mirror column in the partner part, on an axis that sits on a column, and a p net and its mirror
+share one band track, each on its own side. The MIM pairs join the halves, so their nets cross
+the axis: each such pair gets two adjacent tracks and swaps them at the axis, the p net on a
+metal3 jog and the n net over it on a metal4 bridge, with a metal4 stub on the p net that
+balances the bridge. The preset logic's nets take the top tracks, and the supply straps sit at
+both sides in mirrored order. Every p net's wiring now equals its n partner's within 0.06 fF.
+
+Magic puts about 4.4% of every MIM's value again between its plates (69 fF on a lone
+28 x 28 um unit). We take this for the metal4 over metal3 overlap that the MIM's own top plate
+shields, and we keep it, so the extracted loops are a little slow.
+
+The integrator's shield is described with the rejection it bought, below.
+
+Extracted netlists
+~~~~~~~~~~~~~~~~~~
+
+Magic extracts one device a finger, so the drawn core alone came out as 228 MOS fingers and the
+bias as 353. ``layout/fingers.py`` (run by ``make extracted`` after the junctions are added)
+merges the fingers of each device back into one instance with ``nf``: fingers of one model and
+size on the same gate, body and pair of channel nets, with their junction areas and perimeters
+summed (a finger drawn with drain and source swapped gives its drain junction to the merged
+source). The core becomes 52 devices, the bias 37, the servo 39 and the buffer 2. In a C-only
+extraction the fingers of a device share their nets exactly, so nothing is lost. We checked the
+merge on single devices in ngspice with the kit's models at tt: six 8.8 um fingers and one
+52.8 um device with nf=6 give the same drain current, Cgg, Cgd and drain junction capacitance to
+six digits, and so do the load, feed, Mind, Cn and switch sizes in DC. Mismatch is drawn once a
+merged device with the kit's 1/sqrt(W L) rule, which is the spread of the mean of its fingers'
+draws, so the fixed seeds now give other dies than before.
+
+The two netlists differ where Magic gives a shared diffusion strip to one finger and none to
+its neighbour (the Cn dummies and a few switches). A finger with no diffusion still gets its
+gate-edge junction in the model, and a two-finger Cn test read 65.27 fF merged against 65.50 fF
+as separate fingers. On the macro at tt (``signoff sim signoff/sopra_delay.toml ac step --corner
+tt``, the core extracted before its redraw, the rest from schematics) the code-4 delay moved from
+197.38 to 197.91 ps, its group-delay variation from 8.21 to 7.56%, the ripple from 0.72 to
+0.80 dB and the span from 1.4837 to 1.4823, while the step bench's ringing stayed at 0.159%. The
+same two benches took 12.1 min of CPU a finger and 4.4 min merged.
+
+Top level
+~~~~~~~~~
+
+``layout/floorplan.py`` (``make floorplan``) places the drawn blocks: the core between the bias
+on its left and the servo under it, whose halves face the core's two ends, and the two buffers
+over the core's middle, where its drains leave the band. It takes each pin from the block's
+label and sums a rectilinear spanning tree over each net's pins. The macro's outline is
+627.5 x 235.1 um (147,500 um2). The top level of ``ip/sopra_delay.sp`` carries those lengths as
+its only wire estimates, at the 0.05 fF/um that the core's own tracks extract to. With every
+block extracted and these estimates in place the code-4 delay at tt reads 199.1 ps (the sign-off
+run), against 189.2 ps for the redrawn core with the other blocks from schematics and no
+estimates. We have not split that rise between the drains' wires and the extracted buffers and
+bias.
+
+.. list-table:: Wires between the blocks (make floorplan)
+   :header-rows: 1
+
+   * - Net
+     - Length
+     - Estimate
+   * - vbp
+     - 404 um
+     - 20 fF
+   * - vbn
+     - 610 um
+     - 30.5 fF
+   * - drain_p / drain_n
+     - 335 / 313 um
+     - 16.8 / 15.6 fF
+   * - inp / inn
+     - 262 / 262 um
+     - 13.1 / 13.1 fF
+   * - trim_p / trim_n
+     - 119 / 118 um
+     - 5.9 / 5.9 fF
+   * - outp / outn
+     - about 160 um to the pins
+     - 8 fF
+
+Supply rejection on the extracted blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the servo's first cut extracted, the psrr bench at tt fell from 44.7 to 54.4 dB over the
+ten samples (drawn core, other blocks from schematics) to 28.5 to 47.8 dB, under the
+specification's 30 dB on sample 7, and the worst frequency moved from 100 MHz into the
+common-mode loop's band near 3 MHz. The nominal run (no mismatch) read 42.5 dB with the
+extracted servo and 51.9 dB with its schematic. Scratch copies of the extracted servo's netlist
+(``signoff sim ... psrr --samples 0``) found the first cause. Replacing every wiring capacitor by
+the mean of itself and its mirror image gave 63.7 dB, and doing so for the trim nets alone gave
+58.5 dB, while the integrator, sense-filter, fold, tail, mirror and cascode nets each moved it by
+4 dB at most. Removing the capacitors to vdd, to vbp or between the halves changed nothing. The
+trim gate is a high-impedance node that follows vdd through its capacitor, so a femtofarad to
+another net is a share of the supply on one trim and not the other: 0.4 fF more on trim_p's
+top-level wire alone cost 2.2 dB.
+
+Two changes followed. The trim gate pole has a third of the resistance (13.3 k) and three times
+the capacitance (12/4, about 0.4 pF), which keeps the pole and cuts any wiring's share
+threefold; nominal rejection rose to 48.8 dB and the common-mode crossover moved from 2.0 to
+1.7 MHz with 63 deg of margin. Then the servo's tracks were mirrored (above), and nominal
+rejection at tt reached 58.1 dB, within 0.2 dB of the macro with the servo's schematic.
+
+With mismatch, the nominal figure says little. The simulator draws each device's mismatch in the
+order the netlist lists them, and Magic's order changes with every redraw, so the ten fixed seeds
+became other dice each time: reversing only the servo's device lines moved the worst ss_cold
+sample from 28.2 to 33.1 dB, and the mirrored wiring grafted onto the old device lines moved each
+corner's worst by under 0.5 dB. ``layout/fingers.py`` now lists the devices by model and nets,
+so a redraw keeps each device's draw. On these dice the sign-off run reads 32.8 dB worst (ss_cold sample 8), with 6 of the 50 under 36 dB, after the integrator shield below.
+
+``make yield`` (100 new-draw samples at tt and ss_cold_rc_low) shows what the fifty fixed dice
+hide: 2 samples under 30 dB and 21 under 36 dB at tt, 2 and 28 at ss_cold_rc_low, most with their
+minimum near 3 MHz (66 of 100 at tt between 3 and 30 MHz), against none under 36 dB at tt before
+the blocks were drawn. The same 100 samples at tt with the servo from its schematic gave 1 under
+36 dB (sample 13, 26.1 dB at 1 MHz, an outlier in every variant). Moving only the integrator
+nodes' wiring to vss (about 37 fF each) onto vdd in a scratch netlist brought the count under
+36 dB from 21 to 7, while doing the same for the sense-filter nodes changed nothing. The
+integrator's capacitor returns to vdd so that the trims follow the supply above the loop's
+crossover; 37 fF to the substrate against its 1 pF makes them lag by about 3.7%, and the core's
+mismatch converts that common trim ripple, as it does vbp's lag at 100 MHz.
+
+The servo now draws an n-well on vdd under the int MIM pair and under the band over int's span,
+tied by one n-tap on the axis to the lower vdd rail, with int's metal2 bars stopped at their
+risers and a metal1 strip on vdd under the trim resistor's int riser. int's wiring to vss fell
+from 37.8 to 10.2 fF (36.4 fF to vdd), mirrored within 0.05 fF, and the same 100 samples at tt
+gave 11 under 36 dB and 1 under 30 dB (``signoff sim ... psrr --corner tt --samples 100``).
+Covering all of the lower row in a diagnostic moved the last 10 fF by only 1.1 fF, so it most
+likely sits at the drains of the upper row's NMOS devices (mirror_out and the preset switch).
+The band's n-well also lies under the sense filter's tracks, which now couple about 9 fF each
+to vdd. Sample 13 is the one die under 30 dB in every variant, schematic servo included: its
+trim_p sits at 1.405 V against about 0.65 V on a typical die, so that half's trim source is
+nearly off, which is a limit of the servo's trim range under that die's mismatch.
+
+Model bench on the extracted blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off run on the four extracted blocks left model_agreement unmeasured: the model
+bench could not fit the wake-up at any corner, because the zero-crossing delay of its 0.1 GHz
+record still moved 1.2 to 2.6% in the last 50 ns (at tt 200 ps at 150 ns and 306 ps at 400 ns).
+That was not delay. The output offset drifts from 0 to about -1 mV over the record while the
+servo's difference loop settles, and on a 15 mV output each millivolt moves a zero crossing by
+about 10 ps at 0.1 GHz. The fit now reads the phase of each cycle's fundamental, as the wakeup
+bench does (``measure/wake.py``). The same records then settle (201.7 ps final at tt) and pass
+the 1% drift test at every corner, and the model follows the transistors within 0.25 to 0.71%
+(``signoff sim signoff/sopra_delay.toml model`` at the five corners). A test with a 1 mV offset
+ramp, which the old fit refused, covers it (``tests/test_model_fit.py``).
+

@@ -424,3 +424,104 @@ the bench curves and the simulator. Its findings carry the plan's labels R4-1 to
      - low
      - ready_after_settle_mismatch alone holds the count.
      - ready_after_settle_mismatch on ten seeds; seq_bench passes at 22 (1765 checks).
+
+Sixth round: every block drawn
+------------------------------
+
+Drawing the bias, the servo and the buffers, and redrawing the core, turned up the findings
+below. Each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and seen
+   * - D-1
+     - Magic extracts one device a finger, which made the macro on four extracted blocks about
+       twice as many devices to simulate and put CI far over its 30 minutes. A finger given no
+       diffusion of its own also reads its gate-edge junction twice.
+     - high
+     - ``layout/fingers.py`` merges each device's fingers into one instance with nf and summed
+       junctions, after ``layout/junctions.py``. Single devices simulate the same merged and
+       split; mismatch is drawn once a device.
+     - ``tests/test_fingers.py``; the pex check of each block's sign-off run accepts the merged
+       netlist; the ac and step benches at tt before and after (design notes, Extracted
+       netlists); the fresh-clone .ci/run on every block extracted took 22.7 min
+   * - D-2
+     - The port MIM cannot re-centre the redrawn core: the delay follows the gate's capacitance,
+       not the port's (10 fF on each port moved it by -0.3 ps, on each gate by +3.2 ps), and a
+       MIM above the port's wiring pushes the code-4 variation over 15%.
+     - medium
+     - The MIM stays at its least size and the delay moved with the gate's wiring. The port and
+       gate budgets stay open with three recorded cuts.
+     - delay_code4 and gd_variation_code4 in the sign-off run (199.1 ps at tt); port_mim_share in
+       signoff/pending with the wiring of each cut
+   * - D-3
+     - The drawn servo's tracks were packed, not mirrored, and trim_p carried about 1.5 fF more
+       wiring to other nets than trim_n. The trim gate is a high-impedance node that follows
+       vdd, so the psrr bench fell to 28.5 dB on tt sample 7, under the 30 dB row, and 42.5 dB
+       nominal.
+     - high
+     - The trim gate pole has a third of the resistance and three times the capacitance, which
+       keeps the pole and cuts the share threefold, and the servo's tracks are mirrored (p and
+       n wiring within 0.06 fF).
+     - Nominal psrr at tt 48.8 then 58.1 dB (schematic servo 58.3 dB); supply_rejection at five
+       corners on ten seeds in the sign-off run (32.8 dB worst, ss_cold sample 8); scratch symmetrised netlists in the
+       design notes
+   * - D-8
+     - The fixed seeds gave other dice after every redraw, because the simulator draws mismatch
+       in the netlist's device order and Magic's order follows the drawing: reversing the
+       servo's device lines alone moved the worst ss_cold sample by 5 dB.
+     - medium
+     - ``layout/fingers.py`` lists the devices by model and nets.
+     - ``tests/test_fingers.py``; the design notes' comparison on grafted netlists
+   * - D-9
+     - The fifty fixed dice hide a yield loss: with the servo extracted, ``make yield`` put 21
+       of 100 samples at tt under the 36 dB aim (2 under 30 dB), most near 3 MHz, against 1
+       with the servo's schematic. The integrator nodes carry about 37 fF to the substrate
+       against their 1 pF to vdd, so the trims lag the supply by about 3.7% above the loop's
+       crossover and the core's mismatch converts it.
+     - high
+     - An n-well on vdd under the int MIM pair and int's band span, tied on the axis: int's
+       wiring to vss 37.8 to 10.2 fF. The trim-range limit of sample 13 stays open.
+     - ``make yield`` before and after, a scratch netlist with int's capacitors to vss moved
+       to vdd (7 under 36 dB), and the drawn shield (11 under 36 dB, 1 under 30 dB); supply_rejection_budget in signoff/pending
+   * - D-10
+     - The model bench's wake-up fit timed zero crossings of a 15 mV output at 0.1 GHz, and read
+       the output offset's slow drift as delay: with every block extracted no corner passed its
+       drift test, and model_agreement went unmeasured.
+     - high
+     - The fit reads each cycle's fundamental, as the wakeup bench does.
+     - ``tests/test_model_fit.py`` (an offset ramp that the old fit refused); model_agreement in
+       the sign-off run (0.25 to 0.71%)
+   * - D-4
+     - LVS compares resistor lengths, and the core's script no longer reads the schematic, so
+       a fault that patched the schematic alone broke the build instead of a row.
+     - medium
+     - Each core fault makes its slip in the script's part table and, where the designer would
+       have written it there too, in the schematic.
+     - The three core faults in the sign-off run, each caught by its row (4 of 4 faults caught)
+   * - D-5
+     - The kit's generators named two different devices alike within one Magic run in the
+       bias, so a later device overwrote an earlier one.
+     - medium
+     - The bias script renames every generated cell as soon as it is made.
+     - LVS of the bias (``signoff run signoff/bias.toml``)
+   * - D-6
+     - The buffer's schematic held an ideal 29 fF for its pocket's junction, which LVS refuses.
+     - low
+     - The capacitor left the schematic and the extraction carries the pocket's pw2dn junction
+       at the kit's values (16.0 fF added to Magic's 6.2 fF).
+     - buffer_bandwidth in ``signoff run signoff/out_buffer.toml``; the macro's rows on the
+       extracted buffers
+   * - D-7
+     - With every block drawn, the wires between them are the top level's own and were missing
+       on the drains, inputs, trims and bias lines.
+     - medium
+     - ``make floorplan`` places the blocks and gives each net's length; ``ip/sopra_delay.sp``
+       carries them at 0.05 fF/um.
+     - The macro's rows in the sign-off run with the estimates in place

@@ -129,14 +129,14 @@ def table(title, rows, digits=1):
 
 
 def delay_against_code(inputs, out):
-    panels = ["extracted core", "schematic"] + (["model"] if inputs.model else [])
+    panels = ["extracted blocks", "schematic"] + (["model"] if inputs.model else [])
     fig, axes = plt.subplots(1, len(panels), figsize=SIZE, dpi=DPI, sharey=True)
     curves = dict.fromkeys(panels)
     for corner in CORNERS:
         extracted = low_frequency_delays(lambda code: inputs.extracted_ac(corner, code))
         schematic = low_frequency_delays(lambda code: inputs.schematic_ac(corner, code))
         rows = [("extracted", extracted), ("schematic", schematic)]
-        curves["extracted core"], curves["schematic"] = extracted, schematic
+        curves["extracted blocks"], curves["schematic"] = extracted, schematic
         if inputs.model:
             model, transistor = read_model(inputs.model_csv(corner))
             curves["model"] = model
@@ -155,7 +155,7 @@ def delay_against_code(inputs, out):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("group delay at 0.1 GHz (ps)", fontsize=8)
     axes[0].legend(fontsize=5.5, loc="upper left")
-    source = f"ac bench, extracted core ({SIGNOFF_RUN}); ac --schematic (make datasheet-schematic); "
+    source = f"ac bench, extracted blocks ({SIGNOFF_RUN}); ac --schematic (make datasheet-schematic); "
     source += f"model bench ({SIGNOFF_RUN})" if inputs.model else "model left out (--without-model)"
     stamp(fig, source)
     fig.savefig(out / "delay_vs_code.png")
@@ -179,7 +179,7 @@ def response(inputs, out):
     low, high = top.get_ylim()
     top.set_ylim(low, high + 0.3 * (high - low))
     top.legend(fontsize=6, ncol=4, loc="upper left")
-    stamp(fig, f"ac bench at tt, extracted core ({SIGNOFF_RUN})")
+    stamp(fig, f"ac bench at tt, extracted blocks ({SIGNOFF_RUN})")
     fig.savefig(out / "response_tt.png")
     plt.close(fig)
 
@@ -213,7 +213,7 @@ def pulse_against_code(inputs, out):
     axis.set_ylabel("pulse delay (ps)")
     axis.grid(alpha=0.3)
     stamp(fig, f"pulse_sweep (make datasheet-pulse) and pulse bench ({SIGNOFF_RUN}), "
-               "extracted core")
+               "extracted blocks")
     fig.savefig(out / "pulse_vs_code.png")
     plt.close(fig)
 
@@ -245,7 +245,7 @@ def rejection(inputs, out):
     axis.set_ylabel("supply rejection (dB)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6)
-    stamp(fig, f"psrr bench, mismatch samples, extracted core ({SIGNOFF_RUN})")
+    stamp(fig, f"psrr bench, mismatch samples, extracted blocks ({SIGNOFF_RUN})")
     fig.savefig(out / "psrr.png")
     plt.close(fig)
 

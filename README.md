@@ -44,53 +44,60 @@ and ff_hot_rc_high, the same with the passives crossed) unless the row names its
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| delay at code 4 (0.1 GHz) | 170 to 230 ps | 197.4 ps | tt | extracted core, ac |
-| group-delay variation, code 4 | at most 15% | 11.1% | ff_hot_rc_high | extracted core, ac |
-| group-delay variation, every code | at most 25% | 19.6% | ss_cold_rc_low, code 7 | extracted core, ac |
-| gain ripple, 0.1 to 1.5 GHz | at most 3 dB | 2.39 dB | ff_hot_rc_high | extracted core, ac |
-| smallest delay step | at least 0.1 ps | 4.2 ps | ff_hot | extracted core, ac |
-| span, code 7 over code 0 | at least 1.4 | 1.482 | ff_hot_rc_high | extracted core, ac |
-| supply rejection, 1 to 100 MHz, 10 mismatch samples | at least 30 dB | 41.2 dB | ss_cold_rc_low, sample 6 | extracted core, psrr |
-| wake-up to 5% of final delay | at most 300 ns | 109 ns | ff_hot | extracted core, wakeup |
-| power-down current | at most 5 uA | 0.28 uA | ff_hot | extracted core, power |
-| supply current | at most 18 mA | 8.97 mA | tt | extracted core, power |
-| pulse delay at code 4 | 170 to 230 ps | 202.8 ps | tt | extracted core, pulse |
-| pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.995 | ff_hot_rc_high | extracted core, pulse |
-| ringing after steps | at most 1% | 0.17% | ff_hot | extracted core, step |
-| delay error after a supply ramp | at most 5% | 2.58% | ff_hot_rc_high | extracted core, startup |
-| model against transistors, every code | at most 5% | 0.75% | ff_hot_rc_high, code 4 | model against extracted core, model |
+| delay at code 4 (0.1 GHz) | 170 to 230 ps | 199.1 ps | tt | extracted blocks, ac |
+| group-delay variation, code 4 | at most 15% | 8.3% | ff_hot_rc_high | extracted blocks, ac |
+| group-delay variation, every code | at most 25% | 18.3% | ss_cold_rc_low, code 7 | extracted blocks, ac |
+| gain ripple, 0.1 to 1.5 GHz | at most 3 dB | 2.57 dB | ff_hot_rc_high | extracted blocks, ac |
+| smallest delay step | at least 0.1 ps | 4.1 ps | ff_hot | extracted blocks, ac |
+| span, code 7 over code 0 | at least 1.4 | 1.462 | ff_hot_rc_high | extracted blocks, ac |
+| supply rejection, 1 to 100 MHz, 10 mismatch samples | at least 30 dB | 32.8 dB | ss_cold, sample 8 | extracted blocks, psrr |
+| wake-up to 5% of final delay | at most 300 ns | 152 ns | ff_hot | extracted blocks, wakeup |
+| power-down current | at most 5 uA | 0.29 uA | ff_hot | extracted blocks, power |
+| supply current | at most 18 mA | 8.94 mA | tt | extracted blocks, power |
+| pulse delay at code 4 | 170 to 230 ps | 202.5 ps | tt | extracted blocks, pulse |
+| pulse fidelity, codes 0, 4, 7 | at least 0.9 | 0.995 | ff_hot_rc_high | extracted blocks, pulse |
+| ringing after steps | at most 1% | 0.12% | ss_cold_rc_low | extracted blocks, step |
+| delay error after a supply ramp | at most 5% | 2.69% | ff_hot_rc_high | extracted blocks, startup |
+| model against transistors, every code | at most 5% | 0.71% | ff_hot_rc_high | model against extracted blocks, model |
 | sequencer bench, failed checks | none | 0 | | RTL and model, seq_bench |
 | sequencer reset test, unknown outputs | none | 0 | | RTL, seq_bench |
 | sequencer setup slack, 10 ns clock, 5% derate | at least 0 ns | 6.30 ns | slow cells | routed sequencer, seq_flow |
 | sequencer hold slack, 5% derate | at least 0 ns | 0.21 ns | fast cells | routed sequencer, seq_flow |
 | sequencer routing violations | none | 0 | | routed sequencer, seq_flow |
-| project: ready after the delay settles | at least 0 ns | 137 ns | ff_hot | extracted core, wakeup |
-| project: servo common-mode loop, phase margin | at least 45 deg | 50 deg | ff_hot_rc_high | schematic servo, extracted core, servo_loop |
-| project: servo common-mode loop, crossover | 1 to 3 MHz | 1.92 to 2.38 MHz | ff_hot, ss_cold | schematic servo, extracted core, servo_loop |
-| project: servo difference loop, phase margin | at least 45 deg | 60 deg | ff_hot_rc_high | schematic servo, extracted core, servo_loop |
-| project: servo difference loop, crossover | at most 0.9 MHz | 0.30 MHz | tt | schematic servo, extracted core, servo_loop |
-| project: wake-up, 10 mismatch samples | at most 300 ns | 204 ns | tt, sample 3 | extracted core, wakeup |
-| project: ringing, 10 mismatch samples | at most 1% | 0.17% | tt, sample 8 | extracted core, step |
-| project: ready after settling, 10 mismatch samples | at least 0 ns | 41.5 ns | tt, sample 3 | extracted core, wakeup |
-| project: pair's own delay at code 4 | 170 to 230 ps | 197.4 ps | tt | extracted core, pair_delay4 (`signoff/apf_pair.toml`) |
-| project: pair's area | at most 30,000 um2 | 22,473 um2 | | layout |
-| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 3.1%, missed | tt | extracted core, delay4 |
-| stretch: supply rejection | at least 40 dB | 41.2 dB | ss_cold_rc_low, sample 6 | extracted core, psrr |
-| stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.37% | tt | schematic bias, delay4 |
+| project: ready after the delay settles | at least 0 ns | 94 ns | ff_hot | extracted blocks, wakeup |
+| project: servo common-mode loop, phase margin | at least 45 deg | 55 deg | ff_hot_rc_high | extracted blocks, servo_loop |
+| project: servo common-mode loop, crossover | 1 to 3 MHz | 1.40 to 1.89 MHz | ss_cold_rc_low, ff_hot_rc_high | extracted blocks, servo_loop |
+| project: servo difference loop, phase margin | at least 45 deg | 59 deg | ff_hot_rc_high | extracted blocks, servo_loop |
+| project: servo difference loop, crossover | at most 0.9 MHz | 0.27 MHz | tt | extracted blocks, servo_loop |
+| project: wake-up, 10 mismatch samples | at most 300 ns | 199 ns | tt, sample 9 | extracted blocks, wakeup |
+| project: ringing, 10 mismatch samples | at most 1% | 0.20% | tt, sample 8 | extracted blocks, step |
+| project: ready after settling, 10 mismatch samples | at least 0 ns | 46.5 ns | tt, sample 9 | extracted blocks, wakeup |
+| project: pair's own delay at code 4 | 170 to 230 ps | 192.4 ps | tt | extracted pair, other blocks from schematics, pair_delay4 (`signoff/apf_pair.toml`) |
+| project: bias cell current | 215 to 860 uA | 330 to 581 uA | ss_cold, ff_hot | extracted bias, bias_cell (`signoff/bias.toml`) |
+| project: servo common-mode crossover, drawn servo | 1 to 3 MHz | 1.43 to 1.88 MHz | ss_cold_rc_low, ff_hot_rc_high | extracted servo, other blocks from schematics, servo_drawn_loop (`signoff/servo.toml`) |
+| project: buffer bandwidth into 150 fF | at least 4.5 GHz | 8.28 GHz | ff_hot_rc_high | extracted buffer, buffer_ac (`signoff/out_buffer.toml`) |
+| project: block areas | 30,000 / 30,000 / 80,000 / 3,000 um2 at most | 22,473 / 20,882 / 49,088 / 1,142 um2 | apf_pair / bias / servo / out_buffer | layout |
+| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 2.6% | tt | extracted blocks, delay4 |
+| stretch: supply rejection | at least 40 dB | 32.8 dB, missed | ss_cold, sample 8 | extracted blocks, psrr |
+| stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.79% | tt | extracted blocks, delay4 |
 
-The pulse bench also prints its span (pulse delay at code 7 over code 0): 1.481 to 1.506 over
-the corners, against 1.482 to 1.597 at low frequency. The model bench also prints the fitted parameters
-at each corner and the isolation in power-down, 21.0 to 21.7 dB at 0.1 GHz. Four planted faults
-(`tests/faults/`: two in circuits, one in the layout, one in the sequencer) are each caught by a
-row. `signoff/apf_pair.toml` signs off the drawn
-pair alone (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction, its own rows):
-SIGNOFF PASS. The main configuration gives SIGNOFF PASS as well: every locked and project row
-is met, and what stays open are the project's own aims and the work past the specification.
+The pulse bench also prints its span (pulse delay at code 7 over code 0): 1.466 to 1.490 over
+the corners, against 1.462 to 1.567 at low frequency. The model bench also prints the fitted
+parameters at each corner and the isolation in power-down, 20.7 to 21.2 dB at 0.1 GHz. Four
+planted faults (`tests/faults/`: three in the core, R1 and the enable branch drawn too small in
+the part table and the schematic and the M1 deep n-well in the layout alone, and one in the
+sequencer) are each caught by a row. Each drawn block has a configuration of its own
+(`signoff/apf_pair.toml`, `bias.toml`, `servo.toml`, `out_buffer.toml`: DRC in the kit's KLayout
+deck and Magic's rules, LVS, extraction and its own rows), and each gives SIGNOFF PASS. The main
+configuration gives SIGNOFF PASS as well: every locked and project row is met, and what stays
+open are the project's own aims and the work past the specification. The fresh-clone `.ci/run`
+that made these figures took 22.7 minutes on an 8-core machine with nothing else running.
 
 Everything that is missed or not built is listed, with its reason and what was tried, in
 `signoff/pending`, which CI prints at the end. The design is explained in
 `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`. The layout
-picture is `doc/figures/apf_pair_layout.png` (made by `make layout-picture`).
+pictures are `doc/figures/BLOCK_layout.png` (made by `make layout-picture`) and the macro's
+floorplan `doc/figures/sopra_delay_floorplan.png` (made by `make floorplan`).
 
 ## Sign-off
 
