@@ -1124,7 +1124,7 @@ on the sign-off netlist, so the pair is its extraction:
    * - whole macro, AC at the eight codes, section alone (pins to M1's drains) and pins to
        outputs
      - g_e from the section's gain (at low frequency the inductor is 1/g_port, so
-       g_e/g_port = (1 - |H|)/(1 + |H|)); the fixed part at code 4; l_per_ohm and l_fixed
+       g_e/g_port = (1 - abs(H))/(1 + abs(H))); the fixed part at code 4; l_per_ohm and l_fixed
        through codes 0 and 7; C_port from the section's group delay at 1 GHz; gain against code
    * - whole macro, AC at code 4 with the supply 30 mV each way (kept inside 1.71 to 1.89 V)
      - delay and gain per volt
