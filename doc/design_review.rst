@@ -450,7 +450,7 @@ below. Each names the run that covers it.
        split; mismatch is drawn once a device.
      - ``tests/test_fingers.py``; the pex check of each block's sign-off run accepts the merged
        netlist; the ac and step benches at tt before and after (design notes, Extracted
-       netlists); the fresh-clone .ci/run on every block extracted took 22.7 min
+       netlists); the fresh-clone .ci/run on every block extracted took 16.5 to 22.7 min
    * - D-2
      - The port MIM cannot re-centre the redrawn core: the delay follows the gate's capacitance,
        not the port's (10 fF on each port moved it by -0.3 ps, on each gate by +3.2 ps), and a

@@ -90,8 +90,9 @@ sequencer) are each caught by a row. Each drawn block has a configuration of its
 (`signoff/apf_pair.toml`, `bias.toml`, `servo.toml`, `out_buffer.toml`: DRC in the kit's KLayout
 deck and Magic's rules, LVS, extraction and its own rows), and each gives SIGNOFF PASS. The main
 configuration gives SIGNOFF PASS as well: every locked and project row is met, and what stays
-open are the project's own aims and the work past the specification. The fresh-clone `.ci/run`
-that made these figures took 22.7 minutes on an 8-core machine with nothing else running.
+open are the project's own aims and the work past the specification. The last fresh-clone `.ci/run`
+(these figures, the same as the run before it) took 16.5 minutes on an 8-core machine with
+nothing else running.
 
 Everything that is missed or not built is listed, with its reason and what was tried, in
 `signoff/pending`, which CI prints at the end. The design is explained in
