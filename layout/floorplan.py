@@ -6,8 +6,9 @@ import sys
 import tempfile
 
 import klayout.db as db
-import klayout.lay as lay
 from PIL import Image, ImageDraw, ImageFont
+
+import picture
 
 INSTANCES = {
     "bias": "bias",
@@ -33,11 +34,6 @@ NETS = {
 # wire capacitance, fF/um: the core's extraction gives its tracks and risers about 0.05 fF/um
 WIRE_FF_PER_UM = 0.05
 
-LAYERS = [
-    ("64/18", "#7f7fff"), ("64/20", "#c0c0ff"), ("65/20", "#00c000"), ("65/44", "#008000"),
-    ("66/20", "#ff4040"), ("67/20", "#a0a040"), ("68/20", "#4080ff"), ("69/20", "#ff60ff"),
-    ("70/20", "#40c0c0"), ("89/44", "#ffa040"), ("71/20", "#c08000"),
-]
 NET_COLOURS = ["#d00000", "#0060d0", "#008000", "#b000b0", "#c06000", "#006060", "#606000", "#404040"]
 
 
@@ -136,34 +132,20 @@ def main():
     # picture
     scratch = os.path.join(tempfile.mkdtemp(), "floorplan.gds")
     layout.write(scratch)
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(scratch)
-    view.max_hier()
-    view.clear_layers()
-    for spec, colour in LAYERS:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{spec}@1"
-        props.fill_color = int(colour[1:], 16)
-        props.frame_color = int(colour[1:], 16)
-        props.dither_pattern = 1
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
+    view = picture.layer_view(scratch)
     margin = 0.04 * max(outline.width(), outline.height())
     frame = outline.enlarged(margin, margin)
     height = int(args.width * frame.height() / frame.width())
     view.save_image_with_options(args.png, args.width, height, 0, 0, 0, frame, False)
 
-    picture = Image.open(args.png).convert("RGB")
-    scale_x = picture.width / frame.width()
-    scale_y = picture.height / frame.height()
+    image = Image.open(args.png).convert("RGB")
+    scale_x = image.width / frame.width()
+    scale_y = image.height / frame.height()
 
     def pixel(point):
-        return ((point[0] - frame.left) * scale_x, picture.height - (point[1] - frame.bottom) * scale_y)
+        return ((point[0] - frame.left) * scale_x, image.height - (point[1] - frame.bottom) * scale_y)
 
-    draw = ImageDraw.Draw(picture)
+    draw = ImageDraw.Draw(image)
     font = ImageFont.load_default(size=14)
     for instance, cell in INSTANCES.items():
         box = boxes[cell]
@@ -178,13 +160,8 @@ def main():
             draw.line([pixel(a), pixel(bend), pixel(b)], fill=colour, width=2)
         draw.text(pixel(edges[0][0]), net, fill=colour, font=font)
 
-    band = 18
-    stamped = Image.new("RGB", (picture.width, picture.height + band), "white")
-    stamped.paste(picture, (0, 0))
-    ImageDraw.Draw(stamped).text((4, picture.height + 3),
-                                 "make floorplan: layout/floorplan.py on the blocks that make layout draws",
-                                 fill="grey", font=ImageFont.load_default(size=11))
-    stamped.save(args.png)
+    image.save(args.png)
+    picture.stamp(args.png, "make floorplan: layout/floorplan.py on the blocks that make layout draws")
     return 0
 
 

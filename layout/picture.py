@@ -23,18 +23,13 @@ LAYERS = [
 ]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1400)
-    args = parser.parse_args()
-
+def layer_view(gds):
+    """A KLayout view of gds with the layers drawn in the colours above."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(args.gds)
+    view.load_layout(gds)
     view.max_hier()
     view.clear_layers()
     for spec, colour, _ in LAYERS:
@@ -46,6 +41,17 @@ def main():
         props.dither_pattern = 1
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
+    return view
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=1400)
+    args = parser.parse_args()
+
+    view = layer_view(args.gds)
     view.zoom_fit()
 
     box = view.active_cellview().cell.dbbox()
