@@ -61,7 +61,8 @@ build/extracted/%.spice: build/layout/%/$$*.gds layout/junctions.py layout/finge
 	if test -f build/layout/$*/$*.wells; then \
 	  $(PYTHON) layout/junctions.py --extracted build/extracted/$*/magic/$*.spice \
 	    --gds $< --wells build/layout/$*/$*.wells --out build/extracted/$*/wells.spice \
-	    | tee build/extracted/$*/junctions.txt; \
+	    > build/extracted/$*/junctions.txt || exit 1; \
+	  cat build/extracted/$*/junctions.txt; \
 	else \
 	  cp build/extracted/$*/magic/$*.spice build/extracted/$*/wells.spice; \
 	fi

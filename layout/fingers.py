@@ -29,7 +29,6 @@ def merge(lines):
     nets are one device, so their widths and junctions add; a swapped finger's drain junction
     is the merged device's source junction."""
     groups = {}
-    order = []
     out = []
     for line in lines:
         if not line[:1].upper() == "X":
@@ -44,7 +43,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
                            **{item: 0.0 for item in SUMMED}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         flipped = drain != group["drain"]
@@ -66,7 +64,7 @@ def merge(lines):
         merged.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} "
                       f"w={total:.6g} l={length} nf={count} ad={group['ad']:.6g} as={group['as']:.6g} "
                       f"pd={group['pd']:.6g} ps={group['ps']:.6g}")
-    return merged, len(order)
+    return merged, len(groups)
 
 
 def in_order(lines):
