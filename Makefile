@@ -87,6 +87,11 @@ CORNER ?= tt
 model: layout extracted
 	$(SIGNOFF) sim signoff/sopra_delay.toml model --corner $(CORNER)
 
+# the line's model bench at one corner, from the line's configuration (make line-model CORNER=ff_hot)
+.PHONY: line-model
+line-model: layout extracted
+	$(SIGNOFF) sim signoff/sopra_line.toml line_model --corner $(CORNER)
+
 # operating-point and device figures for the design notes, at every corner
 .PHONY: characterise
 characterise:

@@ -21,15 +21,17 @@ MODEL = ROOT / "model" / "sopra_delay_model.sv"
 WAKE_FREQ = 1e8
 
 
-def deck(name, run, header, netlist, params=(), variables=()):
-    """Write the bench's deck behind the sign-off header and netlist, and return its path."""
+def deck(name, run, header, netlist, params=(), variables=(), label=None):
+    """Write the bench's deck behind the sign-off header and netlist, and return its path.
+
+    label names the run's deck and log where one deck runs more than once."""
     title, body = (BENCH / f"{name}.sp").read_text().split("\n", 1)
     lines = [title, f".include {header}"]
     if netlist:
         lines.append(f".include {netlist}")
     lines += [f".param {key}={value:.10g}" for key, value in params]
     body = with_settings(name, body, variables)
-    path = run / f"{name}_run.sp"
+    path = run / f"{label or name}_run.sp"
     path.write_text("\n".join(lines) + "\n" + body + ".end\n")
     return path
 

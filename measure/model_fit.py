@@ -123,13 +123,16 @@ def solve_a2(omega, a1, target):
     return (low + high) / 2
 
 
-def fit_section(sections, bank, g_port):
-    """g_e, L against R_P, C_port, the fixed part and the gain from the eight codes' transfers.
+def fit_section(sections, bank, g_port, codes=CODES):
+    """g_e, L against R_P, C_port, the fixed part and the gain from the codes' transfers.
 
-    sections[k] is (freq, h_out, h_section). The delay parameters come from codes 0, 4 and 7
-    alone, so the other codes test the bank's formula and the linear L(R_P)."""
-    if sorted(sections) != list(CODES):
-        raise InputError(f"section: codes {sorted(sections)}, expected 0 to 7")
+    sections[k] is (freq, h_out, h_section) for every k in codes, which must hold 0, 4 and 7.
+    The delay parameters come from codes 0, 4 and 7 alone, so any other codes test the bank's
+    formula and the linear L(R_P)."""
+    if not {0, 4, 7} <= set(codes):
+        raise InputError(f"section: codes {list(codes)} leave out 0, 4 or 7")
+    if sorted(sections) != sorted(codes):
+        raise InputError(f"section: codes {sorted(sections)}, expected {sorted(codes)}")
     if g_port <= 0:
         raise InputError(f"port conductance {g_port:.4g} S is not positive")
 
@@ -167,7 +170,7 @@ def fit_section(sections, bank, g_port):
     l_code4 = l_per_ohm * r_p[4] + l_fixed
     a2 = solve_a2(2 * math.pi * HIGH, l_code4 * g_e, measured[4]["section_high"])
 
-    gain_per_code, gain_code0 = np.polyfit(list(CODES), [measured[c]["gain"] for c in CODES], 1)
+    gain_per_code, gain_code0 = np.polyfit(sorted(codes), [measured[c]["gain"] for c in sorted(codes)], 1)
     return {
         "g_e": g_e,
         "l_per_ohm": l_per_ohm,
@@ -176,7 +179,7 @@ def fit_section(sections, bank, g_port):
         "tau_fixed": tau_fixed,
         "gain_code0": gain_code0,
         "gain_per_code": gain_per_code,
-    }, {code: measured[code]["out"] for code in CODES}
+    }, {code: measured[code]["out"] for code in sorted(codes)}
 
 
 def supply_steps(vdd):
