@@ -1,22 +1,6 @@
 * sopra-delay line model bench: the line's first three sections and two drivers, codes 0, 4 and 7, supply steps
+.include ip/line_section.sp
 .include benches/lib/driver.sp
-
-* one section with its servo and tap buffers, wired as the macro's top level, with the macro's
-* wire estimates
-.subckt stage_section inp inn drain_p drain_n tap_p tap_n d2 d1 d0 en vbp vbn vdd vss
-Xcore inp inn drain_p drain_n d2 d1 d0 en vbp trim_p trim_n vdd vss apf_pair
-Xservo inp inn drain_p drain_n trim_p trim_n en vbp vbn vdd vss servo
-Xbuffer_p drain_n tap_p vbn vdd vss out_buffer
-Xbuffer_n drain_p tap_n vbn vdd vss out_buffer
-Cwire_drain_p drain_p vss 16.8f
-Cwire_drain_n drain_n vss 15.6f
-Cwire_inp inp vss 13.1f
-Cwire_inn inn vss 13.1f
-Cwire_tap_p tap_p vss 8f
-Cwire_tap_n tap_n vss 8f
-Cwire_trim_p trim_p vss 5.9f
-Cwire_trim_n trim_n vss 5.9f
-.ends stage_section
 
 .param code=4 supply_step=0
 Vdd vdd 0 {vdd + supply_step}
@@ -28,23 +12,28 @@ Vd0 d0 0 {(vdd + supply_step)*(code-2*floor(code/2))}
 Vbench vbench 0 1.8
 Xref iref vbench iref_feed
 Xbias iref en vbp vbn vcm vdd 0 bias
-Cwire_vbp vbp 0 60f $ the macro's estimate, once a section
-Cwire_vbn vbn 0 91.5f $ the macro's estimate, once a section
 
-* source, then section, driver, section, driver, section
-* The driver inverts from its inputs to its outputs, as the section does from its inputs to
-* its drains, so each drain feeds the driver input of its own side. The first two sections
-* carry a driver on their drains, as sections 1 to 3 of the line do, and the third none, as
-* section 4.
+* source, then section, driver, section, driver, section, wired as the line
+* The first two sections carry a driver on their drains, as sections 1 to 3 of the line do,
+* and the third none, as section 4.
 Ecm cm 0 vcm 0 1
 Vsig_p srcp cm dc 0 ac 0.5
 Vsig_n srcn cm dc 0 ac 0.5 180
 Xsource srcp srcn inp inn driver
-Xfirst inp inn drain1_p drain1_n tap1_p tap1_n d2 d1 d0 en vbp vbn vdd 0 stage_section
-Xdriver1 drain1_p drain1_n in2_p in2_n d2 d1 d0 en vcm vbp vbn vdd 0 line_driver
-Xstage in2_p in2_n drain2_p drain2_n tap2_p tap2_n d2 d1 d0 en vbp vbn vdd 0 stage_section
-Xdriver2 drain2_p drain2_n in3_p in3_n d2 d1 d0 en vcm vbp vbn vdd 0 line_driver
-Xlast in3_p in3_n drain3_p drain3_n tap3_p tap3_n d2 d1 d0 en vbp vbn vdd 0 stage_section
+Xfirst inp inn tap1_p tap1_n drain1_p drain1_n d2 d1 d0 en vbp vbn vdd 0 line_section
+Xdriver1 drain1_n drain1_p in2_p in2_n d2 d1 d0 en vcm vbp vbn vdd 0 line_driver
+Xstage in2_p in2_n tap2_p tap2_n drain2_p drain2_n d2 d1 d0 en vbp vbn vdd 0 line_section
+Xdriver2 drain2_n drain2_p in3_p in3_n d2 d1 d0 en vcm vbp vbn vdd 0 line_driver
+Xlast in3_p in3_n tap3_p tap3_n drain3_p drain3_n d2 d1 d0 en vbp vbn vdd 0 line_section
+
+* the line's wire estimates
+Cwire_vbp vbp 0 126f
+Cwire_vbn vbn 0 126f
+Cwire_vcm vcm 0 95f
+Cwire_in2_p in2_p 0 10f
+Cwire_in2_n in2_n 0 10f
+Cwire_in3_p in3_p 0 10f
+Cwire_in3_n in3_n 0 10f
 
 Cload1_p tap1_p 0 150f
 Cload1_n tap1_n 0 150f
