@@ -105,7 +105,7 @@ def measure(run):
     mixed, _, mixed_tap = line_fit.worst_tap_error(transistor, model, [line_fit.MIXED_SET])
     figures = [
         ("tap_delay_err_pct", error),
-        ("tap_delay_err_codes", int(worst_set)),
+        ("tap_delay_err_code", int(worst_set[0])),
         ("tap_delay_err_tap", worst_tap),
         ("mixed_delay_err_pct", mixed),
         ("mixed_delay_err_tap", mixed_tap),

@@ -1,12 +1,9 @@
 // Timed real-number model of the four-section multi-tap line, for the receive beamformer's simulations.
-// Tap 1 is the macro's model (source EMF through section 1 and its tap buffer). Each later stage
-// is a line driver and the next section, from one tap to the next: the tap buffers are alike,
-// so their share cancels and the stage is again a Pade section, a transport delay and a gain,
-// with its own code. Sections 2 and 3 carry the next driver on their drains and section 4 does
-// not, so the last stage has parameters of its own. Tap k's delay is the sum of the first k
-// stages' delays and its gain their product. The defaults are the typical corner's from the
-// line's model bench (measure/line_model_bench.py), which replaces them with those of each
-// corner.
+// Tap 1 is the macro's model, and each later tap adds one stage: a line driver and the next
+// section, taken from tap to tap so that the equal tap buffers cancel. A stage is again a Pade
+// section, a transport delay and a gain, with its own code. Section 4 drives no driver, so its
+// stage has parameters of its own. The defaults are the typical corner's from the line's model
+// bench (measure/line_model_bench.py), which replaces them with those of each corner.
 
 `timescale 1ns / 1fs
 
@@ -50,10 +47,10 @@ module sopra_line_model #(
   parameter real LAST_GAIN_PER_VOLT = 0.0,
 
   // supply, power-down and wake-up
-  // The stages take the section's wake-up, which the line bench does not fit. The drivers are
-  // off in power-down, so nothing passes a stage there.
+  // The line bench fits neither, so every stage takes the macro's wake-up, and a stage passes
+  // nothing in power-down because its driver is off.
   parameter real VDD_FIT = 1.8,
-  parameter real ISOLATION = 0.1112,
+  parameter real ISOLATION = 0.0882,
   parameter real STAGE_ISOLATION = 0.0,
   parameter real WAKE_DEAD = 34.95e-9,
   parameter real WAKE_DELAY_START = 0.899,
@@ -90,6 +87,7 @@ module sopra_line_model #(
   real delay1, delay2, delay3, delay4;
   real gain1, gain2, gain3, gain4;
 
+  // section 1 from the source, then one stage a tap
   sopra_delay_model #(
     .R_SHIFT(R_SHIFT), .G_ENABLE(G_ENABLE), .G_BRANCH(G_BRANCH),
     .G_E(FIRST_G_E), .L_PER_OHM(FIRST_L_PER_OHM), .L_FIXED(FIRST_L_FIXED), .C_PORT(FIRST_C_PORT),
