@@ -164,6 +164,19 @@ wakeup-long: cosim layout extracted
 	$(PYTHON) measure/wake_table.py $(WAKE_LONG)/run/spec/wakeup --samples $(WAKE_LONG_SAMPLES) \
 	  --out $(WAKE_LONG)/table.md
 
+# the line's wake-up on the ten mismatch seeds at tt, 600 ns records, outside CI; every seed
+# gets a row of build/line_wakeup_seeds/table.md, failed ones too
+LINE_WAKE = build/line_wakeup_seeds
+LINE_WAKE_SAMPLES ?= 10
+.PHONY: line-wakeup-seeds
+line-wakeup-seeds: cosim layout extracted
+	rm -rf $(LINE_WAKE)
+	mkdir -p $(LINE_WAKE)
+	-$(SIGNOFF) sim signoff/sopra_line.toml line_wakeup --corner tt --samples $(LINE_WAKE_SAMPLES) \
+	  -j $(SIM_JOBS) --out $(LINE_WAKE)/run > $(LINE_WAKE)/run.log
+	$(PYTHON) measure/wake_table.py $(LINE_WAKE)/run/spec/line_wakeup --samples $(LINE_WAKE_SAMPLES) \
+	  --out $(LINE_WAKE)/table.md
+
 # psrr and delay4 on 100 mismatch samples at tt and ss_cold_rc_low, outside CI; the table
 # counts the samples under each limit and lists any sample that printed nothing
 YIELD = build/yield

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wakeup bench: the wake-up transient, its final delay proven against an AC run at the enabled operating point."""
+"""Wakeup bench of the macro or the line: the wake-up transient, its final delay proven against an AC run at the enabled operating point."""
 
 import argparse
 import os
@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SEQUENCER = BENCHES / "lib" / "seq.sp"
 FREQ = 1e9
+LINE_FREQ = 0.5e9
 WAKE = 50 * wake.NS
 SUMMARY = "wakeup_summary.txt"
 
@@ -59,16 +60,25 @@ def numbers(text, tag, names):
     return dict(zip(names, map(float, values)))
 
 
-def ac_delay(text):
-    """Phase delay at the source frequency from the AC run's log, placed as the record's cycles are."""
+def ac_delay(text, unwrapped=False, freq=FREQ):
+    """Phase delay at the source frequency from the AC run's log.
+
+    The macro's delay is placed as the record's cycles are, near wake.CENTRE. The line lags by
+    more than a period, so its deck follows the phase up from a low frequency and prints it."""
     line = numbers(text, "wake_ac", ["freq", "h_re", "h_im"])
-    if abs(line["freq"] / FREQ - 1) > 1e-6:
-        raise InputError(f"AC run is at {line['freq']:.6g} Hz, not {FREQ:.6g} Hz")
+    if abs(line["freq"] / freq - 1) > 1e-6:
+        raise InputError(f"AC run is at {line['freq']:.6g} Hz, not {freq:.6g} Hz")
     response = complex(line["h_re"], line["h_im"])
     if response == 0:
         raise InputError("AC run gives no output at the source frequency")
-    period = 1 / FREQ
-    delay = -np.angle(response) / (2 * np.pi * FREQ)
+    period = 1 / freq
+    delay = -np.angle(response) / (2 * np.pi * freq)
+    if unwrapped:
+        phase = numbers(text, "wake_ac_phase", ["phase"])["phase"]
+        followed = -phase / (2 * np.pi * freq)
+        if abs((followed - delay + period / 2) % period - period / 2) > 1e-3 * period:
+            raise InputError("AC run: the followed phase does not end at the response's own phase")
+        return followed
     return wake.CENTRE + (delay - wake.CENTRE + period / 2) % period - period / 2
 
 
@@ -84,29 +94,45 @@ def trim_difference(transient, ac):
     return abs(common), abs(difference)
 
 
-def simulate(run, header, netlist, record_ns, summary):
-    ac_log = spice(deck("wakeup_ac", run, header, netlist), run)
-    ac = ac_delay(ac_log)
-    trim_ac = trim_gates(ac_log, "wake_ac_op")
+# decks, source frequency and the tags of their trim-gate lines, one a section
+# The line runs at half the macro's frequency with twice its time step, which halves the
+# simulation of four sections and keeps the same number of points a cycle.
+MACRO = ("wakeup", "wakeup_ac", FREQ, [("wake_end", "wake_ac_op")])
+LINE = ("line_wakeup", "line_wakeup_ac", LINE_FREQ,
+        [(f"wake_end_section{k}", f"wake_ac_op_section{k}") for k in range(1, 5)])
+
+
+def simulate(run, header, netlist, record_ns, summary, line=False):
+    transient_deck, ac_deck, freq, tags = LINE if line else MACRO
+    ac_log = spice(deck(ac_deck, run, header, netlist), run)
+    ac = ac_delay(ac_log, unwrapped=line, freq=freq)
     summary["delay_ac_ps"] = ac / wake.PS
 
-    transient_log = spice(deck("wakeup", run, header, netlist, [("record_ns", record_ns)]), run)
-    trim_end = trim_gates(transient_log, "wake_end")
-    for half in "pn":
-        summary[f"trim_{half}_end_v"] = trim_end[half]
-        summary[f"trim_{half}_ac_v"] = trim_ac[half]
-    common, difference = trim_difference(trim_end, trim_ac)
-    summary["trim_common_mv"] = common * 1e3
-    summary["trim_diff_mv"] = difference * 1e3
+    transient_log = spice(deck(transient_deck, run, header, netlist, [("record_ns", record_ns)]), run)
+    worst = (0, 0)
+    gates = []
+    for number, (end_tag, ac_tag) in enumerate(tags, start=1):
+        trim_end = trim_gates(transient_log, end_tag)
+        trim_ac = trim_gates(ac_log, ac_tag)
+        prefix = f"section{number}_" if line else ""
+        for half in "pn":
+            summary[f"{prefix}trim_{half}_end_v"] = trim_end[half]
+            summary[f"{prefix}trim_{half}_ac_v"] = trim_ac[half]
+        common, difference = trim_difference(trim_end, trim_ac)
+        summary[f"{prefix}trim_common_mv"] = common * 1e3
+        summary[f"{prefix}trim_diff_mv"] = difference * 1e3
+        worst = max(worst, (common, difference))
+        gates.append(f"{prefix}trim gates {trim_end['p']:.4f} and {trim_end['n']:.4f} V at the end, "
+                     f"{trim_ac['p']:.4f} and {trim_ac['n']:.4f} V in the AC run")
+    gates = "; ".join(gates)
+    common, difference = worst
 
-    record = wake.Record(run / "wake.txt", FREQ, centre=ac)
+    record = wake.Record(run / "wake.txt", freq, centre=ac)
     if record.end < record_ns * wake.NS * (1 - 1e-9):
         raise InputError(f"wake.txt ends at {record.end / wake.NS:g} ns, not {record_ns:g} ns")
     summary["delay_final_ps"] = record.final_delay() / wake.PS
     summary["offset_mv"] = record.final_offset() * 1e3
 
-    gates = (f"trim gates {trim_end['p']:.4f} and {trim_end['n']:.4f} V at the end, "
-             f"{trim_ac['p']:.4f} and {trim_ac['n']:.4f} V in the AC run")
     try:
         figures = wake.wakeup(record, WAKE, ac)
     except InputError as error:
@@ -116,13 +142,12 @@ def simulate(run, header, netlist, record_ns, summary):
         raise InputError(f"the AC run's operating point is not the transient's end: the trim gates' common "
                          f"part differs by {common * 1e3:.1f} mV, more than {TRIM_AGREE * 1e3:g} mV ({gates})")
 
-    figures += [(name, summary[name]) for name in
-                ("trim_p_end_v", "trim_n_end_v", "trim_p_ac_v", "trim_n_ac_v", "trim_common_mv",
-                 "trim_diff_mv")]
+    kept = [name for name in summary if "trim_" in name]
+    figures += [(name, summary[name]) for name in kept]
     return figures
 
 
-def measure(run, record_ns):
+def measure(run, record_ns, line=False):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (header and netlist):
@@ -133,7 +158,7 @@ def measure(run, record_ns):
     summary = {}
     result = "fail: interrupted"
     try:
-        figures = simulate(run, header, netlist, record_ns, summary)
+        figures = simulate(run, header, netlist, record_ns, summary, line)
         result = "pass"
         return figures
     except Exception as error:
@@ -148,5 +173,6 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     wrdata.add_dir(parser)
     parser.add_argument("--record-ns", type=float, required=True)
+    parser.add_argument("--line", action="store_true", help="the line's decks, read at tap 4")
     args = parser.parse_args()
-    wrdata.main(lambda: measure(wrdata.run_dir(args), args.record_ns))
+    wrdata.main(lambda: measure(wrdata.run_dir(args), args.record_ns, args.line))

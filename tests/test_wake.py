@@ -516,3 +516,25 @@ def test_table_of_complete_samples_passes():
     text, complete = wake_table.table(CASES / "wakeup_long", "tt", 2)
     assert complete
     assert text.count("\n") == 4
+
+
+# the line's AC log: tap 4 lags by more than a period, so the deck prints the phase it followed
+
+LINE_AC = ("wake_ac freq 1E+09 h_re -0.00345435 h_im 0.327854\n"
+           "wake_ac_phase phase -4.70185\n")
+
+
+def test_line_ac_delay_follows_the_phase_past_a_period():
+    delay = wakeup_bench.ac_delay(LINE_AC, unwrapped=True)
+    assert delay == pytest.approx(4.70185 / (2 * np.pi * FREQ), rel=1e-9)
+    assert delay > PERIOD / 2
+
+
+def test_line_ac_phase_off_the_response_fails():
+    with pytest.raises(InputError):
+        wakeup_bench.ac_delay(LINE_AC.replace("-4.70185", "-4.2"), unwrapped=True)
+
+
+def test_line_ac_phase_missing_fails():
+    with pytest.raises(InputError):
+        wakeup_bench.ac_delay(LINE_AC.split("\n")[0] + "\n", unwrapped=True)
