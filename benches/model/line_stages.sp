@@ -21,9 +21,9 @@ Vsig_p srcp cm dc 0 ac 0.5
 Vsig_n srcn cm dc 0 ac 0.5 180
 Xsource srcp srcn inp inn driver
 Xfirst inp inn tap1_p tap1_n drain1_p drain1_n d2 d1 d0 en vbp vbn vdd 0 line_section
-Xdriver1 drain1_n drain1_p in2_p in2_n d2 d1 d0 en vcm vbp vbn vdd 0 line_driver
+Xdriver1 drain1_p drain1_n in2_p in2_n d2 d1 d0 en vcm vbp vbn vdd 0 line_driver
 Xstage in2_p in2_n tap2_p tap2_n drain2_p drain2_n d2 d1 d0 en vbp vbn vdd 0 line_section
-Xdriver2 drain2_n drain2_p in3_p in3_n d2 d1 d0 en vcm vbp vbn vdd 0 line_driver
+Xdriver2 drain2_p drain2_n in3_p in3_n d2 d1 d0 en vcm vbp vbn vdd 0 line_driver
 Xlast in3_p in3_n tap3_p tap3_n drain3_p drain3_n d2 d1 d0 en vbp vbn vdd 0 line_section
 
 * the line's wire estimates
