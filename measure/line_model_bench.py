@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Line model bench: the line's first three sections at one corner, the line model's parameters, and the model against the whole line's taps."""
+"""Line model bench: the line's first three sections at one corner, the model's parameters, and the model at the line's taps."""
 
 import argparse
 import os

@@ -170,7 +170,8 @@ def fit_section(sections, bank, g_port, codes=CODES):
     l_code4 = l_per_ohm * r_p[4] + l_fixed
     a2 = solve_a2(2 * math.pi * HIGH, l_code4 * g_e, measured[4]["section_high"])
 
-    gain_per_code, gain_code0 = np.polyfit(sorted(codes), [measured[c]["gain"] for c in sorted(codes)], 1)
+    codes = sorted(codes)
+    gain_per_code, gain_code0 = np.polyfit(codes, [measured[c]["gain"] for c in codes], 1)
     return {
         "g_e": g_e,
         "l_per_ohm": l_per_ohm,
@@ -179,7 +180,7 @@ def fit_section(sections, bank, g_port, codes=CODES):
         "tau_fixed": tau_fixed,
         "gain_code0": gain_code0,
         "gain_per_code": gain_per_code,
-    }, {code: measured[code]["out"] for code in sorted(codes)}
+    }, {code: measured[code]["out"] for code in codes}
 
 
 def supply_steps(vdd):
