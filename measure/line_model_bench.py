@@ -44,7 +44,7 @@ def simulate(run, header, netlist, steps):
     return banks
 
 
-def fit(run, vdd, steps, banks):
+def fit(run, steps, banks):
     bank = model_fit.fit_bank(*model_fit.parse_bank(banks["first"]))
     g_port = {part: model_fit.parse_port(log) for part, log in banks.items()}
     stages = {code: line_fit.read_stages(run / f"stages_code{code}.txt") for code in line_fit.FIT_CODES}
@@ -87,7 +87,7 @@ def measure(run):
     vdd = float(vdd)
     steps = model_fit.supply_steps(vdd)
     banks = simulate(run, header, netlist, steps)
-    bank, fits = fit(run, vdd, steps, banks)
+    bank, fits = fit(run, steps, banks)
     model = run_model(run, bank, fits, vdd)
     transistor = {line_fit.set_name(codes): line_fit.read_taps(run / f"line_set{index + 1}.txt")
                   for index, codes in enumerate(SETS)}

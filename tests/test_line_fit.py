@@ -13,6 +13,7 @@ import line_fit  # noqa: E402
 import line_model_bench  # noqa: E402
 import model_fit  # noqa: E402
 import wrdata  # noqa: E402
+from conftest import fails  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
 SWEEP = 10 ** np.arange(7, np.log10(3e9), 0.02)
@@ -197,3 +198,9 @@ def test_model_follows_the_line(tmp_path, monkeypatch):
     for tap in line_fit.TAPS:
         assert model[tap][0] == pytest.approx(transistor[tap][0], rel=0.005), tap
         assert model[tap][1] == pytest.approx(transistor[tap][1], rel=0.005), tap
+
+
+def test_bench_needs_the_signoff_environment(run_script, tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    result = run_script(ROOT / "measure" / "line_model_bench.py", folder=tmp_path)
+    assert "SIGNOFF_HEADER" in fails(result)
