@@ -9,13 +9,19 @@
 
 .subckt line_driver inp inn outp outn d2 d1 d0 en vcm vbp vbn vdd vss
 
+* bias
+* The pair's current is a copy of the core's constant-gm current, so gm times the load
+* resistor holds over the res_high_po corners. vbn comes from the reference and would not.
+Xbias_feed bias_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.7 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ the core load's density, about 100 uA
+Xbias_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
 * gain pair
 * The cascodes keep the pair's Miller capacitance off the section's drains.
 Xpair_p cas_p inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ about 16 mS at 1.2 mA
 Xpair_n cas_n inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ about 16 mS at 1.2 mA
 Xcascode_p gain_p vdd cas_p vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ as the pair
 Xcascode_n gain_n vdd cas_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ as the pair
-Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ 2.4 mA at the 10 uA/um of vbn
+Xtail tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5 $ 24 x bias_diode, 2.4 mA at tt
 Xload_p load_top gain_p vss sky130_fd_pr__res_high_po_2p85 l=1.1 $ sets the gain at tt
 Xload_n load_top gain_n vss sky130_fd_pr__res_high_po_2p85 l=1.1 $ sets the gain at tt
 
@@ -23,14 +29,14 @@ Xload_n load_top gain_n vss sky130_fd_pr__res_high_po_2p85 l=1.1 $ sets the gain
 * The sink's output resistance against the shift resistor, and the gate's capacitance
 * against the bypass, form two dividers. The sink is long so that the two stay close, which
 * keeps the step between them, and its group delay at 0.1 GHz, small.
-Xshift_p gain_p shift_p vss sky130_fd_pr__res_high_po_0p69 l=8 $ about 0.9 V at tt
-Xshift_n gain_n shift_n vss sky130_fd_pr__res_high_po_0p69 l=8 $ about 0.9 V at tt
+Xshift_p gain_p shift_p vss sky130_fd_pr__res_high_po_0p69 l=15 $ about 0.8 V, the same at every corner
+Xshift_n gain_n shift_n vss sky130_fd_pr__res_high_po_0p69 l=15 $ about 0.8 V, the same at every corner
 Xbypass_p_a gain_p shift_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xbypass_p_b gain_p shift_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xbypass_n_a gain_n shift_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xbypass_n_b gain_n shift_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xsink_p shift_p vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ about 150 uA, long for its output resistance
-Xsink_n shift_n vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ about 150 uA, long for its output resistance
+Xsink_p shift_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as bias_diode, long for its output resistance
+Xsink_n shift_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as bias_diode, long for its output resistance
 
 * output followers
 Xfollower_p vss shift_p outp outp sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 1/gm near 50 ohm at 1.7 mA
@@ -41,14 +47,15 @@ Xsource_n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=816 l=0.7 nf=48 ad=118.3 as
 * common-mode loop
 * load_top is a virtual ground for the difference, so the top device moves only the
 * common mode. It works in triode, as a resistor under the loop's control.
-Xtop load_top ctl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ about 0.15 V at 2.4 mA at tt
+Xtop load_top ctl vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ under 50 mV fully on, for the range at ss_cold
 Xsense_p outp cm_sense vss sky130_fd_pr__res_high_po_0p35 l=21 $ about 20 k, light on the 50 ohm output
 Xsense_n outn cm_sense vss sky130_fd_pr__res_high_po_0p35 l=21 $ about 20 k, light on the 50 ohm output
-Xerr_sense mirror cm_sense err_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xerr_ref ctl vcm err_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xerr_sense mirror cm_sense err_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long for the loop gain
+Xerr_ref ctl vcm err_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long for the loop gain
 Xerr_tail err_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
-Xmirror_in mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xmirror_out ctl mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xmirror_in mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, so the pair keeps its drain voltage at ss_cold
+Xmirror_out ctl mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as mirror_in
+Xcompensation ctl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, the dominant pole
 
 * power-down
 * ctl low holds load_top, the gain and shift nodes at vdd with no current, and the outputs
