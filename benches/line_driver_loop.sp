@@ -39,6 +39,7 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "dc_loop_gain_db = $&dc_gain"
 
 * start from power-down
+* en is low for the first 20 ns, which gives the driver's power-down current as well.
 tran 20p 400n
 let out_cm = (v(in2_p) + v(in2_n)) / 2
 let error_mv = 1000 * (out_cm - v(vcm))
@@ -46,10 +47,13 @@ meas tran error_end avg error_mv from=350n to=400n
 let band = abs(error_mv - error_end)
 meas tran last_out when band=2 cross=last
 meas tran driver_end avg i(vdd_driver) from=350n to=400n
+meas tran driver_off avg i(vdd_driver) from=5n to=19n
 let settle_ns = 1e9 * last_out - 21
 let driver_ma = -1000 * driver_end
+let driver_pd_ua = -1e6 * driver_off
 echo "settle_ns = $&settle_ns"
 echo "error_end_mv = $&error_end"
 echo "driver_ma = $&driver_ma"
+echo "driver_pd_ua = $&driver_pd_ua"
 .endc
 .end
