@@ -7,6 +7,9 @@
 * resistor holds over the res_high_po corners. vbn comes from the reference and would not.
 Xbias_feed bias_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.7 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ the core load's density, about 100 uA
 Xbias_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* bias_n carries about 4.5 pF of tail and sink gates and would take some 40 ns to charge
+* from the feed alone. kick rises with en and lifts it most of the way at once.
+Xbias_kick bias_n kick sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ about 2.6 pF, sets bias_n near 0.6 V at en
 
 * gain pair
 * The driver inverts from inp to outp. The cascodes keep the pair's Miller capacitance off
@@ -73,13 +76,18 @@ Xerr_ref ctl vcm err_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.
 Xerr_tail err_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
 Xmirror_in mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, so the pair keeps its drain voltage at ss_cold
 Xmirror_out ctl mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as mirror_in
-Xcompensation ctl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, the dominant pole
+* The compensation hangs from kick rather than vdd. kick is held at vss in power-down and
+* rises with en, so ctl starts near its operating level instead of slewing up from 0 V on
+* the error amplifier's 20 uA. Once enabled, kick is vdd through the buffer's PMOS.
+Xcompensation ctl kick sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, the dominant pole; its kick sets ctl near 0.9 V at tt
 
 * power-down
 * ctl low holds load_top, the gain and shift nodes at vdd with no current, and the outputs
 * are pulled to vss, so the next section's inputs carry nothing into its core.
 Xen_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 Xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
+Xkick_p kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the two kick capacitors in a few ns
+Xkick_n kick en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xctl_off ctl en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 Xpark_p outp en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down only
 Xpark_n outn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down only
