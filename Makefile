@@ -135,6 +135,23 @@ datasheet-pulse: cosim layout extracted
 	  grep "^pulse_sweep $$corner:" $(DATASHEET)/sim/pulse.log > $(DATASHEET)/pulse/$$corner/figures.txt; \
 	done
 
+# noise figure, insertion loss and compression at tt, code 4
+.PHONY: datasheet-rf
+datasheet-rf: cosim layout extracted
+	rm -rf $(DATASHEET)/rf $(DATASHEET)/sim/rf
+	mkdir -p $(DATASHEET)/sim
+	-$(SIGNOFF) sim signoff/sopra_delay.toml noise compression --corner tt \
+	  -j $(SIM_JOBS) --out $(DATASHEET)/sim/rf > $(DATASHEET)/sim/rf.log
+	for first in "noise tt: loss_source_db=" "compression tt: in_p1db_mvpk="; do \
+	  grep "^$$first" $(DATASHEET)/sim/rf.log > /dev/null \
+	    || { cat $(DATASHEET)/sim/rf.log; echo "no figures: $$first" >&2; exit 1; }; \
+	done
+	mkdir -p $(DATASHEET)/rf
+	cp $(DATASHEET)/sim/rf/spec/noise/tt/noise_figure.txt $(DATASHEET)/sim/rf/spec/noise/tt/noise_shares.txt \
+	  $(DATASHEET)/sim/rf/spec/compression/tt/compression.txt $(DATASHEET)/rf/
+	grep "^noise tt:\|^compression tt:" $(DATASHEET)/sim/rf.log > $(DATASHEET)/rf/figures.txt
+	cat $(DATASHEET)/rf/figures.txt
+
 # The benches behind the curves, run by signoff sim into a folder laid out as the sign-off
 # run's, for redrawing while designing: make datasheet-extracted figures RUN=$(DATASHEET)/run/spec
 datasheet-extracted: cosim layout extracted
