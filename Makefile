@@ -135,21 +135,23 @@ datasheet-pulse: cosim layout extracted
 	  grep "^pulse_sweep $$corner:" $(DATASHEET)/sim/pulse.log > $(DATASHEET)/pulse/$$corner/figures.txt; \
 	done
 
-# noise figure, insertion loss and compression at tt, code 4
+# noise figure, insertion loss and compression at tt, code 4 (about 10 minutes, most of it the
+# continuous-sine records)
 .PHONY: datasheet-rf
 datasheet-rf: cosim layout extracted
 	rm -rf $(DATASHEET)/rf $(DATASHEET)/sim/rf
 	mkdir -p $(DATASHEET)/sim
-	-$(SIGNOFF) sim signoff/sopra_delay.toml noise compression --corner tt \
+	-$(SIGNOFF) sim signoff/sopra_delay.toml noise compression compression_cw --corner tt \
 	  -j $(SIM_JOBS) --out $(DATASHEET)/sim/rf > $(DATASHEET)/sim/rf.log
-	for first in "noise tt: loss_source_db=" "compression tt: in_p1db_mvpk="; do \
+	for first in "noise tt: loss_source_db=" "compression tt: in_p1db_mvpk=" "compression_cw tt: in_p1db_mvpk="; do \
 	  grep "^$$first" $(DATASHEET)/sim/rf.log > /dev/null \
 	    || { cat $(DATASHEET)/sim/rf.log; echo "no figures: $$first" >&2; exit 1; }; \
 	done
 	mkdir -p $(DATASHEET)/rf
 	cp $(DATASHEET)/sim/rf/spec/noise/tt/noise_figure.txt $(DATASHEET)/sim/rf/spec/noise/tt/noise_shares.txt \
 	  $(DATASHEET)/sim/rf/spec/compression/tt/compression.txt $(DATASHEET)/rf/
-	grep "^noise tt:\|^compression tt:" $(DATASHEET)/sim/rf.log > $(DATASHEET)/rf/figures.txt
+	cp $(DATASHEET)/sim/rf/spec/compression_cw/tt/compression.txt $(DATASHEET)/rf/compression_cw.txt
+	grep "^noise tt:\|^compression tt:\|^compression_cw tt:" $(DATASHEET)/sim/rf.log > $(DATASHEET)/rf/figures.txt
 	cat $(DATASHEET)/rf/figures.txt
 
 # The benches behind the curves, run by signoff sim into a folder laid out as the sign-off

@@ -11,7 +11,6 @@ import wrdata
 from wrdata import InputError
 
 FREQUENCY = 500e6
-SETTLE = 4e-9
 HARMONICS = 5
 SOURCE_OHMS = 100
 MAX_STEP = 20e-12
@@ -28,16 +27,16 @@ def fit(time, values):
     return solution[0], complex(solution[1], -solution[2])
 
 
-def record(path):
+def record(path, settle):
     time, emf, out, trim_p, trim_n = wrdata.read(path, "time", 5).T
     if np.diff(time).max() > MAX_STEP:
         raise InputError(f"{path}: time step over 20 ps")
 
     # whole cycles after the settling, split in two halves for the drift
     period = 1 / FREQUENCY
-    cycles = int((time[-1] - SETTLE) / period) // 2 * 2
+    cycles = int((time[-1] - settle) / period) // 2 * 2
     if cycles < 4:
-        raise InputError(f"{path}: fewer than 4 whole cycles after {SETTLE * 1e9:g} ns")
+        raise InputError(f"{path}: fewer than 4 whole cycles after {settle * 1e9:g} ns")
     start = time[-1] - cycles * period
     middle = start + cycles // 2 * period
     window = time >= start
@@ -47,17 +46,20 @@ def record(path):
     offset_first, _ = fit(time[first], out[first])
     offset_second, _ = fit(time[second], out[second])
 
-    # the trim gates' means over the first and the last two cycles of the record
-    early = time < 2 * period
+    # the trim gates' means over two cycles at the start of the record, of the window and at its end
     late = time >= time[-1] - 2 * period
-    trims = [fit(time[late], trim[late])[0] - fit(time[early], trim[early])[0]
-             for trim in (trim_p, trim_n)]
+    means = {}
+    for name, begin in (("record", 0.0), ("window", start)):
+        early = (time >= begin) & (time < begin + 2 * period)
+        means[name] = [fit(time[late], trim[late])[0] - fit(time[early], trim[early])[0]
+                       for trim in (trim_p, trim_n)]
     return {
         "source": abs(source),
         "gain": abs(output) / abs(source),
         "output": abs(output),
         "offset_drift": abs(offset_second - offset_first),
-        "trim_drift": max(abs(drift) for drift in trims),
+        "trim_shift": max(abs(drift) for drift in means["record"]),
+        "trim_drift": max(abs(drift) for drift in means["window"]),
     }
 
 
@@ -77,7 +79,7 @@ def measure(args):
                    for path in run.glob("compression_*mv.txt") if RECORD.search(path.name))
     if len(paths) < 3:
         raise InputError(f"{run}: {len(paths)} compression records, expected at least 3")
-    records = [record(path) for _, path in paths]
+    records = [record(path, args.settle_ns * 1e-9) for _, path in paths]
     for (millivolts, path), figures in zip(paths, records):
         if abs(figures["source"] * 1e3 / millivolts - 1) > 0.01:
             raise InputError(f"{path}: source amplitude {figures['source'] * 1e3:.1f} mV, "
@@ -88,7 +90,8 @@ def measure(args):
     compression = [value - gain[0] for value in gain]
     (run / "compression.txt").write_text("".join(
         f"{level * 1e3:.1f} {value:.4f} {figures['output'] * 1e3:.2f} "
-        f"{figures['offset_drift'] * 1e3:.4f} {figures['trim_drift'] * 1e3:.3f}\n"
+        f"{figures['offset_drift'] * 1e3:.4f} {figures['trim_shift'] * 1e3:.3f} "
+        f"{figures['trim_drift'] * 1e3:.3f}\n"
         for level, value, figures in zip(levels, gain, records)))
 
     level = crossing(levels, compression)
@@ -99,6 +102,7 @@ def measure(args):
         ("out_p1db_mvpk", level * 1e3 * 10 ** ((gain[0] - 1) / 20)),
         ("gain_small_db", gain[0]),
         ("offset_drift_mv", max(figures["offset_drift"] for figures in records) * 1e3),
+        ("trim_shift_mv", max(figures["trim_shift"] for figures in records) * 1e3),
         ("trim_drift_mv", max(figures["trim_drift"] for figures in records) * 1e3),
     ]
 
@@ -106,6 +110,8 @@ def measure(args):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     wrdata.add_dir(parser)
+    parser.add_argument("--settle-ns", type=float, default=4,
+                        help="time left out at the start of each record (default: 4)")
     args = parser.parse_args()
     wrdata.main(lambda: measure(args))
 

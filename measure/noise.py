@@ -155,6 +155,7 @@ def measure(args):
         "".join(f"{f / 1e9:.3f} {nf:.3f}\n" for f, nf in zip(frequency, figure)))
     figures = [(f"nf_{str(ghz).replace('.', 'p')}ghz_db", at(frequency, figure, ghz))
                for ghz in POINTS_GHZ]
+    figures.append(("onoise_0p5ghz_nv", at(frequency, total, SHARE_GHZ) * 1e9))
 
     # shares at 0.5 GHz, largest first, each group written out and the first few printed
     shares = {key: 100 * at(frequency, value, SHARE_GHZ) / at(frequency, total**2, SHARE_GHZ)

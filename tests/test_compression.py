@@ -38,8 +38,8 @@ def write_records(folder, cubic=CUBIC, trim_slope=0.0, levels=LEVELS_MV):
 
 @pytest.fixture
 def run(run_script):
-    def call(folder):
-        return run_script(SCRIPT, folder=folder)
+    def call(folder, *args):
+        return run_script(SCRIPT, *args, folder=folder)
     return call
 
 
@@ -58,10 +58,12 @@ def test_cubic_compression(tmp_path, run):
 
 
 def test_trim_drift(tmp_path, run):
-    # means over the first and the last 4 ns, whose centres lie 20 ns apart
+    # two-cycle means from the record's start (centre 2 ns) and from the window's start, the
+    # last whole even count of cycles after 4 ns (centre 10 ns), to the record's end (centre 22 ns)
     write_records(tmp_path, trim_slope=1e5)
     result = figures(run(tmp_path))
-    assert result["trim_drift_mv"] == pytest.approx(1e5 * 20e-9 * 1e3, rel=0.02)
+    assert result["trim_shift_mv"] == pytest.approx(1e5 * 20e-9 * 1e3, rel=0.02)
+    assert result["trim_drift_mv"] == pytest.approx(1e5 * 12e-9 * 1e3, rel=0.02)
 
 
 def test_no_compression(tmp_path, run):
@@ -72,3 +74,8 @@ def test_no_compression(tmp_path, run):
 def test_too_few_records(tmp_path, run):
     write_records(tmp_path, levels=(20, 100))
     assert "2 compression records" in fails(run(tmp_path))
+
+
+def test_settling_longer_than_the_record(tmp_path, run):
+    write_records(tmp_path)
+    assert "fewer than 4 whole cycles" in fails(run(tmp_path, "--settle-ns", "20"))
