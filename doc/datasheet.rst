@@ -529,6 +529,124 @@ whose p trim has run out of range, with 10 of 100 under 36 dB) and 30.0 dB at ss
 (20 of 100 under 36 dB). The fixed samples meet the specification's 30 dB; the design's aim of
 36 dB and the 40 dB stretch row are open (``signoff/pending``).
 
+Noise and compression
+---------------------
+
+The macro has about 10 dB of loss and a noise figure near 27 dB, so it belongs behind the
+receiver's gain. Both figures are taken against the 100 ohm differential source that every
+other figure uses. The noise figure is the total differential output noise over the part of it
+that the two 50 ohm source resistors make, both from one ``.noise`` run that lists every
+device's share (noise bench). That run is at 27 C, so the source makes the noise of 300 K rather
+than the 290 K of the standard definition, which would read about 0.15 dB higher. Compression is
+the gain of a 0.5 GHz differential sine against its amplitude, read on the fundamental over
+whole cycles. The amplitude is the peak of the source's open-circuit voltage (EMF), and the dBm
+figure is the power that the source makes available to a matched 100 ohm load.
+
+.. list-table:: Noise, insertion loss and compression at tt, code 4, ``make datasheet-rf``, extracted
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Value
+     - Bench
+   * - noise figure at 0.1 GHz
+     - 28.0 dB
+     - noise
+   * - noise figure at 0.5 GHz
+     - 27.0 dB
+     - noise
+   * - noise figure at 1.5 GHz
+     - 27.2 dB
+     - noise
+   * - differential output noise at 0.5 GHz
+     - 9.0 nV/sqrt(Hz)
+     - noise
+   * - insertion loss at 0.1 GHz, source EMF to the section's gates
+     - 2.27 dB
+     - noise
+   * - insertion loss at 0.1 GHz, the section's gates to its drains
+     - 7.27 dB
+     - noise
+   * - insertion loss at 0.1 GHz, the drains to the outputs at 150 fF
+     - 0.48 dB
+     - noise
+   * - insertion loss at 0.1 GHz, in all
+     - 10.02 dB
+     - noise
+   * - small-signal gain at 0.5 GHz (20 mV peak)
+     - -10.07 dB
+     - compression
+   * - input at 1 dB compression, first 24 ns of a sine
+     - 288 mV peak, -9.8 dBm
+     - compression
+   * - output at that input
+     - 80 mV peak
+     - compression
+   * - input at 1 dB compression, continuous sine
+     - 190 mV peak, -13.5 dBm
+     - compression_cw
+
+The noise figure lies between 26.9 and 28.0 dB over the band and is highest at its low end. No
+single device sets it. At 0.5 GHz the inductors' own parts make 61% of the output noise, M1 with
+its load and R1 29%, and the output buffers 10%. The bias reaches both halves alike and leaves
+as common mode, and the servo adds 0.3%. A lower figure would need more transconductance in
+nearly every core device at once, so the cheaper remedy is gain ahead of the macro.
+
+.. list-table:: Shares of the differential output noise at 0.5 GHz, both halves together (noise bench, tt, code 4, extracted)
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Devices
+     - Share
+   * - inductor feeds (PMOS 215/0.35 on vbp)
+     - 22.1%
+   * - R_shift (240 ohm)
+     - 12.8%
+   * - M1
+     - 12.1%
+   * - R_P bank resistors
+     - 11.7%
+   * - PMOS loads
+     - 9.6%
+   * - Mind
+     - 7.3%
+   * - R1
+     - 7.2%
+   * - output followers
+     - 5.4%
+   * - output sinks
+     - 4.2%
+   * - trim sources
+     - 3.8%
+   * - R_P bank switches
+     - 3.3%
+   * - servo
+     - 0.3%
+   * - source resistors
+     - 0.2%
+
+The compression bench starts each amplitude from the enabled operating point and records
+24 ns, so its figure holds for a burst that the servo has no time to answer. Within that record
+the trim gates move by 0.85 mV at 300 mV and the output offset by 5 uV. A continuous sine makes
+the servo move both trims (by 21 mV at 200 mV), since rectification in the core moves the
+drains' mean and the servo restores zero DC across R1 by lowering each inductor's feed. The
+lower feed takes more gain, so the compression_cw bench records 500 ns, by which time the common
+loop has settled, and fits the last 200 ns. We expect the pulses of an impulse radar, with
+their low duty cycle, to move the trims far less, so the burst figure applies to them. A
+continuous interferer in the band is held to the continuous figure.
+
+By Friis, the system noise factor is F = F_LNA + (F_macro - 1)/G, with G the available gain
+ahead of the macro into its 100 ohm source impedance. For an LNA of 2 dB, the macro adds at
+most 0.5 dB when G is at least 35.2 dB (from its 28.0 dB at 0.1 GHz), or 34.1 dB at 0.5 GHz
+alone. With 35 dB ahead the system figure is 2.52 dB at 0.1 GHz and 2.41 dB at 0.5 GHz. The
+same 35 dB brings the macro's compression to the antenna as -44.8 dBm for a burst and
+-48.5 dBm for a continuous sine, as long as the stages ahead are still linear there. A
+receiver that must take stronger signals splits its gain around the macro or puts a variable
+gain ahead of it.
+
+Every figure in this section is at tt and code 4 only. The other corners and codes have not
+been run for noise or compression.
+
 Power-down
 ----------
 
@@ -658,6 +776,9 @@ the README names (``signoff run signoff/sopra_delay.toml`` in a working tree) an
      - the pulse_sweep bench at tt, ss_cold and ff_hot (``PULSE_CORNERS``), copied to
        ``build/datasheet/pulse/CORNER``
      - 50 s a corner
+   * - ``make datasheet-rf``
+     - the noise, compression and compression_cw benches at tt, copied to ``build/datasheet/rf``
+     - 9 min
    * - ``make datasheet-extracted``
      - the ac, psrr, pulse and model benches at the five corners by ``signoff sim``, into
        ``build/datasheet/run`` laid out as a sign-off run, for ``make figures

@@ -28,7 +28,11 @@ def fit(time, values):
 
 
 def record(path, settle):
-    time, emf, out, trim_p, trim_n = wrdata.read(path, "time", 5).T
+    # time, source, output, then the trim gates of every section
+    columns = len(path.read_text().split("\n", 1)[0].split())
+    if columns < 4:
+        raise InputError(f"{path}: {columns} columns, expected time, emf, out and the trims")
+    time, emf, out, *trims = wrdata.read(path, "time", columns).T
     if np.diff(time).max() > MAX_STEP:
         raise InputError(f"{path}: time step over 20 ps")
 
@@ -52,7 +56,7 @@ def record(path, settle):
     for name, begin in (("record", 0.0), ("window", start)):
         early = (time >= begin) & (time < begin + 2 * period)
         means[name] = [fit(time[late], trim[late])[0] - fit(time[early], trim[early])[0]
-                       for trim in (trim_p, trim_n)]
+                       for trim in trims]
     return {
         "source": abs(source),
         "gain": abs(output) / abs(source),

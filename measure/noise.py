@@ -18,8 +18,9 @@ SOURCE = ("xdrv.rsource_p", "xdrv.rsource_n")
 
 # bench level and the macro's own instances
 BENCH_GROUPS = {"xdrv": "source", "xref": "reference_feed"}
-MACRO_BLOCKS = {"xcore": "apf_pair", "xbias": "bias", "xservo": "servo",
+MACRO_BLOCKS = {"xcore": "apf_pair", "xservo": "servo",
                 "xbuffer_p": "out_buffer", "xbuffer_n": "out_buffer"}
+LINE_STAGE = re.compile(r"^x(section|driver)(\d)$")
 
 # part generators of one device, listed by ngspice beside the device's own total
 PARTS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(1overf|thermal)$")
@@ -94,19 +95,31 @@ def instances(cells):
 
 
 def group(path, blocks):
-    """Group name of one device's output noise, from its instance path."""
+    """Stage and role of one device's output noise, from its instance path."""
     names = path.split(".")
     if names[0] in BENCH_GROUPS:
-        return BENCH_GROUPS[names[0]]
-    if names[0] != "xdut" or len(names) < 3 or names[1] not in MACRO_BLOCKS:
-        return "macro_other"
-    block = MACRO_BLOCKS[names[1]]
-    if block in ("bias", "servo"):
-        return block
-    device = blocks.get(block, {}).get(names[2])
+        return BENCH_GROUPS[names[0]], BENCH_GROUPS[names[0]]
+    if names[0] != "xdut" or len(names) < 3:
+        return "other", "other"
+    if names[1] == "xbias":
+        return "bias", "bias"
+
+    # the line's stages, or the macro as one
+    stage, rest = "macro", names[1:]
+    line_stage = LINE_STAGE.match(names[1])
+    if line_stage:
+        stage, rest = line_stage.group(1) + line_stage.group(2), names[2:]
+        if line_stage.group(1) == "driver":
+            return stage, "line_driver"
+    block = MACRO_BLOCKS.get(rest[0])
+    if block is None or len(rest) < 2:
+        return stage, "other"
+    if block == "servo":
+        return stage, "servo"
+    device = blocks.get(block, {}).get(rest[1])
     if device is None:
         raise InputError(f"{path}: no such device in the extracted {block}")
-    return core_role(*device) if block == "apf_pair" else buffer_role(*device)
+    return stage, core_role(*device) if block == "apf_pair" else buffer_role(*device)
 
 
 def at(frequency, values, ghz):
@@ -116,9 +129,18 @@ def at(frequency, values, ghz):
     return values[k]
 
 
-def measure(args):
-    run = wrdata.run_dir(args)
-    table = run / TABLE
+def shares_at(frequency, power, total):
+    """Shares in percent at 0.5 GHz, largest first."""
+    shares = {key: 100 * at(frequency, value, SHARE_GHZ) / at(frequency, total**2, SHARE_GHZ)
+              for key, value in power.items()}
+    return sorted(shares.items(), key=lambda item: -item[1])
+
+
+def output(run, name):
+    """Figures of one noise table: noise_contributions.txt, or noise_NAME.txt for a tap."""
+    suffix = f"_{name}" if name else ""
+    prefix = f"{name}_" if name else ""
+    table = run / (f"noise_{name}.txt" if name else TABLE)
     if not table.is_file():
         raise InputError(f"{table}: missing")
     names = table.read_text().split("\n", 1)[0].split()
@@ -131,7 +153,7 @@ def measure(args):
 
     # one total a device, in V/sqrt(Hz), added as powers
     blocks = instances(run / "cells.spice")
-    power, source = {}, np.zeros_like(total)
+    by_role, by_stage, source = {}, {}, np.zeros_like(total)
     for name, values in column.items():
         if PARTS.search(name):
             continue
@@ -141,35 +163,51 @@ def measure(args):
         path = KIT_LEAF.sub("", match.group(1))
         if path in SOURCE:
             source += values**2
-        key = group(path, blocks)
-        if key:
-            power[key] = power.get(key, 0) + values**2
+        stage, role = group(path, blocks)
+        if role:
+            by_role[role] = by_role.get(role, 0) + values**2
+            by_stage[stage] = by_stage.get(stage, 0) + values**2
     if not np.all(source > 0):
         raise InputError(f"{table}: the source resistors make no noise")
-    summed = sum(power.values())
+    summed = sum(by_role.values())
     if np.max(abs(summed / total**2 - 1)) > 1e-3:
         raise InputError(f"{table}: the devices add to {np.max(summed / total**2):.4f} of the total")
 
     figure = 10 * np.log10(total**2 / source)
-    (run / "noise_figure.txt").write_text(
+    (run / f"noise_figure{suffix}.txt").write_text(
         "".join(f"{f / 1e9:.3f} {nf:.3f}\n" for f, nf in zip(frequency, figure)))
-    figures = [(f"nf_{str(ghz).replace('.', 'p')}ghz_db", at(frequency, figure, ghz))
+    figures = [(f"{prefix}nf_{str(ghz).replace('.', 'p')}ghz_db", at(frequency, figure, ghz))
                for ghz in POINTS_GHZ]
-    figures.append(("onoise_0p5ghz_nv", at(frequency, total, SHARE_GHZ) * 1e9))
+    figures.append((f"{prefix}onoise_0p5ghz_nv", at(frequency, total, SHARE_GHZ) * 1e9))
 
-    # shares at 0.5 GHz, largest first, each group written out and the first few printed
-    shares = {key: 100 * at(frequency, value, SHARE_GHZ) / at(frequency, total**2, SHARE_GHZ)
-              for key, value in power.items()}
-    ranked = sorted(shares.items(), key=lambda item: -item[1])
-    (run / "noise_shares.txt").write_text("".join(f"{key} {share:.2f}\n" for key, share in ranked))
-    figures += [(f"share_{key}_pct", share) for key, share in ranked[:LISTED]]
-    figures.append(("share_source_pct", shares["source"]))
+    # shares at 0.5 GHz, each group written out and the first few printed; the line's
+    # stages as well
+    roles = shares_at(frequency, by_role, total)
+    stages = shares_at(frequency, by_stage, total)
+    (run / f"noise_shares{suffix}.txt").write_text(
+        "".join(f"{key} {share:.2f}\n" for key, share in roles)
+        + ("".join(f"stage {key} {share:.2f}\n" for key, share in stages) if name else ""))
+    figures += [(f"{prefix}share_{key}_pct", share) for key, share in roles[:LISTED]]
+    figures.append((f"{prefix}share_source_pct", dict(roles)["source"]))
+    if any(key.startswith("section") for key in by_stage):
+        figures += [(f"{prefix}share_{key}_pct", share) for key, share in stages
+                    if key.startswith(("section", "driver"))]
+    return figures
+
+
+def measure(args):
+    run = wrdata.run_dir(args)
+    figures = []
+    for name in args.taps or [""]:
+        figures += output(run, name)
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     wrdata.add_dir(parser)
+    parser.add_argument("taps", nargs="*",
+                        help="read noise_TAP.txt for each TAP (tap1, tap4) instead of the macro's table")
     args = parser.parse_args()
     wrdata.main(lambda: measure(args))
 

@@ -31,7 +31,7 @@ X0 vdd in out out sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 MOS = "onoise.m.xdut.xcore.{}.msky130_fd_pr__{}fet_01v8"
 
 
-def write_table(folder, devices, total_scale=1.0):
+def write_table(folder, devices, total_scale=1.0, file_name="noise_contributions.txt"):
     """devices: vector name to density in V/sqrt(Hz), flat over frequency."""
     total = total_scale * np.sqrt(sum(value**2 for value in devices.values()))
     names = ["frequency", "frequency", "inoise_spectrum"]
@@ -44,7 +44,7 @@ def write_table(folder, devices, total_scale=1.0):
         columns.append(np.full(len(FREQUENCY), value))
     names.append("onoise_spectrum")
     columns.append(np.full(len(FREQUENCY), total))
-    wrdata.write(folder / "noise_contributions.txt", names, columns)
+    wrdata.write(folder / file_name, names, columns)
     (folder / "cells.spice").write_text(CELLS)
 
 
@@ -65,8 +65,8 @@ def devices(source=1e-9):
 
 @pytest.fixture
 def run(run_script):
-    def call(folder):
-        return run_script(SCRIPT, folder=folder)
+    def call(folder, *args):
+        return run_script(SCRIPT, *args, folder=folder)
     return call
 
 
@@ -101,3 +101,25 @@ def test_device_missing_from_the_netlist(tmp_path, run):
     table[MOS.format("x99", "n")] = 1e-9
     write_table(tmp_path, table)
     assert "no such device" in fails(run(tmp_path))
+
+
+def test_line_stages(tmp_path, run):
+    # the line's paths: two sections and the driver between them, tables for two taps
+    table = {
+        "onoise_r.xdrv.rsource_p": 1e-9,
+        "onoise_r.xdrv.rsource_n": 1e-9,
+        "onoise.m.xdut.xsection1.xcore.x12.msky130_fd_pr__nfet_01v8": 2e-9,
+        "onoise.m.xdut.xsection2.xcore.x12.msky130_fd_pr__nfet_01v8": 3e-9,
+        "onoise.m.xdut.xdriver1.xpair_p.msky130_fd_pr__nfet_01v8": 1e-9,
+        "onoise.m.xdut.xsection2.xbuffer_n.x0.msky130_fd_pr__nfet_01v8": 1e-9,
+    }
+    total = sum(value**2 for value in table.values())
+    for tap in ("tap1", "tap4"):
+        write_table(tmp_path, table, file_name=f"noise_{tap}.txt")
+    result = figures(run(tmp_path, "tap1", "tap4"))
+    assert result["tap4_nf_0p5ghz_db"] == pytest.approx(10 * np.log10(total / 2e-18), abs=1e-4)
+    assert result["tap4_share_m1_pct"] == pytest.approx(100 * 13e-18 / total, rel=1e-4)
+    assert result["tap4_share_section2_pct"] == pytest.approx(100 * 10e-18 / total, rel=1e-4)
+    assert result["tap4_share_driver1_pct"] == pytest.approx(100 * 1e-18 / total, rel=1e-4)
+    assert "tap1_nf_0p5ghz_db" in result
+    assert (tmp_path / "noise_figure_tap4.txt").is_file()
