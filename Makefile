@@ -135,24 +135,34 @@ datasheet-pulse: cosim layout extracted
 	  grep "^pulse_sweep $$corner:" $(DATASHEET)/sim/pulse.log > $(DATASHEET)/pulse/$$corner/figures.txt; \
 	done
 
-# noise figure, insertion loss and compression at tt, code 4 (about 10 minutes, most of it the
-# continuous-sine records)
+# noise figure, insertion loss and compression at code 4, at tt unless RF_CORNERS names more, and
+# compression under a continuous sine at tt (8 minutes of one core, the longest part)
+RF_CORNERS ?= tt
 .PHONY: datasheet-rf
 datasheet-rf: cosim layout extracted
-	rm -rf $(DATASHEET)/rf $(DATASHEET)/sim/rf
+	rm -rf $(DATASHEET)/rf $(DATASHEET)/sim/rf $(DATASHEET)/sim/rf_cw
 	mkdir -p $(DATASHEET)/sim
-	-$(SIGNOFF) sim signoff/sopra_delay.toml noise compression compression_cw --corner tt \
+	-$(SIGNOFF) sim signoff/sopra_delay.toml noise compression --corner $(call corner_list,$(RF_CORNERS)) \
 	  -j $(SIM_JOBS) --out $(DATASHEET)/sim/rf > $(DATASHEET)/sim/rf.log
-	for first in "noise tt: loss_source_db=" "compression tt: in_p1db_mvpk=" "compression_cw tt: in_p1db_mvpk="; do \
-	  grep "^$$first" $(DATASHEET)/sim/rf.log > /dev/null \
-	    || { cat $(DATASHEET)/sim/rf.log; echo "no figures: $$first" >&2; exit 1; }; \
+	-$(SIGNOFF) sim signoff/sopra_delay.toml compression_cw --corner tt \
+	  -j 1 --out $(DATASHEET)/sim/rf_cw > $(DATASHEET)/sim/rf_cw.log
+	grep "^compression_cw tt: in_p1db_mvpk=" $(DATASHEET)/sim/rf_cw.log > /dev/null \
+	  || { cat $(DATASHEET)/sim/rf_cw.log; echo "compression_cw failed at tt" >&2; exit 1; }
+	for corner in $(RF_CORNERS); do \
+	  for first in "noise $$corner: loss_source_db=" "compression $$corner: in_p1db_mvpk="; do \
+	    grep "^$$first" $(DATASHEET)/sim/rf.log > /dev/null \
+	      || { cat $(DATASHEET)/sim/rf.log; echo "no figures: $$first" >&2; exit 1; }; \
+	  done; \
+	  mkdir -p $(DATASHEET)/rf/$$corner; \
+	  cp $(DATASHEET)/sim/rf/spec/noise/$$corner/noise_figure.txt \
+	    $(DATASHEET)/sim/rf/spec/noise/$$corner/noise_shares.txt \
+	    $(DATASHEET)/sim/rf/spec/compression/$$corner/compression.txt $(DATASHEET)/rf/$$corner/; \
+	  grep "^noise $$corner:\|^compression $$corner:" $(DATASHEET)/sim/rf.log > $(DATASHEET)/rf/$$corner/figures.txt; \
 	done
-	mkdir -p $(DATASHEET)/rf
-	cp $(DATASHEET)/sim/rf/spec/noise/tt/noise_figure.txt $(DATASHEET)/sim/rf/spec/noise/tt/noise_shares.txt \
-	  $(DATASHEET)/sim/rf/spec/compression/tt/compression.txt $(DATASHEET)/rf/
-	cp $(DATASHEET)/sim/rf/spec/compression_cw/tt/compression.txt $(DATASHEET)/rf/compression_cw.txt
-	grep "^noise tt:\|^compression tt:\|^compression_cw tt:" $(DATASHEET)/sim/rf.log > $(DATASHEET)/rf/figures.txt
-	cat $(DATASHEET)/rf/figures.txt
+	mkdir -p $(DATASHEET)/rf/tt
+	cp $(DATASHEET)/sim/rf_cw/spec/compression_cw/tt/compression.txt $(DATASHEET)/rf/tt/compression_cw.txt
+	grep "^compression_cw tt:" $(DATASHEET)/sim/rf_cw.log >> $(DATASHEET)/rf/tt/figures.txt
+	cat $(DATASHEET)/rf/*/figures.txt
 
 # The benches behind the curves, run by signoff sim into a folder laid out as the sign-off
 # run's, for redrawing while designing: make datasheet-extracted figures RUN=$(DATASHEET)/run/spec

@@ -635,17 +635,59 @@ loop has settled, and fits the last 200 ns. We expect the pulses of an impulse r
 their low duty cycle, to move the trims far less, so the burst figure applies to them. A
 continuous interferer in the band is held to the continuous figure.
 
+Over the corners the noise figure moves by at most 1.0 dB from tt and the burst compression
+level by at most 0.8 dB (``make datasheet-rf RF_CORNERS="tt ss_cold ff_hot ss_cold_rc_low ff_hot_rc_high"``,
+extracted, code 4). The continuous-sine figure was run at tt only.
+
+.. list-table:: Noise and compression over the corners, code 4, noise and compression benches, extracted
+   :header-rows: 1
+
+   * - Corner
+     - NF at 0.1 GHz (dB)
+     - NF at 0.5 GHz (dB)
+     - NF at 1.5 GHz (dB)
+     - Loss at 0.1 GHz (dB)
+     - Input at 1 dB compression, burst
+   * - tt
+     - 28.0
+     - 27.0
+     - 27.2
+     - 10.0
+     - 288 mV, -9.8 dBm
+   * - ss_cold
+     - 28.2
+     - 27.3
+     - 27.4
+     - 9.4
+     - 264 mV, -10.6 dBm
+   * - ff_hot
+     - 28.3
+     - 27.2
+     - 27.5
+     - 11.5
+     - 307 mV, -9.3 dBm
+   * - ss_cold_rc_low
+     - 28.8
+     - 27.5
+     - 26.7
+     - 11.1
+     - 269 mV, -10.4 dBm
+   * - ff_hot_rc_high
+     - 27.9
+     - 27.1
+     - 28.2
+     - 10.0
+     - 283 mV, -10.0 dBm
+
 By Friis, the system noise factor is F = F_LNA + (F_macro - 1)/G, with G the available gain
 ahead of the macro into its 100 ohm source impedance. For an LNA of 2 dB, the macro adds at
-most 0.5 dB when G is at least 35.2 dB (from its 28.0 dB at 0.1 GHz), or 34.1 dB at 0.5 GHz
-alone. With 35 dB ahead the system figure is 2.52 dB at 0.1 GHz and 2.41 dB at 0.5 GHz. The
-same 35 dB brings the macro's compression to the antenna as -44.8 dBm for a burst and
--48.5 dBm for a continuous sine, as long as the stages ahead are still linear there. A
-receiver that must take stronger signals splits its gain around the macro or puts a variable
-gain ahead of it.
-
-Every figure in this section is at tt and code 4 only. The other corners and codes have not
-been run for noise or compression.
+most 0.5 dB when G is at least 35.2 dB at tt (from its 28.0 dB at 0.1 GHz) and 35.9 dB at every
+corner (from 28.8 dB at ss_cold_rc_low). With 36 dB ahead the system figure is 2.42 dB at tt and
+2.49 dB at ss_cold_rc_low, both at 0.1 GHz. The same 36 dB brings the macro's compression at tt
+to the antenna as -45.8 dBm for a burst and -49.5 dBm for a continuous sine, as long as the
+stages ahead are still linear there. A receiver that must take stronger signals splits its gain
+around the macro or puts a variable gain ahead of it. Noise and compression were run at code 4
+only.
 
 Power-down
 ----------
@@ -777,8 +819,9 @@ the README names (``signoff run signoff/sopra_delay.toml`` in a working tree) an
        ``build/datasheet/pulse/CORNER``
      - 50 s a corner
    * - ``make datasheet-rf``
-     - the noise, compression and compression_cw benches at tt, copied to ``build/datasheet/rf``
-     - 9 min
+     - the noise and compression benches at tt (``RF_CORNERS``) and the compression_cw bench at
+       tt, copied to ``build/datasheet/rf/CORNER``
+     - 9 min at tt, 1.5 min a further corner
    * - ``make datasheet-extracted``
      - the ac, psrr, pulse and model benches at the five corners by ``signoff sim``, into
        ``build/datasheet/run`` laid out as a sign-off run, for ``make figures
