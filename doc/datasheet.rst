@@ -743,6 +743,261 @@ ff_hot and ff_hot_rc_high). At tt the model's delay is within 5% of final 72 ns 
 model follows the transistors' delay at 0.1 GHz within 0.71% at every code and corner. It does not model the gain's ripple over the
 band, the servos' slow tail after wake-up, mismatch, or noise.
 
+Multi-tap line
+--------------
+
+sopra_line is four sections of the macro in cascade with a tap after each, for the receive
+beamformer. Each section is the drawn pair with its own servo, its own two tap buffers and its
+own 3-bit code, and the line shares one bias. A line driver between two sections takes the
+first one's drains to the next one's inputs at vcm behind about 50 ohm a side, with the gain
+that restores the section's loss, so every tap carries the macro's signal delayed by one more
+section. The line drivers are simulated from their schematic and the rest from the extracted
+blocks.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - signal from a 100 ohm differential source (50 ohm a side), common mode from vcm
+   * - tap1p, tap1n to tap4p, tap4n
+     - out
+     - the signal after sections 1 to 4, into 150 fF a side, pulled to vdd in power-down
+   * - c1_d2, c1_d1, c1_d0 to c4_d2, c4_d1, c4_d0
+     - in
+     - delay code of sections 1 to 4, static CMOS, d2 the MSB
+   * - en
+     - in
+     - bias enable from the sequencer, low for power-down
+   * - iref
+     - in
+     - 20 uA reference, sunk by the line, cut in power-down
+   * - vcm
+     - out
+     - common-mode reference for the driving stage, low in power-down
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+
+Delay, gain and current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay of tap k at code 4 in every section, read as the group delay at 0.1 GHz from the
+source's open-circuit voltage to the tap at its 150 fF loads, comes from the line's sign-off
+run (``signoff run signoff/sopra_line.toml``, line_ac bench, extracted blocks and the drivers'
+schematic).
+
+.. list-table:: Tap delay at code 4 in every section (ps), line_ac bench
+   :header-rows: 1
+
+   * - Corner
+     - tap 1
+     - tap 2
+     - tap 3
+     - tap 4
+   * - tt
+     -
+     -
+     -
+     -
+   * - ss_cold
+     -
+     -
+     -
+     -
+   * - ff_hot
+     -
+     -
+     -
+     -
+   * - ss_cold_rc_low
+     -
+     -
+     -
+     -
+   * - ff_hot_rc_high
+     -
+     -
+     -
+     -
+
+.. list-table:: Tap 4 delay against the code of every section (ps), line_ac bench
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - 0
+     -
+     -
+     -
+     -
+     -
+   * - 1
+     -
+     -
+     -
+     -
+     -
+   * - 2
+     -
+     -
+     -
+     -
+     -
+   * - 3
+     -
+     -
+     -
+     -
+     -
+   * - 4
+     -
+     -
+     -
+     -
+     -
+   * - 5
+     -
+     -
+     -
+     -
+     -
+   * - 6
+     -
+     -
+     -
+     -
+     -
+   * - 7
+     -
+     -
+     -
+     -
+     -
+
+.. list-table:: Tap gains at 0.1 GHz, code 4, and supply current, line_ac and line_power benches
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst corner
+   * - tap 1 gain
+     -
+     -
+     -
+   * - tap 2 gain
+     -
+     -
+     -
+   * - tap 3 gain
+     -
+     -
+     -
+   * - tap 4 gain
+     -
+     -
+     -
+   * - spread of the four tap gains, worst code
+     - at most 1.5 dB
+     -
+     -
+   * - supply current, enabled, code 4
+     - at most 55 mA
+     -
+     -
+
+Noise and compression
+~~~~~~~~~~~~~~~~~~~~~
+
+Noise and compression are taken as for the macro, at tt with code 4 in every section (the
+line_noise and line_compression benches by ``signoff sim``, extracted blocks and the drivers'
+schematic). Tap 1 has the macro's noise figure, since the driver
+behind it adds almost nothing at that tap. Each stage of section and driver has a gain near
+0 dB, so every section adds about as much noise as the first, and four of them raise the figure
+by about 10 log10(4) = 6 dB at tap 4. The drivers add 5.4% of tap 4's noise. At tap 4 the
+figure climbs from 33.3 dB at 0.4 GHz to 36.7 dB at 1.5 GHz.
+
+.. list-table:: Noise and compression of the line at tt, code 4 in every section
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tap 1
+     - tap 4
+     - Bench
+   * - noise figure at 0.1 GHz
+     - 28.0 dB
+     - 34.1 dB
+     - line_noise
+   * - noise figure at 0.5 GHz
+     - 27.0 dB
+     - 33.4 dB
+     - line_noise
+   * - noise figure at 1.5 GHz
+     - 27.3 dB
+     - 36.7 dB
+     - line_noise
+   * - differential output noise at 0.5 GHz
+     - 8.9 nV/sqrt(Hz)
+     - 16.8 nV/sqrt(Hz)
+     - line_noise
+   * - small-signal gain at 0.5 GHz (20 mV peak)
+     -
+     - -11.10 dB
+     - line_compression
+   * - input at 1 dB compression, first 24 ns of a sine
+     -
+     - 142 mV peak, -16.0 dBm
+     - line_compression
+
+.. list-table:: Shares of tap 4's differential output noise at 0.5 GHz (line_noise bench, tt, code 4)
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Stage
+     - Share
+   * - section 1
+     - 20.7%
+   * - line driver 1
+     - 1.7%
+   * - section 2
+     - 21.9%
+   * - line driver 2
+     - 1.8%
+   * - section 3
+     - 23.7%
+   * - line driver 3
+     - 1.9%
+   * - section 4
+     - 28.3%
+   * - source resistors
+     - 0.05%
+
+Within each section the devices share the noise as in the macro (the inductor feeds 22.4%,
+R_shift 13.0% and M1 12.3% of tap 4's noise over the four sections).
+
+At tap 4 the gain of a 0.5 GHz sine falls by 1 dB at 142 mV peak, half the macro's level. Each
+section sees about the source's level, since each stage restores its loss, and the macro alone
+loses about 0.25 dB at that level, so four sections in cascade make up the 1 dB between them.
+The output at tap 4 saturates near 67 mV peak, against 119 mV for the macro. Within the 24 ns
+records the trims of sections 1 and 4 move by at most 0.9 mV up to 300 mV.
+
+By Friis, as for the macro, tap 4's 34.1 dB at 0.1 GHz needs 41.3 dB of gain ahead of the line
+to keep its share of the system figure under 0.5 dB behind a 2 dB LNA, about 6 dB more than the
+macro alone (43.8 dB from its 36.7 dB at 1.5 GHz). With the 36 dB that suits the macro the
+system figure at tap 4 is 3.5 dB at 0.1 GHz.
+
 Layout
 ------
 

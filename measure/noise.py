@@ -36,7 +36,8 @@ def side_free(net):
 
 
 def core_role(model, nets):
-    """Name an extracted device of apf_pair by the schematic's role, from its nets."""
+    """Role of an extracted device of apf_pair in the schematic. Magic numbers the devices, so
+    the role comes from the labelled nets they connect."""
     if "cap_mim" in model:
         return None
     nets = [side_free(net) for net in nets]
