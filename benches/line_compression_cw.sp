@@ -13,7 +13,7 @@ Vsig_n srcn cm dc 0 sin(0 {-amp_mv*0.5m} 500meg)
 set wr_singlescale
 set wr_vecnames
 * As in the macro's compression_cw bench, 500 ns records with the last 200 ns fitted.
-foreach mv 20 60 100 140
+foreach mv 20 100 120
   alterparam amp_mv=$mv
   reset
   tran 5p 500n 0 10p

@@ -960,6 +960,10 @@ figure climbs from 33.3 dB at 0.4 GHz to 36.7 dB at 1.5 GHz.
      -
      - 142 mV peak, -16.0 dBm
      - line_compression
+   * - input at 1 dB compression, continuous sine
+     -
+     - 102 mV peak, -18.9 dBm
+     - line_compression_cw
 
 .. list-table:: Shares of tap 4's differential output noise at 0.5 GHz (line_noise bench, tt, code 4)
    :header-rows: 1
@@ -991,7 +995,10 @@ At tap 4 the gain of a 0.5 GHz sine falls by 1 dB at 142 mV peak, half the macro
 section sees about the source's level, since each stage restores its loss, and the macro alone
 loses about 0.25 dB at that level, so four sections in cascade make up the 1 dB between them.
 The output at tap 4 saturates near 67 mV peak, against 119 mV for the macro. Within the 24 ns
-records the trims of sections 1 and 4 move by at most 0.9 mV up to 300 mV.
+records the trims of sections 1 and 4 move by at most 0.9 mV up to 300 mV. Under a continuous
+sine every section's servo lowers its own feed as the macro's does, and the 1 dB point falls to
+102 mV peak (line_compression_cw bench, 500 ns records with the last 200 ns fitted, which took
+33 minutes of one core for three amplitudes).
 
 By Friis, as for the macro, tap 4's 34.1 dB at 0.1 GHz needs 41.3 dB of gain ahead of the line
 to keep its share of the system figure under 0.5 dB behind a 2 dB LNA, about 6 dB more than the
