@@ -922,11 +922,11 @@ Noise and compression
 
 Noise and compression are taken as for the macro, at tt with code 4 in every section (the
 line_noise and line_compression benches by ``signoff sim``, extracted blocks and the drivers'
-schematic). Tap 1 has the macro's noise figure, since the driver
-behind it adds almost nothing at that tap. Each stage of section and driver has a gain near
-0 dB, so every section adds about as much noise as the first, and four of them raise the figure
-by about 10 log10(4) = 6 dB at tap 4. The drivers add 5.4% of tap 4's noise. At tap 4 the
-figure climbs from 33.3 dB at 0.4 GHz to 36.7 dB at 1.5 GHz.
+schematic). Tap 1 has the macro's noise figure, since the driver behind it adds almost nothing
+at that tap. Each stage of driver and section has a gain near 0 dB, so every section adds about
+as much noise as the first, and four of them raise the figure by about 10 log10(4) = 6 dB at
+tap 4. The three drivers add 11.4% of tap 4's noise. At tap 4 the figure climbs from 33.3 dB at
+0.5 GHz to 35.7 dB at 1.5 GHz.
 
 .. list-table:: Noise and compression of the line at tt, code 4 in every section
    :header-rows: 1
@@ -938,32 +938,28 @@ figure climbs from 33.3 dB at 0.4 GHz to 36.7 dB at 1.5 GHz.
      - Bench
    * - noise figure at 0.1 GHz
      - 28.0 dB
-     - 34.1 dB
+     - 34.2 dB
      - line_noise
    * - noise figure at 0.5 GHz
      - 27.0 dB
-     - 33.4 dB
+     - 33.3 dB
      - line_noise
    * - noise figure at 1.5 GHz
      - 27.3 dB
-     - 36.7 dB
+     - 35.7 dB
      - line_noise
    * - differential output noise at 0.5 GHz
-     - 8.9 nV/sqrt(Hz)
-     - 16.8 nV/sqrt(Hz)
+     - 9.0 nV/sqrt(Hz)
+     - 17.8 nV/sqrt(Hz)
      - line_noise
    * - small-signal gain at 0.5 GHz (20 mV peak)
      -
-     - -11.10 dB
+     - -10.50 dB
      - line_compression
    * - input at 1 dB compression, first 24 ns of a sine
      -
-     - 142 mV peak, -16.0 dBm
+     - 155 mV peak, -15.2 dBm
      - line_compression
-   * - input at 1 dB compression, continuous sine
-     -
-     - 102 mV peak, -18.9 dBm
-     - line_compression_cw
 
 .. list-table:: Shares of tap 4's differential output noise at 0.5 GHz (line_noise bench, tt, code 4)
    :header-rows: 1
@@ -972,37 +968,36 @@ figure climbs from 33.3 dB at 0.4 GHz to 36.7 dB at 1.5 GHz.
    * - Stage
      - Share
    * - section 1
-     - 20.7%
+     - 21.1%
    * - line driver 1
-     - 1.7%
+     - 3.7%
    * - section 2
-     - 21.9%
+     - 21.0%
    * - line driver 2
-     - 1.8%
+     - 3.8%
    * - section 3
-     - 23.7%
+     - 21.7%
    * - line driver 3
-     - 1.9%
+     - 3.9%
    * - section 4
-     - 28.3%
+     - 24.8%
    * - source resistors
      - 0.05%
 
-Within each section the devices share the noise as in the macro (the inductor feeds 22.4%,
-R_shift 13.0% and M1 12.3% of tap 4's noise over the four sections).
+Within each section the devices share the noise as in the macro (the inductor feeds 21.0%,
+R_shift 12.2% and M1 11.5% of tap 4's noise over the four sections).
 
-At tap 4 the gain of a 0.5 GHz sine falls by 1 dB at 142 mV peak, half the macro's level. Each
-section sees about the source's level, since each stage restores its loss, and the macro alone
-loses about 0.25 dB at that level, so four sections in cascade make up the 1 dB between them.
-The output at tap 4 saturates near 67 mV peak, against 119 mV for the macro. Within the 24 ns
-records the trims of sections 1 and 4 move by at most 0.9 mV up to 300 mV. Under a continuous
-sine every section's servo lowers its own feed as the macro's does, and the 1 dB point falls to
-102 mV peak (line_compression_cw bench, 500 ns records with the last 200 ns fitted, which took
-33 minutes of one core for three amplitudes).
+At tap 4 the gain of a 0.5 GHz sine falls by 1 dB at 155 mV peak, about half the macro's level.
+Each section sees about the source's level, since each stage restores its loss, so the four
+sections' compression adds up. The output at tap 4 reaches 78 mV peak at 600 mV in, against
+119 mV for the macro at its peak. Within the 24 ns records the trims of sections 1 and 4 move by
+at most 0.9 mV up to 300 mV. Under a continuous sine every section's servo lowers its own
+feed as the macro's does, which the line_compression_cw bench measures (500 ns records with the
+last 200 ns fitted, about 11 minutes of one core an amplitude).
 
-By Friis, as for the macro, tap 4's 34.1 dB at 0.1 GHz needs 41.3 dB of gain ahead of the line
+By Friis, as for the macro, tap 4's 34.2 dB at 0.1 GHz needs 41.4 dB of gain ahead of the line
 to keep its share of the system figure under 0.5 dB behind a 2 dB LNA, about 6 dB more than the
-macro alone (43.8 dB from its 36.7 dB at 1.5 GHz). With the 36 dB that suits the macro the
+macro alone (42.8 dB from its 35.7 dB at 1.5 GHz). With the 36 dB that suits the macro the
 system figure at tap 4 is 3.5 dB at 0.1 GHz.
 
 Layout
