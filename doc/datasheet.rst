@@ -960,6 +960,10 @@ tap 4. The three drivers add 11.4% of tap 4's noise. At tap 4 the figure climbs 
      -
      - 155 mV peak, -15.2 dBm
      - line_compression
+   * - input at 1 dB compression, continuous sine
+     -
+     - 104 mV peak, -18.7 dBm
+     - line_compression_cw
 
 .. list-table:: Shares of tap 4's differential output noise at 0.5 GHz (line_noise bench, tt, code 4)
    :header-rows: 1
@@ -992,8 +996,8 @@ Each section sees about the source's level, since each stage restores its loss, 
 sections' compression adds up. The output at tap 4 reaches 78 mV peak at 600 mV in, against
 119 mV for the macro at its peak. Within the 24 ns records the trims of sections 1 and 4 move by
 at most 0.9 mV up to 300 mV. Under a continuous sine every section's servo lowers its own
-feed as the macro's does, which the line_compression_cw bench measures (500 ns records with the
-last 200 ns fitted, about 11 minutes of one core an amplitude).
+feed as the macro's does, and the 1 dB point falls to 104 mV peak (line_compression_cw bench,
+500 ns records with the last 200 ns fitted, 32 minutes of one core for three amplitudes).
 
 By Friis, as for the macro, tap 4's 34.2 dB at 0.1 GHz needs 41.4 dB of gain ahead of the line
 to keep its share of the system figure under 0.5 dB behind a 2 dB LNA, about 6 dB more than the
