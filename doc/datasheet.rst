@@ -529,6 +529,166 @@ whose p trim has run out of range, with 10 of 100 under 36 dB) and 30.0 dB at ss
 (20 of 100 under 36 dB). The fixed samples meet the specification's 30 dB; the design's aim of
 36 dB and the 40 dB stretch row are open (``signoff/pending``).
 
+Noise and compression
+---------------------
+
+The macro has about 10 dB of loss and a noise figure near 27 dB, so it belongs behind the
+receiver's gain. Both figures are taken against the 100 ohm differential source that every
+other figure uses. The noise figure is the total differential output noise over the part of it
+that the two 50 ohm source resistors make, both from one ``.noise`` run that lists every
+device's share (noise bench). That run is at 27 C, so the source makes the noise of 300 K rather
+than the 290 K of the standard definition, which would read about 0.15 dB higher. Compression is
+the gain of a 0.5 GHz differential sine against its amplitude, read on the fundamental over
+whole cycles. The amplitude is the peak of the source's open-circuit voltage (EMF), and the dBm
+figure is the power that the source makes available to a matched 100 ohm load.
+
+.. list-table:: Noise, insertion loss and compression at tt, code 4, ``make datasheet-rf``, extracted
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Value
+     - Bench
+   * - noise figure at 0.1 GHz
+     - 28.0 dB
+     - noise
+   * - noise figure at 0.5 GHz
+     - 27.0 dB
+     - noise
+   * - noise figure at 1.5 GHz
+     - 27.2 dB
+     - noise
+   * - differential output noise at 0.5 GHz
+     - 9.0 nV/sqrt(Hz)
+     - noise
+   * - insertion loss at 0.1 GHz, source EMF to the section's gates
+     - 2.27 dB
+     - noise
+   * - insertion loss at 0.1 GHz, the section's gates to its drains
+     - 7.27 dB
+     - noise
+   * - insertion loss at 0.1 GHz, the drains to the outputs at 150 fF
+     - 0.48 dB
+     - noise
+   * - insertion loss at 0.1 GHz, in all
+     - 10.02 dB
+     - noise
+   * - small-signal gain at 0.5 GHz (20 mV peak)
+     - -10.07 dB
+     - compression
+   * - input at 1 dB compression, first 24 ns of a sine
+     - 288 mV peak, -9.8 dBm
+     - compression
+   * - output at that input
+     - 80 mV peak
+     - compression
+   * - input at 1 dB compression, continuous sine
+     - 190 mV peak, -13.5 dBm
+     - compression_cw
+
+The noise figure lies between 26.9 and 28.0 dB over the band and is highest at its low end. No
+single device sets it. At 0.5 GHz the inductors' own parts make 61% of the output noise, M1 with
+its load and R1 29%, and the output buffers 10%. The bias reaches both halves alike and leaves
+as common mode, and the servo adds 0.3%. A lower figure would need more transconductance in
+nearly every core device at once, so the cheaper remedy is gain ahead of the macro.
+
+.. list-table:: Shares of the differential output noise at 0.5 GHz, both halves together (noise bench, tt, code 4, extracted)
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Devices
+     - Share
+   * - inductor feeds (PMOS 215/0.35 on vbp)
+     - 22.1%
+   * - R_shift (240 ohm)
+     - 12.8%
+   * - M1
+     - 12.1%
+   * - R_P bank resistors
+     - 11.7%
+   * - PMOS loads
+     - 9.6%
+   * - Mind
+     - 7.3%
+   * - R1
+     - 7.2%
+   * - output followers
+     - 5.4%
+   * - output sinks
+     - 4.2%
+   * - trim sources
+     - 3.8%
+   * - R_P bank switches
+     - 3.3%
+   * - servo
+     - 0.3%
+   * - source resistors
+     - 0.2%
+
+The compression bench starts each amplitude from the enabled operating point and records
+24 ns, so its figure holds for a burst that the servo has no time to answer. Within that record
+the trim gates move by 0.85 mV at 300 mV and the output offset by 5 uV. A continuous sine makes
+the servo move both trims (by 21 mV at 200 mV), since rectification in the core moves the
+drains' mean and the servo restores zero DC across R1 by lowering each inductor's feed. The
+lower feed takes more gain, so the compression_cw bench records 500 ns, by which time the common
+loop has settled, and fits the last 200 ns. We expect the pulses of an impulse radar, with
+their low duty cycle, to move the trims far less, so the burst figure applies to them. A
+continuous interferer in the band is held to the continuous figure.
+
+Over the corners the noise figure moves by at most 1.0 dB from tt and the burst compression
+level by at most 0.8 dB (``make datasheet-rf RF_CORNERS="tt ss_cold ff_hot ss_cold_rc_low ff_hot_rc_high"``,
+extracted, code 4). The continuous-sine figure was run at tt only.
+
+.. list-table:: Noise and compression over the corners, code 4, noise and compression benches, extracted
+   :header-rows: 1
+
+   * - Corner
+     - NF at 0.1 GHz (dB)
+     - NF at 0.5 GHz (dB)
+     - NF at 1.5 GHz (dB)
+     - Loss at 0.1 GHz (dB)
+     - Input at 1 dB compression, burst
+   * - tt
+     - 28.0
+     - 27.0
+     - 27.2
+     - 10.0
+     - 288 mV, -9.8 dBm
+   * - ss_cold
+     - 28.2
+     - 27.3
+     - 27.4
+     - 9.4
+     - 264 mV, -10.6 dBm
+   * - ff_hot
+     - 28.3
+     - 27.2
+     - 27.5
+     - 11.5
+     - 307 mV, -9.3 dBm
+   * - ss_cold_rc_low
+     - 28.8
+     - 27.5
+     - 26.7
+     - 11.1
+     - 269 mV, -10.4 dBm
+   * - ff_hot_rc_high
+     - 27.9
+     - 27.1
+     - 28.2
+     - 10.0
+     - 283 mV, -10.0 dBm
+
+By Friis, the system noise factor is F = F_LNA + (F_macro - 1)/G, with G the available gain
+ahead of the macro into its 100 ohm source impedance. For an LNA of 2 dB, the macro adds at
+most 0.5 dB when G is at least 35.2 dB at tt (from its 28.0 dB at 0.1 GHz) and 35.9 dB at every
+corner (from 28.8 dB at ss_cold_rc_low). With 36 dB ahead the system figure is 2.42 dB at tt and
+2.49 dB at ss_cold_rc_low, both at 0.1 GHz. The same 36 dB brings the macro's compression at tt
+to the antenna as -45.8 dBm for a burst and -49.5 dBm for a continuous sine, as long as the
+stages ahead are still linear there. A receiver that must take stronger signals splits its gain
+around the macro or puts a variable gain ahead of it. Noise and compression were run at code 4
+only.
+
 Power-down
 ----------
 
@@ -582,6 +742,267 @@ corners), then appears with a delay error that decays with WAKE_TAU (10 to 57 ns
 ff_hot and ff_hot_rc_high). At tt the model's delay is within 5% of final 72 ns after en. The
 model follows the transistors' delay at 0.1 GHz within 0.71% at every code and corner. It does not model the gain's ripple over the
 band, the servos' slow tail after wake-up, mismatch, or noise.
+
+Multi-tap line
+--------------
+
+sopra_line is four sections of the macro in cascade with a tap after each, for the receive
+beamformer. Each section is the drawn pair with its own servo, its own two tap buffers and its
+own 3-bit code, and the line shares one bias. A line driver between two sections takes the
+first one's drains to the next one's inputs at vcm behind about 50 ohm a side, with the gain
+that restores the section's loss, so every tap carries the macro's signal delayed by one more
+section. The line drivers are simulated from their schematic and the rest from the extracted
+blocks.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - signal from a 100 ohm differential source (50 ohm a side), common mode from vcm
+   * - tap1p, tap1n to tap4p, tap4n
+     - out
+     - the signal after sections 1 to 4, into 150 fF a side, pulled to vdd in power-down
+   * - c1_d2, c1_d1, c1_d0 to c4_d2, c4_d1, c4_d0
+     - in
+     - delay code of sections 1 to 4, static CMOS, d2 the MSB
+   * - en
+     - in
+     - bias enable from the sequencer, low for power-down
+   * - iref
+     - in
+     - 20 uA reference, sunk by the line, cut in power-down
+   * - vcm
+     - out
+     - common-mode reference for the driving stage, low in power-down
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+
+Delay, gain and current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay of tap k at code 4 in every section, read as the group delay at 0.1 GHz from the
+source's open-circuit voltage to the tap at its 150 fF loads, comes from the line's sign-off
+run (``signoff run signoff/sopra_line.toml``, line_ac bench, extracted blocks and the drivers'
+schematic).
+
+.. list-table:: Tap delay at code 4 in every section (ps), line_ac bench
+   :header-rows: 1
+
+   * - Corner
+     - tap 1
+     - tap 2
+     - tap 3
+     - tap 4
+   * - tt
+     -
+     -
+     -
+     -
+   * - ss_cold
+     -
+     -
+     -
+     -
+   * - ff_hot
+     -
+     -
+     -
+     -
+   * - ss_cold_rc_low
+     -
+     -
+     -
+     -
+   * - ff_hot_rc_high
+     -
+     -
+     -
+     -
+
+.. list-table:: Tap 4 delay against the code of every section (ps), line_ac bench
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - 0
+     -
+     -
+     -
+     -
+     -
+   * - 1
+     -
+     -
+     -
+     -
+     -
+   * - 2
+     -
+     -
+     -
+     -
+     -
+   * - 3
+     -
+     -
+     -
+     -
+     -
+   * - 4
+     -
+     -
+     -
+     -
+     -
+   * - 5
+     -
+     -
+     -
+     -
+     -
+   * - 6
+     -
+     -
+     -
+     -
+     -
+   * - 7
+     -
+     -
+     -
+     -
+     -
+
+.. list-table:: Tap gains at 0.1 GHz, code 4, and supply current, line_ac and line_power benches
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst corner
+   * - tap 1 gain
+     -
+     -
+     -
+   * - tap 2 gain
+     -
+     -
+     -
+   * - tap 3 gain
+     -
+     -
+     -
+   * - tap 4 gain
+     -
+     -
+     -
+   * - spread of the four tap gains, worst code
+     - at most 1.5 dB
+     -
+     -
+   * - supply current, enabled, code 4
+     - at most 55 mA
+     -
+     -
+
+Noise and compression
+~~~~~~~~~~~~~~~~~~~~~
+
+Noise and compression are taken as for the macro, at tt with code 4 in every section (the
+line_noise and line_compression benches by ``signoff sim``, extracted blocks and the drivers'
+schematic). Tap 1 has the macro's noise figure, since the driver behind it adds almost nothing
+at that tap. Each stage of driver and section has a gain near 0 dB, so every section adds about
+as much noise as the first, and four of them raise the figure by about 10 log10(4) = 6 dB at
+tap 4. The three drivers add 11.4% of tap 4's noise. At tap 4 the figure climbs from 33.3 dB at
+0.5 GHz to 35.7 dB at 1.5 GHz.
+
+.. list-table:: Noise and compression of the line at tt, code 4 in every section
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tap 1
+     - tap 4
+     - Bench
+   * - noise figure at 0.1 GHz
+     - 28.0 dB
+     - 34.2 dB
+     - line_noise
+   * - noise figure at 0.5 GHz
+     - 27.0 dB
+     - 33.3 dB
+     - line_noise
+   * - noise figure at 1.5 GHz
+     - 27.3 dB
+     - 35.7 dB
+     - line_noise
+   * - differential output noise at 0.5 GHz
+     - 9.0 nV/sqrt(Hz)
+     - 17.8 nV/sqrt(Hz)
+     - line_noise
+   * - small-signal gain at 0.5 GHz (20 mV peak)
+     -
+     - -10.50 dB
+     - line_compression
+   * - input at 1 dB compression, first 24 ns of a sine
+     -
+     - 155 mV peak, -15.2 dBm
+     - line_compression
+   * - input at 1 dB compression, continuous sine
+     -
+     - 104 mV peak, -18.7 dBm
+     - line_compression_cw
+
+.. list-table:: Shares of tap 4's differential output noise at 0.5 GHz (line_noise bench, tt, code 4)
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Stage
+     - Share
+   * - section 1
+     - 21.1%
+   * - line driver 1
+     - 3.7%
+   * - section 2
+     - 21.0%
+   * - line driver 2
+     - 3.8%
+   * - section 3
+     - 21.7%
+   * - line driver 3
+     - 3.9%
+   * - section 4
+     - 24.8%
+   * - source resistors
+     - 0.05%
+
+Within each section the devices share the noise as in the macro (the inductor feeds 21.0%,
+R_shift 12.2% and M1 11.5% of tap 4's noise over the four sections).
+
+At tap 4 the gain of a 0.5 GHz sine falls by 1 dB at 155 mV peak, about half the macro's level.
+Each section sees about the source's level, since each stage restores its loss, so the four
+sections' compression adds up. The output at tap 4 reaches 78 mV peak at 600 mV in, against
+119 mV for the macro at its peak. Within the 24 ns records the trims of sections 1 and 4 move by
+at most 0.9 mV up to 300 mV. Under a continuous sine every section's servo lowers its own
+feed as the macro's does, and the 1 dB point falls to 104 mV peak (line_compression_cw bench,
+500 ns records with the last 200 ns fitted, 32 minutes of one core for three amplitudes).
+
+By Friis, as for the macro, tap 4's 34.2 dB at 0.1 GHz needs 41.4 dB of gain ahead of the line
+to keep its share of the system figure under 0.5 dB behind a 2 dB LNA, about 6 dB more than the
+macro alone (42.8 dB from its 35.7 dB at 1.5 GHz). With the 36 dB that suits the macro the
+system figure at tap 4 is 3.5 dB at 0.1 GHz.
 
 Layout
 ------
@@ -658,6 +1079,10 @@ the README names (``signoff run signoff/sopra_delay.toml`` in a working tree) an
      - the pulse_sweep bench at tt, ss_cold and ff_hot (``PULSE_CORNERS``), copied to
        ``build/datasheet/pulse/CORNER``
      - 50 s a corner
+   * - ``make datasheet-rf``
+     - the noise and compression benches at tt (``RF_CORNERS``) and the compression_cw bench at
+       tt, copied to ``build/datasheet/rf/CORNER``
+     - 9 min at tt, 1.5 min a further corner
    * - ``make datasheet-extracted``
      - the ac, psrr, pulse and model benches at the five corners by ``signoff sim``, into
        ``build/datasheet/run`` laid out as a sign-off run, for ``make figures
