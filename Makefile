@@ -169,6 +169,20 @@ datasheet-rf: cosim layout extracted
 	grep "^compression_cw tt:" $(DATASHEET)/sim/rf_cw.log >> $(DATASHEET)/rf/tt/figures.txt
 	cat $(DATASHEET)/rf/*/figures.txt
 
+# the line's noise at taps 1 and 4 and its compression at tap 4, at tt, outside CI (the
+# continuous sine takes about half an hour of one core)
+.PHONY: datasheet-line-rf
+datasheet-line-rf: cosim layout extracted
+	rm -rf $(DATASHEET)/line_rf
+	mkdir -p $(DATASHEET)/line_rf
+	-$(SIGNOFF) sim signoff/sopra_line.toml line_noise line_compression line_compression_cw --corner tt \
+	  -j $(SIM_JOBS) --out $(DATASHEET)/line_rf/run > $(DATASHEET)/line_rf/run.log
+	for first in "line_noise tt: " "line_compression tt: in_p1db_mvpk=" "line_compression_cw tt: in_p1db_mvpk="; do \
+	  grep "^$$first" $(DATASHEET)/line_rf/run.log > /dev/null \
+	    || { cat $(DATASHEET)/line_rf/run.log; echo "no figures: $$first" >&2; exit 1; }; \
+	done
+	grep "^line_" $(DATASHEET)/line_rf/run.log
+
 # The benches behind the curves, run by signoff sim into a folder laid out as the sign-off
 # run's, for redrawing while designing: make datasheet-extracted figures RUN=$(DATASHEET)/run/spec
 datasheet-extracted: cosim layout extracted
