@@ -20,8 +20,8 @@ Xcascode_p gain_p vdd cas_p vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6
 Xcascode_n gain_n vdd cas_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ as the pair
 Xtail_p tail_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ 12 x bias_diode, 1.2 mA at tt
 Xtail_n tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ 12 x bias_diode, 1.2 mA at tt
-Xload_p load_top gain_p vss sky130_fd_pr__res_high_po_2p85 l=3.4 $ sets the gain at tt, with the narrower followers
-Xload_n load_top gain_n vss sky130_fd_pr__res_high_po_2p85 l=3.4 $ sets the gain at tt, with the narrower followers
+Xload_p load_top gain_p vss sky130_fd_pr__res_high_po_2p85 l=3.2 $ sets the gain at tt
+Xload_n load_top gain_n vss sky130_fd_pr__res_high_po_2p85 l=3.2 $ sets the gain at tt
 * The bleeds carry part of the pair's current, so that the load's drop leaves room for the
 * cascodes at ff_hot and for the loop at ss_cold_rc_low.
 Xbleed_p gain_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=0.35 nf=10 ad=11.02 as=13.22 pd=79.16 ps=95 $ the feed's density, about 0.5 mA
@@ -59,8 +59,8 @@ Xsink_n shift_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5
 * output followers
 * A PMOS follower whose well rides on its source gives vcm back from a gate about 0.8 V
 * lower. An NMOS follower would need its gate above vdd.
-Xfollower_p vss shift_p outp outp sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ narrower than its gm alone asks, for less gate load on the shift node and less delay
-Xfollower_n vss shift_n outn outn sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ narrower than its gm alone asks, for less gate load on the shift node and less delay
+Xfollower_p vss shift_p outp outp sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ about 18 mS at 1.7 mA
+Xfollower_n vss shift_n outn outn sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ about 18 mS at 1.7 mA
 Xsource_p outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=816 l=0.7 nf=48 ad=118.3 as=123.2 pd=829.9 ps=864.5 $ the core load's density and length, at the same drain voltage
 Xsource_n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=816 l=0.7 nf=48 ad=118.3 as=123.2 pd=829.9 ps=864.5 $ the core load's density and length, at the same drain voltage
 
