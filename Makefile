@@ -237,6 +237,12 @@ yield: cosim layout extracted
 	  -j $(SIM_JOBS) --out $(YIELD)/run > $(YIELD)/run.log
 	$(PYTHON) measure/yield_table.py $(YIELD)/run/spec --samples $(YIELD_SAMPLES) --out $(YIELD)/table.md
 
+# the line's datasheet curves from its sign-off run
+LINE_RUN ?= build/signoff/sopra_line/spec
+.PHONY: line-figures
+line-figures:
+	$(PYTHON) doc/line_plots.py --run $(LINE_RUN) --out doc/figures
+
 # datasheet curves from a sign-off run and the folders above
 RUN ?= build/signoff/sopra_delay/spec
 .PHONY: figures

@@ -29,6 +29,18 @@ halves, so the common mode of the trims (the replica's error in vcm) settles in 
 a grounded MIM. Every block (apf_pair, bias, servo, out_buffer) is drawn in Magic from the
 kit's generators, and the floorplan in `doc/figures/sopra_delay_floorplan.png` places them.
 
+The multi-tap line (`ip/sopra_line.sp`) cascades four sections, each with its own servo, tap
+buffers and code, for a receive beamformer. A line driver between two sections
+(`ip/line_driver.sp`, not drawn yet) restores the section's loss and gives the next section a
+source at vcm behind about 50 ohm. One bias and one sequencer serve the line.
+
+```
+ inp, inn ─50 Ω─► section 1 ─┬─► tap buffers ─► tap1p, tap1n        c1_d2..c1_d0
+                             └─► line driver ─► section 2 ─┬─► tap buffers ─► tap2p, tap2n
+                                                           └─► line driver ─► section 3 ─ … ─► tap4p, tap4n
+ iref ─► bias (vbp, vbn, vcm to every section and driver)    en ◄─ sopra_seq
+```
+
 ## Results
 
 All figures come from the sign-off run that `.ci/run` makes (`signoff run
