@@ -754,6 +754,16 @@ that restores the section's loss, so every tap carries the macro's signal delaye
 section. The line drivers are simulated from their schematic and the rest from the extracted
 blocks.
 
+The line is not signed off. Its sign-off run (``signoff run signoff/sopra_line.toml``, fresh-clone
+``.ci/run``) meets the tap-4 group-delay variation at code 4 and over the codes (14.3% and 20.1%
+worst), monotonic codes in every section (4.1 ps smallest step), the supply current (50.6 mA at
+tt), tap 4's delay spread over ten mismatch seeds (2.2%), the driver's output-source margin and
+the model's agreement (2.6% worst). It misses the tap-delay scaling (17.7% at tt against 10%), the
+tap-gain match (6.6 dB at ff_hot against 1.5 dB), the stage gain and flatness, the tap-4 ripple
+(4.9 dB at tt, 14.1 dB at ff_hot_rc_high against 3 dB), the wake-up at ff_hot (310 ns against
+300 ns) and the driver source's output resistance. Each is listed with what was tried in
+``signoff/pending``.
+
 Pins
 ~~~~
 
@@ -802,30 +812,30 @@ schematic).
      - tap 3
      - tap 4
    * - tt
-     -
-     -
-     -
-     -
+     - 217.5
+     - 492.3
+     - 767.1
+     - 1023.6
    * - ss_cold
-     -
-     -
-     -
-     -
+     - 268.8
+     - 593.9
+     - 918.9
+     - 1224.1
    * - ff_hot
-     -
-     -
-     -
-     -
+     - 195.0
+     - 446.5
+     - 698.1
+     - 933.1
    * - ss_cold_rc_low
-     -
-     -
-     -
-     -
+     - 254.6
+     - 562.7
+     - 870.8
+     - 1163.5
    * - ff_hot_rc_high
-     -
-     -
-     -
-     -
+     - 226.9
+     - 518.1
+     - 809.4
+     - 1079.2
 
 .. list-table:: Tap 4 delay against the code of every section (ps), line_ac bench
    :header-rows: 1
@@ -837,53 +847,58 @@ schematic).
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - 0
-     -
-     -
-     -
-     -
-     -
+     - 894.9
+     - 1043.7
+     - 820.4
+     - 982.6
+     - 944.1
    * - 1
-     -
-     -
-     -
-     -
-     -
+     - 912.4
+     - 1068.7
+     - 836.7
+     - 1010.9
+     - 961.2
    * - 2
-     -
-     -
-     -
-     -
-     -
+     - 929.9
+     - 1095.2
+     - 853.3
+     - 1042.4
+     - 978.3
    * - 3
-     -
-     -
-     -
-     -
-     -
+     - 957.7
+     - 1133.5
+     - 879.4
+     - 1085.0
+     - 1005.8
    * - 4
-     -
-     -
-     -
-     -
-     -
+     - 1023.6
+     - 1224.1
+     - 933.1
+     - 1163.5
+     - 1079.2
    * - 5
-     -
-     -
-     -
-     -
-     -
+     - 1073.5
+     - 1290.3
+     - 980.1
+     - 1234.5
+     - 1129.6
    * - 6
-     -
-     -
-     -
-     -
-     -
+     - 1139.4
+     - 1377.9
+     - 1042.8
+     - 1328.4
+     - 1197.5
    * - 7
-     -
-     -
-     -
-     -
-     -
+     - 1260.7
+     - 1523.4
+     - 1157.3
+     - 1472.6
+     - 1325.2
+
+.. figure:: figures/line_delay_vs_code.png
+
+   Group delay at 0.1 GHz at each tap against the code of every section, five corners (line_ac
+   bench of the line's sign-off run, extracted blocks and the drivers' schematic).
 
 .. list-table:: Tap gains at 0.1 GHz, code 4, and supply current, line_ac and line_power benches
    :header-rows: 1
@@ -891,31 +906,46 @@ schematic).
    * - Figure
      - Limit
      - tt
-     - Worst corner
+     - Range over the five corners
    * - tap 1 gain
      -
-     -
-     -
+     - -10.02 dB
+     - -11.55 to -9.40 dB
    * - tap 2 gain
      -
-     -
-     -
+     - -10.05 dB
+     - -13.75 to -8.44 dB
    * - tap 3 gain
      -
-     -
-     -
+     - -10.07 dB
+     - -15.95 to -7.49 dB
    * - tap 4 gain
      -
-     -
-     -
+     - -10.09 dB
+     - -18.14 to -6.53 dB
    * - spread of the four tap gains, worst code
      - at most 1.5 dB
-     -
-     -
+     - 0.07 dB
+     - 0.07 to 6.59 dB (ff_hot), missed
    * - supply current, enabled, code 4
      - at most 55 mA
-     -
-     -
+     - 50.6 mA
+     - held at tt only
+
+.. figure:: figures/line_tap_gain.png
+
+   Gain at 0.1 GHz at each tap, code 4 in every section, five corners (line_ac bench of the line's
+   sign-off run). Each stage's error repeats, so the taps fan out at ff_hot and ss_cold.
+
+Wake-up takes 216 to 260 ns at four corners and 310 ns at ff_hot, from the wake request to the
+last time tap 4's 0.5 GHz delay leaves 5% of its final value (line_wakeup bench, 600 ns records).
+The sequencer raises ready 245 ns after the wake request, so at ff_hot ready comes about 65 ns
+before tap 4 has settled.
+
+``model/sopra_line_model.sv`` stands for the line in the chip's simulations: four section models
+in cascade, each with its own code, every later stage holding one driver. Its parameters come
+from the line model bench (``make line-model``), and it follows the transistors' tap delays at
+0.1 GHz within 1.6 to 2.6% over the corners (line_model bench of the sign-off run).
 
 Noise and compression
 ~~~~~~~~~~~~~~~~~~~~~

@@ -2212,3 +2212,377 @@ the 1% drift test at every corner, and the model follows the transistors within 
 (``signoff sim signoff/sopra_delay.toml model`` at the five corners). A test with a 1 mV offset
 ramp, which the old fit refused, covers it (``tests/test_model_fit.py``).
 
+
+Multi-tap line
+--------------
+
+The line is four sections of the macro in cascade with a tap after each, for the receive
+beamformer. ``ip/sopra_line.sp`` holds one bias, four ``line_section`` blocks and three line
+drivers. A section (``ip/line_section.sp``) is the drawn pair with its servo, two out_buffer
+tap buffers into 150 fF a side and their parks, with the macro's floorplan wires inside it. Each
+section has its own 3-bit code, and one sequencer serves the whole line through en.
+
+Both the section and the driver invert at low frequency, so each driver takes its section's
+drains in the order of the section's inputs (drain_p to inp) and every tap has the macro's sign.
+The bias is the drawn block, unchanged. Its vbp line now carries four cores' loads and feeds,
+whose gates add to its decoupling to vdd, and it also feeds the drivers' output sources and
+bias copies. The line has no floorplan yet, so the top level carries wire estimates for a row
+of sections at the macro's 628 um pitch with the bias at one end: 126 fF on vbp and vbn, 95 fF
+on vcm and 10 fF on each driver-to-section net, at the 0.05 fF/um of the macro's own wires.
+
+Line driver
+~~~~~~~~~~~
+
+The driver takes a section's two drains, which sit at vcm, and gives the next section a source
+at vcm behind about 50 ohm with the gain that restores the section's loss. A follower drops its
+input by a VGS, and an NMOS follower would need its gate above vdd to reach vcm, so the output
+devices are PMOS followers whose wells ride on their sources, with their gates about 0.8 V under
+vcm and their current sources on vbp at the core load's density and length. The gain comes
+from a cascoded NMOS pair whose res_high_po loads hang from a shared node, load_top. The level
+between the loads and the follower gates is dropped by a resistor that two MIMs a side bypass,
+carrying a sink current that follows vbp, so the drop is about 0.7 V at every corner. The pair's
+current is a copy of the core's constant-gm current, so gm times the load resistor holds over
+the resistor corners. An RC degeneration between the pair's sources gives a peaking whose zero
+moves with R times C, as the sections' own roll-off does, and d2 low adds capacitance for codes
+0 to 3, which roll off about 0.7 dB more at 1.5 GHz. PMOS bleeds on vbp carry part of the pair's
+current, so the loads' drop leaves room for the cascodes at ff_hot and for the loop at
+ss_cold_rc_low.
+
+The output common mode is held by a loop. The error pair compares the sensed output common mode
+with vcm and moves load_top through a PMOS in triode. load_top is a virtual ground for the
+difference, so the loop sees only the common mode. The mirror is a low-threshold PMOS, because a
+regular one needs about 1.2 V of gate drive at ss_cold and starved the pair. A MIM on ctl sets
+the dominant pole. In power-down ctl is pulled low, which holds load_top, the gain and shift
+nodes at vdd with no current, and the outputs are pulled to vss.
+
+Two nodes were slow to start from power-down. The tail mirror's gate (bias_n) carries about
+4.5 pF of tail and sink gates on about 100 uA, and ctl had to climb from 0 V to about 0.9 V on
+the error pair's 20 uA. While they did, the driver's outputs sat about 180 mV over vcm and the
+next section's servo was pushed away from its operating point, which cost the line about 180 ns
+of its wake-up (356 ns at tt against 174 ns with a behavioural driver in a scratch run). Both
+nodes are now kicked. A small buffer of en drives a node (kick) that is at vss in power-down and
+at vdd when enabled, the compensation MIM hangs from kick instead of vdd, and a second MIM couples
+kick to bias_n, so charge sharing puts ctl near 0.9 V and bias_n near 0.6 V within a few ns of
+en. No current flows in power-down. Note that bias_n now sees part of any supply ripple through
+the kick capacitor, and the line has no supply-rejection bench yet.
+
+The followers are 400 um wide, for about 18 mS at 1.7 mA. Narrower ones (240 um) cut the
+driver's own delay from 36 to 26 ps on the stage bench (``benches/line_stage.sp``, two sections
+and one driver), but they cost a met row of the line (see the design failures below).
+
+The driver's own benches are ``benches/line_stage.sp`` (two sections and one driver, AC over
+the codes) and ``benches/line_driver_loop.sp`` (the common-mode loop by double injection, and
+the start from power-down), both run by ``signoff sim`` from a scratch configuration that adds
+them to the line's.
+
+.. list-table:: Line driver at code 4 (stage gain, flatness, output common mode against vcm and
+   current from line_stage; loop margin, crossover and settling from en to 2 mV from
+   line_driver_loop; schematic driver, extracted blocks)
+   :header-rows: 1
+
+   * - Corner
+     - Stage gain (dB)
+     - Stage flatness (dB)
+     - Output CM (mV)
+     - Current (mA)
+     - Loop margin (deg)
+     - Settling (ns)
+   * - tt
+     - -0.02
+     - 0.84
+     - -1.8
+     - 6.17
+     - 72.5
+     - 152
+   * - ss_cold
+     - +0.96
+     - 0.87
+     - -2.5
+     - 4.76
+     - 55.0
+     - 160
+   * - ff_hot
+     - -2.20
+     - 1.28
+     - -2.2
+     - 8.11
+     - 88.2
+     - 194
+   * - ss_cold_rc_low
+     - -0.72
+     - 1.31
+     - -6.0
+     - 6.89
+     - 69.3
+     - 149
+   * - ff_hot_rc_high
+     - -0.79
+     - 2.92
+     - -0.9
+     - 5.62
+     - 80.8
+     - 168
+
+The stage bench's flatness is a single stage with the code-4 driver; the line's own rows take
+the worst of three stages and eight codes. The output impedance a side is 54, 68, 89 and 106 ohm
+at 0.1, 0.57, 1.03 and 1.5 GHz at tt (46 to 65 ohm at 0.1 GHz and 85 to 127 ohm at 1.5 GHz over
+the corners), because the follower's output impedance tends to the resistance of the node that
+drives its gate. In power-down the driver drew 0.45 nA at tt and 52 nA at ff_hot before the
+start kick, and under 1 nA at tt with it (line_driver_loop).
+
+Benches and rows of the line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/sopra_line.toml`` is a configuration of its own with the macro's five corners and
+project rows, and it simulates the drawn blocks from their extracted netlists and the drivers
+from their schematic. The benches include ``benches/lib/line_surroundings.sp``, which puts the
+line behind the project's 100 ohm source and iref mirror and loads every tap with 150 fF a side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Rows
+   * - line_ac
+     - AC 10 MHz to 3 GHz at the eight codes, every section alike (``measure/line_ac.py``)
+     - tap_delay_scaling (tt), tap4_gd_variation_code4, tap4_gd_variation_all_codes,
+       tap4_gain_ripple, tap_gain_match, stage_gain, stage_flatness
+   * - line_steps
+     - tap 4's delay near 0.1 GHz as each section's code runs 0 to 7, the others at 4
+     - line_delay_monotonic
+   * - line_delay4
+     - tap 4's delay near 0.1 GHz at code 4, ten mismatch seeds
+     - tap4_delay_sigma
+   * - line_power, line_headroom
+     - operating point: supply current, and the first driver's output source
+     - line_supply_current (tt), driver_source_headroom and driver_source_rout (1.71 V, -20 C)
+   * - line_wakeup
+     - the line woken by the co-simulated sequencer, tap 4, and an AC run at the enabled
+       operating point (``measure/wakeup_bench.py --line``)
+     - line_wakeup_time
+   * - line_model
+     - the line model against the transistors (``measure/line_model_bench.py``)
+     - line_model_agreement
+
+The line's wake-up runs a 0.5 GHz sine with a 20 ps step rather than the macro's 1 GHz and
+10 ps. Four sections made the macro's settings cost 15.6 minutes of one core at tt, against 7
+minutes now with the same points a cycle, and in a scratch run with a behavioural driver the
+record's end read 746.2 ps against 743.6 ps in its AC run (0.34% apart). Tap 4 lags by more than
+half a period, so the AC deck follows the phase up from 2.5 MHz and prints it, and the bench
+checks that the followed phase ends at the response's own. The trim gates of all four sections
+are compared with the AC run's operating point. CI starts the line's sign-off beside the other
+configurations, because its wake-up records are the longest runs of the whole CI.
+
+The planted fault enters the driver's level-shift bypass MIMs at 3 x 3 um instead of 30 x 30
+um (``tests/faults/driver_bypass_too_small.patch``). The shift resistor then feeds the follower
+gates through a pole in the band, and tap 4's code-4 group-delay variation reads 71.7% at tt.
+
+Line model
+~~~~~~~~~~
+
+``model/sopra_line_model.sv`` models the four-section line as four copies of the section model
+in cascade, each with its own code. We cut the line at its taps. Tap 1 is section 1 from the
+source EMF through its tap buffer, as in the macro's model, and every later stage runs from the
+tap before it to its own tap, so it holds one line driver and the next section. The tap buffers
+are alike and their share cancels between two taps, so a stage is again a Padé section, a
+transport delay and a gain. The driver's delay lands in the stage's transport delay and its gain
+in the stage's gain. Sections 1 to 3 carry the next driver's input on their drains, which adds
+about 20 to 25 ps to a section at tt, and section 4 carries none, so the last stage has
+parameters of its own. Tap k's delay is the sum of the first k stages' delays and its gain their
+product, and the model drives both beside each tap's waveform.
+
+The line model bench (``measure/line_model_bench.py``, decks in ``benches/model/``) fits every
+stage from the line's first three sections and two drivers, wired as the line, with every
+section at the same code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block simulation
+     - Parameters
+   * - active_inductor alone at each section's operating point
+     - the bank (from section 1), each section's port conductance
+   * - three sections, AC at codes 0, 4 and 7: source to tap 1, tap to tap, and each section
+       from its pins to its drains
+     - each stage's g_e, L(R_P), C_port, transport delay and gain, as in the macro's fit
+   * - three sections, AC at code 4 with the supply 30 mV each way
+     - each stage's delay and gain per volt
+   * - whole line, AC with every section at code 4, 0 and 7, and at codes 2, 5, 1, 6
+     - the transistors' delay and gain at each tap
+
+The bench then runs the model in Icarus at the same code sets and prints tap_delay_err_pct, the
+worst relative error of the four taps' delays at 0.1 GHz over the three matched sets, and
+mixed_delay_err_pct for the mixed set, whose codes the fit never saw. All four sections of the
+model step at the same instants, so a stage reading the tap before it directly would see its new
+or its old value by Icarus's order. Each stage therefore reads the tap half a step later, and its
+transport delay is that half step short.
+
+The line bench fits no wake-up and no power-down: every stage takes the macro's wake-up, and a
+stage passes nothing in power-down. Each driver follows the code of the section that feeds it,
+while the model gives a stage the code of its own section; the mixed set shows the cost.
+
+Noise and compression
+~~~~~~~~~~~~~~~~~~~~~
+
+We take the noise figure from one ``.noise`` run of the differential output that keeps a summary
+at every point, so ngspice lists each device's output noise beside the total. On a resistor
+divider these are densities in V/sqrt(Hz) that add as powers to the total. ``measure/noise.py``
+adds the devices, stops if they miss the total by more than 0.1%, and divides the total by the
+two source resistors' part. Magic numbers the extracted devices, so the script names each by its
+role from the labelled nets it connects. The kit's poly resistors make thermal noise here
+(R_shift, the R_P bank and R1 carry about 32% of it), and the macro has no nfet_g5v0d10v5, whose
+noise the kit gives negative.
+
+At tt the macro reads 28.0, 27.0 and 27.2 dB at 0.1, 0.5 and 1.5 GHz, and 26.7 to 28.8 dB over
+the corners and the band (``make datasheet-rf RF_CORNERS=...``, extracted blocks, code 4). No
+device dominates. The inductor's own parts make 61% of the noise, M1 with its load and R1 29%,
+the buffers 10%. An earlier scratch run read 26.3 to 27.2 dB over the band, and that difference
+has not been traced. At tap 4 of the line the figure is 33.3 dB at 0.5 GHz, about 6 dB over tap
+1, because every stage has a gain near 0 dB and every section adds about as much as the first.
+
+Compression depends on how long the signal lasts, because the servo answers it. Rectification
+in the core moves the drains' mean, and the servo restores zero DC across R1 by raising both trim
+gates, which lowers each inductor's feed and takes more gain. The common loop settles in about
+300 ns, so the continuous figures fit the last 200 ns of 500 ns records.
+
+.. list-table:: Input at 1 dB compression, 0.5 GHz, tt, code 4 (peak EMF of the 100 ohm source)
+   :header-rows: 1
+
+   * - Record
+     - Macro
+     - Line, tap 4
+   * - first 24 ns of a sine (compression benches)
+     - 288 mV, -9.8 dBm
+     - 155 mV, -15.2 dBm
+   * - continuous sine (compression_cw benches)
+     - 190 mV, -13.5 dBm
+     - 104 mV, -18.7 dBm
+   * - trims moved by the continuous sine
+     - 21 mV at 200 mV
+     - 7.3 mV at 120 mV
+
+The line's figures were taken with the driver before its start kick, which changes nothing once
+the line is enabled (the kick node then sits at vdd).
+
+Figures of the line
+~~~~~~~~~~~~~~~~~~~
+
+The table gives the worst corner of each row from the line's sign-off run in the fresh-clone
+``.ci/run`` (extracted blocks, drivers from their schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - tap_delay_scaling
+     - at most 10%
+     - 17.7%, missed
+     - tt
+   * - tap4_gd_variation_code4
+     - at most 15%
+     - 14.3%
+     - ss_cold
+   * - tap4_gd_variation_all_codes
+     - at most 25%
+     - 20.1%
+     - ss_cold
+   * - tap4_gain_ripple
+     - at most 3 dB
+     - 4.1 to 14.1 dB, missed
+     - ss_cold_rc_low, ff_hot_rc_high
+   * - tap_gain_match
+     - at most 1.5 dB
+     - 6.59 dB, missed (0.07 dB at tt)
+     - ff_hot
+   * - stage_gain
+     - 0 +/- 0.25 dB
+     - -2.20 to +0.97 dB, missed
+     - ff_hot, ss_cold
+   * - stage_flatness
+     - at most 0.75 dB
+     - 1.32 to 3.84 dB, missed
+     - ff_hot_rc_high
+   * - line_delay_monotonic
+     - at least 0.1 ps
+     - 4.08 ps
+     - ff_hot
+   * - line_wakeup_time
+     - at most 300 ns
+     - 230 / 216 / 310 / 254 / 260 ns, missed at ff_hot
+     - tt / ss_cold / ff_hot / ss_cold_rc_low / ff_hot_rc_high
+   * - line_supply_current
+     - at most 55 mA
+     - 50.6 mA
+     - tt
+   * - tap4_delay_sigma
+     - at most 3%
+     - 2.2%
+     - tt, ten seeds
+   * - line_model_agreement
+     - at most 5%
+     - 1.6 to 2.6% (mixed codes 0.9 to 1.5%)
+     - ff_hot_rc_high
+   * - driver_source_headroom
+     - at least 0.12 V
+     - 0.135 V
+     - ss_cold_rc_low
+   * - driver_source_rout
+     - at least 4.8 kohm
+     - 3.3 kohm, missed
+     - ss_cold_rc_low
+
+The planted driver fault is caught by tap4_gd_variation_code4 (64.7 to 74.7% over the corners).
+Tap 4's delay at code 4 is 1018 ps at tt (944 to 1325 ps over the codes), against 4 x 199 ps; the
+excess is the drivers' own delay and their load on the sections before them. In every wake-up
+record the last 50 ns agree with the AC run within 0.5% (1020.5 against 1017.9 ps at tt).
+
+Design failures of the line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first driver's stage gain ran from +3.1 dB (ss_cold) to -3.9 dB (ff_hot).
+     - Its pair current came from vbn, the reference's line, so its gm R followed nothing in
+       the core.
+     - The pair's current is a copy of the constant-gm current. The stage still spans
+       +1.0 to -2.2 dB, which stays open (stage_gain).
+   * - The line woke in 302 ns (first driver) and 356 ns (second) at tt, against 174 ns with a
+       behavioural driver.
+     - ctl slewed up from 0 V on the error pair's 20 uA, and bias_n charged 4.5 pF on 100 uA.
+       A four times larger error current did not help, because degeneration capped the error.
+     - ctl's compensation MIM hangs from a node that rises with en, and a MIM from that node
+       kicks bias_n: 230 ns at tt, 310 ns at ff_hot.
+   * - Narrower followers (240 um) cut tap 4's excess delay from 17.7 to 14.5%, but tap 4's
+       code-4 group-delay variation at ss_cold rose from 14.3 to 16.4%, over its 15%, and the
+       planted fault's row then failed without the fault, which sign-off refused.
+     - Most likely the narrower follower's higher output resistance, which moves the next
+       section's balance; not checked on its own.
+     - Reverted to 400 um: a met row of the macro's limit outranks a missed one moving.
+   * - Doubling the level shift's sink with half its resistor left ff_hot's wake-up at 312 ns.
+     - The tail at ff_hot is not the shift's time constant alone; the bias's vcm still moves at
+       300 ns.
+     - Not kept.
+   * - A triode PMOS in series with each load, meant to give the gain a mobility term, put the
+       output common mode 270 mV under vcm at w = 8 um and the stage gain at -27 to +16 dB over
+       the corners at w = 20 um.
+     - Its drop moved the gain nodes out of the common-mode loop's range; the wide version was
+       not diagnosed further.
+     - Not kept; a gain set from a replica of a half is the next cut.
+
+Open
+~~~~
+
+The line stays open in ``signoff/pending``: the tap-delay scaling, the tap-gain match, the stage
+gain and flatness, the tap-4 ripple, the wake-up at ff_hot and the driver source's output
+resistance, each with its attempts. The driver is not drawn, the line has no floorplan, its ready
+count is the macro's, it has no supply-rejection bench, and the driver's output resistance rises
+to about 106 ohm at 1.5 GHz at tt and its current is 6.17 mA against about 6 mA.

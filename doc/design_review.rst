@@ -296,7 +296,7 @@ Fourth round: margin under mismatch
 The plan's third revision was reviewed against the macro as signed off, with 2 us scratch runs
 of the wakeup deck on the supply-rejection row's ten seeds at tt. Its findings carry the plan's
 own labels R3-1 to R3-7, which are not the rows of the table above. R3-5 to R3-7 concern the
-multi-tap line and its long records, which are not built yet; they stay open with the line.
+multi-tap line and its long records; the seventh round below covers them as built.
 
 .. list-table::
    :header-rows: 1
@@ -348,18 +348,24 @@ multi-tap line and its long records, which are not built yet; they stay open wit
    * - R3-5
      - The line's stage budgets did not compose over four sections.
      - high
-     - Stage gain 0 +/- 0.25 dB with a driver gain that follows the section.
-     - Not built yet: listed in signoff/pending with the multi-tap line.
+     - Stage gain 0 +/- 0.25 dB with a driver gain that follows the section, and each stage
+       flat to 0.75 dB with a peaking that follows R times C and the code.
+     - The line's rows stage_gain, stage_flatness, tap_gain_match and tap4_gain_ripple at five
+       corners (``signoff run signoff/sopra_line.toml``); all four are missed and pending with
+       their attempts (seventh round, L-1 and L-2).
    * - R3-6
      - The line driver and the line over their current.
      - medium
      - Driver at most 6 mA, line at most 55 mA, headroom budget on the driver's source.
-     - Not built yet: listed in signoff/pending with the multi-tap line.
+     - line_supply_current at tt (met); the line_headroom bench's driver_source_headroom (met)
+       and driver_source_rout (missed, pending); the driver's 6.17 mA in line_driver_budget.
    * - R3-7
      - Long records break the CI time: 2 us ten-seed records cost about 650 s of CPU each.
      - medium
      - CI keeps 600 ns records proven final by the AC run; 2 us ten-seed records are
-       ``make wakeup-long``, and the 100-sample runs are ``make yield``.
+       ``make wakeup-long``, the 100-sample runs are ``make yield``, and the line's wake-up on
+       the ten seeds is ``make line-wakeup-seeds``. The line's CI wake-up runs at 0.5 GHz with
+       a 20 ps step (L-5), and its sign-off runs beside the others.
      - CI time on a fresh clone; the make targets' tables in the design notes.
 
 Fifth round: supply rejection at the top of the band, the ready count
@@ -525,3 +531,90 @@ below. Each names the run that covers it.
      - ``make floorplan`` places the blocks and gives each net's length; ``ip/sopra_delay.sp``
        carries them at 0.05 fF/um.
      - The macro's rows in the sign-off run with the estimates in place
+
+Seventh round: the multi-tap line
+---------------------------------
+
+Building the line, its driver and its benches turned up the findings below. Each names the run
+that covers it. Figures are from the line's configuration (``signoff/sopra_line.toml``) with the
+drawn blocks extracted and the line driver from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and seen
+   * - L-1
+     - Even a flat driver cannot meet the tap-4 ripple row: with a behavioural driver of fixed
+       gain behind 50 ohm (a scratch run), tap 4 read 3.11 dB at tt against 0.93 dB at tap 1,
+       because the sections' own roll-off adds in dB, and the section alone is over a stage's
+       0.75 dB at ff_hot_rc_high.
+     - high
+     - The driver peaks with an RC degeneration whose zero follows R times C, and more for codes
+       0 to 3. Not enough: tap 4 still reads 3.9 dB at tt.
+     - tap4_gain_ripple and stage_flatness in the line's sign-off run; pending with three attempts
+   * - L-2
+     - The first driver biased its pair from vbn, the reference's line, so its gm R followed
+       nothing in the core: the stage gain ran from +3.1 dB (ss_cold) to -3.9 dB (ff_hot).
+     - high
+     - The pair's current is a copy of the core's constant-gm current. The stage still runs
+       from +1.0 to -2.2 dB, because the section's loss moves with temperature and with the
+       resistor corner in ways a gm R does not.
+     - stage_gain and tap_gain_match at five corners; pending with three attempts
+   * - L-3
+     - The driver's start from power-down slowed the line's wake-up to 356 ns at tt (174 ns with a
+       behavioural driver): ctl slewed up from 0 V on 20 uA and bias_n charged 4.5 pF on 100 uA.
+     - high
+     - Both nodes are kicked near their operating levels as en rises.
+     - line_wakeup at five corners and ``make line-wakeup-seeds``; ff_hot stays 10 to 14 ns over
+       the row, pending
+   * - L-4
+     - The driver's input loads the section before it (about 22 ps and 0.65 dB of ripple at
+       tap 1) and the driver adds its own delay, so tap 4 sits 14.5% over four times tap 1.
+     - medium
+     - Narrower followers cut the driver's own delay by about 10 ps. The row stays open.
+     - tap_delay_scaling at tt; pending with three attempts
+   * - L-5
+     - A 600 ns line wake-up at the macro's 1 GHz and 10 ps step took 15.6 minutes of one core,
+       which five corners beside the macro's run would push CI past its 30 minutes.
+     - medium
+     - The line's wake-up runs a 0.5 GHz sine with a 20 ps step, the same points a cycle: 7
+       minutes, with the record's end within 0.34% of its AC run.
+     - line_wakeup in the line's sign-off run; CI time on a fresh clone
+   * - L-6
+     - Tap 4 lags by more than half a period at the wake-up frequency, so an AC delay placed near
+       200 ps would read a wrong period.
+     - medium
+     - The line's AC deck follows the phase up from 2.5 MHz and prints it, and the bench refuses
+       a followed phase that does not end at the response's own.
+     - ``tests/test_wake.py`` (a line log, a phase off the response, a missing phase)
+   * - L-7
+     - The driver's output source keeps its voltage margin at the headroom corners (135 mV at
+       ss_cold_rc_low) but not the core's output-resistance budget (3.3 kohm against 20 x R1).
+     - medium
+     - Not fixed; a longer source needs more width at the same VSD.
+     - driver_source_headroom and driver_source_rout (line_headroom); pending
+   * - L-8
+     - The section model is fitted behind the bench's 50 ohm source, but in the line the second
+       to fourth sections are fed by a driver and the first three carry the next driver on
+       their drains (about 20 to 25 ps more at tt), so four copies of the macro's model would
+       not give the taps.
+     - medium
+     - The line model cuts the line at its taps and fits each stage (driver, section, tap
+       buffer) from the line's own first three sections at codes 0, 4 and 7, with the last
+       stage on its own parameters.
+     - line_model_agreement at five corners (line_model bench), and a mixed code set the fit
+       never saw; ``tests/test_line_fit.py``
+   * - L-9
+     - The macro's input at 1 dB compression depends on how long the signal lasts: under a
+       continuous sine the servo answers the core's rectified DC by raising both trim gates,
+       which takes more gain (190 mV against 288 mV for the first 24 ns at tt, 104 against
+       155 mV at the line's tap 4).
+     - medium
+     - Both figures are given, each named by its record, and the servo's shift is printed.
+     - compression and compression_cw benches (``make datasheet-rf``), line_compression and
+       line_compression_cw (``make datasheet-line-rf``); datasheet, Noise and compression

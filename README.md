@@ -103,8 +103,41 @@ sequencer) are each caught by a row. Each drawn block has a configuration of its
 deck and Magic's rules, LVS, extraction and its own rows), and each gives SIGNOFF PASS. The main
 configuration gives SIGNOFF PASS as well: every locked and project row is met, and what stays
 open are the project's own aims and the work past the specification. The last fresh-clone `.ci/run`
-(these figures, the same as the run before it) took 16.5 minutes on an 8-core machine with
-nothing else running.
+(these figures, the same as the run before it for the macro) took 27.3 minutes on an 8-core
+machine with nothing else running, with the line's sign-off beside the others.
+
+### Multi-tap line
+
+The line's figures come from `signoff run signoff/sopra_line.toml` in the same `.ci/run`, with
+the drawn blocks extracted and the line drivers from their schematic (the driver is not drawn).
+Its verdict is SIGNOFF OPEN: the rows marked missed are pending with what was tried. Each figure
+is the worst over the five corners unless the row names its corner.
+
+| Row (project) | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| tap k delay against k times tap 1's, code 4 | within 10% | 17.7%, missed | tt | line_ac |
+| tap-4 group-delay variation, code 4 | at most 15% | 14.3% | ss_cold | line_ac |
+| tap-4 group-delay variation, every code | at most 25% | 20.1% | ss_cold | line_ac |
+| tap-4 gain ripple, 0.1 to 1.5 GHz | at most 3 dB | 14.1 dB, missed (4.9 dB at tt) | ff_hot_rc_high | line_ac |
+| spread of the four tap gains | at most 1.5 dB | 6.59 dB, missed (0.07 dB at tt) | ff_hot | line_ac |
+| stage gain (driver and section) at 0.1 GHz | 0 +/- 0.25 dB | -2.20 to +0.97 dB, missed | ff_hot, ss_cold | line_ac |
+| stage flatness | at most 0.75 dB | 3.84 dB, missed (1.34 dB at tt) | ff_hot_rc_high | line_ac |
+| smallest tap-4 delay step of any section's code | at least 0.1 ps | 4.08 ps | ff_hot | line_steps |
+| wake-up of the line, tap 4 | at most 300 ns | 310 ns, missed (216 to 260 ns elsewhere) | ff_hot | line_wakeup |
+| supply current | at most 55 mA | 50.6 mA | tt | line_power |
+| sigma/mean of tap 4's delay, 10 mismatch samples | at most 3% | 2.2% | tt | line_delay4 |
+| line model against transistors, every tap | at most 5% | 2.6% | ff_hot_rc_high | line_model |
+| driver output source, margin over VDSsat | at least 0.12 V | 0.135 V | ss_cold_rc_low | line_headroom |
+| driver output source, output resistance | at least 4.8 kohm | 3.3 kohm, missed | ss_cold_rc_low | line_headroom |
+
+Tap 4's delay at code 4 is 1018 ps at tt. A planted driver fault (`tests/faults/`, the level
+shift's bypass capacitors entered ten times too small) is caught by the tap-4 group-delay row.
+The macro's noise figure is 27.0 dB at 0.5 GHz (28.0 and 27.2 dB at 0.1 and 1.5 GHz), tap 4's
+33.3 dB, and the input for 1 dB of compression at 0.5 GHz is 288 mV peak for the macro and 155 mV
+at tap 4 for a short burst (190 and 104 mV under a continuous sine), all at tt on the extracted
+blocks: the macro's from `make datasheet-rf`, the line's from its line_noise and line_compression
+benches run by `signoff sim` (`make datasheet-line-rf` runs them again). The datasheet itemises
+the insertion loss and names where in the receive chain the macro belongs.
 
 Everything that is missed or not built is listed, with its reason and what was tried, in
 `signoff/pending`, which CI prints at the end. The design is explained in
@@ -118,7 +151,9 @@ The project needs `signoff`, the sign-off command installed on this machine. It 
 benches at every corner and mismatch sample, holds each figure to the specification's limits
 (`signoff/sopra_delay.limits.toml`, a copy of the locked rows) and plants the faults listed
 in `signoff/sopra_delay.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is
-signed off. While rows are pending the verdict is SIGNOFF OPEN.
+signed off. While rows are pending the verdict is SIGNOFF OPEN. The line has its own
+configuration, `signoff/sopra_line.toml`, with the macro's five corners and the line's project
+rows; CI starts it beside the others.
 
 ## Use
 
@@ -138,6 +173,11 @@ signed off. While rows are pending the verdict is SIGNOFF OPEN.
 | `make model` | the model bench at one corner (`CORNER=tt` by default): block simulations, fitted parameters, the model in Icarus against the transistors |
 | `make yield` | psrr and delay4 on 100 mismatch samples at tt and ss_cold_rc_low, outside CI, with a table of each distribution and the count of samples under each limit in `build/yield/table.md` |
 | `make wakeup-long` | the wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (17 to 28 minutes of one core a seed, three to eight in parallel), and a table of each seed's wake-up, final and AC delays and offset in `build/wakeup_long/table.md` |
+| `make line-model` | the line model bench at one corner (`CORNER=tt` by default) |
+| `make line-wakeup-seeds` | the line's wakeup bench on the ten mismatch seeds at tt, outside CI, with a table of each seed in `build/line_wakeup_seeds/table.md` |
+| `make line-figures` | redraws the line's datasheet curves (`doc/line_plots.py`) from its last sign-off run |
+| `make datasheet-rf` | noise figure, itemised insertion loss and compression of the macro at tt (`RF_CORNERS` for more), and its compression under a continuous sine at tt |
+| `make datasheet-line-rf` | the same for the line at taps 1 and 4, at tt (the continuous sine takes about half an hour of one core) |
 | `make seq-bench` | runs the sequencer's self-checking bench around the model in Icarus (`benches/seq/run.sh`) |
 | `make seq-flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd in `build/seq_flow` (`flow/sopra_seq/run.sh`, about a minute) |
 
@@ -156,13 +196,13 @@ with `--system-site-packages` so that the machine's klayout module stays visible
 
 | Path | Contents |
 |---|---|
-| `ip/` | the blocks as hand-written SPICE: bias, servo, apf_half, active_inductor, out_buffer, and the levels apf_pair and sopra_delay |
+| `ip/` | the blocks as hand-written SPICE: bias, servo, apf_half, active_inductor, out_buffer, line_driver, and the levels apf_pair, sopra_delay, line_section and sopra_line |
 | `rtl/` | the wake-up sequencer and its co-simulation wrapper |
-| `model/` | the timed real-number model of the macro |
+| `model/` | the timed real-number models of the macro and of the line |
 | `benches/` | ngspice decks, with the shared fixture (macro, driver, reference feed, loads) and the sequencer's co-simulation in `benches/lib/`, the model bench's decks and Icarus testbench in `benches/model/`, and the sequencer's Icarus bench in `benches/seq/` |
 | `flow/` | the sequencer's OpenROAD-flow-scripts configuration, constraints and run script |
 | `layout/` | the core's drawing script, the wells' junction script and the layout picture script |
 | `measure/` | group delay, wake-up and pulse measurements, run after the decks, the model bench and its fitting, and the reader of the sequencer's flow reports |
 | `tests/` | tests of `measure/`, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configurations (the macro, and the drawn pair alone), locked limits and the pending list |
+| `signoff/` | sign-off configurations (the macro, the line, and each drawn block alone), locked limits and the pending list |
 | `doc/` | design notes, review table, datasheet figures |
