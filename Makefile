@@ -237,6 +237,15 @@ yield: cosim layout extracted
 	  -j $(SIM_JOBS) --out $(YIELD)/run > $(YIELD)/run.log
 	$(PYTHON) measure/yield_table.py $(YIELD)/run/spec --samples $(YIELD_SAMPLES) --out $(YIELD)/table.md
 
+# the line driver's stage and loop benches at the five corners, outside CI
+LINE_DRIVER = build/line_driver
+.PHONY: line-driver
+line-driver: layout extracted
+	rm -rf $(LINE_DRIVER)
+	mkdir -p $(LINE_DRIVER)
+	$(SIGNOFF) sim signoff/sopra_line.toml line_stage line_driver_loop --corner $(call corner_list,$(CORNERS)) \
+	  -j $(SIM_JOBS) --out $(LINE_DRIVER)/run | tee $(LINE_DRIVER)/run.log
+
 # the line's datasheet curves from its sign-off run
 LINE_RUN ?= build/signoff/sopra_line/spec
 .PHONY: line-figures

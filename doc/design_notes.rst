@@ -2272,8 +2272,9 @@ and one driver), but they cost a met row of the line (see the design failures be
 
 The driver's own benches are ``benches/line_stage.sp`` (two sections and one driver, AC over
 the codes) and ``benches/line_driver_loop.sp`` (the common-mode loop by double injection, and
-the start from power-down), both run by ``signoff sim`` from a scratch configuration that adds
-them to the line's.
+the start from power-down). They sit in the line's configuration without rows, so sign-off
+leaves them out, and ``make line-driver`` runs them at the five corners; the figures below come
+from the same benches run by ``signoff sim`` through a scratch copy of that configuration.
 
 .. list-table:: Line driver at code 4 (stage gain, flatness, output common mode against vcm and
    current from line_stage; loop margin, crossover and settling from en to 2 mV from

@@ -173,6 +173,7 @@ rows; CI starts it beside the others.
 | `make model` | the model bench at one corner (`CORNER=tt` by default): block simulations, fitted parameters, the model in Icarus against the transistors |
 | `make yield` | psrr and delay4 on 100 mismatch samples at tt and ss_cold_rc_low, outside CI, with a table of each distribution and the count of samples under each limit in `build/yield/table.md` |
 | `make wakeup-long` | the wakeup bench with a 2 us record on the ten mismatch seeds at tt, outside CI (17 to 28 minutes of one core a seed, three to eight in parallel), and a table of each seed's wake-up, final and AC delays and offset in `build/wakeup_long/table.md` |
+| `make line-driver` | the line driver's stage and common-mode loop benches at the five corners, outside CI |
 | `make line-model` | the line model bench at one corner (`CORNER=tt` by default) |
 | `make line-wakeup-seeds` | the line's wakeup bench on the ten mismatch seeds at tt, outside CI, with a table of each seed in `build/line_wakeup_seeds/table.md` |
 | `make line-figures` | redraws the line's datasheet curves (`doc/line_plots.py`) from its last sign-off run |
