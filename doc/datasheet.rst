@@ -761,8 +761,9 @@ tt), tap 4's delay spread over ten mismatch seeds (2.2%), the driver's output-so
 the model's agreement (2.6% worst). It misses the tap-delay scaling (17.7% at tt against 10%), the
 tap-gain match (6.6 dB at ff_hot against 1.5 dB), the stage gain and flatness, the tap-4 ripple
 (4.9 dB at tt, 14.1 dB at ff_hot_rc_high against 3 dB), the wake-up at ff_hot (310 ns against
-300 ns) and the driver source's output resistance. Each is listed with what was tried in
-``signoff/pending``.
+300 ns) and the driver source's output resistance. On mismatch dice the DC offset grows from
+section to section, and section 4's servo runs out of range on six of ten seeds
+(``make line-wakeup-seeds``). Each is listed with what was tried in ``signoff/pending``.
 
 Pins
 ~~~~

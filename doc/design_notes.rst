@@ -2587,3 +2587,89 @@ gain and flatness, the tap-4 ripple, the wake-up at ff_hot and the driver source
 resistance, each with its attempts. The driver is not drawn, the line has no floorplan, its ready
 count is the macro's, it has no supply-rejection bench, and the driver's output resistance rises
 to about 106 ohm at 1.5 GHz at tt and its current is 6.17 mA against about 6 mA.
+
+Wake-up of the line on the mismatch seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make line-wakeup-seeds`` runs the line's wakeup bench on the ten fixed seeds at tt, with 600 ns
+records, outside CI (about 12 minutes of one core a seed with six in parallel). The table is
+``build/line_wakeup_seeds/table.md`` from that run, on the driver as signed off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Wake-up (ns)
+     - Final delay (ps)
+     - AC delay (ps)
+     - Tap 4 offset (mV)
+     - Result
+   * - 1
+     - 216
+     - 1048.65
+     - 1045.85
+     - -14.5
+     - pass
+   * - 2
+     - 
+     - 992.92
+     - 977.38
+     - 33.0
+     - record not final (1.59% from the AC run)
+   * - 3
+     - 
+     - 1008.11
+     - 999.09
+     - 10.0
+     - record not final (0.90%)
+   * - 4
+     - 260
+     - 1005.26
+     - 1001.77
+     - -21.2
+     - pass
+   * - 5
+     - 
+     - 1052.85
+     - 1037.99
+     - -9.7
+     - record not final (1.43%)
+   * - 6
+     - 212
+     - 1036.02
+     - 1034.79
+     - -12.6
+     - trims 436 mV from the AC run's operating point
+   * - 7
+     - 
+     - 1017.78
+     - 1004.75
+     - -8.8
+     - record not final (1.30%)
+   * - 8
+     - 
+     - 1027.98
+     - 1003.73
+     - 40.5
+     - record not final (2.42%)
+   * - 9
+     - 304
+     - 1044.54
+     - 1041.03
+     - 14.2
+     - trims 432 mV from the AC run's operating point
+   * - 10
+     - 244
+     - 1015.12
+     - 1010.85
+     - -25.2
+     - pass
+
+Three seeds pass. The failures are not the driver's start but the line's DC offset. Each servo
+holds its own drains to its own inputs, so a section passes on the differential DC at its input,
+and every driver adds its own offset and multiplies the difference by its gain of about three.
+Section 4's trim gates end 430 to 470 mV in common and 1.1 to 1.4 V apart from the AC run's on
+six seeds, against under 10 mV in common at section 1, and tap 4 carries up to 40 mV of offset.
+Section 4's servo is then out of range, and on most of these seeds the record is still moving at
+600 ns. The driver needs a DC gain well under its gain in the band, or an offset loop of its own
+(line_offset in ``signoff/pending``).

@@ -618,3 +618,11 @@ drawn blocks extracted and the line driver from its schematic.
      - Both figures are given, each named by its record, and the servo's shift is printed.
      - compression and compression_cw benches (``make datasheet-rf``), line_compression and
        line_compression_cw (``make datasheet-line-rf``); datasheet, Noise and compression
+   * - L-10
+     - On mismatch dice the line's DC offset grows from section to section: each servo holds its
+       own drains to its own inputs, and each driver multiplies the difference it is given by
+       about three and adds its own. Section 4's trims end 430 to 470 mV from the AC run's
+       operating point on six of the ten seeds, and only three seeds pass the wakeup bench.
+     - high
+     - Not fixed: the driver needs a DC gain well under its band gain, or an offset loop.
+     - ``make line-wakeup-seeds`` (table in the design notes); line_offset in signoff/pending

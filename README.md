@@ -130,7 +130,10 @@ is the worst over the five corners unless the row names its corner.
 | driver output source, margin over VDSsat | at least 0.12 V | 0.135 V | ss_cold_rc_low | line_headroom |
 | driver output source, output resistance | at least 4.8 kohm | 3.3 kohm, missed | ss_cold_rc_low | line_headroom |
 
-Tap 4's delay at code 4 is 1018 ps at tt. A planted driver fault (`tests/faults/`, the level
+Tap 4's delay at code 4 is 1018 ps at tt. On the ten mismatch seeds (`make line-wakeup-seeds`,
+outside CI) three seeds pass the line's wakeup bench; on six the DC offset that grows from
+section to section takes section 4's servo out of range (line_offset in `signoff/pending`). A
+planted driver fault (`tests/faults/`, the level
 shift's bypass capacitors entered ten times too small) is caught by the tap-4 group-delay row.
 The macro's noise figure is 27.0 dB at 0.5 GHz (28.0 and 27.2 dB at 0.1 and 1.5 GHz), tap 4's
 33.3 dB, and the input for 1 dB of compression at 0.5 GHz is 288 mV peak for the macro and 155 mV
