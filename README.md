@@ -103,7 +103,7 @@ sequencer) are each caught by a row. Each drawn block has a configuration of its
 deck and Magic's rules, LVS, extraction and its own rows), and each gives SIGNOFF PASS. The main
 configuration gives SIGNOFF PASS as well: every locked and project row is met, and what stays
 open are the project's own aims and the work past the specification. The last fresh-clone `.ci/run`
-(these figures, the same as the run before it for the macro) took 27.3 minutes on an 8-core
+(these figures, the same as the run before it for the macro) took 24.0 minutes on an 8-core
 machine with nothing else running, with the line's sign-off beside the others.
 
 ### Multi-tap line
