@@ -11,12 +11,12 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "measure"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import line_ac  # noqa: E402
+import plots  # noqa: E402
+from plots import CODES, COLOURS, CORNERS  # noqa: E402
 from wrdata import InputError  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_rc_low", "ff_hot_rc_high")
-COLOURS = dict(zip(CORNERS, ("C0", "C3", "C2", "C1", "C4")))
-CODES = range(8)
 TAPS = (1, 2, 3, 4)
 DPI = 110
 # figures name their runs by command, never by the folder they were read from
@@ -32,11 +32,6 @@ def read(run):
         raise InputError("missing inputs (line_ac bench of the sign-off run):\n  " + "\n  ".join(missing))
     return {corner: [line_ac.taps(run / "line_ac" / corner / f"line_code{code}.txt")[2] for code in CODES]
             for corner in CORNERS}
-
-
-def stamp(fig, source):
-    fig.text(0.01, 0.01, f"doc/line_plots.py: {source}", fontsize=5.5, color="grey")
-    fig.tight_layout(rect=(0, 0.035, 1, 1))
 
 
 def delay_against_code(figures, out):
@@ -56,7 +51,8 @@ def delay_against_code(figures, out):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("group delay at 0.1 GHz (ps)", fontsize=8)
     axes[0].legend(fontsize=5.5, loc="upper left")
-    stamp(fig, f"line_ac bench, extracted blocks and the line driver's schematic ({SIGNOFF_RUN})")
+    plots.stamp(fig, f"line_ac bench, extracted blocks and the line driver's schematic ({SIGNOFF_RUN})",
+                script="doc/line_plots.py")
     fig.savefig(out / "line_delay_vs_code.png")
     plt.close(fig)
 
@@ -73,7 +69,8 @@ def tap_gains(figures, out):
     axis.tick_params(labelsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=5.5)
-    stamp(fig, f"line_ac bench, extracted blocks and the line driver's schematic ({SIGNOFF_RUN})")
+    plots.stamp(fig, f"line_ac bench, extracted blocks and the line driver's schematic ({SIGNOFF_RUN})",
+                script="doc/line_plots.py")
     fig.savefig(out / "line_tap_gain.png")
     plt.close(fig)
 

@@ -117,8 +117,8 @@ def low_frequency_delays(path_of):
     return [group_delay.section(path_of(code))["gd_lf"] for code in CODES]
 
 
-def stamp(fig, source):
-    fig.text(0.01, 0.01, f"doc/plots.py: {source}", fontsize=5.5, color="grey")
+def stamp(fig, source, script="doc/plots.py"):
+    fig.text(0.01, 0.01, f"{script}: {source}", fontsize=5.5, color="grey")
     fig.tight_layout(rect=(0, 0.035, 1, 1))
 
 
