@@ -5,7 +5,7 @@ sopra-delay is a tunable true-time delay for a 0.1 to 1.5 GHz differential pulse
 receive path of a UWB impulse radar on SKY130. A 3-bit code sets the delay, 199 ps at code 4 on
 the typical corner, in steps of 4 to 37 ps. The macro runs from one 1.71 to 1.89 V supply at
 -20 to 85 C and draws 8.9 mA at tt (11.4 mA at ff_hot). A sequencer wakes it from power-down
-and flags when the delay can be used.
+and raises ready a set number of clock periods after it enables the bias.
 
 Design
 ------
@@ -26,11 +26,11 @@ and the steps grow towards code 7 (R_P = R_shift + 1/(G_en + (7 - code) G_0)). A
 each port to the other half's gate cancels Mind's Cgd for the differential signal.
 
 A constant-gm bias keeps gm R steady over process and temperature, so the flatness and the
-span hold at every corner while the absolute delay follows R C of the kit. A slow servo on each
-half trims a fifth of that half's inductor feed until no DC flows through R1, which keeps each
-half's operating point independent of the shared input common mode (vcm). NMOS source followers
-drive 150 fF a side. The section inverts, so each half drives the opposite output pin and the
-macro as a whole does not invert.
+span hold at the five corners while the absolute delay moves with the corner. A slow servo on
+each half trims a fifth of that half's inductor feed until no DC flows through R1. The driving
+stage's common mode must equal vcm, as in every testbench, because the trims take up only a
+small offset between the two. NMOS source followers drive 150 fF a side. The section
+inverts, so each half drives the opposite output pin and the macro as a whole does not invert.
 
 Every block is drawn in Magic from the kit's device generators: the pair of halves with their
 inductors (apf_pair), with M1 and Mind of both halves in common-centroid groups, the bias, the
@@ -39,13 +39,17 @@ servo and the two output buffers. The figures below come from the extracted bloc
 Wake-up
 ~~~~~~~
 
-The sequencer (sopra_seq) synchronises ``wake`` to ``clk``, raises ``en``, counts
-SETTLE_CYCLES clock periods (22 at 100 MHz) and then raises ``ready``. On the wakeup bench
+The sequencer (sopra_seq) synchronises ``wake`` to ``clk``, raises ``en``, and raises
+``ready`` SETTLE_CYCLES clock periods after en (220 ns at 22 and 100 MHz). On the wakeup bench
 (1 GHz sine, wake request at 50 ns) ready rises 245 ns after the request, and the delay has
 come within 5% of its final value 80 to 152 ns after it at the five corners (extracted,
-signoff sim wakeup, read on the 1 GHz fundamental). With ``en`` low
-the bank's switches open, Mind's gate is pulled down, the reference is cut, each port is tied
-to its own input and each output is pulled to vdd.
+signoff sim wakeup, read on the 1 GHz fundamental). The delay has also settled by then on the
+ten mismatch seeds, but a die with larger mismatch can still be settling when ready rises. A
+user who needs the delay within 5% on every die waits the wake-up row's 300 ns after en
+(SETTLE_CYCLES of 30 at 100 MHz).
+
+With ``en`` low the bank's switches open, Mind's gate is pulled down, the reference is cut,
+each port is tied to its own input and each output is pulled to vdd.
 
 Pins
 ----
@@ -58,7 +62,8 @@ Pins
      - Function
    * - inp, inn
      - in
-     - signal from a 100 ohm differential source (50 ohm a side), common mode from vcm
+     - signal from a 100 ohm differential source (50 ohm a side), whose common mode must equal
+       vcm (the servo's trims take up only a small offset between the two)
    * - outp, outn
      - out
      - delayed signal into 150 fF a side, pulled to vdd in power-down
@@ -109,7 +114,8 @@ rejection row ten at every corner.
      - tt
      - ac
      - extracted
-   * - delay at code 4 over the corners
+   * - delay at code 4 over the five corners (fast transistors at -20 C, which none of them
+       holds, give a shorter delay, so this is no bound over supply and temperature)
      -
      - 178.4 to 248.7 ps
      - ff_hot, ss_cold
@@ -259,12 +265,12 @@ rejection row ten at every corner.
      -
      - seq_flow
      - routed sequencer
-   * - sigma/mean of the code-4 delay, 30 samples (stretch)
+   * - sigma/mean of the code-4 delay (stretch)
      - at most 3%
-     - 2.6%, met
+     - 2.6% on 30 samples, 3.4% on 100, missed
      - tt
-     - delay4
-     - extracted
+     - delay4 (100 samples: make yield)
+     - extracted (100 samples: core extracted, other blocks from schematics)
    * - supply rejection (stretch)
      - at least 40 dB
      - 32.8 dB, missed
@@ -408,9 +414,10 @@ at the low codes to 31 ps from code 6 to 7.
      - 17.2
      - 32.4
 
-Only the typical corner holds 200 ps at code 4. The delay at a given code moves with R C of
-the kit (from 178 ps at ff_hot to 249 ps at ss_cold at code 4), while the span (1.46 to 1.57)
-and the order of the codes hold at every corner.
+Only the typical corner holds 200 ps at code 4. Over the five corners the delay at code 4 runs
+from 178 ps at ff_hot to 249 ps at ss_cold, while the span (1.46 to 1.57) and the order of the
+codes hold at each of them. None of the five pairs fast transistors with -20 C, which give a
+shorter delay, so these ranges do not bound the delay over the supply and temperature range.
 
 Response at tt
 --------------
@@ -776,7 +783,8 @@ Pins
      - Function
    * - inp, inn
      - in
-     - signal from a 100 ohm differential source (50 ohm a side), common mode from vcm
+     - signal from a 100 ohm differential source (50 ohm a side), whose common mode must equal
+       vcm (the servo's trims take up only a small offset between the two)
    * - tap1p, tap1n to tap4p, tap4n
      - out
      - the signal after sections 1 to 4, into 150 fF a side, pulled to vdd in power-down

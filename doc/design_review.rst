@@ -531,6 +531,12 @@ below. Each names the run that covers it.
      - ``make floorplan`` places the blocks and gives each net's length; ``ip/sopra_delay.sp``
        carries them at 0.05 fF/um.
      - The macro's rows in the sign-off run with the estimates in place
+   * - D-11
+     - Five datasheet and README statements held under fewer conditions than they said.
+     - medium
+     - The corner range, delay sigma, ready, input common mode and open rows narrowed.
+     - ac, delay4, wakeup and ``make yield``; delay_sigma_stretch and servo_trim_range in
+       signoff/pending
 
 Seventh round: the multi-tap line
 ---------------------------------

@@ -89,9 +89,14 @@ and ff_hot_rc_high, the same with the passives crossed) unless the row names its
 | project: servo common-mode crossover, drawn servo | 1 to 3 MHz | 1.43 to 1.88 MHz | ss_cold_rc_low, ff_hot_rc_high | extracted servo, other blocks from schematics, servo_drawn_loop (`signoff/servo.toml`) |
 | project: buffer bandwidth into 150 fF | at least 4.5 GHz | 8.28 GHz | ff_hot_rc_high | extracted buffer, buffer_ac (`signoff/out_buffer.toml`) |
 | project: block areas | 30,000 / 30,000 / 80,000 / 3,000 um2 at most | 22,473 / 20,882 / 49,088 / 1,142 um2 | apf_pair / bias / servo / out_buffer | layout |
-| stretch: sigma/mean of the code-4 delay, 30 samples | at most 3% | 2.6% | tt | extracted blocks, delay4 |
+| stretch: sigma/mean of the code-4 delay | at most 3% | 2.6% on 30 samples, 3.4% on 100, missed | tt | extracted blocks, delay4 (100 samples: core extracted, other blocks from schematics, `make yield`) |
 | stretch: supply rejection | at least 40 dB | 32.8 dB, missed | ss_cold, sample 8 | extracted blocks, psrr |
 | stretch: sigma/mean of the constant-gm cell's drop, 30 samples | at most 2% | 1.79% | tt | extracted blocks, delay4 |
+
+Ready rises SETTLE_CYCLES clock periods after en (220 ns at 22 and 100 MHz). The delay has
+settled by then on the ten mismatch samples, but a die with larger mismatch can still be
+settling, so a user who needs the delay within 5% on every die waits the wake-up row's 300 ns
+after en (SETTLE_CYCLES of 30 at 100 MHz).
 
 The pulse bench also prints its span (pulse delay at code 7 over code 0): 1.466 to 1.490 over
 the corners, against 1.462 to 1.567 at low frequency. The model bench also prints the fitted
@@ -101,9 +106,11 @@ the part table and the schematic and the M1 deep n-well in the layout alone, and
 sequencer) are each caught by a row. Each drawn block has a configuration of its own
 (`signoff/apf_pair.toml`, `bias.toml`, `servo.toml`, `out_buffer.toml`: DRC in the kit's KLayout
 deck and Magic's rules, LVS, extraction and its own rows), and each gives SIGNOFF PASS. The main
-configuration gives SIGNOFF PASS as well: every locked and project row is met, and what stays
-open are the project's own aims and the work past the specification. The last fresh-clone `.ci/run`
-(these figures, the same as the run before it for the macro) took 24.0 minutes on an 8-core
+configuration gives SIGNOFF PASS as well: every locked and project row is met. The
+supply-rejection row is met on its ten fixed samples and missed on about one die in a hundred
+(`make yield` at tt, servo_trim_range in `signoff/pending`). The rest that stays open is the two
+stretch rows, the project's own aims and the work past the specification. The last fresh-clone
+`.ci/run` (these figures, the same as the run before it for the macro) took 24.0 minutes on an 8-core
 machine with nothing else running, with the line's sign-off beside the others.
 
 ### Multi-tap line
