@@ -110,7 +110,7 @@ configuration gives SIGNOFF PASS as well: every locked and project row is met. T
 supply-rejection row is met on its ten fixed samples and missed on about one die in a hundred
 (`make yield` at tt, servo_trim_range in `signoff/pending`). The rest that stays open is the two
 stretch rows, the project's own aims and the work past the specification. The last fresh-clone
-`.ci/run` (these figures, the same as the run before it) took 15.4 minutes on an 8-core
+`.ci/run` (these figures, the same as the run before it) took 14.3 minutes on an 8-core
 machine with nothing else running, with the line's sign-off beside the others.
 
 ### Multi-tap line
